@@ -1,0 +1,3 @@
+"""iroprim: SKY130 layout primitives and the blocks built from them."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,4 @@
+.subckt tap_ring_4x4 sub
+.ends
+.subckt tap_ring_4x4 sub
+.ends

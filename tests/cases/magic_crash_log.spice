@@ -1,0 +1,2 @@
+ERROR: extraction aborted
+Segmentation fault (core dumped)

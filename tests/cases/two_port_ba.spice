@@ -1,0 +1,2 @@
+.subckt two_port b a
+.ends

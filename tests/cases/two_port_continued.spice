@@ -1,0 +1,4 @@
+* ports split over continuation lines
+.subckt two_port a
++ b
+.ends
