@@ -23,3 +23,8 @@ def cases() -> Path:
 @pytest.fixture(scope="session")
 def fixtures() -> Path:
     return Path(__file__).parent / "fixtures"
+
+
+@pytest.fixture(scope="session")
+def root() -> Path:
+    return ROOT

@@ -75,12 +75,23 @@ CI run prints them again).
 | rf_pfet_80x5_l0p15 | MP at the first sizes: 80 x 5 um, L 0.15 | 480.92 |
 | tap_ring_4x4 | TapRing alone around a 4 x 4 um opening | 25.71 |
 
-The bench `benches/primitive_devices.spice` holds MN and MP to two rows of
-the project's own, derived from the specification's table: the stage's gm at
-2 mA (at least 1/RS = 20 mS, without which the matched stage has no gain) and
-each device's leakage when off (under the 5 uA power-down row). At tt 27 C
-the stage gm reads 55.5 mS (MN 33.3, MP 22.2) and the leakage 0.57 nA (MN)
-and 7.3 nA (MP).
+The bench `benches/primitive_devices.spice` holds MN and MP to rows of the
+project's own, derived from the specification's table: the stage's gm at 2 mA
+must pass 1/RS = 20 mS, without which the matched stage has no gain, and
+either device switched off across 1.2 V must leak less than the 5 uA that the
+power-down row allows the whole block. Worst figures over the 15 corners, on
+the extracted cells (`.ci/run` on a clean clone, 2026-12-23):
+
+| row | limit | worst | corner |
+|---|---|---|---|
+| stage gm, MN + MP at 2 mA, body bias off | at least 20 mS | 48.3 mS | ss 85 C |
+| MN off | at most 5 uA | 0.034 uA | sf 85 C |
+| MP off | at most 5 uA | 2.63 uA | ff 85 C |
+
+MP at L 0.15 um leaks half the block's power-down budget on its own at ff
+85 C. In the block it sits in series with MN, which cuts that current, but
+the sizing study must still weigh a longer MP (the architecture's second sweep
+used 0.25 um).
 
 ## Layout of the repository
 
