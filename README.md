@@ -80,11 +80,12 @@ project's own, derived from the specification's table: the stage's gm at 2 mA
 must pass 1/RS = 20 mS, without which the matched stage has no gain, and
 either device switched off across 1.2 V must leak less than the 5 uA that the
 power-down row allows the whole block. Worst figures over the 15 corners, on
-the extracted cells (`.ci/run` on a clean clone, 2026-12-23):
+the extracted cells with wire resistance (`signoff run signoff/primitives.toml`,
+2026-12-23):
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| stage gm, MN + MP at 2 mA, body bias off | at least 20 mS | 48.3 mS | ss 85 C |
+| stage gm, MN + MP at 2 mA, body bias off | at least 20 mS | 46.3 mS | ss 85 C |
 | MN off | at most 5 uA | 0.034 uA | sf 85 C |
 | MP off | at most 5 uA | 2.63 uA | ff 85 C |
 
