@@ -15,5 +15,9 @@ def primitive_cells(kit=None) -> list[Primitive]:
         # The LNA's first sizes (architecture, section 1.1) until design/sizes.json sets them
         RFTransistor(k.NFET_LVT, w=5, l=0.15, fingers=40, deep_nwell=True, kit=kit),
         RFTransistor(k.PFET, w=5, l=0.15, fingers=80, kit=kit),
+        # 1 um fingers once broke via.5a at the stripe vias; L 0.5 puts gate
+        # contacts at both ends of every finger, and the NMOS sits in substrate
+        RFTransistor(k.NFET_LVT, w=1, l=0.5, fingers=4, kit=kit),
+        RFTransistor(k.PFET, w=1, l=0.25, fingers=4, kit=kit),
         TapRing(width=4, height=4, kit=kit),
     ]

@@ -20,6 +20,10 @@ RAIL_GAP = 0.2  # gate rail to the outer stripe's metal 1
 RAIL_WIDTH = 0.3
 BAR_HALF = 0.115  # gate bar: mcon 0.17 with 0.03 each side
 VIA1_HALF = k.VIA1_DRAWN / 2
+# Metal 1 under the stripe vias is widened so it overlaps the via by 0.03 um
+# sideways: the generated cut array can leave less than that at its ends
+# (via.5a, seen at 1 um fingers)
+VIA1_MET1_HALF = VIA1_HALF + k.VIA1_MET_END
 SPINE_GAP = 0.2
 SPINE_WIDTH = 0.6
 RING_CLEAR = 0.3  # core's box to the first ring
@@ -100,8 +104,8 @@ class RFTransistor(Primitive):
     def rails(self) -> tuple[Box, Box]:
         g = self.geometry
         top = g.pad_y + BAR_HALF
-        left = g.stripe_x(0) - g.stripe_met1_half_x - RAIL_GAP
-        right = g.stripe_x(self.total_fingers) + g.stripe_met1_half_x + RAIL_GAP
+        left = g.stripe_x(0) - VIA1_MET1_HALF - RAIL_GAP
+        right = g.stripe_x(self.total_fingers) + VIA1_MET1_HALF + RAIL_GAP
         return (Box(left - RAIL_WIDTH, -top, left, top), Box(right, -top, right + RAIL_WIDTH, top))
 
     def spines(self) -> tuple[Box, Box]:
@@ -195,7 +199,9 @@ class RFTransistor(Primitive):
         tcl.comment("via1 on every stripe, metal-2 combs to the spines")
         for stripe in range(self.total_fingers + 1):
             x = g.stripe_x(stripe)
-            tcl.rect("via1", Box(x - VIA1_HALF, -top + k.VIA1_MET_END, x + VIA1_HALF, top - k.VIA1_MET_END))
+            y = top - k.VIA1_MET_END
+            tcl.rect("m1", Box(x - VIA1_MET1_HALF, -y, x + VIA1_MET1_HALF, y))
+            tcl.rect("via1", Box(x - VIA1_HALF, -y, x + VIA1_HALF, y))
         for stripe in self.source_stripes():
             x = g.stripe_x(stripe)
             tcl.rect("m2", Box(x - VIA1_HALF, source_spine.y1, x + VIA1_HALF, top))

@@ -64,16 +64,23 @@ stripes.
 
 ## Primitive cells
 
-Areas are from `signoff run signoff/primitives.toml` (2026-12-23, this commit's
-CI run prints them again).
+Areas are from `signoff run signoff/primitives.toml` (2026-12-23); every CI
+run prints them again.
 
 | cell | what | area (um2) |
 |---|---|---|
-| rf_nfet_lvt_8x2_l0p15_dnw | 8 x 2 um nfet_01v8_lvt, L 0.15, in deep n-well | 156.95 |
-| rf_pfet_8x2_l0p15 | 8 x 2 um pfet_01v8, L 0.15 | 75.08 |
-| rf_nfet_lvt_40x5_l0p15_dnw | MN at the first sizes: 40 x 5 um, L 0.15, in deep n-well | 423.34 |
-| rf_pfet_80x5_l0p15 | MP at the first sizes: 80 x 5 um, L 0.15 | 480.92 |
+| rf_nfet_lvt_8x2_l0p15_dnw | 8 x 2 um nfet_01v8_lvt, L 0.15, in deep n-well | 158.00 |
+| rf_pfet_8x2_l0p15 | 8 x 2 um pfet_01v8, L 0.15 | 75.79 |
+| rf_nfet_lvt_40x5_l0p15_dnw | MN at the first sizes: 40 x 5 um, L 0.15, in deep n-well | 424.67 |
+| rf_pfet_80x5_l0p15 | MP at the first sizes: 80 x 5 um, L 0.15 | 481.90 |
+| rf_nfet_lvt_4x1_l0p5 | 4 x 1 um nfet_01v8_lvt, L 0.5, in substrate; gate contacts at both ends | 39.04 |
+| rf_pfet_4x1_l0p25 | 4 x 1 um pfet_01v8, L 0.25 | 55.43 |
 | tap_ring_4x4 | TapRing alone around a 4 x 4 um opening | 25.71 |
+
+A sweep of 20 sizes (both devices; fingers 0.42 to 5 um wide, L 0.15 to 1 um,
+2 to 20 fingers, with and without deep n-well) passed drc and lvs once, outside
+CI. It found the stripe vias breaking via.5a at 1 um fingers, now mended; the
+last two cells above keep that case in CI.
 
 The bench `benches/primitive_devices.spice` holds MN and MP to rows of the
 project's own, derived from the specification's table: the stage's gm at 2 mA
