@@ -22,25 +22,14 @@ GRID = 0.005  # Magic's internal grid in um (magscale 1 2)
 
 # Rules, um
 LI_WIDTH = 0.17  # li.1
-LI_SPACE = 0.17  # li.3
-MET1_WIDTH = 0.14  # m1.1
-MET1_SPACE = 0.14  # m1.2
-MET2_SPACE = 0.14  # m2.2
 CONTACT = 0.17  # licon.1, ct.1
-MCON_MET1_END = 0.06  # ct.4 one direction
 VIA1_DRAWN = 0.26  # via.1a + 2 * via.4a, as Magic draws via1
 VIA1_MET_END = 0.03  # Magic's directional surround of via1
 TAP_WIDTH = 0.41  # licon 0.17 + 2 * licon.5c 0.12
-DIFF_TAP_SPACE = 0.27  # diff/tap.3
-PTAP_NWELL_SPACE = 0.13  # diff/tap.11
 NWELL_OVER_NTAP = 0.18  # diff/tap.10
-NWELL_OVER_PDIFF = 0.18  # diff/tap.8
-NDIFF_NWELL_SPACE = 0.34  # diff/tap.9
-NWELL_WIDTH = 0.84  # nwell.1
 DNWELL_WIDTH = 3.0  # dnwell.2
 NWELL_OVER_DNWELL_OUT = 0.4  # nwell.5a
 NWELL_OVER_DNWELL_IN = 1.03  # nwell.5a
-DNWELL_NWELL_SPACE = 4.5  # nwell.7
 MIN_L = 0.15  # nfet_01v8_lvt and pfet_01v8 lmin
 MIN_W = 0.42  # wmin of both generators
 
@@ -78,10 +67,6 @@ class Kit:
     @property
     def magicrc(self) -> Path:
         return self.root / self.name / "libs.tech" / "magic" / f"{self.name}.magicrc"
-
-    @property
-    def tech_file(self) -> Path:
-        return self.root / self.name / "libs.tech" / "magic" / f"{self.name}.tech"
 
 
 SUPPORTED = ("sky130A",)
@@ -149,17 +134,9 @@ class MosGeometry:
         return cut / 2
 
     @property
-    def pad_li_half_x(self) -> float:
-        return self.pad_cut_half_x + GEN_METAL_SURROUND
-
-    @property
     def stripe_li_half_y(self) -> float:
         return round(self.w / 2 - GEN_DIFF_SURROUND + GEN_METAL_SURROUND, 6)
 
     @property
     def stripe_met1_half_y(self) -> float:
         return round(self.w / 2, 6)
-
-    @property
-    def stripe_met1_half_x(self) -> float:
-        return CONTACT / 2 + 0.03

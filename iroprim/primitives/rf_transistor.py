@@ -16,7 +16,7 @@ from ..kit import MosGeometry
 from .rings import DeepNwell, NwellRing, TapRing
 
 DEVICES = (k.NFET_LVT, k.PFET)
-RAIL_GAP = 0.2  # gate rail to the outer stripe's metal 1
+RAIL_GAP = 0.2  # gate rail to the outer stripe's via metal
 RAIL_WIDTH = 0.3
 BAR_HALF = 0.115  # gate bar: mcon 0.17 with 0.03 each side
 VIA1_HALF = k.VIA1_DRAWN / 2
@@ -26,8 +26,10 @@ VIA1_HALF = k.VIA1_DRAWN / 2
 VIA1_MET1_HALF = VIA1_HALF + k.VIA1_MET_END
 SPINE_GAP = 0.2
 SPINE_WIDTH = 0.6
-RING_CLEAR = 0.3  # core's box to the first ring
-WELL_CLEAR = 0.5  # between nested rings
+# The core's box lies 0.47 um or more outside any diffusion, so 0.3 um more
+# to a ring clears diff/tap.3 (0.27), diff/tap.9 (0.34) and metal spacing
+RING_CLEAR = 0.3
+WELL_CLEAR = 0.5  # between nested rings, over diff/tap.11 (0.13)
 
 
 def short_name(device: str) -> str:
@@ -144,7 +146,6 @@ class RFTransistor(Primitive):
     # Drawing
 
     def draw_device(self, tcl: Tcl):
-        g = self.geometry
         cell = f"{self.name}_device"
         tcl.comment("device from the kit's generator, guard ring and gate vias off")
         tcl.add("box values 0 0 0 0")
@@ -156,9 +157,8 @@ class RFTransistor(Primitive):
         tcl.add("delete")
         tcl.add("box values 0 0 0 0")
         tcl.add(f"getcell {cell} child 0 0 parent 0 0")
-        tcl.add(f"identify device")
+        tcl.add("identify device")
         tcl.add(f"load {self.name}")
-        return g
 
     def draw_gate(self, tcl: Tcl):
         g = self.geometry

@@ -173,11 +173,6 @@ class DeepNwell(Ring):
         ring = k.NWELL_OVER_DNWELL_IN + k.NWELL_OVER_DNWELL_OUT
         return self.inner.grow(ring / 2)
 
-    def pin_box(self) -> Box:
-        c = self.centre
-        h = MET1_STRIP / 2
-        return Box(c.x0 - h, c.y0 + CORNER_CLEAR, c.x0 + h, c.y1 - CORNER_CLEAR)
-
     def draw_ring(self, tcl: Tcl):
         tcl.comment(f"deep n-well and its n-well ring, net {self.net}")
         tcl.rect("dnwell", self.dnwell)
