@@ -5,7 +5,7 @@ from __future__ import annotations
 from . import kit as k
 from .cell import Primitive
 from .primitives.rf_transistor import RFTransistor
-from .primitives.rings import TapRing
+from .primitives.rings import DeepNwell, NwellRing, TapRing
 
 
 def primitive_cells(kit=None) -> list[Primitive]:
@@ -20,4 +20,6 @@ def primitive_cells(kit=None) -> list[Primitive]:
         RFTransistor(k.NFET_LVT, w=1, l=0.5, fingers=4, kit=kit),
         RFTransistor(k.PFET, w=1, l=0.25, fingers=4, kit=kit),
         TapRing(width=4, height=4, kit=kit),
+        NwellRing(width=4, height=4, kit=kit),
+        DeepNwell(width=4, height=4, kit=kit),
     ]

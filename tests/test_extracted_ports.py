@@ -6,7 +6,7 @@ from iroprim import kit as k
 from iroprim.checks.extracted_ports import ExtractError, check_ports, extract
 from iroprim.magic import MagicError
 from iroprim.primitives.rf_transistor import RFTransistor
-from iroprim.primitives.rings import TapRing
+from iroprim.primitives.rings import DeepNwell, NwellRing, TapRing
 
 RING = "tap_ring_4x4"
 
@@ -70,8 +70,10 @@ def test_degenerate_text_fails(text):
 
 # Extraction through Magic
 
-def test_built_tap_ring_passes(kit, tmp_path):
-    ring = TapRing(width=4, height=4, kit=kit)
+@pytest.mark.parametrize("ring_class", [TapRing, NwellRing, DeepNwell])
+def test_built_ring_passes(ring_class, kit, tmp_path):
+    # The three lone rings of signoff/primitives.toml, which its lvs cannot judge
+    ring = ring_class(width=4, height=4, kit=kit)
     gds = ring.build(tmp_path / "build")
     netlist = extract(gds, ring.name, tmp_path / "extract", kit)
     assert check_ports(netlist, ring.name, ring.pins()) == []

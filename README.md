@@ -76,6 +76,14 @@ run prints them again.
 | rf_nfet_lvt_4x1_l0p5 | 4 x 1 um nfet_01v8_lvt, L 0.5, in substrate; gate contacts at both ends | 39.04 |
 | rf_pfet_4x1_l0p25 | 4 x 1 um pfet_01v8, L 0.25 | 55.43 |
 | tap_ring_4x4 | TapRing alone around a 4 x 4 um opening | 25.71 |
+| nwell_ring_4x4 | NwellRing alone around a 4 x 4 um opening | 26.83 |
+| deep_nwell_4x4 | DeepNwell alone, 4 x 4 um of p-well inside | 47.06 |
+
+Every cell passes drc and pex. The transistors pass lvs. The three lone rings
+hold no device, and sign-off's lvs refuses an analog cell whose schematic
+holds none, so their lvs items stand open in `signoff/pending` as tool rows.
+In their place `tests/test_extracted_ports.py` extracts each ring with Magic
+and requires exactly its one port and no device.
 
 A sweep of 20 sizes (both devices; fingers 0.42 to 5 um wide, L 0.15 to 1 um,
 2 to 20 fingers, with and without deep n-well) passed drc and lvs once, outside
