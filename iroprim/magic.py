@@ -28,10 +28,11 @@ quit -noprompt
 
 def run(script: str, workdir: Path, kit: Kit, gds_name: str | None = None,
         magic: str = "magic") -> Path:
-    """Run ``script`` in ``workdir`` (emptied first) and return the GDS it wrote.
+    """Run ``script`` in ``workdir`` (emptied first).
 
-    Raises MagicError naming the log when Magic is missing, fails, or
-    writes no GDS.
+    Returns the GDS named ``gds_name``, or ``workdir`` when none is asked
+    for.  Raises MagicError naming the log when Magic is missing, fails,
+    times out, or writes no GDS.
     """
     workdir = Path(workdir)
     if workdir.exists():
