@@ -23,4 +23,4 @@ and fixes are in the design review document, section Results.
 | DR-12 | each work item landing with its result checked in CI | open; item 1 landed with CI green |
 | R2-1 | wake bench short-sleep case, pd high for short times down to the one-shot's reset time, at both ends of its RC (item 7) | open, not built |
 | R2-2 | sizing study's gp and the reference sink's margin at every corner, with a test failing under the bound (item 2), and the bias cell's operating point at 15 corners (item 5) | open, not built |
-| R2-3 | sizing study's tc-corrected resistance held to the hand values at -20 and 85 C (item 2), and a pending row while ngspice drops the tc | open, not built |
+| R2-3 | sizing study's tc-corrected resistance held to the hand values at -20 and 85 C (item 2), the benches' correcting element (item 6), and the pending row iroprim:model:res_xhigh_po_temperature until both exist | open, not built |
