@@ -36,6 +36,30 @@ MIN_W = 0.42  # wmin of both generators
 # Devices the library draws, by role
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+RES_XHIGH = "sky130_fd_pr__res_xhigh_po"
+
+# cap_mim_m3_1 as the kit's generator draws and checks it (sky130A.tcl,
+# sky130_fd_pr__cap_mim_m3_1_defaults): side limits in um, and the
+# nominal area and perimeter capacitance it reports
+MIM_MIN_SIDE = 2.0
+MIM_MAX_SIDE = 30.0
+MIM_CAREA_FF_UM2 = 2.0
+MIM_CPERI_FF_UM = 0.19
+
+# res_xhigh_po: the generator draws one device per body width (um), each
+# with its own model name; lmin 0.5 um
+RES_XHIGH_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+RES_XHIGH_MIN_L = 0.5
+
+
+def res_xhigh_device(width: float) -> str:
+    """Model name of the res_xhigh_po body of ``width`` um."""
+    for drawn, suffix in RES_XHIGH_WIDTHS.items():
+        if abs(width - drawn) < 1e-6:
+            return f"{RES_XHIGH}_{suffix}"
+    widths = ", ".join(f"{w:g}" for w in RES_XHIGH_WIDTHS)
+    raise KitError(f"res_xhigh_po is drawn {widths} um wide, not {width:g} um")
 
 # Per-device constants of the kit's MOS generator (sky130A.tcl ruleset and
 # each device's _draw procedure)

@@ -26,6 +26,20 @@ quit -noprompt
 """
 
 
+def load_gds_cell(gds: Path, cell: str) -> str:
+    """Tcl that reads ``gds`` and loads ``cell``, failing when the file lacks it.
+
+    Magic makes an empty cell for a name it does not know, so the check
+    comes before the load.
+    """
+    gds = Path(gds).resolve()
+    return (f"gds read {{{gds}}}\n"
+            f"if {{[lsearch -exact [cellname list allcells] {{{cell}}}] < 0}} {{\n"
+            f"    error {{cell {cell} is not in {gds.name}}}\n"
+            f"}}\n"
+            f"load {{{cell}}}\n")
+
+
 def run(script: str, workdir: Path, kit: Kit, gds_name: str | None = None,
         magic: str = "magic") -> Path:
     """Run ``script`` in ``workdir`` (emptied first).

@@ -11,9 +11,9 @@ import pytest
 
 from iroprim import kit as k
 from iroprim import magic
+from iroprim.checks.mag import mag_rects as rects
 from iroprim.primitives.rf_transistor import RFTransistor
 
-UNIT = 0.005  # um per .mag unit
 TOL = k.GRID + 1e-9
 
 Case = namedtuple("Case", "device w l fingers deep_nwell")
@@ -26,18 +26,6 @@ CASES = {
     "nfet_lvt_2x1_l0p26": Case(k.NFET_LVT, 1, 0.26, 2, False),
 }
 DIFF_CONTACT = {k.NFET_LVT: "ndiffc", k.PFET: "pdiffc"}
-
-
-def rects(mag_text, layer):
-    """Rects of one layer in um, (x0, y0, x1, y1)."""
-    found, current = [], None
-    for line in mag_text.splitlines():
-        heading = re.match(r"<< (\S+) >>", line)
-        if heading:
-            current = heading.group(1)
-        elif current == layer and line.startswith("rect "):
-            found.append(tuple(int(v) * UNIT for v in line.split()[1:5]))
-    return found
 
 
 def centre(rect):

@@ -109,15 +109,7 @@ def extract(gds: Path, cell: str, workdir: Path, kit: Kit, magic: str = "magic")
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise ExtractError(f"no GDS {gds}")
-    script = (
-        f"gds read {{{gds}}}\n"
-        f"if {{[lsearch -exact [cellname list allcells] {{{cell}}}] < 0}} {{\n"
-        f"    error {{cell {cell} is not in {gds.name}}}\n"
-        f"}}\n"
-        f"load {{{cell}}}\n"
-        "extract all\n"
-        "ext2spice lvs\n"
-        "ext2spice\n")
+    script = magic_run.load_gds_cell(gds, cell) + "extract all\next2spice lvs\next2spice\n"
     workdir = Path(workdir)
     try:
         magic_run.run(script, workdir, kit, magic=magic)

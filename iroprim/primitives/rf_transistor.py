@@ -192,11 +192,11 @@ class RFTransistor(Primitive):
                 y0, y1 = y - half, y + half
                 tcl.rect("li", Box(min(sx - half, fx), y0, max(sx + half, fx), y1))
 
-    def draw_straps(self, tcl: Tcl):
+    def draw_source_comb(self, tcl: Tcl):
         g = self.geometry
         top = g.stripe_met1_half_y
-        source_spine, drain_spine = self.spines()
-        tcl.comment("via1 on every stripe, metal-2 combs to the spines")
+        source_spine, _ = self.spines()
+        tcl.comment("via1 on every stripe, sources down to the metal-2 spine")
         for stripe in range(self.total_fingers + 1):
             x = g.stripe_x(stripe)
             y = top - k.VIA1_MET_END
@@ -205,11 +205,26 @@ class RFTransistor(Primitive):
         for stripe in self.source_stripes():
             x = g.stripe_x(stripe)
             tcl.rect("m2", Box(x - VIA1_HALF, source_spine.y1, x + VIA1_HALF, top))
+        tcl.rect("m2", source_spine)
+
+    def draw_straps(self, tcl: Tcl):
+        self.draw_source_comb(tcl)
+        g = self.geometry
+        top = g.stripe_met1_half_y
+        _, drain_spine = self.spines()
+        tcl.comment("drains up to the metal-2 spine")
         for stripe in self.drain_stripes():
             x = g.stripe_x(stripe)
             tcl.rect("m2", Box(x - VIA1_HALF, -top, x + VIA1_HALF, drain_spine.y0))
-        tcl.rect("m2", source_spine)
         tcl.rect("m2", drain_spine)
+
+    def pin_boxes(self) -> dict[str, tuple[str, Box]]:
+        source_spine, drain_spine = self.spines()
+        left, _ = self.rails()
+        boxes = {"d": ("m2", drain_spine), "g": ("m1", left), "s": ("m2", source_spine)}
+        for ring in self.rings():
+            boxes[ring.net] = ("m1", ring.pin_box())
+        return boxes
 
     def draw(self, tcl: Tcl):
         self.draw_device(tcl)
@@ -218,11 +233,7 @@ class RFTransistor(Primitive):
         self.draw_straps(tcl)
         for ring in self.rings():
             ring.draw_ring(tcl)
-        source_spine, drain_spine = self.spines()
-        left, _ = self.rails()
-        pin_boxes = {"d": ("m2", drain_spine), "g": ("m1", left), "s": ("m2", source_spine)}
-        for ring in self.rings():
-            pin_boxes[ring.net] = ("m1", ring.pin_box())
+        boxes = self.pin_boxes()
         for index, pin in enumerate(self.pins()):
-            layer, box = pin_boxes[pin]
+            layer, box = boxes[pin]
             tcl.pin(pin, layer, box, index)

@@ -7,9 +7,11 @@ around the kit's own device generators, a SPICE subcircuit and a pin list. The
 LNA is a current-reuse stage with shunt resistive feedback at 1.2 V, with
 nfet_01v8_lvt in a deep n-well (forward body bias) and pfet_01v8.
 
-This release holds the central cells: the multi-finger RF transistor
-(`RFTransistor`) and its rings (`TapRing`, `NwellRing`, `DeepNwell`). The rest
-of the block is listed, item by item, in `signoff/pending`.
+This release holds the primitives: the multi-finger RF transistor
+(`RFTransistor`) and its rings (`TapRing`, `NwellRing`, `DeepNwell`), the
+matched rows (`InterdigitatedPair`, `CommonCentroidMirror`), and the passive
+arrays (`ResistorArray`, `MimArray`). The rest of the block is listed, item by
+item, in `signoff/pending`.
 
 ## Two commands
 
@@ -62,6 +64,65 @@ stripes.
 | nw | metal 1, n-well ring of the deep n-well | NMOS in deep n-well only |
 | sub | metal 1, outer p+ ring | substrate, where the body is not the substrate |
 
+## Matched rows
+
+`InterdigitatedPair` and `CommonCentroidMirror` are one generated device, as
+the RF transistor draws it, cut into units of two fingers that share a drain
+stripe. Each unit belongs to one device of the row: the pair runs A B B A
+repeated, and the mirror is a palindrome whose halves interleave the devices
+by count, so every device's centroid falls on the row's centre (a 1:4 mirror
+with two reference units reads `o o r o o o o r o o`). At most one device may
+have an odd unit count, and it takes the centre. Sources are common on a
+metal-2 spine below the row. Each device's drains rise in metal 2 to a metal-3
+spine of its own, nearest spine first in pin order. The mirror's gates are
+common, and the diode connection is left to the block. The pair's gate a runs in
+local interconnect to the left rail and gate b in metal 1 to the right rail,
+so the two gate bars of each row stack without crossing.
+
+| pin | layer | meaning |
+|---|---|---|
+| da, db | metal 3 spines | pair drains |
+| ga, gb | metal 1, left and right rails | pair gates |
+| dref, dout (dout1, dout2, ...) | metal 3 spines | mirror drains, reference first |
+| g | metal 1, left rail | mirror gate |
+| s, b, nw, sub | as for the RF transistor | common source, body and rings |
+
+`tests/test_matched.py` reads the placement back from Magic's extraction of
+each built row (`iroprim.checks.placement`): the pair's units come out in
+A B B A order, and the centroids of every mirror device coincide within one
+grid step (5 nm).
+
+## Resistor and capacitor arrays
+
+`ResistorArray` places res_xhigh_po units from the kit's generator in a row,
+joined in series (metal-1 straps alternating top and bottom) or in parallel
+(one metal-1 bar per end), with one dummy unit at each end tied to the p+ ring.
+The ring clears the resistor by 0.5 um (poly.9). Only the kit's five body
+widths are drawn. The generator draws the body 0.16 um shorter than L, so at
+the kit's lmin of 0.5 um the body breaks P+ poly.1a, and the class refuses
+lengths under 0.51 um.
+
+`MimArray` places cap_mim_m3_1 units at the generator's own pitch. The bottom
+plates are one metal-3 sheet, and each top plate reaches metal-5 row straps
+through a via4 on a metal-4 tab beside it, since Magic's mimcc cannot take a
+stacked via. An optional ring of dummy units has each top plate tied to its
+own bottom plate. The top plate is the first pin, as sign-off's LVS expects.
+Magic's extraction counts metal 4 over metal 3 inside each unit as wiring
+capacitance between the plates, which the capacitor's own top plate shields.
+The pex netlist reads about 5 % high on that account (2.23 pF on CIN, 0.48 pF
+on CCP).
+
+| pin | layer | meaning |
+|---|---|---|
+| a, b | metal 1 | resistor ends (series: first and last unit) |
+| sub | metal 1, ring | substrate, resistor bodies and dummies |
+| top | metal 5, bar | capacitor top plates |
+| bottom | metal 3, sheet edge | capacitor bottom plates and dummies |
+
+Nominal values come from the generator's own formulas. Tests hold them to a
+second reckoning. The resistor is checked against ngspice at tt 27 C
+(within 10 %), and the capacitor against a hand calculation.
+
 ## Primitive cells
 
 Areas are from `signoff run signoff/primitives.toml` (2026-12-23); every CI
@@ -78,9 +139,25 @@ run prints them again.
 | tap_ring_4x4 | TapRing alone around a 4 x 4 um opening | 25.71 |
 | nwell_ring_4x4 | NwellRing alone around a 4 x 4 um opening | 26.83 |
 | deep_nwell_4x4 | DeepNwell alone, 4 x 4 um of p-well inside | 47.06 |
+| pair_nfet_lvt_4x2_l0p15_dnw | pair of 4 x 2 um nfet_01v8_lvt each, L 0.15, ABBA, in deep n-well | 176.32 |
+| pair_pfet_8x1_l0p3 | pair of 8 x 1 um pfet_01v8 each, L 0.3 (gate contacts at both ends), ABBAABBA | 127.43 |
+| mirror_pfet_1to4_4x2_l0p25 | 1:4 pfet_01v8 mirror, 4 reference fingers of 2 um, L 0.25 | 148.52 |
+| mirror_nfet_lvt_1to2to2_4x1_l0p5 | 1:2:2 nfet_01v8_lvt mirror, 4 reference fingers of 1 um, L 0.5 | 143.61 |
+| mirror_pfet_1to40_2x5_l0p15 | MP with its mirror diode at the first sizes: 2 and 80 fingers of 5 um, L 0.15, one n-well | 537.47 |
+| res_xhigh_0p69_l5_s4 | 4 units of 0.69 x 5 um in series, 60.2 kohm nominal | 96.69 |
+| res_xhigh_0p69_l5_p4 | the same in parallel, 3.76 kohm nominal | 96.69 |
+| res_xhigh_2p85_l2p95_p4 | RF at the first sizes: 4 units of 2.85 x 2.95 um in parallel, 551 ohm nominal | 198.01 |
+| res_xhigh_0p69_l1p54_s2 | RB at the first sizes: 2 units of 0.69 x 1.54 um in series, 10.0 kohm nominal | 48.72 |
+| mim_2x2_10x10 | 2 x 2 units of 10 x 10 um, 0.83 pF nominal | 568.48 |
+| mim_3x3_8x8_dummies | 3 x 3 units of 8 x 8 um inside a ring of 16 dummies, 1.21 pF nominal | 2531.9 |
+| mim_5x5_30x30 | CIN at the first sizes: 5 x 5 units of 30 x 30 um, 45.57 pF nominal | 25875 |
+| mim_3x2_30x27p5 | CCP at the first sizes: 3 x 2 units of 30 x 27.5 um, 10.03 pF nominal | 5637.3 |
 
-Every cell passes drc and pex. The transistors pass lvs. The three lone rings
-hold no device, and sign-off's lvs refuses an analog cell whose schematic
+Cells marked first sizes carry the architecture's first sizes (section 1.1)
+until the sizing study writes `design/sizes.json`.
+
+Every cell passes drc and pex. Every cell with a device passes lvs. The three
+lone rings hold no device, and sign-off's lvs refuses an analog cell whose schematic
 holds none, so their lvs items stand open in `signoff/pending` as tool rows.
 In their place `tests/test_extracted_ports.py` extracts each ring with Magic
 and requires exactly its one port and no device.
@@ -113,7 +190,7 @@ used 0.25 um).
 
 | path | holds |
 |---|---|
-| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `library.py` (the signed-off cells), `build.py` |
+| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py` |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | `primitives.toml`, `lna.toml`, the locked limits, `pending` |
 | `tests/` | pytest; inputs the project writes in `tests/cases/`, others in `tests/fixtures/` |

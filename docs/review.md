@@ -11,7 +11,7 @@ and fixes are in the design review document, section Results.
 |---|---|---|
 | DR-1 | sizing study's current and gain at 15 corners (item 2), and the idd and idd_mc rows after extraction (item 6) | open, not built |
 | DR-2 | sizing study's worst-corner gain (item 2), and the gain row at every corner (item 6) | open, not built |
-| DR-3 | LVS of lna_bias (item 5) and lna (item 6) with named bodies, and idd at every corner (item 6) | open, not built |
+| DR-3 | LVS of lna_bias (item 5) and lna (item 6) with named bodies, and idd at every corner (item 6) | open; the CommonCentroidMirror draws the diode and MP in one n-well (mirror_pfet_1to40_2x5_l0p15, clean in drc and lvs), the blocks that use it are not built |
 | DR-4 | sizing study's out and MP margin over Vdsat at every corner, with a test failing under 0.15 V (item 2) | open, not built |
 | DR-5 | rebuilt check of the sizes (item 2), and the finger faults (item 6) | open, not built |
 | DR-6 | wake and wake_mc rows, precharge fault, and a run at every corner without the switch (item 7) | open, not built |
