@@ -1,14 +1,14 @@
-# iroprim: `make` builds every layout and netlist and prints the typical
-# figures; `make test` runs the tests.  Both make the venv first.
+# iroprim: `make` builds every layout and netlist, runs the sizing study and
+# prints the typical figures; `make test` runs the tests.  Both make the venv first.
 
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= 2
 
-.PHONY: all build table test signoff clean
+.PHONY: all build netlists sizes study table test signoff clean
 
-all: build table
+all: build netlists sizes study table
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,6 +19,18 @@ $(PY): pyproject.toml
 build: $(PY)
 	$(PY) -m iroprim.build --out build --jobs $(JOBS)
 
+# The core's schematic netlist and role symbols from the committed design/sizes.json
+netlists: $(PY)
+	$(PY) -m iroprim.blocks.lna_core --sizes design/sizes.json --out build --scratch
+
+# The sizing study into build/; copy build/sizes.* to design/ to adopt
+sizes: $(PY)
+	$(PY) -m iroprim.sizing --out build --jobs $(JOBS)
+
+# The core study bench at every corner on the schematic, beside the study's predictions
+study: netlists
+	$(PY) -m iroprim.sizing --bench design/sizes.json --out build --jobs $(JOBS)
+
 # The primitives' own bench at the typical corner, on the extracted cells
 table: build
 	signoff sim signoff/primitives.toml devices --corner tt_27
@@ -26,7 +38,7 @@ table: build
 test: $(PY)
 	$(PY) -m pytest -q
 
-signoff: build
+signoff: build netlists sizes
 	signoff run signoff/primitives.toml
 	signoff run signoff/lna.toml
 

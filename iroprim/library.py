@@ -2,7 +2,10 @@
 
 from __future__ import annotations
 
+from pathlib import Path
+
 from . import kit as k
+from .blocks import lna_core
 from .cell import Primitive
 from .primitives.matched import CommonCentroidMirror, InterdigitatedPair
 from .primitives.mim_array import MimArray
@@ -11,13 +14,29 @@ from .primitives.rf_transistor import RFTransistor
 from .primitives.rings import DeepNwell, NwellRing, TapRing
 
 
+DESIGN_SIZES = Path(__file__).resolve().parents[1] / "design" / "sizes.json"
+
+
+def lna_cells(kit=None, sizes_path: Path = DESIGN_SIZES) -> list[Primitive]:
+    """The LNA core's devices at the adopted sizes, named by size, and MP
+    with its mirror diode in one n-well (DR-3)."""
+    sizes = lna_core.load_sizes(sizes_path)
+    cells = list(lna_core.role_cells(sizes, kit, by_role=False).values())
+    mp = lna_core.role_sizes(sizes, "mp")
+    diode = lna_core.entry(sizes, "devices", "diode")
+    if diode["w"] != mp["w"] or diode["l"] != mp["l"] or mp["fingers"] % diode["fingers"]:
+        raise lna_core.SizesError("the mirror diode must be MP's finger at a whole ratio")
+    ratio = mp["fingers"] // diode["fingers"]
+    units = diode["fingers"] // 2 or 1
+    cells.append(CommonCentroidMirror(k.PFET, w=mp["w"], l=mp["l"], ratios=(1, ratio),
+                                      reference_units=units, kit=kit))
+    return cells
+
+
 def primitive_cells(kit=None) -> list[Primitive]:
     return [
         RFTransistor(k.NFET_LVT, w=2, l=0.15, fingers=8, deep_nwell=True, kit=kit),
         RFTransistor(k.PFET, w=2, l=0.15, fingers=8, kit=kit),
-        # The LNA's first sizes (architecture, section 1.1) until design/sizes.json sets them
-        RFTransistor(k.NFET_LVT, w=5, l=0.15, fingers=40, deep_nwell=True, kit=kit),
-        RFTransistor(k.PFET, w=5, l=0.15, fingers=80, kit=kit),
         # 1 um fingers once broke via.5a at the stripe vias; L 0.5 puts gate
         # contacts at both ends of every finger, and the NMOS sits in substrate
         RFTransistor(k.NFET_LVT, w=1, l=0.5, fingers=4, kit=kit),
@@ -32,19 +51,10 @@ def primitive_cells(kit=None) -> list[Primitive]:
         InterdigitatedPair(k.PFET, w=1, l=0.3, units=4, kit=kit),
         CommonCentroidMirror(k.PFET, w=2, l=0.25, ratios=(1, 4), kit=kit),
         CommonCentroidMirror(k.NFET_LVT, w=1, l=0.5, ratios=(1, 2, 2), kit=kit),
-        # MP with its mirror diode in one n-well at the first sizes (DR-3)
-        CommonCentroidMirror(k.PFET, w=5, l=0.15, ratios=(1, 40), reference_units=1, kit=kit),
 
         ResistorArray(0.69, 5, 4, kit=kit),
         ResistorArray(0.69, 5, 4, connection="parallel", kit=kit),
-        # RF (about 550 ohm) and RB (about 10 kohm) at the first sizes
-        ResistorArray(2.85, 2.95, 4, connection="parallel", kit=kit),
-        ResistorArray(0.69, 1.54, 2, kit=kit),
 
         MimArray(10, 10, 2, 2, kit=kit),
         MimArray(8, 8, 3, 3, dummies=True, kit=kit),
-        # CIN (45 pF) and CCP (10 pF) at the first sizes; a DC block and a
-        # coupling capacitor need no dummy ring
-        MimArray(30, 30, 5, 5, kit=kit),
-        MimArray(30, 27.5, 3, 2, kit=kit),
-    ]
+    ] + lna_cells(kit)

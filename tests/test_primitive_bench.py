@@ -36,8 +36,8 @@ def figures(text: str) -> dict:
 
 @pytest.fixture(scope="module")
 def cells(kit):
-    mn = RFTransistor(k.NFET_LVT, w=5, l=0.15, fingers=40, deep_nwell=True, kit=kit)
-    mp = RFTransistor(k.PFET, w=5, l=0.15, fingers=80, kit=kit)
+    mn = RFTransistor(k.NFET_LVT, w=5, l=0.15, fingers=80, deep_nwell=True, kit=kit)
+    mp = RFTransistor(k.PFET, w=5, l=0.18, fingers=160, kit=kit)
     return mn.spice() + mp.spice()
 
 
@@ -53,10 +53,10 @@ def bench_figures(kit, cells, root, tmp_path_factory):
 def dc_slope(kit, cells, folder, device: str) -> float:
     """gm + gds from two operating points 1 % apart, in mS."""
     if device == "mn":
-        body = "I1 0 n dc {itest}\nXD n n 0 0 vdd 0 rf_nfet_lvt_40x5_l0p15_dnw\n"
+        body = "I1 0 n dc {itest}\nXD n n 0 0 vdd 0 rf_nfet_lvt_80x5_l0p15_dnw\n"
         node = "v(n)"
     else:
-        body = "I1 n 0 dc {itest}\nXD n n vdd vdd 0 rf_pfet_80x5_l0p15\n"
+        body = "I1 n 0 dc {itest}\nXD n n vdd vdd 0 rf_pfet_160x5_l0p18\n"
         node = "(v(vdd) - v(n))"
     deck = (f"* dc slope\n.lib \"{models(kit)}\" tt\n.temp 27\n{cells}\n"
             f".param itest=2m\nVdd vdd 0 1.2\n{body}"

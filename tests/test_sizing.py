@@ -1,0 +1,227 @@
+"""iroprim.sizing: the stage's closed forms against its nodal solution, the
+study's conditions just either side of each bound, worst-corner picks in
+both orders, and the kit facts it reads."""
+
+import math
+from dataclasses import replace
+
+import pytest
+
+from iroprim import corners, sizing
+
+
+def result(name, **figures):
+    base = dict(corner=name, iref_ua=20, idd_ma=2.0, stage_ma=1.9, out_v=0.55, gp_v=0.3,
+                sink_margin_v=0.2, mp_margin_v=0.4, rf_ohm=500, av_min_db=17, av_mid_db=17,
+                s11_max_db=-15, rin_mid_ohm=50, nf_max_db=4, nf_mid_db=4)
+    base.update(figures)
+    return sizing.CornerResult(**base)
+
+
+# Closed forms against the nodal solution
+
+def resistive(gmn=0.04, gmp=0.02, gdsn=2e-3, gdsp=1e-3, gamman=1.6, gammap=1.1):
+    """A stage with every capacitance zero."""
+    return {"gmn": gmn, "gdsn": gdsn, "cggn": 0.0, "cgdn": 0.0, "cddn": 0.0, "gamman": gamman,
+            "gmp": gmp, "gdsp": gdsp, "cggp": 0.0, "cgdp": 0.0, "cddp": 0.0, "gammap": gammap}
+
+
+def test_nodal_solution_reduces_to_the_closed_forms(monkeypatch):
+    monkeypatch.setattr(sizing, "LOAD_F", 0.0)
+    ss = resistive()
+    gm, ro = 0.06, 1 / 3e-3
+    rf = 520.0
+    # CIN and CCP shorts, RB open: the closed forms' conditions
+    point = sizing.response(ss, rf, 1e15, 1.0, 1.0, 1e9, 27)
+    closed = sizing.closed_form(gm, ro, rf)
+    assert point["zin"].real == pytest.approx(closed["rin"], rel=1e-6)
+    vx_over_va = 1.0
+    assert point["av"].real == pytest.approx(closed["av"] * vx_over_va, rel=1e-6)
+    assert point["f"] == pytest.approx(sizing.closed_form_f(0.04, 0.02, 1.6, 1.1, ro, rf, 1e15, 27),
+                                       rel=1e-6)
+
+
+def test_matched_gain_is_ro_times_gm_less_gs():
+    gm, ro = 0.06, 300.0
+    rf = sizing.RS * (1 + gm * ro) - ro
+    closed = sizing.closed_form(gm, ro, rf)
+    assert closed["rin"] == pytest.approx(sizing.RS)
+    assert -closed["av"] == pytest.approx(closed["av_matched"]) == pytest.approx(ro * (gm - 0.02))
+
+
+def test_gain_sign_is_inverting():
+    assert sizing.closed_form(0.06, 300.0, 550.0)["av"] < 0
+
+
+def test_noise_factor_falls_with_gm():
+    ro, rf, rb = 300.0, 550.0, 1e4
+    low = sizing.closed_form_f(0.03, 0.01, 1.5, 1.1, ro, rf, rb, 27)
+    high = sizing.closed_form_f(0.06, 0.02, 1.5, 1.1, ro, rf, rb, 27)
+    assert 1 < high < low
+
+
+def test_singular_network_raises():
+    with pytest.raises(sizing.SizingError, match="singular"):
+        sizing.solve([[0j, 0j], [0j, 0j]], [1, 0])
+
+
+# The study's conditions, just either side of each bound
+
+@pytest.mark.parametrize("figure, inside, outside", [
+    ("gp_v", 0.201, 0.199),
+    ("mp_margin_v", 0.151, 0.149),
+    ("idd_ma", 2.79, 2.81),
+    ("av_min_db", 15.51, 15.49),
+    ("s11_max_db", -11.01, -10.99),
+    ("nf_max_db", 4.99, 5.01),
+])
+def test_condition_just_inside_passes_and_just_outside_fails(figure, inside, outside):
+    assert sizing.misses([result("tt_27"), result("ss_m20", **{figure: inside})], 0.1) == []
+    found = sizing.misses([result("tt_27"), result("ss_m20", **{figure: outside})], 0.1)
+    assert len(found) == 1 and "ss_m20" in found[0], found
+
+
+def test_leakage_just_past_the_budget_fails():
+    assert sizing.misses([result("tt_27")], 4.99) == []
+    assert "leakage" in sizing.misses([result("tt_27")], 5.01)[0]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_corner_in_either_order(order):
+    cases = {"a": result("a", av_min_db=16.0, gp_v=0.25), "b": result("b", av_min_db=15.6, gp_v=0.35)}
+    ordered = [cases[name] for name in order]
+    assert sizing.worst(ordered, "av_min_db", highest=False).corner == "b"
+    assert sizing.worst(ordered, "gp_v", highest=False).corner == "a"
+    assert sizing.worst(ordered, "gp_v", highest=True).corner == "b"
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(sizing.SizingError):
+        sizing.worst([], "gp_v", highest=False)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_choose_prefers_fewer_misses_then_margin(order):
+    good = sizing.Outcome(None, [result("tt_27", av_min_db=17)], [], 0.1)
+    better = sizing.Outcome(None, [result("tt_27", av_min_db=18, gp_v=0.4, mp_margin_v=0.5,
+                                          idd_ma=1.5, s11_max_db=-16, nf_max_db=3.5)], [], 0.1)
+    failing = sizing.Outcome(None, [result("tt_27", av_min_db=20)], ["gain"], 0.1)
+    pool = [good, better]
+    pool = [pool[i] for i in order] + [failing]
+    assert sizing.choose(pool) is better
+
+
+def test_choose_of_nothing_raises():
+    with pytest.raises(sizing.SizingError):
+        sizing.choose([])
+
+
+# Kit facts and resistor values
+
+@pytest.fixture(scope="module")
+def limits(root):
+    return corners.load(root=root)
+
+
+def test_passives_follow_the_corner(kit, limits):
+    typical = sizing.passives(corners.by_name(limits, "tt_27"), kit)
+    high = sizing.passives(corners.by_name(limits, "ss_m20"), kit)
+    low = sizing.passives(corners.by_name(limits, "ff_85"), kit)
+    assert typical.sheet == 2000 and high.sheet == 2300 and low.sheet == 1700
+    assert low.camimc < typical.camimc < high.camimc
+
+
+def test_resistor_value_follows_the_model_tc(kit, limits):
+    model = sizing.resmodel.load_body_model(kit)
+    spec = sizing.ResistorSpec(0.69, 20, 1, "series")
+    cold = spec.ohms(replace(sizing.passives(corners.by_name(limits, "tt_m20"), kit)), model)
+    warm = spec.ohms(sizing.passives(corners.by_name(limits, "tt_27"), kit), model)
+    hot = spec.ohms(sizing.passives(corners.by_name(limits, "tt_85"), kit), model)
+    # the second review's case: 70.42 and 54.36 kohm from the model's tc
+    assert cold == pytest.approx(70.42e3, rel=0.01)
+    assert hot == pytest.approx(54.36e3, rel=0.01)
+    assert hot < warm < cold
+
+
+def test_resistor_for_hits_its_target(kit, limits):
+    facts = sizing.passives(corners.by_name(limits, "tt_27"), kit)
+    model = sizing.resmodel.load_body_model(kit)
+    spec = sizing.resistor_for(550, 2.85, 4, "parallel", facts, model)
+    assert spec.ohms(facts, model) == pytest.approx(550, rel=0.01)
+
+
+def test_resistor_too_small_for_the_units_raises(kit, limits):
+    facts = sizing.passives(corners.by_name(limits, "tt_27"), kit)
+    model = sizing.resmodel.load_body_model(kit)
+    with pytest.raises(sizing.SizingError, match="shorter than 0.51"):
+        sizing.resistor_for(50, 0.69, 4, "parallel", facts, model)
+
+
+def test_missing_kit_parameter_file_raises(tmp_path):
+    with pytest.raises(sizing.SizingError, match="the kit has no"):
+        sizing.kit_params(tmp_path / "parameters_res_nom.spice")
+
+
+def test_mim_value_by_hand(kit, limits):
+    facts = sizing.passives(corners.by_name(limits, "tt_27"), kit)
+    # 25 units of 30 x 30 um: 25 (2 fF/um2 900 um2 + 0.19 fF/um 120 um)
+    assert sizing.MimSpec(30, 30, 5, 5).farads(facts) == pytest.approx(45.57e-12, rel=1e-3)
+
+
+def test_frequency_grid_is_ten_megahertz_steps():
+    grid = sizing.frequencies(sizing.BAND)
+    assert len(grid) == 61 and grid[0] == 0.4e9 and math.isclose(grid[-1], 1.0e9)
+
+
+# The hand calculation against the transistor-level study bench
+
+@pytest.fixture(scope="module")
+def typical_point(kit, root, tmp_path_factory):
+    import json
+    from iroprim import devices, ngspice
+    limits = corners.load(root=root)
+    typical = corners.by_name(limits, "tt_27")
+    document = json.loads((root / "design" / "sizes.json").read_text())
+    candidate = sizing.candidate_from(document)
+    tables = devices.characterise(typical, devices.study_devices(),
+                                  tmp_path_factory.mktemp("tables"), kit)
+    model = sizing.resmodel.load_body_model(kit)
+    predicted = sizing.evaluate(candidate, typical, tables, sizing.passives(typical, kit), model)
+    text = ngspice.run(sizing.bench_deck(typical, document, kit, root=root),
+                       tmp_path_factory.mktemp("bench"))
+    return predicted, ngspice.figures(text), document
+
+
+def test_predicted_rin_within_15_percent_of_the_bench(typical_point):
+    predicted, bench, _ = typical_point
+    assert predicted.rin_mid_ohm == pytest.approx(bench["rin_mid_ohm"], rel=0.15)
+
+
+def test_predicted_gain_within_1p5_db_of_the_bench(typical_point):
+    predicted, bench, _ = typical_point
+    assert abs(predicted.av_mid_db - bench["av_mid_db"]) < 1.5
+    assert abs(predicted.av_min_db - bench["av_min_db"]) < 1.5
+
+
+def test_predicted_nf_within_1_db_of_the_bench(typical_point):
+    predicted, bench, _ = typical_point
+    assert abs(predicted.nf_mid_db - bench["nf_mid_db"]) < 1.0
+    assert abs(predicted.nf_max_db - bench["nf_max_db"]) < 1.0
+
+
+def test_predicted_operating_point_matches_the_bench(typical_point):
+    predicted, bench, _ = typical_point
+    assert predicted.gp_v == pytest.approx(bench["gp_v"], abs=0.02)
+    # the bench draws the stage, the sink's current and the ideal reference
+    stage = bench["idd_ma"] - 2 * predicted.iref_ua / 1000
+    assert predicted.stage_ma == pytest.approx(stage, rel=0.05)
+
+
+def test_committed_prediction_is_this_calculation(typical_point):
+    predicted, _, document = typical_point
+    assert document["predicted"]["tt_27"]["av_min_db"] == pytest.approx(predicted.av_min_db, abs=1e-3)
+
+
+def test_sizes_document_without_bias_raises():
+    with pytest.raises(sizing.SizingError, match="lacks"):
+        sizing.candidate_from({"devices": {}, "passives": {}})

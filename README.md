@@ -10,21 +10,33 @@ nfet_01v8_lvt in a deep n-well (forward body bias) and pfet_01v8.
 This release holds the primitives: the multi-finger RF transistor
 (`RFTransistor`) and its rings (`TapRing`, `NwellRing`, `DeepNwell`), the
 matched rows (`InterdigitatedPair`, `CommonCentroidMirror`), and the passive
-arrays (`ResistorArray`, `MimArray`). The rest of the block is listed, item by
-item, in `signoff/pending`.
+arrays (`ResistorArray`, `MimArray`). It also holds the sizing study, whose
+sizes the core's xschem schematic reads (`docs/sizing.md`). The rest of the
+block is listed, item by item, in `signoff/pending`.
 
 ## Two commands
 
 On a fresh machine with the tools below:
 
-    make          # venv, every layout and netlist from source, the typical-corner table
+    make          # venv, every layout and netlist from source, the sizing study, the typical-corner table
     make test     # the tests
 
-`make` creates `.venv` with Python 3.11 and the project installed, writes
-`build/gds/CELL.gds` (Magic) and `build/spice/CELL.spice` (the class's
-subcircuit, written apart from the layout), and prints the primitives' bench
-at tt 27 C on the extracted cells. `make signoff` runs both sign-off
-configurations. CI runs `.ci/run`, which does all of this with an empty HOME.
+`make` creates `.venv` with Python 3.11 and the project installed and then
+runs the steps below. CI runs `.ci/run`, which does all of this with an
+empty HOME, then the tests and both sign-off configurations.
+
+| command | does |
+|---|---|
+| `make build` | `build/gds/CELL.gds` (Magic) and `build/spice/CELL.spice` (the class's subcircuit, written apart from the layout) for every primitive cell |
+| `make netlists` | the core's role symbols and its xschem netlist into `build/` from the committed `design/sizes.json` |
+| `make sizes` | the sizing study into `build/sizes.json`, `build/sizes.spice` and `build/sizing.md`; it prints the 15-corner table. Copy `build/sizes.*` to `design/` to adopt them, then run `python -m iroprim.blocks.lna_core --sizes design/sizes.json --out build` to remake the committed netlist and symbols |
+| `make study` | the core study bench at every corner on the schematic, beside the study's predictions (`build/core_study.txt`) |
+| `make table` | the primitives' bench at tt 27 C on the extracted cells |
+| `make signoff` | both sign-off configurations |
+
+Sign-off's `rebuilt` check holds `design/`, `netlist/lna_core.spice`,
+`benches/core_study.spice` and the role symbols to what the build makes, so
+a change of sizes that is not adopted fails CI.
 
 ## Tools the project needs
 
@@ -132,8 +144,6 @@ run prints them again.
 |---|---|---|
 | rf_nfet_lvt_8x2_l0p15_dnw | 8 x 2 um nfet_01v8_lvt, L 0.15, in deep n-well | 158.00 |
 | rf_pfet_8x2_l0p15 | 8 x 2 um pfet_01v8, L 0.15 | 75.79 |
-| rf_nfet_lvt_40x5_l0p15_dnw | MN at the first sizes: 40 x 5 um, L 0.15, in deep n-well | 424.67 |
-| rf_pfet_80x5_l0p15 | MP at the first sizes: 80 x 5 um, L 0.15 | 481.90 |
 | rf_nfet_lvt_4x1_l0p5 | 4 x 1 um nfet_01v8_lvt, L 0.5, in substrate; gate contacts at both ends | 39.04 |
 | rf_pfet_4x1_l0p25 | 4 x 1 um pfet_01v8, L 0.25 | 55.43 |
 | tap_ring_4x4 | TapRing alone around a 4 x 4 um opening | 25.71 |
@@ -143,18 +153,22 @@ run prints them again.
 | pair_pfet_8x1_l0p3 | pair of 8 x 1 um pfet_01v8 each, L 0.3 (gate contacts at both ends), ABBAABBA | 127.43 |
 | mirror_pfet_1to4_4x2_l0p25 | 1:4 pfet_01v8 mirror, 4 reference fingers of 2 um, L 0.25 | 148.52 |
 | mirror_nfet_lvt_1to2to2_4x1_l0p5 | 1:2:2 nfet_01v8_lvt mirror, 4 reference fingers of 1 um, L 0.5 | 143.61 |
-| mirror_pfet_1to40_2x5_l0p15 | MP with its mirror diode at the first sizes: 2 and 80 fingers of 5 um, L 0.15, one n-well | 537.47 |
 | res_xhigh_0p69_l5_s4 | 4 units of 0.69 x 5 um in series, 60.2 kohm nominal | 96.69 |
 | res_xhigh_0p69_l5_p4 | the same in parallel, 3.76 kohm nominal | 96.69 |
-| res_xhigh_2p85_l2p95_p4 | RF at the first sizes: 4 units of 2.85 x 2.95 um in parallel, 551 ohm nominal | 198.01 |
-| res_xhigh_0p69_l1p54_s2 | RB at the first sizes: 2 units of 0.69 x 1.54 um in series, 10.0 kohm nominal | 48.72 |
 | mim_2x2_10x10 | 2 x 2 units of 10 x 10 um, 0.83 pF nominal | 568.48 |
 | mim_3x3_8x8_dummies | 3 x 3 units of 8 x 8 um inside a ring of 16 dummies, 1.21 pF nominal | 2531.9 |
-| mim_5x5_30x30 | CIN at the first sizes: 5 x 5 units of 30 x 30 um, 45.57 pF nominal | 25875 |
-| mim_3x2_30x27p5 | CCP at the first sizes: 3 x 2 units of 30 x 27.5 um, 10.03 pF nominal | 5637.3 |
+| rf_nfet_lvt_80x5_l0p15_dnw | MN: 80 x 5 um, L 0.15, in deep n-well | 707.48 |
+| rf_pfet_160x5_l0p18 | MP: 160 x 5 um, L 0.18 | 901.23 |
+| res_xhigh_2p85_l2p74_p4 | RF: 4 units of 2.85 x 2.74 um in parallel, 514 ohm nominal (500 ohm by the kit's model at tt 27 C) | 193.48 |
+| res_xhigh_0p69_l1p54_s2 | RB: 2 units of 0.69 x 1.54 um in series, 10.0 kohm nominal | 48.72 |
+| mim_5x5_30x30 | CIN: 5 x 5 units of 30 x 30 um, 45.57 pF nominal | 25875 |
+| mim_3x2_30x27p5 | CCP: 3 x 2 units of 30 x 27.5 um, 10.03 pF nominal | 5637.3 |
+| mirror_pfet_1to80_2x5_l0p18 | MP with its mirror diode in one n-well: 2 and 160 fingers of 5 um, L 0.18, gates joined | 995.2 |
 
-Cells marked first sizes carry the architecture's first sizes (section 1.1)
-until the sizing study writes `design/sizes.json`.
+The last seven cells are the LNA core's devices at the adopted sizes, which
+`iroprim.library` reads from `design/sizes.json`. The mirror joins the
+diode's gate to MP's, where the core keeps them apart through RB. That case
+stands open in `signoff/pending` for the core's layout.
 
 Every cell passes drc and pex. Every cell with a device passes lvs. The three
 lone rings hold no device, and sign-off's lvs refuses an analog cell whose schematic
@@ -177,21 +191,49 @@ the extracted cells with wire resistance (`signoff run signoff/primitives.toml`,
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| stage gm, MN + MP at 2 mA, body bias off | at least 20 mS | 46.3 mS | ss 85 C |
-| MN off | at most 5 uA | 0.034 uA | sf 85 C |
-| MP off | at most 5 uA | 2.63 uA | ff 85 C |
+| stage gm, MN + MP at 2 mA, body bias off | at least 20 mS | 53.8 mS | ss 85 C |
+| MN off | at most 5 uA | 0.069 uA | sf 85 C |
+| MP off | at most 5 uA | 0.041 uA | fs 85 C |
 
-MP at L 0.15 um leaks half the block's power-down budget on its own at ff
-85 C. In the block it sits in series with MN, which cuts that current, but
-the sizing study must still weigh a longer MP (the architecture's second sweep
-used 0.25 um).
+At the first sizes, MP (80 fingers at L 0.15 um) leaked 2.63 uA at ff 85 C.
+The sizing study moved MP to L 0.18 um, where twice the width leaks 0.04 uA.
+
+## Sizing and the core's schematic
+
+`iroprim.sizing` characterises single kit devices at every corner, derives
+the stage's gain, match and noise in its docstring, and compares bias laws,
+MP's length and body bias over the 15 corners. `docs/sizing.md` gives the
+comparison, the chosen sizes, the predicted table and the study bench's
+figures. `xschem/lna_core.sch` draws the core from role symbols
+(`lna_core_mn`, `lna_core_rf`, ...) that `iroprim.blocks.lna_core` writes from
+the library's pin lists, and `netlist/lna_core.spice` carries each role's
+subcircuit from the sizes. `xschem/tb_core_study.sch` is the study bench.
+
+| pin of lna_core | meaning |
+|---|---|
+| vdd, vss | 1.2 V and ground |
+| rfin | RF in, through CIN to x |
+| rfout | MN and MP drains, RF out |
+| vbp | the mirror diode's gate and drain, RB's far end |
+| gp | MP's gate |
+| x | MN's gate, CIN's and CCP's inner plates |
+| vpw | MN's p-well (forward body bias) |
+| vnp | MP's n-well (forward body bias) |
+
+Every res_xhigh_po in the study bench carries the correcting element of
+`iroprim.resmodel`. ngspice 45 gives the kit's res_xhigh_po body neither
+thermal noise nor the model's tc1 and tc2. The element restores both. A deck
+includes it after the kit's parameter files and before its subcircuits,
+because ngspice keeps the first definition of a subcircuit.
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py` |
-| `benches/` | ngspice decks that `signoff` runs on the extracted cells |
+| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/lna_core.py` (the core's roles, symbols and netlist) |
+| `design/` | the adopted sizes, written by the sizing study |
+| `xschem/`, `netlist/` | schematics, role symbols and the core's netlist |
+| `benches/` | ngspice decks: the primitives' bench that `signoff` runs, and the core study bench |
 | `signoff/` | `primitives.toml`, `lna.toml`, the locked limits, `pending` |
 | `tests/` | pytest; inputs the project writes in `tests/cases/`, others in `tests/fixtures/` |
-| `doc/design_review.rst`, `docs/review.md` | the design review's findings and the status of each |
+| `doc/design_review.rst`, `docs/review.md`, `docs/sizing.md` | the design review's findings and the status of each; the sizing study |
