@@ -6,9 +6,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= 2
 
-.PHONY: all build netlists sizes study table test signoff clean
+.PHONY: all build netlists sizes study table check-rings test signoff clean
 
-all: build netlists sizes study table
+all: build netlists sizes study check-rings table
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -30,6 +30,11 @@ sizes: $(PY)
 # The core study bench at every corner on the schematic, beside the study's predictions
 study: netlists
 	$(PY) -m iroprim.sizing --bench design/sizes.json --out build --jobs $(JOBS)
+
+# The ring check on the blocks' layouts (the architecture, section 6); it
+# reads what `make build` wrote and builds nothing itself
+check-rings: $(PY)
+	$(PY) -m iroprim.checks.rings build/gds/lna_core.gds
 
 # The primitives' own bench at the typical corner, on the extracted cells
 table: build

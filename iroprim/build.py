@@ -1,4 +1,4 @@
-"""Build every primitive cell: GDS from Magic, subcircuit from the class.
+"""Build every primitive cell and block: GDS from Magic, subcircuit from the class.
 
     python -m iroprim.build [--out build] [--jobs N] [CELL ...]
 """
@@ -10,7 +10,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .library import primitive_cells
+from .blocks import lna_core
+from .blocks.lna_core_layout import LnaCoreLayout
+from .library import DESIGN_SIZES, primitive_cells
 
 
 def build_cell(cell, out: Path) -> str:
@@ -26,7 +28,7 @@ def main(argv=None) -> int:
     parser.add_argument("--jobs", default=2, type=int)
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    cells = primitive_cells()
+    cells = primitive_cells() + [LnaCoreLayout(lna_core.load_sizes(DESIGN_SIZES))]
     if args.cells:
         unknown = set(args.cells) - {cell.name for cell in cells}
         if unknown:

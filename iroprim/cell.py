@@ -76,7 +76,10 @@ class Primitive:
     """A cell the library draws: params, pins, a subcircuit and Magic Tcl.
 
     Subclasses give ``name``, ``pins()``, ``devices()`` (the subcircuit's
-    body lines) and ``draw(tcl)`` (paint in the current cell).
+    body lines), ``draw(tcl)`` (paint in the current cell) and
+    ``pin_boxes()`` (pin name to layer and box).  A block that places the
+    cell draws it without its labels, so that two instances' pins of one
+    name do not join.
     """
 
     def __init__(self, kit: Kit | None = None):
@@ -99,6 +102,15 @@ class Primitive:
     def draw(self, tcl: Tcl):
         raise NotImplementedError
 
+    def pin_boxes(self) -> dict[str, tuple[str, Box]]:
+        raise NotImplementedError
+
+    def label_pins(self, tcl: Tcl):
+        boxes = self.pin_boxes()
+        for index, pin in enumerate(self.pins()):
+            layer, box = boxes[pin]
+            tcl.pin(pin, layer, box, index)
+
     def spice(self) -> str:
         lines = [f"* {self.name}: {type(self).__name__} " + " ".join(
             f"{key}={value}" for key, value in self.params.items()),
@@ -114,6 +126,7 @@ class Primitive:
         tcl.add(f"cellname rename (UNNAMED) {self.name}")
         tcl.add(f"load {self.name} -silent")
         self.draw(tcl)
+        self.label_pins(tcl)
         tcl.add(f"load {self.name}")
         tcl.add("select top cell")
         tcl.add(f"gds write {self.name}.gds")

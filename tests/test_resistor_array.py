@@ -115,7 +115,7 @@ def test_name(kit, size, name):
 @pytest.mark.parametrize("units, b_top", [(3, True), (4, False)])
 def test_series_b_pin_sits_at_the_chain_end(kit, units, b_top):
     array = series(kit, units=units)
-    b = array.pin_boxes()["b"]
+    b = array.pin_rects()["b"]
     assert (b.y0 > 0) is b_top
     last = array.real_indices()[-1]
     assert b.x0 >= array.pad(last, b_top).x0 and b.x1 <= array.pad(last, b_top).x1

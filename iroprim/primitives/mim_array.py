@@ -319,10 +319,9 @@ class MimArray(Primitive):
         self.draw_unit(tcl)
         self.draw_units(tcl)
         self.draw_wiring(tcl)
-        pin_boxes = {"top": ("m5", self.bar), "bottom": ("m3", self.bottom_pin())}
-        for index, pin in enumerate(self.pins()):
-            layer, box = pin_boxes[pin]
-            tcl.pin(pin, layer, box, index)
+
+    def pin_boxes(self) -> dict[str, tuple[str, Box]]:
+        return {"top": ("m5", self.bar), "bottom": ("m3", self.bottom_pin())}
 
 
 def moved(box: Box, x: float, y: float) -> Box:

@@ -246,7 +246,7 @@ class ResistorArray(Primitive):
         top = self.pad(real[0], True).union(self.pad(real[-1], True))
         return self.outer_strap(bottom, False), self.outer_strap(top, True)
 
-    def pin_boxes(self) -> dict[str, Box]:
+    def pin_rects(self) -> dict[str, Box]:
         ring = self.ring()
         if self.connection == "parallel":
             a, b = self.bars()
@@ -307,8 +307,9 @@ class ResistorArray(Primitive):
         self.draw_units(tcl)
         self.draw_wiring(tcl)
         self.ring().draw_ring(tcl)
-        boxes = self.pin_boxes()
-        for index, pin in enumerate(self.pins()):
-            if pin != "sub":
-                tcl.rect("m1", boxes[pin])
-            tcl.pin(pin, "m1", boxes[pin], index)
+        boxes = self.pin_rects()
+        for pin in ("a", "b"):
+            tcl.rect("m1", boxes[pin])
+
+    def pin_boxes(self) -> dict[str, tuple[str, Box]]:
+        return {pin: ("m1", box) for pin, box in self.pin_rects().items()}

@@ -233,7 +233,3 @@ class RFTransistor(Primitive):
         self.draw_straps(tcl)
         for ring in self.rings():
             ring.draw_ring(tcl)
-        boxes = self.pin_boxes()
-        for index, pin in enumerate(self.pins()):
-            layer, box = boxes[pin]
-            tcl.pin(pin, layer, box, index)

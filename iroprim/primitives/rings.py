@@ -101,7 +101,9 @@ class Ring(Primitive):
 
     def draw(self, tcl: Tcl):
         self.draw_ring(tcl)
-        tcl.pin(self.net, "m1", self.pin_box(), 0)
+
+    def pin_boxes(self) -> dict[str, tuple[str, Box]]:
+        return {self.net: ("m1", self.pin_box())}
 
 
 class TapRing(Ring):

@@ -1,0 +1,137 @@
+"""The core's layout: its connectivity against the xschem netlist, its outer
+box, and the capacitance Magic extracts on x and rfout against a hand
+calculation and against the sizing's device capacitances."""
+
+import json
+import re
+
+import pytest
+
+from iroprim import corners, devices, magic
+from iroprim.blocks import lna_core
+from iroprim.blocks.lna_core_layout import LnaCoreLayout
+from iroprim.checks.extent import gds_extent
+from iroprim.checks.netlist import flatten, read_subcircuits
+
+# Magic's sky130A extraction rules for metal 3 over substrate (sky130A.tech,
+# defaultareacap and defaultperimeter of allm3), aF/um2 and aF/um
+M3_AREA_AF = 12.37
+M3_PERIMETER_AF = 40.99
+CAP = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpna]?)\s*$")
+SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+@pytest.fixture(scope="module")
+def sizes(root):
+    return lna_core.load_sizes(root / "design" / "sizes.json")
+
+
+@pytest.fixture(scope="module")
+def layout(sizes, kit):
+    return LnaCoreLayout(sizes, kit)
+
+
+@pytest.fixture(scope="module")
+def extracted(layout, kit, tmp_path_factory):
+    """Magic's flat extraction with capacitance to substrate, as text."""
+    folder = tmp_path_factory.mktemp("core")
+    gds = layout.build(folder / "gds")
+    script = (magic.load_gds_cell(gds, layout.name) + "select top cell\n"
+              f"flatten {layout.name}_flat\nload {layout.name}_flat\n"
+              "extract all\next2spice cthresh 0\next2spice\n")
+    workdir = magic.run(script, folder / "extract", kit)
+    return gds, (workdir / f"{layout.name}_flat.spice").read_text()
+
+
+def caps_between(text: str) -> dict[frozenset, float]:
+    found: dict[frozenset, float] = {}
+    for line in text.splitlines():
+        match = CAP.match(line.strip())
+        if match:
+            pair = frozenset((match.group(1), match.group(2)))
+            found[pair] = found.get(pair, 0.0) + float(match.group(3)) * SCALE[match.group(4)]
+    if not found:
+        raise ValueError("the extraction holds no capacitor")
+    return found
+
+
+def to_ground(caps: dict[frozenset, float], net: str, others: tuple[str, ...]) -> float:
+    """Capacitance from ``net`` to every AC ground among ``others``."""
+    return sum(value for pair, value in caps.items() if net in pair and pair & set(others))
+
+
+GROUNDS = ("VSUBS", "vss", "vdd", "vpw", "vnp", "0")
+
+
+def test_layout_netlist_matches_the_schematic_device_for_device(layout, root):
+    drawn = flatten(read_subcircuits(layout.spice()), "lna_core")
+    schematic = flatten(read_subcircuits((root / "netlist" / "lna_core.spice").read_text()), "lna_core")
+
+    def key(devices):
+        return sorted((d.model, d.nets, tuple(sorted(d.params.items()))) for d in devices)
+
+    assert key(drawn) == key(schematic)
+
+
+def test_pins_are_labelled_on_metal_inside_the_cell(layout):
+    boxes = layout.pin_boxes()
+    assert sorted(boxes) == sorted(lna_core.PINS)
+    outer = layout.outer
+    for net, (layer, box) in boxes.items():
+        assert layer.startswith("m"), net
+        assert outer.x0 <= box.x0 and box.x1 <= outer.x1 and outer.y0 <= box.y0 and box.y1 <= outer.y1
+
+
+def test_drawn_extent_is_the_outer_box(layout, extracted, kit, tmp_path):
+    gds, _ = extracted
+    drawn = gds_extent(gds, layout.name, tmp_path / "extent", kit)
+    outer = layout.outer
+    for got, want in zip((drawn.x0, drawn.y0, drawn.x1, drawn.y1),
+                         (outer.x0, outer.y0, outer.x1, outer.y1)):
+        assert got == pytest.approx(want, abs=0.5)
+
+
+def test_x_to_ground_is_cins_bottom_plate_by_hand(layout, extracted):
+    # CIN's bottom plate is x: its metal-3 sheet over substrate carries most
+    # of x's capacitance to ground
+    _, text = extracted
+    sheet = layout.roles["cin"].sheet
+    hand = (sheet.width * sheet.height * M3_AREA_AF
+            + 2 * (sheet.width + sheet.height) * M3_PERIMETER_AF) * 1e-18
+    extracted_x = to_ground(caps_between(text), "x", GROUNDS)
+    assert extracted_x == pytest.approx(hand, rel=0.25)
+
+
+def test_wiring_on_x_set_against_the_sizing_input_capacitance(layout, extracted, kit, root, sizes,
+                                                              tmp_path):
+    # The sizing's MN gate capacitance at tt 27 C; the wiring adds a like
+    # amount, and a factor of 2 either way in either figure must show here
+    _, text = extracted
+    typical = corners.by_name(corners.load(root=root), "tt_27")
+    mn = sizes["devices"]["mn"]
+    spec = devices.DeviceSpec("mn_core", mn["device"], mn["l"], sizes["bias"]["vpw"])
+    tables = devices.characterise(typical, [spec], tmp_path, kit)
+    stage_ua = json.loads((root / "design" / "sizes.json").read_text())["predicted"]["tt_27"]["stage_ma"] * 1000
+    width = mn["w"] * mn["fingers"]
+    cgg = devices.interpolate(tables, "mn_core", "cgg", stage_ua / width) * width
+    wiring = to_ground(caps_between(text), "x", GROUNDS)
+    assert 0.5 < wiring / cgg < 2.0
+
+
+def test_rfout_wiring_is_under_twice_the_load(extracted):
+    # rfout's wiring (MP's drain and source combs run side by side) must not
+    # swamp the 200 fF load that the specification's rows are measured with
+    _, text = extracted
+    assert to_ground(caps_between(text), "rfout", GROUNDS) < 2 * 200e-15
+
+
+def test_no_capacitor_in_an_extraction_raises():
+    with pytest.raises(ValueError, match="no capacitor"):
+        caps_between("* empty\n.subckt a b\n.ends\n")
+
+
+def test_sizes_without_a_role_raise(sizes, kit):
+    damaged = json.loads(json.dumps(sizes))
+    del damaged["passives"]["rf"]
+    with pytest.raises(lna_core.SizesError, match="rf"):
+        LnaCoreLayout(damaged, kit)

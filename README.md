@@ -220,6 +220,58 @@ subcircuit from the sizes. `xschem/tb_core_study.sch` is the study bench.
 | vpw | MN's p-well (forward body bias) |
 | vnp | MP's n-well (forward body bias) |
 
+## The core's layout
+
+`iroprim.blocks.lna_core_layout` draws `lna_core` from the role cells at the
+adopted sizes. CIN fills the left of the cell. A column to its right holds
+CCP at the top, MP under it with RB beside its gate, and MN at the bottom
+with RF beside its gate. Nets leave the devices' rings on metal 2 and run on
+metal 3 and 4 between the cells. MN's and MP's drains join on a metal-3
+column with via2 straight onto both drain spines. CIN's top plate (rfin) is
+the metal-5 bar on the cell's left edge. The MiM arrays sit beside the
+devices, not over them, so that no bottom plate couples into a drain. Every
+pin is labelled on metal in the top cell.
+
+Figures of `lna_core`, from `signoff run signoff/lna.toml` and Magic's own
+extraction in `tests/test_core_layout.py` (2026-12-23):
+
+| figure | value | set against |
+|---|---|---|
+| area (bounding box) | 42,643 um2 (272 x 157 um) | stretch row: 40,000 um2 |
+| drc, lvs, pex | pass; 277 devices and 9 ports match | |
+| x to AC ground, wiring | 407 fF | CIN's bottom-plate sheet by hand, 345 fF; MN's Cgg in the sizing, 466 fF |
+| rfout to AC ground, wiring | 365 fF | the 200 fF load; MN's and MP's Cdd in the sizing, 161 and 208 fF |
+| x to rfout, wiring | 14.6 fF | MN's Cgd, about 95 fF |
+
+Extraction adds nearly as much capacitance on x as MN's gate, most of it the
+metal-3 bottom plate of CIN over substrate, and on rfout it adds more than
+the load. Most of rfout's share lies between MP's drain and source combs,
+which run side by side. The sizing study counted neither, so the rows after
+extraction (work item 6) will show the cost in S11 and in gain at 1 GHz.
+
+## The ring check
+
+`make check-rings` (`iroprim.checks.rings`, KLayout Python) reads a block's
+GDS. Every MOS device must lie inside a closed tap ring of its own well
+(p+ for an NMOS, n+ in the n-well for a PMOS), and every deep n-well must be
+closed by an n-well ring with n+ taps, with each nfet_01v8_lvt in p-well
+inside it. A ring is closed when its merged taps leave a hole that holds the
+device. A missing ring, a gap of one tap, an unreadable GDS or a cell with no
+MOS device fails. The check runs on blocks only: the lone rings and passive
+arrays hold no MOS device, and two primitive cells put an NMOS in plain
+substrate on purpose.
+
+The specification's planted faults that the layout can take stand as
+`[[fault]]` entries, each a patch whose first lines say it is a deliberate
+test bug:
+
+| fault | patch on | must fail | sign-off |
+|---|---|---|---|
+| p-well tap ring missing round MN | the core's layout generator | `make check-rings` | caught |
+| MN's deep n-well without its n-well ring | the core's layout generator | `make check-rings` | caught |
+| feedback resistor opened in layout | the core's layout generator | lvs of lna_core | caught |
+| one guard-ring spacing cut to 0.1 um | TapRing | drc of tap_ring_4x4 | caught (difftap.3) |
+
 Every res_xhigh_po in the study bench carries the correcting element of
 `iroprim.resmodel`. ngspice 45 gives the kit's res_xhigh_po body neither
 thermal noise nor the model's tc1 and tc2. The element restores both. A deck

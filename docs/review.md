@@ -20,7 +20,7 @@ and fixes are in the design review document, section Results.
 | DR-8 | tests of the wake measure with late settling, a final value 0.3 dB off, and garbled input (item 7) | open, not built |
 | DR-9 | bench times measured on the first extracted block (item 7), and sign-off times in a 2-core CI log | open; the 2-core CI frame exists (item 1), the benches do not |
 | DR-10 | as DR-9 | open; the 2-core CI frame exists (item 1), the benches do not |
-| DR-11 | each fault landing with its part (items 4, 6 and 7), and the faults line of the CI timing | open, not built |
+| DR-11 | each fault landing with its part (items 4, 6 and 7), and the faults line of the CI timing | open; the ring faults, the feedback-resistor fault and the spacing fault have landed with the core's layout and TapRing, and each rebuilds only its cell: the three core faults took 8.8 s together on 8 cores and the spacing fault 42 s (its drc reruns the primitive library); the finger and precharge faults are not built |
 | DR-12 | each work item landing with its result checked in CI | open; item 1 landed with CI green |
 | R2-1 | wake bench short-sleep case, pd high for short times down to the one-shot's reset time, at both ends of its RC (item 7) | open, not built |
 | R2-2 | sizing study's gp and the reference sink's margin at every corner, with a test failing under the bound (item 2), and the bias cell's operating point at 15 corners (item 5) | study part met: gp at least 0.298 V (sf -20 C) with 0.4 V of body bias on MP's n-well, 0.303 V on the study bench with a transistor-level sink; tests/test_sizing.py fails gp at 0.199 V; the bias cell is not built |
