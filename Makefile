@@ -6,9 +6,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= 2
 
-.PHONY: all build netlists sizes study table check-rings test signoff clean
+.PHONY: all build netlists sizes study bias-study table check-rings test signoff clean
 
-all: build netlists sizes study check-rings table
+all: build netlists sizes study bias-study check-rings table
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -22,6 +22,7 @@ build: $(PY)
 # The core's schematic netlist and role symbols from the committed design/sizes.json
 netlists: $(PY)
 	$(PY) -m iroprim.blocks.lna_core --sizes design/sizes.json --out build --scratch
+	$(PY) -m iroprim.blocks.lna_bias --out build --scratch
 
 # The sizing study into build/; copy build/sizes.* to design/ to adopt
 sizes: $(PY)
@@ -35,6 +36,11 @@ study: netlists
 # reads what `make build` wrote and builds nothing itself
 check-rings: $(PY)
 	$(PY) -m iroprim.checks.rings build/gds/lna_core.gds
+	$(PY) -m iroprim.checks.rings build/gds/lna_bias.gds
+
+# The bias cell's study bench at every corner, on the schematics
+bias-study: netlists
+	$(PY) -m iroprim.blocks.lna_bias --study --out build --jobs $(JOBS)
 
 # The primitives' own bench at the typical corner, on the extracted cells
 table: build

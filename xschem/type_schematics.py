@@ -1,4 +1,4 @@
-"""Types out xschem/lna_core.sch and xschem/tb_core_study.sch, net labels on every pin.
+"""Types out the core's and the bias cell's schematics and study benches, net labels on every pin.
 
     .venv/bin/python xschem/type_schematics.py
 """
@@ -8,7 +8,7 @@ from __future__ import annotations
 import argparse
 from pathlib import Path
 
-from iroprim.blocks import lna_core
+from iroprim.blocks import lna_bias, lna_core, schematic
 
 HERE = Path(__file__).resolve().parent
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
@@ -182,6 +182,148 @@ def bench() -> Drawing:
     return drawing
 
 
+# The bias cell: each role's place; its nets are lna_bias.NETS
+BIAS = {
+    "pmir": (-480, -300), "swp": (-160, -300), "swf": (160, -300), "invp": (480, -300),
+    "md": (-480, -100), "pbb": (-160, -100), "su2": (160, -100), "rref": (480, -100),
+    "nmir": (-480, 100), "m2": (-160, 100), "m3": (160, 100), "su13": (480, 100),
+    "nbb": (-480, 300), "swn": (-160, 300), "swf2": (160, 300), "invn": (480, 300),
+    "cc": (800, -100),
+}
+BIAS_PIN_KINDS = {"pd": "ipin", "fbb_en": "ipin", "vbp": "opin", "gp": "opin", "vpw": "opin",
+                  "vnp": "opin"}
+
+
+def bias_cell(cells) -> Drawing:
+    drawing = Drawing()
+    drawing.text(-840, -460, f"lna_bias: threshold reference, mirrors, body bias, power-down ({NOTE})")
+    if set(BIAS) != set(cells) or set(lna_bias.NETS) != set(cells):
+        raise SystemExit(f"the drawing's roles {sorted(BIAS)} are not {sorted(cells)}")
+    for role, cell in cells.items():
+        x, y = BIAS[role]
+        nets = lna_bias.NETS[role]
+        pins = cell.pins()
+        if len(nets) != len(pins):
+            raise SystemExit(f"{role}: {len(nets)} nets for pins {pins}")
+        drawing.place(f"{cell.name}.sym", x, y, name=f"x{role}")
+        by_pin = dict(zip(pins, nets))
+        for pin, dx, dy in schematic.pin_places(pins):
+            drawing.label(x + dx, y + dy, by_pin[pin], right=dx > 0)
+    for index, pin in enumerate(lna_bias.PINS):
+        kind = BIAS_PIN_KINDS.get(pin, "iopin")
+        drawing.place(f"{kind}.sym", -840, -380 + index * 40, name=f"p{index + 1}", lab=pin)
+    return drawing
+
+
+BIAS_CONTROL = r"""* Without CC the trapezoidal rule took the ramp to gp = -14 V in one step,
+* and ngspice said nothing.  With CC both rules print the same figures at
+* tt_27 and sf_m20; Gear's stays, as it damps such a step rather than rings.
+.option method=gear
+.control
+set num_threads=1
+
+* supply ramp: the op at t=0 has vdd at 0 V, so the reference must start by itself
+tran 50n 60u
+let isup = -(i(vdd) + i(vpd) + i(vfbb))
+meas tran start_idd avg isup from=55u to=60u
+meas tran start_gp find v(gp) at=60u
+meas tran start_vpw find v(vpw) at=60u
+meas tran start_vnp find v(vnp) at=60u
+meas tran start_a find v(xbias.a) at=60u
+meas tran start_a_top max v(xbias.a) from=55u to=60u
+meas tran start_a_bottom min v(xbias.a) from=55u to=60u
+let start_idd_ma = start_idd * 1e3
+let start_gp_v = start_gp
+let start_vpw_v = start_vpw
+let start_vnp_v = start_vnp
+let start_a_v = start_a
+let start_a_pp_v = start_a_top - start_a_bottom
+echo "start_idd_ma = $&start_idd_ma"
+echo "start_gp_v = $&start_gp_v"
+echo "start_vpw_v = $&start_vpw_v"
+echo "start_vnp_v = $&start_vnp_v"
+echo "start_a_v = $&start_a_v"
+echo "start_a_pp_v = $&start_a_pp_v"
+echo "plot_start = $curplot"
+
+* A stale plot has been read after alterparam: each state runs a fresh op
+* after reset and prints its plot's name, which the runner holds distinct.
+
+* awake, fbb_en high
+alterparam pdv=0
+alterparam fbbv=vdd
+reset
+op
+let idd_ma = -(i(vdd) + i(vpd) + i(vfbb)) * 1e3
+let vpw_v = v(vpw)
+let vnp_v = v(vnp)
+let gp_v = v(gp)
+let out_v = v(rfout)
+* the sink's current, drawn through the mirror diode MD alone
+let sink_ua = (@m.xbias.xmd.xm1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmd.xm2.msky130_fd_pr__pfet_01v8[id]) * 1e6
+echo "idd_ma = $&idd_ma"
+echo "sink_ua = $&sink_ua"
+echo "vpw_v = $&vpw_v"
+echo "vnp_v = $&vnp_v"
+echo "gp_v = $&gp_v"
+echo "out_v = $&out_v"
+echo "plot_awake = $curplot"
+
+* awake, fbb_en low
+alterparam fbbv=0
+reset
+op
+let idd_nofbb_ma = -(i(vdd) + i(vpd) + i(vfbb)) * 1e3
+let vpw_nofbb_v = v(vpw)
+let vnp_nofbb_v = v(vnp)
+echo "idd_nofbb_ma = $&idd_nofbb_ma"
+echo "vpw_nofbb_v = $&vpw_nofbb_v"
+echo "vnp_nofbb_v = $&vnp_nofbb_v"
+echo "plot_nofbb = $curplot"
+
+* powered down, fbb_en high
+alterparam fbbv=vdd
+alterparam pdv=vdd
+reset
+op
+let ipd_ua = -(i(vdd) + i(vpd) + i(vfbb)) * 1e6
+echo "ipd_ua = $&ipd_ua"
+echo "plot_pd = $curplot"
+.endc"""
+
+
+def bias_cells_line() -> str:
+    return "\n".join([
+        "* logic levels of pd and fbb_en: 0 V or vdd",
+        ".param pdv=0 fbbv=vdd",
+        f"xbias vdd 0 {' '.join(lna_bias.PINS[2:])} {lna_bias.CELL}",
+        f"xcore vdd 0 rfin rfout vbp gp x vpw vnp {lna_core.CELL}"])
+
+
+def bias_bench() -> Drawing:
+    drawing = Drawing()
+    drawing.text(-760, -460, f"tb_bias_study: lna_bias driving lna_core at one corner ({NOTE})")
+
+    # supply and logic inputs, ramped from 0 V in the transient
+    drawing.two_pin("vsource.sym", -720, -280, "vdd", "0", name="Vdd",
+                    value="dc {vdd} pwl(0 0 10u {vdd})")
+    drawing.two_pin("vsource.sym", -600, -280, "pd", "0", name="Vpd", value="{pdv}")
+    drawing.two_pin("vsource.sym", -480, -280, "fbb_en", "0", name="Vfbb",
+                    value="dc {fbbv} pwl(0 0 10u {fbbv})")
+    drawing.text(-720, -220, "op takes each dc value, the transient its pwl from 0 V", 0.2)
+
+    # port and load, as in tb_core_study
+    drawing.two_pin("vsource.sym", -120, 40, "src", "0", name="Vsrc", value="dc 0 ac 1")
+    drawing.two_pin("res.sym", -120, -100, "src", "rfin", name="Rsrc",
+                    value=f"50 temp={SOURCE_TEMP}", m=1)
+    drawing.two_pin("capa.sym", 80, -100, "rfout", "0", name="CL", value="200f", m=1)
+
+    drawing.place("code_shown.sym", -120, 160, name="cells", only_toplevel="false",
+                  value=bias_cells_line())
+    drawing.place("code.sym", 200, -300, name="study", only_toplevel="false", value=BIAS_CONTROL)
+    return drawing
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="xschem/type_schematics.py")
     parser.add_argument("--sizes", default=HERE.parent / "tests" / "cases" / "sizes_first.json",
@@ -190,6 +332,8 @@ def main(argv=None) -> int:
     cells = lna_core.role_cells(lna_core.load_sizes(args.sizes))
     core(cells).write(HERE / lna_core.SCHEMATIC)
     bench().write(HERE / lna_core.BENCH)
+    bias_cell(lna_bias.role_cells()).write(HERE / lna_bias.SCHEMATIC)
+    bias_bench().write(HERE / lna_bias.BENCH)
     return 0
 
 

@@ -9,9 +9,6 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,6 +17,9 @@ from ..cell import Primitive, fmt
 from ..primitives.mim_array import MimArray
 from ..primitives.resistor_array import ResistorArray
 from ..primitives.rf_transistor import RFTransistor
+from . import schematic
+from .schematic import (Netlist, XschemError, clean, escape, label, pin_places, rcfile,  # noqa: F401
+                        role_symbol, run_xschem, symbol, write_symbols)
 
 PINS = ("vdd", "vss", "rfin", "rfout", "vbp", "gp", "x", "vpw", "vnp")
 ROLES = ("mn", "mp", "rf", "rb", "cin", "ccp")
@@ -43,20 +43,10 @@ BENCH_DEVICES = ("sink", "diode")
 SCHEMATIC = "lna_core.sch"
 BENCH = "tb_core_study.sch"
 BENCH_NETLIST = "core_study.spice"
-XSCHEM_TIMEOUT_S = 60
-
-# Symbol drawing, xschem units
-PIN_PITCH = 20
-BODY_HALF_WIDTH = 40
-PIN_REACH = 20
 
 
 class SizesError(ValueError):
     """A sizes file or dict that lacks or garbles a number the core needs."""
-
-
-class XschemError(RuntimeError):
-    pass
 
 
 # Sizes
@@ -162,192 +152,23 @@ def study_params(sizes: dict, corner: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-# xschem symbols
-
-def escape(text: str) -> str:
-    """A double-quoted attribute value inside an xschem property block."""
-    quoted = text.replace("\\", "\\\\").replace('"', '\\"')
-    return quoted.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
-
-
-def escape_text(text: str) -> str:
-    """Text of a T line, inside its braces."""
-    return text.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
-
-
-def pin_places(pins: list[str]) -> list[tuple[str, int, int]]:
-    """(pin, x, y) of each pin end: the first half down the left side, the rest down the right."""
-    left = pins[:(len(pins) + 1) // 2]
-    right = pins[len(left):]
-    reach = BODY_HALF_WIDTH + PIN_REACH
-    places = []
-    for side, column in ((-1, left), (1, right)):
-        top = -(len(column) - 1) * PIN_PITCH // 2
-        for index, pin in enumerate(column):
-            places.append((pin, side * reach, top + index * PIN_PITCH))
-    return places
-
-
-def symbol(name: str, pins: list[str], spice: str | None, note: str) -> str:
-    """xschem symbol text: a box, ``pins`` on its sides, emitting ``name`` as the subcircuit.
-
-    With ``spice`` the symbol carries that subcircuit (spice_sym_def), so a
-    netlist of any schematic that places it defines it too.
-    """
-    rows = (len(pins) + 1) // 2
-    half_height = rows * PIN_PITCH // 2 + 10
-    body = BODY_HALF_WIDTH
-    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {type=subcircuit",
-             f'format="@name @pinlist {name}"', 'template="name=x1"']
-    if spice is not None:
-        lines.append(f'spice_sym_def="{escape(spice.rstrip(chr(10)))}"')
-    lines += ["}", "V {}", "S {}", "E {}"]
-    lines += [f"L 4 {-body} {-half_height} {body} {-half_height} {{}}",
-              f"L 4 {-body} {half_height} {body} {half_height} {{}}",
-              f"L 4 {-body} {-half_height} {-body} {half_height} {{}}",
-              f"L 4 {body} {-half_height} {body} {half_height} {{}}"]
-    for pin, x, y in pin_places(pins):
-        edge = body if x > 0 else -body
-        lines.append(f"L 4 {edge} {y} {x} {y} {{}}")
-    for pin, x, y in pin_places(pins):
-        lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={pin} dir=inout}}")
-    for pin, x, y in pin_places(pins):
-        if x < 0:
-            lines.append(f"T {{{pin}}} {-body + 5} {y - 6} 0 0 0.2 0.2 {{}}")
-        else:
-            lines.append(f"T {{{pin}}} {body - 5} {y - 6} 0 1 0.2 0.2 {{}}")
-    lines.append(f"T {{@name}} {-body} {-half_height - 25} 0 0 0.2 0.2 {{}}")
-    lines.append(f"T {{{name}}} {-body} {half_height + 5} 0 0 0.2 0.2 {{}}")
-    lines.append(f"T {{{escape_text(note)}}} {-body} {half_height + 25} 0 0 0.1 0.1 {{layer=8}}")
-    return "\n".join(lines) + "\n"
-
-
-def role_symbol(cell: Primitive, note: str) -> str:
-    return symbol(cell.name, list(cell.pins()), cell.spice(), note)
-
-
-def write_symbols(cells: dict[str, Primitive], folder: Path, note: str) -> list[Path]:
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for role in ROLES:
-        path = folder / f"{cells[role].name}.sym"
-        path.write_text(role_symbol(cells[role], note))
-        written.append(path)
-    return written
-
-
 # Netlisting
 
-def rcfile(kit) -> Path:
-    return kit.root / kit.name / "libs.tech" / "xschem" / "xschemrc"
-
-
-def run_xschem(schematic: Path, out_dir: Path, name: str, kit, subckt: bool,
-               home: Path, xschem: str = "xschem") -> str:
-    """xschem's SPICE netlist of ``schematic``, as text.
-
-    The schematic's own folder goes on the symbol path.  xschem runs with
-    ``home`` as HOME, so no user's xschemrc reaches the netlist.
-    """
-    exe = shutil.which(xschem)
-    if exe is None:
-        raise XschemError(f"xschem not found on PATH ({xschem})")
-    rc = rcfile(kit)
-    if not rc.is_file():
-        raise XschemError(f"the kit has no xschemrc at {rc}")
-    schematic = Path(schematic).resolve()
-    if not schematic.is_file():
-        raise XschemError(f"no schematic {schematic}")
-    out_dir = Path(out_dir).resolve()
-    out_dir.mkdir(parents=True, exist_ok=True)
-    target = out_dir / name
-    target.unlink(missing_ok=True)
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    setup = (f"set undo_type memory; set top_is_subckt {int(subckt)}; "
-             f"append XSCHEM_LIBRARY_PATH {{:{schematic.parent}}}")
-    env = {"PATH": os.environ.get("PATH", ""), "HOME": str(home.resolve()),
-           "PDK_ROOT": str(kit.root), "PDK": kit.name}
-    command = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", setup,
-               "-o", str(out_dir), "-N", name, str(schematic)]
-    try:
-        done = subprocess.run(command, cwd=out_dir, stdin=subprocess.DEVNULL, capture_output=True,
-                              text=True, timeout=XSCHEM_TIMEOUT_S, env=env)
-    except subprocess.TimeoutExpired as exc:
-        raise XschemError(f"xschem timed out after {XSCHEM_TIMEOUT_S} s on {schematic.name}") from exc
-    log = schematic.parent / f"{Path(name).stem}.xschem.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise XschemError(f"xschem exited with {done.returncode} on {schematic.name}, see {log}")
-    if not target.is_file():
-        raise XschemError(f"xschem wrote no {target}, see {log}")
-    text = target.read_text()
-    if "IS MISSING" in text:
-        raise XschemError(f"{target} names a missing symbol")
-    return text
-
-
-def clean(text: str, first_lines: list[str]) -> str:
-    """The netlist with xschem's path comments dropped and ``first_lines`` on top."""
-    kept = [line for line in text.splitlines()
-            if not line.startswith(("** sch_path:", "** sym_path:"))]
-    while kept and not kept[0].strip():
-        kept.pop(0)
-    return "\n".join(first_lines + kept) + "\n"
-
-
-def label(path: Path, root: Path) -> str:
-    path = Path(path)
-    try:
-        return path.resolve().relative_to(root.resolve()).as_posix()
-    except ValueError:
-        return path.name
-
-
 def build(sizes_path: Path, out: Path, root: Path, adopt: bool, kit=None) -> dict[str, Path]:
-    """Symbols, the core's netlist and the study bench; returns what was written.
-
-    xschem reads a copy of the schematics beside the freshly written
-    symbols under ``out/xschem``.  With ``adopt`` the symbols and both
-    netlists are also written to the project's xschem/, netlist/ and benches/.
-    """
+    """Symbols, the core's netlist and the study bench; returns what was written
+    (see schematic.build)."""
     kit = kit or k.load()
-    root, out = Path(root), Path(out)
-    sources = root / "xschem"
     cells = role_cells(load_sizes(sizes_path), kit)
-    sizes_label = label(sizes_path, root)
+    sizes_label = label(sizes_path, Path(root))
     note = f"generated by {COMMAND} --sizes {sizes_label}"
-
-    stage = out / "xschem"
-    if stage.exists():
-        shutil.rmtree(stage)
-    stage.mkdir(parents=True)
-    write_symbols(cells, stage, note)
-    for name in (SCHEMATIC, BENCH):
-        if not (sources / name).is_file():
-            raise XschemError(f"no schematic {sources / name}")
-        shutil.copyfile(sources / name, stage / name)
-    home = stage / "home"
-
-    core = run_xschem(stage / SCHEMATIC, out / "netlist", f"{CELL}.spice", kit, True, home)
-    core = clean(core, [f"* {CELL}: netlisted from xschem/{SCHEMATIC} by {COMMAND} "
-                        f"--sizes {sizes_label}"])
-    bench = run_xschem(stage / BENCH, out / "benches", BENCH_NETLIST, kit, False, home)
-    bench = clean(bench, ["* LNA core study bench: operating point, gain, match and noise of lna_core",
-                          f"* netlisted from xschem/{BENCH} by {COMMAND}"])
-    written = {"netlist": out / "netlist" / f"{CELL}.spice",
-               "bench": out / "benches" / BENCH_NETLIST}
-    written["netlist"].write_text(core)
-    written["bench"].write_text(bench)
-
-    if adopt:
-        write_symbols(cells, sources, note)
-        for key, folder in (("netlist", "netlist"), ("bench", "benches")):
-            target = root / folder / written[key].name
-            target.parent.mkdir(parents=True, exist_ok=True)
-            target.write_text(written[key].read_text())
-            written[f"adopted_{key}"] = target
-    return written
+    netlists = [
+        Netlist("netlist", SCHEMATIC, "netlist", f"{CELL}.spice", True,
+                (f"* {CELL}: netlisted from xschem/{SCHEMATIC} by {COMMAND} --sizes {sizes_label}",)),
+        Netlist("bench", BENCH, "benches", BENCH_NETLIST, False,
+                ("* LNA core study bench: operating point, gain, match and noise of lna_core",
+                 f"* netlisted from xschem/{BENCH} by {COMMAND}")),
+    ]
+    return schematic.build(cells, CELL, netlists, note, out, root, adopt, kit)
 
 
 def main(argv=None) -> int:

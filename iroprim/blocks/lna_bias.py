@@ -1,0 +1,383 @@
+"""The LNA's bias cell as the library's primitives, by role.
+
+A threshold reference sets I = Vgs(M1)/R: P1 feeds R at node a, which is
+M1's gate, P2 feeds M1's drain b, and M2 turns b back into the current of
+the master diode P0.  CC on b is the loop's dominant pole.  The sink, four
+times M1 and on M1's gate, pulls the core's reference current out of the
+mirror diode MD (body vnp), whose gate vbp reaches MP through RB in the
+core.  A start-up pair holds pg down while a is low.  The body-bias
+generators are diodes fed from the reference: an nfet_01v8_lvt in a p-well
+of its own for vpw, a pfet_01v8 in its own n-well for vnp.  pd high pulls
+pg, vbp, gp and vnp to vdd and a, b, sn and vpw to vss; fbb_en low pulls
+vnp to vdd and vpw to vss.
+
+    python -m iroprim.blocks.lna_bias [--out build] [--scratch]
+    python -m iroprim.blocks.lna_bias --study [--jobs N] [--out build]
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import corners as corner_files
+from .. import kit as k
+from .. import ngspice, resmodel
+from ..cell import Primitive
+from ..checks.netlist import NetlistError, read_subcircuits
+from ..primitives.matched import CommonCentroidMirror, InterdigitatedPair
+from ..primitives.mim_array import MimArray
+from ..primitives.resistor_array import ResistorArray
+from ..primitives.rf_transistor import RFTransistor
+from . import schematic
+from .lna_core import SizesError, load_sizes
+from .schematic import Netlist, XschemError
+
+CELL = "lna_bias"
+PINS = ("vdd", "vss", "pd", "fbb_en", "vbp", "gp", "vpw", "vnp")
+COMMAND = "python -m iroprim.blocks.lna_bias"
+SCHEMATIC = "lna_bias.sch"
+BENCH = "tb_bias_study.sch"
+BENCH_NETLIST = "bias_study.spice"
+
+# The reference's resistor: I(M1) = 5 uA at tt 27 C, so that the sink draws
+# the sizing's 20 uA (docs/bias.md)
+RREF = dict(width=0.69, length=11.47, units=3, connection="series")
+
+
+def role_cells(kit=None) -> dict[str, Primitive]:
+    """Each role as a primitive named ``lna_bias_<role>``."""
+    kit = kit or k.load()
+
+    def named(role):
+        return f"{CELL}_{role}"
+
+    n, p = k.NFET_LVT, k.PFET
+    return {
+        # P0 (diode, pg), P1 (a), P2 (b), P3 (vpw)
+        "pmir": CommonCentroidMirror(p, 2.5, 0.18, ratios=(1, 1, 1, 1), reference_units=2,
+                                     name=named("pmir"), kit=kit),
+        # M1 (b) and the core's sink (vbp), four times M1
+        "nmir": CommonCentroidMirror(n, 2.5, 0.5, ratios=(1, 4), reference_units=1, deep_nwell=True,
+                                     name=named("nmir"), kit=kit),
+        "m2": RFTransistor(n, 2.5, 0.5, 2, deep_nwell=True, name=named("m2"), kit=kit),
+        "m3": RFTransistor(n, 2.5, 0.5, 2, deep_nwell=True, name=named("m3"), kit=kit),
+        "rref": ResistorArray(name=named("rref"), kit=kit, **RREF),
+        # Without CC the loop a-b-pg oscillates: a swung by 0.8-1 V at 13
+        # corners (30 ns period at tt 27 C) and the other two runs broke down.
+        # 1.2 pF still rang at ss -20 C; 3.6 pF settles in three swings there.
+        "cc": MimArray(30.0, 30.0, 1, 2, name=named("cc"), kit=kit),
+        "su2": RFTransistor(p, 0.42, 4.0, 2, name=named("su2"), kit=kit),
+        # SU1 (gate sn, drain pg) and SU3 (gate a, drain sn)
+        "su13": InterdigitatedPair(n, 0.42, 0.5, units=2, deep_nwell=True, name=named("su13"), kit=kit),
+        "pbb": RFTransistor(p, 2.5, 1.0, 2, name=named("pbb"), kit=kit),
+        "nbb": RFTransistor(n, 5.0, 1.0, 2, deep_nwell=True, name=named("nbb"), kit=kit),
+        "md": RFTransistor(p, 5.0, 0.18, 2, name=named("md"), kit=kit),
+        # pull-ups on pdb: pg, vbp, gp, vnp
+        "swp": CommonCentroidMirror(p, 1.0, 0.15, ratios=(1, 1, 1, 1), reference_units=2,
+                                    name=named("swp"), kit=kit),
+        "swf": RFTransistor(p, 1.0, 0.15, 2, name=named("swf"), kit=kit),
+        # pull-downs on pd: a, b, vpw, sn
+        "swn": CommonCentroidMirror(n, 1.0, 0.15, ratios=(1, 1, 1, 1), reference_units=2,
+                                    deep_nwell=True, name=named("swn"), kit=kit),
+        "swf2": RFTransistor(n, 1.0, 0.15, 2, deep_nwell=True, name=named("swf2"), kit=kit),
+        # inverters pd -> pdb (a) and fbb_en -> fbb_enb (b)
+        "invn": InterdigitatedPair(n, 0.5, 0.15, units=2, deep_nwell=True, name=named("invn"), kit=kit),
+        "invp": InterdigitatedPair(p, 1.0, 0.15, units=2, name=named("invp"), kit=kit),
+    }
+
+
+# Each role's nets in its cell's pin order
+NETS = {
+    "pmir": ["pg", "a", "b", "vpw", "pg", "vdd", "vdd", "vss"],
+    "nmir": ["b", "vbp", "a", "vss", "vss", "vdd", "vss"],
+    "m2": ["pg", "b", "vss", "vss", "vdd", "vss"],
+    "m3": ["vnp", "a", "vss", "vss", "vdd", "vss"],
+    "rref": ["a", "vss", "vss"],
+    "cc": ["b", "vss"],
+    "su2": ["sn", "a", "pdb", "vdd", "vss"],
+    "su13": ["pg", "sn", "sn", "a", "vss", "vss", "vdd", "vss"],
+    "pbb": ["vnp", "vnp", "vdd", "vnp", "vss"],
+    "nbb": ["vpw", "vpw", "vss", "vpw", "vdd", "vss"],
+    "md": ["vbp", "vbp", "vdd", "vnp", "vss"],
+    "swp": ["pg", "vbp", "gp", "vnp", "pdb", "vdd", "vdd", "vss"],
+    "swf": ["vnp", "fbb_en", "vdd", "vdd", "vss"],
+    "swn": ["a", "b", "vpw", "sn", "pd", "vss", "vss", "vdd", "vss"],
+    "swf2": ["vpw", "fbb_enb", "vss", "vss", "vdd", "vss"],
+    "invn": ["pdb", "fbb_enb", "pd", "fbb_en", "vss", "vss", "vdd", "vss"],
+    "invp": ["pdb", "fbb_enb", "pd", "fbb_en", "vdd", "vdd", "vss"],
+}
+
+
+def netlist(kit=None) -> str:
+    """The cell's SPICE netlist as the library writes it: each role's
+    subcircuit, then ``lna_bias`` placing them."""
+    cells = role_cells(kit)
+    text = "".join(cell.spice() for cell in cells.values())
+    lines = [f".subckt {CELL} {' '.join(PINS)}"]
+    for role, cell in cells.items():
+        nets = NETS[role]
+        if len(nets) != len(cell.pins()):
+            raise ValueError(f"{role}: {len(nets)} nets for pins {cell.pins()}")
+        lines.append(f"x{role} {' '.join(nets)} {cell.name}")
+    lines.append(".ends")
+    return text + "\n".join(lines) + "\n"
+
+
+# Schematic and netlists
+
+def build(out: Path, root: Path, adopt: bool, kit=None) -> dict[str, Path]:
+    """Role symbols, the cell's netlist and the study bench; returns what was
+    written (see schematic.build)."""
+    kit = kit or k.load()
+    netlists = [
+        Netlist("netlist", SCHEMATIC, "netlist", f"{CELL}.spice", True,
+                (f"* {CELL}: netlisted from xschem/{SCHEMATIC} by {COMMAND}",)),
+        Netlist("bench", BENCH, "benches", BENCH_NETLIST, False,
+                ("* LNA bias study bench: start-up, operating points and power-down of lna_bias "
+                 "driving lna_core",
+                 f"* netlisted from xschem/{BENCH} by {COMMAND}")),
+    ]
+    written = schematic.build(role_cells(kit), CELL, netlists, f"generated by {COMMAND}",
+                              out, root, adopt, kit)
+    try:
+        ports = read_subcircuits(written["netlist"].read_text())[CELL].ports
+    except (NetlistError, KeyError) as exc:
+        raise XschemError(f"{written['netlist']} holds no readable .subckt {CELL}: {exc}") from exc
+    if ports != list(PINS):
+        raise XschemError(f"{written['netlist']}: {CELL} has pins {ports}, not {list(PINS)}")
+    return written
+
+
+# Study bench
+
+STUDY_BENCH = Path("benches") / BENCH_NETLIST
+CORE_NETLIST = Path("netlist/lna_core.spice")
+BIAS_NETLIST = Path("netlist") / f"{CELL}.spice"
+FIGURES = ("start_idd_ma", "start_gp_v", "start_vpw_v", "start_vnp_v", "start_a_v",
+           "start_a_pp_v", "idd_ma", "sink_ua", "vpw_v", "vnp_v", "gp_v", "out_v",
+           "idd_nofbb_ma", "vpw_nofbb_v", "vnp_nofbb_v", "ipd_ua")
+STATES = ("start", "awake", "nofbb", "pd")
+PLOT = re.compile(r"^plot_(\w+) = (\S+)\s*$", re.M)
+
+# Start-up: the supply ramp must end near the awake op
+START_CURRENT_FRACTION = 0.5
+START_A_MIN_V = 0.3
+# Settled: node a's swing over the ramp's last 5 us.  Without CC, a swung
+# by 0.8-1 V at a 30 ns period, so its value at 60 us alone could fall on
+# either side of the start-up bound.
+SETTLED_MAX_V = 0.01
+# fbb_en low must move vpw and vnp to their rails by at least this
+FBB_SWING_MIN_V = 0.1
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def started(found: dict[str, float]) -> bool:
+    """The reference started: the ramp's supply current is at least half the
+    awake op's, and node a is over 0.3 V."""
+    start_idd, idd, a = ngspice.need(found, "start_idd_ma", "idd_ma", "start_a_v")
+    for name, value in (("start_idd_ma", start_idd), ("idd_ma", idd), ("start_a_v", a)):
+        if not math.isfinite(value):
+            raise StudyError(f"{name} is {value}")
+    return start_idd >= START_CURRENT_FRACTION * idd and a > START_A_MIN_V
+
+
+def settled(found: dict[str, float]) -> bool:
+    """Node a swung by less than 10 mV over the ramp's last 5 us."""
+    swing, = ngspice.need(found, "start_a_pp_v")
+    if not math.isfinite(swing):
+        raise StudyError(f"start_a_pp_v is {swing}")
+    return swing < SETTLED_MAX_V
+
+
+def judge(text: str, vdd: float) -> dict:
+    """The figures of one run, checked; ``started`` and ``settled`` added.
+
+    Raises StudyError for a missing or non-finite figure, a state whose op
+    made no plot of its own, or states that read alike.
+    """
+    try:
+        found = ngspice.figures(text)
+        ngspice.need(found, *FIGURES)
+    except ngspice.SimulationError as exc:
+        raise StudyError(str(exc)) from exc
+    bad = [name for name in FIGURES if not math.isfinite(found[name])]
+    if bad:
+        raise StudyError(f"not finite: {', '.join(bad)}")
+
+    plots = dict(PLOT.findall(text))
+    missing = [state for state in STATES if state not in plots]
+    if missing:
+        raise StudyError(f"no plot name for {', '.join(missing)}")
+    if len({plots[state] for state in STATES}) != len(STATES):
+        raise StudyError(f"states share a plot: {plots}")
+
+    for name in ("idd_ma", "idd_nofbb_ma", "ipd_ua"):
+        if found[name] <= 0:
+            raise StudyError(f"{name} is {found[name]:g}: the op did not draw from the supply")
+    if found["ipd_ua"] * 1e-3 >= found["idd_ma"]:
+        raise StudyError(f"pd high draws {found['ipd_ua']:g} uA, no less than awake")
+    if found["vpw_v"] - found["vpw_nofbb_v"] < FBB_SWING_MIN_V:
+        raise StudyError(f"vpw reads {found['vpw_v']:g} V with fbb_en high and "
+                         f"{found['vpw_nofbb_v']:g} V low")
+    if found["vnp_nofbb_v"] - found["vnp_v"] < FBB_SWING_MIN_V:
+        raise StudyError(f"vnp reads {found['vnp_v']:g} V with fbb_en high and "
+                         f"{found['vnp_nofbb_v']:g} V low")
+    if found["vnp_nofbb_v"] > vdd + FBB_SWING_MIN_V:
+        raise StudyError(f"vnp reads {found['vnp_nofbb_v']:g} V, over vdd")
+    return {**{name: found[name] for name in FIGURES}, "started": started(found),
+            "settled": settled(found)}
+
+
+def bench_deck(corner: corner_files.Corner, kit, root: Path = Path("."), bench: Path | None = None,
+               core: Path | None = None, bias: Path | None = None) -> str:
+    """The study bench at ``corner``: the kit's models with the resistor
+    correction, both cells' netlists, then the deck."""
+    root = Path(root)
+    bench = Path(bench or root / STUDY_BENCH)
+    core = Path(core or root / CORE_NETLIST)
+    bias = Path(bias or root / BIAS_NETLIST)
+    for path in (bench, core, bias):
+        if not path.is_file():
+            raise StudyError(f"no {path}")
+    title, _, body = bench.read_text().partition("\n")
+    if not title.startswith("*") or not body.strip():
+        raise StudyError(f"{bench} is not a deck with a title line")
+    return (f"{title}\n" + corner_files.header(corner, kit, before_models=resmodel.wrappers(kit))
+            + f".include {core.resolve()}\n.include {bias.resolve()}\n" + body)
+
+
+def run_corner(corner: corner_files.Corner, kit, folder: Path, **paths) -> dict:
+    text = ngspice.run(bench_deck(corner, kit, **paths), folder)
+    try:
+        return judge(text, corner.vdd)
+    except StudyError as exc:
+        raise StudyError(f"{corner.name}: {exc}, see {Path(folder) / 'ngspice.log'}") from exc
+
+
+def run_study(corners: list, kit, out: Path, jobs: int, **paths) -> dict[str, dict]:
+    """Every corner's figures, in the corners' order; any failure raises,
+    naming every corner that failed."""
+    def one(corner):
+        try:
+            return corner.name, run_corner(corner, kit, Path(out) / "bias_study" / corner.name,
+                                           **paths)
+        except (StudyError, ngspice.SimulationError, corner_files.CornerError) as exc:
+            return corner.name, exc
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = dict(pool.map(one, corners))
+    failed = [f"{name}: {result}" for name, result in results.items() if isinstance(result, Exception)]
+    if failed:
+        raise StudyError("; ".join(failed))
+    return results
+
+
+def law_currents(sizes: dict, names: list[str]) -> dict[str, float]:
+    """The sizing's reference current (uA) at each corner, for the sink's column."""
+    bias = sizes.get("bias") if isinstance(sizes, dict) else None
+    currents = bias.get("iref_ua") if isinstance(bias, dict) else None
+    if not isinstance(currents, dict):
+        raise StudyError("sizes give no bias.iref_ua")
+    found = {}
+    for name in names:
+        value = currents.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"sizes bias.iref_ua give no current at {name}")
+        found[name] = float(value)
+    return found
+
+
+def worst(results: dict[str, dict], figure: str, highest: bool) -> tuple[str, float]:
+    """(corner, value) where ``figure`` is highest (or lowest); the first of equals."""
+    if not results:
+        raise StudyError("no corner results")
+    pick = max if highest else min
+    corner = pick(results, key=lambda name: results[name][figure])
+    return corner, results[corner][figure]
+
+
+COLUMNS = (("idd_ma", "idd mA"), ("sink_ua", "sink uA"), ("law_ua", "law uA"),
+           ("idd_nofbb_ma", "nofbb mA"), ("vpw_v", "vpw V"),
+           ("vnp_v", "vnp V"), ("vpw_nofbb_v", "vpw nofbb"), ("vnp_nofbb_v", "vnp nofbb"),
+           ("gp_v", "gp V"), ("out_v", "out V"), ("start_idd_ma", "ramp mA"),
+           ("start_a_v", "ramp a V"), ("started", "started"), ("settled", "settled"),
+           ("ipd_ua", "pd uA"))
+WORST = (("idd_ma", True), ("idd_nofbb_ma", True), ("ipd_ua", True), ("gp_v", False),
+         ("start_a_v", False))
+
+
+def table(results: dict[str, dict], law: dict[str, float]) -> str:
+    """The corners' figures, the sizing's current beside the sink's, and the worst of each."""
+    lines = [f"{'corner':8s} " + " ".join(f"{title:>9s}" for _, title in COLUMNS)]
+    for corner, found in results.items():
+        cells = []
+        for name, _ in COLUMNS:
+            value = law[corner] if name == "law_ua" else found[name]
+            if name in ("started", "settled"):
+                cells.append("yes" if value else "no")
+            elif name == "ipd_ua":
+                cells.append(f"{value:.4f}")
+            else:
+                cells.append(f"{value:.3f}")
+        lines.append(f"{corner:8s} " + " ".join(f"{cell:>9s}" for cell in cells))
+    for name, highest in WORST:
+        corner, value = worst(results, name, highest)
+        lines.append(f"{'highest' if highest else 'lowest'} {name}: {value:.4g} at {corner}")
+    for flag in ("started", "settled"):
+        missed = [corner for corner, found in results.items() if not found[flag]]
+        lines.append(f"not {flag}: " + (", ".join(missed) or "none"))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("--out", default=Path("build"), type=Path)
+    parser.add_argument("--root", default=Path("."), type=Path,
+                        help="the project folder holding xschem/, netlist/ and benches/")
+    parser.add_argument("--scratch", action="store_true",
+                        help="write under --out only, leaving the project's files alone")
+    parser.add_argument("--study", action="store_true",
+                        help="run the study bench at every corner of the limits file instead")
+    parser.add_argument("--jobs", default=2, type=int)
+    parser.add_argument("--sizes", default=Path("design/sizes.json"), type=Path,
+                        help="the sizes whose reference current the study prints beside the sink's")
+    args = parser.parse_args(argv)
+    if not args.study:
+        try:
+            written = build(args.out, args.root, adopt=not args.scratch)
+        except (XschemError, ValueError) as exc:
+            print(f"{COMMAND}: {exc}", file=sys.stderr)
+            return 1
+        for path in written.values():
+            print(path)
+        return 0
+
+    report = args.out / "bias_study.txt"
+    report.unlink(missing_ok=True)
+    try:
+        kit = k.load()
+        corners = corner_files.load(root=args.root)
+        law = law_currents(load_sizes(args.sizes), [corner.name for corner in corners])
+        results = run_study(corners, kit, args.out, args.jobs, root=args.root)
+    except (StudyError, SizesError, corner_files.CornerError, ValueError) as exc:
+        print(f"{COMMAND} --study: {exc}", file=sys.stderr)
+        return 1
+    text = table(results, law)
+    command = f"{COMMAND} --study --jobs {args.jobs} --out {args.out} --sizes {args.sizes}"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(f"# {STUDY_BENCH} at every corner of {corner_files.LIMITS}, written by {command}\n"
+                      + text)
+    print(text, end="")
+    return 0 if all(found["started"] and found["settled"] for found in results.values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,220 @@
+"""xschem symbols of a block's role cells, and the block's netlists as xschem
+writes them from its schematics in xschem/."""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..cell import Primitive
+
+XSCHEM_TIMEOUT_S = 60
+
+# Symbol drawing, xschem units
+PIN_PITCH = 20
+BODY_HALF_WIDTH = 40
+PIN_REACH = 20
+
+
+class XschemError(RuntimeError):
+    pass
+
+
+# Symbols
+
+def escape(text: str) -> str:
+    """A double-quoted attribute value inside an xschem property block."""
+    quoted = text.replace("\\", "\\\\").replace('"', '\\"')
+    return quoted.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
+
+
+def escape_text(text: str) -> str:
+    """Text of a T line, inside its braces."""
+    return text.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
+
+
+def pin_places(pins: list[str]) -> list[tuple[str, int, int]]:
+    """(pin, x, y) of each pin end: the first half down the left side, the rest down the right."""
+    left = pins[:(len(pins) + 1) // 2]
+    right = pins[len(left):]
+    reach = BODY_HALF_WIDTH + PIN_REACH
+    places = []
+    for side, column in ((-1, left), (1, right)):
+        top = -(len(column) - 1) * PIN_PITCH // 2
+        for index, pin in enumerate(column):
+            places.append((pin, side * reach, top + index * PIN_PITCH))
+    return places
+
+
+def symbol(name: str, pins: list[str], spice: str | None, note: str) -> str:
+    """xschem symbol text: a box, ``pins`` on its sides, emitting ``name`` as the subcircuit.
+
+    With ``spice`` the symbol carries that subcircuit (spice_sym_def), so a
+    netlist of any schematic that places it defines it too.
+    """
+    rows = (len(pins) + 1) // 2
+    half_height = rows * PIN_PITCH // 2 + 10
+    body = BODY_HALF_WIDTH
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {type=subcircuit",
+             f'format="@name @pinlist {name}"', 'template="name=x1"']
+    if spice is not None:
+        lines.append(f'spice_sym_def="{escape(spice.rstrip(chr(10)))}"')
+    lines += ["}", "V {}", "S {}", "E {}"]
+    lines += [f"L 4 {-body} {-half_height} {body} {-half_height} {{}}",
+              f"L 4 {-body} {half_height} {body} {half_height} {{}}",
+              f"L 4 {-body} {-half_height} {-body} {half_height} {{}}",
+              f"L 4 {body} {-half_height} {body} {half_height} {{}}"]
+    for pin, x, y in pin_places(pins):
+        edge = body if x > 0 else -body
+        lines.append(f"L 4 {edge} {y} {x} {y} {{}}")
+    for pin, x, y in pin_places(pins):
+        lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={pin} dir=inout}}")
+    for pin, x, y in pin_places(pins):
+        if x < 0:
+            lines.append(f"T {{{pin}}} {-body + 5} {y - 6} 0 0 0.2 0.2 {{}}")
+        else:
+            lines.append(f"T {{{pin}}} {body - 5} {y - 6} 0 1 0.2 0.2 {{}}")
+    lines.append(f"T {{@name}} {-body} {-half_height - 25} 0 0 0.2 0.2 {{}}")
+    lines.append(f"T {{{name}}} {-body} {half_height + 5} 0 0 0.2 0.2 {{}}")
+    lines.append(f"T {{{escape_text(note)}}} {-body} {half_height + 25} 0 0 0.1 0.1 {{layer=8}}")
+    return "\n".join(lines) + "\n"
+
+
+def role_symbol(cell: Primitive, note: str) -> str:
+    return symbol(cell.name, list(cell.pins()), cell.spice(), note)
+
+
+def write_symbols(cells: dict[str, Primitive], folder: Path, note: str) -> list[Path]:
+    """Each cell's symbol as ``<name>.sym`` in ``folder``, in the dict's order."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in cells.values():
+        path = folder / f"{cell.name}.sym"
+        path.write_text(role_symbol(cell, note))
+        written.append(path)
+    return written
+
+
+# Netlisting
+
+def rcfile(kit) -> Path:
+    return kit.root / kit.name / "libs.tech" / "xschem" / "xschemrc"
+
+
+def run_xschem(schematic: Path, out_dir: Path, name: str, kit, subckt: bool,
+               home: Path, xschem: str = "xschem") -> str:
+    """xschem's SPICE netlist of ``schematic``, as text.
+
+    The schematic's own folder goes on the symbol path.  xschem runs with
+    ``home`` as HOME, so no user's xschemrc reaches the netlist.
+    """
+    exe = shutil.which(xschem)
+    if exe is None:
+        raise XschemError(f"xschem not found on PATH ({xschem})")
+    rc = rcfile(kit)
+    if not rc.is_file():
+        raise XschemError(f"the kit has no xschemrc at {rc}")
+    schematic = Path(schematic).resolve()
+    if not schematic.is_file():
+        raise XschemError(f"no schematic {schematic}")
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    target = out_dir / name
+    target.unlink(missing_ok=True)
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    setup = (f"set undo_type memory; set top_is_subckt {int(subckt)}; "
+             f"append XSCHEM_LIBRARY_PATH {{:{schematic.parent}}}")
+    env = {"PATH": os.environ.get("PATH", ""), "HOME": str(home.resolve()),
+           "PDK_ROOT": str(kit.root), "PDK": kit.name}
+    command = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", setup,
+               "-o", str(out_dir), "-N", name, str(schematic)]
+    try:
+        done = subprocess.run(command, cwd=out_dir, stdin=subprocess.DEVNULL, capture_output=True,
+                              text=True, timeout=XSCHEM_TIMEOUT_S, env=env)
+    except subprocess.TimeoutExpired as exc:
+        raise XschemError(f"xschem timed out after {XSCHEM_TIMEOUT_S} s on {schematic.name}") from exc
+    log = schematic.parent / f"{Path(name).stem}.xschem.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise XschemError(f"xschem exited with {done.returncode} on {schematic.name}, see {log}")
+    if not target.is_file():
+        raise XschemError(f"xschem wrote no {target}, see {log}")
+    text = target.read_text()
+    if "IS MISSING" in text:
+        raise XschemError(f"{target} names a missing symbol")
+    return text
+
+
+def clean(text: str, first_lines: list[str]) -> str:
+    """The netlist with xschem's path comments dropped and ``first_lines`` on top."""
+    kept = [line for line in text.splitlines()
+            if not line.startswith(("** sch_path:", "** sym_path:"))]
+    while kept and not kept[0].strip():
+        kept.pop(0)
+    return "\n".join(first_lines + kept) + "\n"
+
+
+def label(path: Path, root: Path) -> str:
+    path = Path(path)
+    try:
+        return path.resolve().relative_to(root.resolve()).as_posix()
+    except ValueError:
+        return path.name
+
+
+# Build
+
+@dataclass(frozen=True)
+class Netlist:
+    """One schematic of xschem/ and where its netlist goes."""
+
+    key: str  # the key of the written file in build()'s answer
+    schematic: str
+    folder: str  # netlist or benches
+    name: str
+    subckt: bool
+    first_lines: tuple[str, ...]
+
+
+def build(cells: dict[str, Primitive], prefix: str, netlists: list[Netlist], note: str,
+          out: Path, root: Path, adopt: bool, kit) -> dict[str, Path]:
+    """Role symbols and the netlists of ``netlists``; returns what was written.
+
+    xschem reads a copy of the schematics beside the freshly written symbols
+    under ``out/xschem``.  Blocks share that folder, so only this block's
+    files (symbols named ``<prefix>_*.sym``, its schematics) are replaced.
+    With ``adopt`` the symbols and netlists are also written to the
+    project's xschem/, netlist/ and benches/.
+    """
+    root, out = Path(root), Path(out)
+    sources = root / "xschem"
+    stage = out / "xschem"
+    stage.mkdir(parents=True, exist_ok=True)
+    for old in stage.glob(f"{prefix}_*.sym"):
+        old.unlink()
+    write_symbols(cells, stage, note)
+    for netlist in netlists:
+        if not (sources / netlist.schematic).is_file():
+            raise XschemError(f"no schematic {sources / netlist.schematic}")
+        shutil.copyfile(sources / netlist.schematic, stage / netlist.schematic)
+    home = stage / "home"
+
+    written = {}
+    for netlist in netlists:
+        text = run_xschem(stage / netlist.schematic, out / netlist.folder, netlist.name, kit,
+                          netlist.subckt, home)
+        written[netlist.key] = out / netlist.folder / netlist.name
+        written[netlist.key].write_text(clean(text, list(netlist.first_lines)))
+
+    if adopt:
+        write_symbols(cells, sources, note)
+        for netlist in netlists:
+            target = root / netlist.folder / netlist.name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(written[netlist.key].read_text())
+            written[f"adopted_{netlist.key}"] = target
+    return written

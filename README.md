@@ -249,10 +249,33 @@ the load. Most of rfout's share lies between MP's drain and source combs,
 which run side by side. The sizing study counted neither, so the rows after
 extraction (work item 6) will show the cost in S11 and in gain at 1 GHz.
 
+## The bias cell
+
+`lna_bias` (`iroprim.blocks.lna_bias`, laid out by
+`iroprim.blocks.lna_bias_layout`) holds the threshold reference that the
+sizing study chose, the sink and mirror diode that bias MP, the body-bias
+generators and the power-down switches. `docs/bias.md` describes the
+circuit and its study over the corners. The layout stands its role cells
+in two columns, each with a bundle of metal-4 tracks, one per net, and
+metal-3 links join the bundles above the columns. Its area is 17,829 um2
+(90 x 198 um), 3.6 pF of compensation MiM among it, and drc, lvs against
+its xschem netlist and pex pass (`signoff run signoff/lna.toml`,
+2026-12-23).
+
+| pin | meaning |
+|---|---|
+| vdd, vss | 1.2 V and ground |
+| pd | 1 = powered down |
+| fbb_en | 1 = forward body bias on |
+| vbp | the mirror diode's gate, to the core's RB |
+| gp | MP's gate, pulled to vdd in power-down |
+| vpw | MN's p-well bias |
+| vnp | MP's n-well bias |
+
 ## The ring check
 
-`make check-rings` (`iroprim.checks.rings`, KLayout Python) reads a block's
-GDS. Every MOS device must lie inside a closed tap ring of its own well
+`make check-rings` (`iroprim.checks.rings`, KLayout Python) reads the
+GDS of each block (lna_core, lna_bias). Every MOS device must lie inside a closed tap ring of its own well
 (p+ for an NMOS, n+ in the n-well for a PMOS), and every deep n-well must be
 closed by an n-well ring with n+ taps, with each nfet_01v8_lvt in p-well
 inside it. A ring is closed when its merged taps leave a hole that holds the

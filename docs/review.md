@@ -3,16 +3,16 @@
 Every finding of the design review (DR-n) and of the second review (R2-n) is
 kept by a test or run, named below. A finding stays open until that test or
 run exists and passes in CI. Item numbers are the work items of the
-architecture, section Order of work. Items 1 to 3 (the primitives and the
-sizing study) are built; the blocks, benches and faults that keep most
-findings come later. The failing cases, severities
+architecture, section Order of work. Items 1 to 5 (the primitives, the
+sizing study, the core's layout and the bias cell) are built; the block,
+its benches and faults that keep most findings come later. The failing cases, severities
 and fixes are in the design review document, section Results.
 
 | id | kept by | status |
 |---|---|---|
 | DR-1 | sizing study's current and gain at 15 corners (item 2), and the idd and idd_mc rows after extraction (item 6) | study done: docs/sizing.md compares a constant-gm and a resistor-defined law over the 15 corners; the chosen one holds 2.33 mA worst (fs 85 C) before extraction; tests/test_sizing.py fails a candidate just past 2.8 mA; the rows after extraction are not built |
 | DR-2 | sizing study's worst-corner gain (item 2), and the gain row at every corner (item 6) | study done: stage and bias currents are counted apart, and the least gain is 16.03 dB (sf 85 C) before extraction, 16.14 dB on the study bench; tests/test_sizing.py fails a candidate just under 15.5 dB; the gain row after extraction is not built |
-| DR-3 | LVS of lna_bias (item 5) and lna (item 6) with named bodies, and idd at every corner (item 6) | open; the core's schematic draws MP's body on vnp and the study bench puts the mirror diode on the same net; CommonCentroidMirror draws diode and MP in one n-well (mirror_pfet_1to80_2x5_l0p18, clean in drc and lvs), but with joined gates where the core needs them apart (pending: iroprim:primitive:mirror_split_gates); the blocks' layouts are not built |
+| DR-3 | LVS of lna_bias (item 5) and lna (item 6) with named bodies, and idd at every corner (item 6) | lna_bias part met: its LVS passes with MD's body on vnp, the net of MP's n-well in the core, and the bias study gives idd at every corner (docs/bias.md); the shared n-well waits for a mirror with split gates (pending: iroprim:primitive:mirror_split_gates); lna is not built |
 | DR-4 | sizing study's out and MP margin over Vdsat at every corner, with a test failing under 0.15 V (item 2) | met before extraction: the study prints out and MP's margin at every corner (least 0.43 V, fs 85 C), and tests/test_sizing.py fails a candidate at 0.149 V and passes one at 0.151 V |
 | DR-5 | rebuilt check of the sizes (item 2), and the finger faults (item 6) | sizes part met: the sizing writes build/, netlists read the committed design/, and signoff/lna.toml holds design/sizes.json, design/sizes.spice, the core's netlist, study bench and symbols to fresh builds (rebuilt passes); the finger faults are not built |
 | DR-6 | wake and wake_mc rows, precharge fault, and a run at every corner without the switch (item 7) | open, not built |
@@ -23,5 +23,5 @@ and fixes are in the design review document, section Results.
 | DR-11 | each fault landing with its part (items 4, 6 and 7), and the faults line of the CI timing | open; the ring faults, the feedback-resistor fault and the spacing fault have landed with the core's layout and TapRing, and each rebuilds only its cell: the three core faults took 8.8 s together on 8 cores and the spacing fault 42 s (its drc reruns the primitive library); the finger and precharge faults are not built |
 | DR-12 | each work item landing with its result checked in CI | open; item 1 landed with CI green |
 | R2-1 | wake bench short-sleep case, pd high for short times down to the one-shot's reset time, at both ends of its RC (item 7) | open, not built |
-| R2-2 | sizing study's gp and the reference sink's margin at every corner, with a test failing under the bound (item 2), and the bias cell's operating point at 15 corners (item 5) | study part met: gp at least 0.298 V (sf -20 C) with 0.4 V of body bias on MP's n-well, 0.303 V on the study bench with a transistor-level sink; tests/test_sizing.py fails gp at 0.199 V; the bias cell is not built |
+| R2-2 | sizing study's gp and the reference sink's margin at every corner, with a test failing under the bound (item 2), and the bias cell's operating point at 15 corners (item 5) | met before extraction: the study gives gp at least 0.298 V (tests/test_sizing.py fails gp at 0.199 V), and the bias cell with its transistor-level reference gives gp at least 0.317 V at sf -20 C over the 15 corners (docs/bias.md) |
 | R2-3 | sizing study's tc-corrected resistance held to the hand values at -20 and 85 C (item 2), the benches' correcting element (item 6), and the pending row iroprim:model:res_xhigh_po_temperature until both exist | study part met: tests/test_sizing.py holds a 0p69 unit of 20 um to 70.42 and 54.36 kohm within 1 %, and tests/test_resmodel.py holds the treated device in ngspice to the same; the sign-off benches are not built, so the pending row stays |

@@ -194,6 +194,16 @@ Rin within 15 %, gain within 1.5 dB and NF within 1 dB.
 
 ## What this leaves open
 
+- The device tables and the schematic's devices carry no drain and source
+  areas, so neither the study nor the study bench counts junction
+  capacitance. On Magic's extraction of the core (capacitance only, with the
+  devices' areas), the same bench read 13.78 dB of gain and -9.46 dB of S11
+  at tt 27 C against 17.23 and -17.30 dB on the schematic, and 12.22 dB and
+  -6.13 dB at sf -20 C. The output node carries about 365 fF of wiring and
+  the drains' junctions on top of the 200 fF load, which puts its pole inside
+  the band. The sizing must count both before the rows after extraction can
+  hold. This stands open in `signoff/pending`.
+
 - The bench at sf -20 C reads S11 of -11.28 dB, 0.28 dB inside the study's
   -11 dB bound, so extraction has 1.3 dB of margin left against the
   specification's -10 dB there.
