@@ -23,6 +23,7 @@ build: $(PY)
 netlists: $(PY)
 	$(PY) -m iroprim.blocks.lna_core --sizes design/sizes.json --out build --scratch
 	$(PY) -m iroprim.blocks.lna_bias --out build --scratch
+	$(PY) -m iroprim.blocks.lna --out build --scratch
 
 # The sizing study into build/; copy build/sizes.* to design/ to adopt
 sizes: $(PY)
@@ -37,6 +38,7 @@ study: netlists
 check-rings: $(PY)
 	$(PY) -m iroprim.checks.rings build/gds/lna_core.gds
 	$(PY) -m iroprim.checks.rings build/gds/lna_bias.gds
+	$(PY) -m iroprim.checks.rings build/gds/lna.gds
 
 # The bias cell's study bench at every corner, on the schematics
 bias-study: netlists

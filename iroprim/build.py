@@ -13,6 +13,7 @@ from pathlib import Path
 from .blocks import lna_core
 from .blocks.lna_bias_layout import LnaBiasLayout
 from .blocks.lna_core_layout import LnaCoreLayout
+from .blocks.lna_layout import LnaLayout
 from .library import DESIGN_SIZES, primitive_cells
 
 
@@ -29,7 +30,8 @@ def main(argv=None) -> int:
     parser.add_argument("--jobs", default=2, type=int)
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    cells = primitive_cells() + [LnaCoreLayout(lna_core.load_sizes(DESIGN_SIZES)), LnaBiasLayout()]
+    sizes = lna_core.load_sizes(DESIGN_SIZES)
+    cells = primitive_cells() + [LnaCoreLayout(sizes), LnaBiasLayout(), LnaLayout(sizes)]
     if args.cells:
         unknown = set(args.cells) - {cell.name for cell in cells}
         if unknown:

@@ -1,4 +1,4 @@
-"""Types out the core's and the bias cell's schematics and study benches, net labels on every pin.
+"""Types out the core's, the bias cell's and the block's schematics and the study benches, net labels on every pin.
 
     .venv/bin/python xschem/type_schematics.py
 """
@@ -8,7 +8,7 @@ from __future__ import annotations
 import argparse
 from pathlib import Path
 
-from iroprim.blocks import lna_bias, lna_core, schematic
+from iroprim.blocks import lna, lna_bias, lna_core, schematic
 
 HERE = Path(__file__).resolve().parent
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
@@ -324,6 +324,29 @@ def bias_bench() -> Drawing:
     return drawing
 
 
+BLOCK = {"core": (-200, 0), "bias": (200, 0), "decap": (0, 240)}
+BLOCK_PIN_KINDS = {"rfin": "ipin", "pd": "ipin", "fbb_en": "ipin", "rfout": "opin"}
+
+
+def block_cell(cells) -> Drawing:
+    drawing = Drawing()
+    drawing.text(-560, -300, f"lna: the core, its bias cell and the supply decoupling ({NOTE})")
+    for role, cell in cells.items():
+        x, y = BLOCK[role]
+        nets = lna.NETS[role]
+        pins = cell.pins()
+        if len(nets) != len(pins):
+            raise SystemExit(f"{role}: {len(nets)} nets for pins {pins}")
+        drawing.place(f"{schematic.symbol_file(cell)}.sym", x, y, name=f"x{role}")
+        by_pin = dict(zip(pins, nets))
+        for pin, dx, dy in schematic.pin_places(pins):
+            drawing.label(x + dx, y + dy, by_pin[pin], right=dx > 0)
+    for index, pin in enumerate(lna.PINS):
+        kind = BLOCK_PIN_KINDS.get(pin, "iopin")
+        drawing.place(f"{kind}.sym", -560, -220 + index * 40, name=f"p{index + 1}", lab=pin)
+    return drawing
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="xschem/type_schematics.py")
     parser.add_argument("--sizes", default=HERE.parent / "tests" / "cases" / "sizes_first.json",
@@ -334,6 +357,7 @@ def main(argv=None) -> int:
     bench().write(HERE / lna_core.BENCH)
     bias_cell(lna_bias.role_cells()).write(HERE / lna_bias.SCHEMATIC)
     bias_bench().write(HERE / lna_bias.BENCH)
+    block_cell(lna.role_cells(HERE.parent)).write(HERE / lna.SCHEMATIC)
     return 0
 
 

@@ -87,13 +87,20 @@ def role_symbol(cell: Primitive, note: str) -> str:
     return symbol(cell.name, list(cell.pins()), cell.spice(), note)
 
 
+def symbol_file(cell) -> str:
+    """A block placed whole needs a symbol apart from its own schematic's,
+    which xschem reads for the block's pin order."""
+    return getattr(cell, "symbol_name", cell.name)
+
+
 def write_symbols(cells: dict[str, Primitive], folder: Path, note: str) -> list[Path]:
-    """Each cell's symbol as ``<name>.sym`` in ``folder``, in the dict's order."""
+    """Each cell's symbol as ``<name>.sym`` in ``folder``, in the dict's order,
+    or as ``<symbol_name>.sym`` where the cell gives one."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for cell in cells.values():
-        path = folder / f"{cell.name}.sym"
+        path = folder / f"{symbol_file(cell)}.sym"
         path.write_text(role_symbol(cell, note))
         written.append(path)
     return written

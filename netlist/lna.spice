@@ -1,0 +1,549 @@
+* lna: netlisted from xschem/lna.sch by python -m iroprim.blocks.lna
+.subckt lna vdd vss rfin rfout pd fbb_en
+*.PININFO vdd:B vss:B rfin:I rfout:O pd:I fbb_en:I
+xcore vdd vss rfin rfout vbp gp x vpw vnp lna_core
+xbias vdd vss pd fbb_en vbp gp vpw vnp lna_bias
+xdecap vdd vss lna_decap
+.ends
+
+* expanding   symbol:  lna_part_lna_core.sym # of pins=9
+* lna_core: netlisted from xschem/lna_core.sch by python -m iroprim.blocks.lna_core --sizes design/sizes.json
+.subckt lna_core vdd vss rfin rfout vbp gp x vpw vnp
+*.PININFO vdd:B vss:B rfin:I rfout:O vbp:I gp:B x:B vpw:I vnp:I
+xmn rfout x vss vpw vdd vss lna_core_mn
+xmp rfout gp vdd vnp vss lna_core_mp
+xrf rfout x vss lna_core_rf
+xrb vbp gp vss lna_core_rb
+xcin rfin x lna_core_cin
+xccp x gp lna_core_ccp
+.ends
+
+* expanding   symbol:  lna_core_mn.sym # of pins=6
+* lna_core_mn: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 fingers=80 deep_nwell=1
+.subckt lna_core_mn d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM3 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM4 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM5 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM6 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM7 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM8 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM9 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM10 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM11 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM12 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM13 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM14 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM15 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM16 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM17 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM18 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM19 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM20 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM21 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM22 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM23 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM24 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM25 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM26 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM27 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM28 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM29 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM30 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM31 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM32 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM33 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM34 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM35 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM36 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM37 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM38 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM39 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM40 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM41 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM42 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM43 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM44 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM45 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM46 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM47 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM48 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM49 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM50 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM51 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM52 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM53 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM54 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM55 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM56 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM57 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM58 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM59 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM60 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM61 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM62 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM63 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM64 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM65 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM66 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM67 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM68 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM69 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM70 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM71 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM72 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM73 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM74 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM75 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM76 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM77 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM78 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM79 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM80 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+.ends
+
+* expanding   symbol:  lna_core_mp.sym # of pins=5
+* lna_core_mp: RFTransistor device=sky130_fd_pr__pfet_01v8 w=5 l=0.18 fingers=160 deep_nwell=0
+.subckt lna_core_mp d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM3 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM4 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM5 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM6 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM7 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM8 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM9 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM10 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM11 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM12 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM13 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM14 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM15 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM16 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM17 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM18 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM19 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM20 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM21 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM22 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM23 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM24 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM25 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM26 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM27 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM28 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM29 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM30 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM31 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM32 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM33 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM34 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM35 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM36 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM37 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM38 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM39 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM40 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM41 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM42 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM43 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM44 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM45 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM46 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM47 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM48 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM49 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM50 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM51 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM52 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM53 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM54 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM55 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM56 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM57 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM58 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM59 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM60 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM61 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM62 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM63 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM64 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM65 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM66 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM67 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM68 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM69 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM70 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM71 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM72 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM73 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM74 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM75 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM76 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM77 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM78 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM79 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM80 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM81 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM82 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM83 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM84 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM85 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM86 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM87 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM88 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM89 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM90 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM91 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM92 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM93 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM94 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM95 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM96 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM97 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM98 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM99 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM100 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM101 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM102 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM103 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM104 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM105 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM106 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM107 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM108 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM109 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM110 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM111 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM112 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM113 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM114 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM115 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM116 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM117 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM118 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM119 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM120 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM121 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM122 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM123 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM124 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM125 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM126 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM127 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM128 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM129 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM130 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM131 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM132 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM133 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM134 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM135 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM136 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM137 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM138 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM139 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM140 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM141 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM142 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM143 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM144 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM145 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM146 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM147 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM148 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM149 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM150 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM151 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM152 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM153 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM154 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM155 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM156 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM157 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM158 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM159 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM160 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+.ends
+
+* expanding   symbol:  lna_core_rf.sym # of pins=3
+* lna_core_rf: ResistorArray device=sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=2.74 units=4 connection=parallel dummies=1
+.subckt lna_core_rf a b sub
+XR1 a b sub sky130_fd_pr__res_xhigh_po_2p85 l=2.74
+XR2 a b sub sky130_fd_pr__res_xhigh_po_2p85 l=2.74
+XR3 a b sub sky130_fd_pr__res_xhigh_po_2p85 l=2.74
+XR4 a b sub sky130_fd_pr__res_xhigh_po_2p85 l=2.74
+.ends
+
+* expanding   symbol:  lna_core_rb.sym # of pins=3
+* lna_core_rb: ResistorArray device=sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=1.54 units=2 connection=series dummies=1
+.subckt lna_core_rb a b sub
+XR1 a n1 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.54
+XR2 n1 b sub sky130_fd_pr__res_xhigh_po_0p69 l=1.54
+.ends
+
+* expanding   symbol:  lna_core_cin.sym # of pins=2
+* lna_core_cin: MimArray w=30 l=30 columns=5 rows=5 dummies=0
+.subckt lna_core_cin top bottom
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC3 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC6 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC7 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC8 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC9 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC10 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC11 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC12 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC13 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC14 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC15 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC16 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC17 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC18 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC19 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC20 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC21 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC22 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC23 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC24 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC25 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends
+
+* expanding   symbol:  lna_core_ccp.sym # of pins=2
+* lna_core_ccp: MimArray w=30 l=27.5 columns=3 rows=2 dummies=0
+.subckt lna_core_ccp top bottom
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+XC2 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+XC3 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+XC4 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+XC5 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+XC6 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+.ends
+
+* expanding   symbol:  lna_part_lna_bias.sym # of pins=8
+* lna_bias: netlisted from xschem/lna_bias.sch by python -m iroprim.blocks.lna_bias
+.subckt lna_bias vdd vss pd fbb_en vbp gp vpw vnp
+*.PININFO vdd:B vss:B pd:I fbb_en:I vbp:O gp:O vpw:O vnp:O
+xpmir pg a b vpw pg vdd vdd vss lna_bias_pmir
+xnmir b vbp a vss vss vdd vss lna_bias_nmir
+xm2 pg b vss vss vdd vss lna_bias_m2
+xm3 vnp a vss vss vdd vss lna_bias_m3
+xrref a vss vss lna_bias_rref
+xcc b vss lna_bias_cc
+xsu2 sn a pdb vdd vss lna_bias_su2
+xsu13 pg sn sn a vss vss vdd vss lna_bias_su13
+xpbb vnp vnp vdd vnp vss lna_bias_pbb
+xnbb vpw vpw vss vpw vdd vss lna_bias_nbb
+xmd vbp vbp vdd vnp vss lna_bias_md
+xswp pg vbp gp vnp pdb vdd vdd vss lna_bias_swp
+xswf vnp fbb_en vdd vdd vss lna_bias_swf
+xswn a b vpw sn pd vss vss vdd vss lna_bias_swn
+xswf2 vpw fbb_enb vss vss vdd vss lna_bias_swf2
+xinvn pdb fbb_enb pd fbb_en vss vss vdd vss lna_bias_invn
+xinvp pdb fbb_enb pd fbb_en vdd vdd vss lna_bias_invp
+.ends
+
+* expanding   symbol:  lna_bias_pmir.sym # of pins=8
+* lna_bias_pmir: CommonCentroidMirror device=sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ratios=1:1:1:1 reference_units=2
+*+ pattern=r123321r deep_nwell=0
+.subckt lna_bias_pmir dref dout1 dout2 dout3 g s b sub
+XM1 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM2 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM3 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM4 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM5 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM6 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM7 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM8 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM9 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM10 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM11 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM12 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM13 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM14 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM15 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM16 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+.ends
+
+* expanding   symbol:  lna_bias_nmir.sym # of pins=7
+* lna_bias_nmir: CommonCentroidMirror device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ratios=1:4 reference_units=1 pattern=ooroo
+*+ deep_nwell=1
+.subckt lna_bias_nmir dref dout g s b nw sub
+XM1 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM2 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM3 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM4 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM5 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM6 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM7 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM8 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM9 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM10 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+.ends
+
+* expanding   symbol:  lna_bias_m2.sym # of pins=6
+* lna_bias_m2: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 fingers=2 deep_nwell=1
+.subckt lna_bias_m2 d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+.ends
+
+* expanding   symbol:  lna_bias_m3.sym # of pins=6
+* lna_bias_m3: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 fingers=2 deep_nwell=1
+.subckt lna_bias_m3 d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+.ends
+
+* expanding   symbol:  lna_bias_rref.sym # of pins=3
+* lna_bias_rref: ResistorArray device=sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=11.47 units=3 connection=series dummies=1
+.subckt lna_bias_rref a b sub
+XR1 a n1 sub sky130_fd_pr__res_xhigh_po_0p69 l=11.47
+XR2 n1 n2 sub sky130_fd_pr__res_xhigh_po_0p69 l=11.47
+XR3 n2 b sub sky130_fd_pr__res_xhigh_po_0p69 l=11.47
+.ends
+
+* expanding   symbol:  lna_bias_cc.sym # of pins=2
+* lna_bias_cc: MimArray w=30 l=30 columns=1 rows=2 dummies=0
+.subckt lna_bias_cc top bottom
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends
+
+* expanding   symbol:  lna_bias_su2.sym # of pins=5
+* lna_bias_su2: RFTransistor device=sky130_fd_pr__pfet_01v8 w=0.42 l=4 fingers=2 deep_nwell=0
+.subckt lna_bias_su2 d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=4
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=4
+.ends
+
+* expanding   symbol:  lna_bias_su13.sym # of pins=8
+* lna_bias_su13: InterdigitatedPair device=sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 units=2 pattern=abba deep_nwell=1
+.subckt lna_bias_su13 da db ga gb s b nw sub
+XM1 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM2 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM3 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM4 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM5 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM6 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM7 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM8 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+.ends
+
+* expanding   symbol:  lna_bias_pbb.sym # of pins=5
+* lna_bias_pbb: RFTransistor device=sky130_fd_pr__pfet_01v8 w=2.5 l=1 fingers=2 deep_nwell=0
+.subckt lna_bias_pbb d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1
+.ends
+
+* expanding   symbol:  lna_bias_nbb.sym # of pins=6
+* lna_bias_nbb: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=5 l=1 fingers=2 deep_nwell=1
+.subckt lna_bias_nbb d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+.ends
+
+* expanding   symbol:  lna_bias_md.sym # of pins=5
+* lna_bias_md: RFTransistor device=sky130_fd_pr__pfet_01v8 w=5 l=0.18 fingers=2 deep_nwell=0
+.subckt lna_bias_md d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+.ends
+
+* expanding   symbol:  lna_bias_swp.sym # of pins=8
+* lna_bias_swp: CommonCentroidMirror device=sky130_fd_pr__pfet_01v8 w=1 l=0.15 ratios=1:1:1:1 reference_units=2 pattern=r123321r
+*+ deep_nwell=0
+.subckt lna_bias_swp dref dout1 dout2 dout3 g s b sub
+XM1 dref g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM2 dref g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM3 dref g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM4 dref g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM5 dout1 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM6 dout1 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM7 dout1 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM8 dout1 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM9 dout2 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM10 dout2 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM11 dout2 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM12 dout2 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM13 dout3 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM14 dout3 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM15 dout3 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM16 dout3 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_swf.sym # of pins=5
+* lna_bias_swf: RFTransistor device=sky130_fd_pr__pfet_01v8 w=1 l=0.15 fingers=2 deep_nwell=0
+.subckt lna_bias_swf d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_swn.sym # of pins=9
+* lna_bias_swn: CommonCentroidMirror device=sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ratios=1:1:1:1 reference_units=2
+*+ pattern=r123321r deep_nwell=1
+.subckt lna_bias_swn dref dout1 dout2 dout3 g s b nw sub
+XM1 dref g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM2 dref g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM3 dref g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM4 dref g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM5 dout1 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM6 dout1 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM7 dout1 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM8 dout1 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM9 dout2 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM10 dout2 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM11 dout2 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM12 dout2 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM13 dout3 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM14 dout3 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM15 dout3 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM16 dout3 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_swf2.sym # of pins=6
+* lna_bias_swf2: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 fingers=2 deep_nwell=1
+.subckt lna_bias_swf2 d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_invn.sym # of pins=8
+* lna_bias_invn: InterdigitatedPair device=sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 units=2 pattern=abba deep_nwell=1
+.subckt lna_bias_invn da db ga gb s b nw sub
+XM1 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM2 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM3 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM4 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM5 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM6 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM7 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM8 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_invp.sym # of pins=7
+* lna_bias_invp: InterdigitatedPair device=sky130_fd_pr__pfet_01v8 w=1 l=0.15 units=2 pattern=abba deep_nwell=0
+.subckt lna_bias_invp da db ga gb s b sub
+XM1 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM2 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM3 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM4 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM5 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM6 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM7 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM8 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_decap.sym # of pins=2
+* lna_decap: MimArray w=30 l=30 columns=3 rows=1 dummies=0
+.subckt lna_decap top bottom
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC3 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends

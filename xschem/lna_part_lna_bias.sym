@@ -1,0 +1,253 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist lna_bias"
+template="name=x1"
+spice_sym_def="* lna_bias: netlisted from xschem/lna_bias.sch by python -m iroprim.blocks.lna_bias
+.subckt lna_bias vdd vss pd fbb_en vbp gp vpw vnp
+*.PININFO vdd:B vss:B pd:I fbb_en:I vbp:O gp:O vpw:O vnp:O
+xpmir pg a b vpw pg vdd vdd vss lna_bias_pmir
+xnmir b vbp a vss vss vdd vss lna_bias_nmir
+xm2 pg b vss vss vdd vss lna_bias_m2
+xm3 vnp a vss vss vdd vss lna_bias_m3
+xrref a vss vss lna_bias_rref
+xcc b vss lna_bias_cc
+xsu2 sn a pdb vdd vss lna_bias_su2
+xsu13 pg sn sn a vss vss vdd vss lna_bias_su13
+xpbb vnp vnp vdd vnp vss lna_bias_pbb
+xnbb vpw vpw vss vpw vdd vss lna_bias_nbb
+xmd vbp vbp vdd vnp vss lna_bias_md
+xswp pg vbp gp vnp pdb vdd vdd vss lna_bias_swp
+xswf vnp fbb_en vdd vdd vss lna_bias_swf
+xswn a b vpw sn pd vss vss vdd vss lna_bias_swn
+xswf2 vpw fbb_enb vss vss vdd vss lna_bias_swf2
+xinvn pdb fbb_enb pd fbb_en vss vss vdd vss lna_bias_invn
+xinvp pdb fbb_enb pd fbb_en vdd vdd vss lna_bias_invp
+.ends
+
+* expanding   symbol:  lna_bias_pmir.sym # of pins=8
+* lna_bias_pmir: CommonCentroidMirror device=sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ratios=1:1:1:1 reference_units=2
+*+ pattern=r123321r deep_nwell=0
+.subckt lna_bias_pmir dref dout1 dout2 dout3 g s b sub
+XM1 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM2 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM3 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM4 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM5 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM6 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM7 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM8 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM9 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM10 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM11 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM12 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM13 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM14 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM15 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM16 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+.ends
+
+* expanding   symbol:  lna_bias_nmir.sym # of pins=7
+* lna_bias_nmir: CommonCentroidMirror device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ratios=1:4 reference_units=1 pattern=ooroo
+*+ deep_nwell=1
+.subckt lna_bias_nmir dref dout g s b nw sub
+XM1 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM2 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM3 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM4 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM5 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM6 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM7 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM8 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM9 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM10 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+.ends
+
+* expanding   symbol:  lna_bias_m2.sym # of pins=6
+* lna_bias_m2: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 fingers=2 deep_nwell=1
+.subckt lna_bias_m2 d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+.ends
+
+* expanding   symbol:  lna_bias_m3.sym # of pins=6
+* lna_bias_m3: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 fingers=2 deep_nwell=1
+.subckt lna_bias_m3 d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+.ends
+
+* expanding   symbol:  lna_bias_rref.sym # of pins=3
+* lna_bias_rref: ResistorArray device=sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=11.47 units=3 connection=series dummies=1
+.subckt lna_bias_rref a b sub
+XR1 a n1 sub sky130_fd_pr__res_xhigh_po_0p69 l=11.47
+XR2 n1 n2 sub sky130_fd_pr__res_xhigh_po_0p69 l=11.47
+XR3 n2 b sub sky130_fd_pr__res_xhigh_po_0p69 l=11.47
+.ends
+
+* expanding   symbol:  lna_bias_cc.sym # of pins=2
+* lna_bias_cc: MimArray w=30 l=30 columns=1 rows=2 dummies=0
+.subckt lna_bias_cc top bottom
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends
+
+* expanding   symbol:  lna_bias_su2.sym # of pins=5
+* lna_bias_su2: RFTransistor device=sky130_fd_pr__pfet_01v8 w=0.42 l=4 fingers=2 deep_nwell=0
+.subckt lna_bias_su2 d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=4
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=4
+.ends
+
+* expanding   symbol:  lna_bias_su13.sym # of pins=8
+* lna_bias_su13: InterdigitatedPair device=sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 units=2 pattern=abba deep_nwell=1
+.subckt lna_bias_su13 da db ga gb s b nw sub
+XM1 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM2 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM3 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM4 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM5 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM6 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM7 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XM8 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+.ends
+
+* expanding   symbol:  lna_bias_pbb.sym # of pins=5
+* lna_bias_pbb: RFTransistor device=sky130_fd_pr__pfet_01v8 w=2.5 l=1 fingers=2 deep_nwell=0
+.subckt lna_bias_pbb d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1
+.ends
+
+* expanding   symbol:  lna_bias_nbb.sym # of pins=6
+* lna_bias_nbb: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=5 l=1 fingers=2 deep_nwell=1
+.subckt lna_bias_nbb d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+.ends
+
+* expanding   symbol:  lna_bias_md.sym # of pins=5
+* lna_bias_md: RFTransistor device=sky130_fd_pr__pfet_01v8 w=5 l=0.18 fingers=2 deep_nwell=0
+.subckt lna_bias_md d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+.ends
+
+* expanding   symbol:  lna_bias_swp.sym # of pins=8
+* lna_bias_swp: CommonCentroidMirror device=sky130_fd_pr__pfet_01v8 w=1 l=0.15 ratios=1:1:1:1 reference_units=2 pattern=r123321r
+*+ deep_nwell=0
+.subckt lna_bias_swp dref dout1 dout2 dout3 g s b sub
+XM1 dref g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM2 dref g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM3 dref g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM4 dref g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM5 dout1 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM6 dout1 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM7 dout1 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM8 dout1 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM9 dout2 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM10 dout2 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM11 dout2 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM12 dout2 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM13 dout3 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM14 dout3 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM15 dout3 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM16 dout3 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_swf.sym # of pins=5
+* lna_bias_swf: RFTransistor device=sky130_fd_pr__pfet_01v8 w=1 l=0.15 fingers=2 deep_nwell=0
+.subckt lna_bias_swf d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_swn.sym # of pins=9
+* lna_bias_swn: CommonCentroidMirror device=sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ratios=1:1:1:1 reference_units=2
+*+ pattern=r123321r deep_nwell=1
+.subckt lna_bias_swn dref dout1 dout2 dout3 g s b nw sub
+XM1 dref g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM2 dref g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM3 dref g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM4 dref g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM5 dout1 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM6 dout1 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM7 dout1 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM8 dout1 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM9 dout2 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM10 dout2 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM11 dout2 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM12 dout2 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM13 dout3 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM14 dout3 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM15 dout3 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM16 dout3 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_swf2.sym # of pins=6
+* lna_bias_swf2: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 fingers=2 deep_nwell=1
+.subckt lna_bias_swf2 d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_invn.sym # of pins=8
+* lna_bias_invn: InterdigitatedPair device=sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 units=2 pattern=abba deep_nwell=1
+.subckt lna_bias_invn da db ga gb s b nw sub
+XM1 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM2 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM3 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM4 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM5 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM6 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM7 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM8 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_invp.sym # of pins=7
+* lna_bias_invp: InterdigitatedPair device=sky130_fd_pr__pfet_01v8 w=1 l=0.15 units=2 pattern=abba deep_nwell=0
+.subckt lna_bias_invp da db ga gb s b sub
+XM1 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM2 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM3 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM4 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM5 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM6 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM7 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM8 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends"
+}
+V {}
+S {}
+E {}
+L 4 -40 -50 40 -50 {}
+L 4 -40 50 40 50 {}
+L 4 -40 -50 -40 50 {}
+L 4 40 -50 40 50 {}
+L 4 -40 -30 -60 -30 {}
+L 4 -40 -10 -60 -10 {}
+L 4 -40 10 -60 10 {}
+L 4 -40 30 -60 30 {}
+L 4 40 -30 60 -30 {}
+L 4 40 -10 60 -10 {}
+L 4 40 10 60 10 {}
+L 4 40 30 60 30 {}
+B 5 -62.5 -32.5 -57.5 -27.5 {name=vdd dir=inout}
+B 5 -62.5 -12.5 -57.5 -7.5 {name=vss dir=inout}
+B 5 -62.5 7.5 -57.5 12.5 {name=pd dir=inout}
+B 5 -62.5 27.5 -57.5 32.5 {name=fbb_en dir=inout}
+B 5 57.5 -32.5 62.5 -27.5 {name=vbp dir=inout}
+B 5 57.5 -12.5 62.5 -7.5 {name=gp dir=inout}
+B 5 57.5 7.5 62.5 12.5 {name=vpw dir=inout}
+B 5 57.5 27.5 62.5 32.5 {name=vnp dir=inout}
+T {vdd} -35 -36 0 0 0.2 0.2 {}
+T {vss} -35 -16 0 0 0.2 0.2 {}
+T {pd} -35 4 0 0 0.2 0.2 {}
+T {fbb_en} -35 24 0 0 0.2 0.2 {}
+T {vbp} 35 -36 0 1 0.2 0.2 {}
+T {gp} 35 -16 0 1 0.2 0.2 {}
+T {vpw} 35 4 0 1 0.2 0.2 {}
+T {vnp} 35 24 0 1 0.2 0.2 {}
+T {@name} -40 -75 0 0 0.2 0.2 {}
+T {lna_bias} -40 55 0 0 0.2 0.2 {}
+T {generated by python -m iroprim.blocks.lna} -40 75 0 0 0.1 0.1 {layer=8}
