@@ -1,6 +1,7 @@
 """Small-signal tables of single kit devices at each corner, from ngspice.
 
-Each device is a single 5 um finger, diode-connected and fed a current; a
+Each device is a single 5 um finger with an inner finger's drain and source
+junctions (iroprim.kit.MosGeometry.junction), diode-connected and fed a current; a
 copy held at the same gate and drain voltages by controlled sources takes
 the AC drives, so the y-parameters come apart:
 
@@ -78,7 +79,9 @@ def deck_body(specs: list[DeviceSpec], vdd: float) -> str:
             name = inst(spec, index)
             names.append((spec, name))
             current = density * 1e-6 * FINGER_W
-            size = f"w={FINGER_W:g} l={spec.l:g}"
+            # an inner finger's junctions, as the RF transistor's extraction has them
+            junction = k.MosGeometry(spec.model, FINGER_W, spec.l, 3).junction()
+            size = f"w={FINGER_W:g} l={spec.l:g} {junction}"
             if spec.pmos:
                 # source at the supply, n-well below it by the forward bias
                 lines += [f"Vb_{name} b_{name} 0 {vdd - spec.body:g}",

@@ -131,6 +131,15 @@ class MosGeometry:
     def pitch(self) -> float:
         return round(2 * self.half_gate_pitch, 6)
 
+    def junction(self) -> str:
+        """Drain and source area and perimeter of one inner finger, as Magic's
+        extraction splits a shared diffusion stripe between its two gates:
+        half the stripe's width each side, perimeter w plus the stripe's width."""
+        half = round((self.pitch - self.l) / 2, 6)
+        area = round(self.w * half, 6)
+        perimeter = round(self.w + 2 * half, 6)
+        return f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+
     def stripe_x(self, j: int) -> float:
         return round((j - self.fingers / 2) * self.pitch, 6)
 

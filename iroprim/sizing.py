@@ -48,7 +48,8 @@ temperature T, the source at 290 K, so the resistor terms carry T/290.
 
 The code evaluates the same model with every capacitance in place: CIN from
 the pin a to x, CCP from x to p, RB from p to the mirror diode (an AC
-ground), each device's Cgs and Cgd from its table, the drains' Cdd and the
+ground), each device's Cgs and Cgd from its table, the drains' Cdd with
+their junctions, the layout's wiring capacitance on o and x, and the
 200 fF load on o.  Four nodal equations (a, x, p, o) are solved at each
 frequency for the gain from a to o, the input impedance at a (S11) and the
 transfer of each noise current (F).  At low frequency it reduces to (1),
@@ -78,6 +79,7 @@ import argparse
 import cmath
 import json
 import math
+import multiprocessing
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -88,7 +90,7 @@ from . import corners as corner_files
 from . import devices
 from . import kit as k
 from . import ngspice, resmodel
-from .blocks import lna_core
+from .blocks import lna_bias, lna_core
 
 RS = 50.0
 LOAD_F = 200e-15
@@ -104,14 +106,25 @@ GAIN_MIN_DB = 15.5
 S11_MAX_DB = -11.0
 GP_MIN_V = 0.2
 MP_MARGIN_MIN_V = 0.15
-NF_MAX_DB = 5.0
+# The budget is the limit, 5 dB (the architecture, section 1.4); the study
+# holds 0.2 dB for extraction, which read 5.12 against the study's 4.94 dB
+# at sf 85 C (MN 40, MP 60 fingers, 1.75 mA: signoff run, spec check)
+NF_MAX_DB = 4.8
 LEAK_MAX_UA = 5.0
 LEAK_CORNER = "ff_85"
 
-# The bias cell's own branches (reference, start-up, body-bias generator)
-# are counted as this many times the mirror diode's current until the bias
-# cell is drawn
-BIAS_BRANCHES = 2.0
+# Wiring capacitance of the core's layout, from Magic's extraction of
+# lna_core (C only) at MN 80 and MP 160 fingers: rfout to every net but x
+# 392 fF, 1.63 fF per finger of MN and MP; x to every net but rfin and gp
+# 407 fF, nearly all of it CIN's bottom plate, which the study does not
+# resize; x to rfout 14.6 fF, across MN like its Cgd
+WIRE_O_PER_FINGER_F = 1.63e-15
+WIRE_X_F = 407e-15
+WIRE_XO_F = 14.6e-15
+
+# The bias cell's own branches beside the mirror diode (docs/bias.md): P0
+# to P3 and M3 each carry M1's current, the sink's over SINK_RATIO
+BIAS_BRANCHES = 5 / lna_bias.SINK_RATIO
 
 
 class SizingError(ValueError):
@@ -393,6 +406,8 @@ def small_signal(candidate: Candidate, tables: dict, op: dict) -> dict:
         "cddn": n["cdd"] * wn, "gamman": n["gamma"],
         "gmp": p["gm"] * wp, "gdsp": p["gds"] * wp, "cggp": p["cgg"] * wp, "cgdp": p["cgd"] * wp,
         "cddp": p["cdd"] * wp, "gammap": p["gamma"],
+        "cwo": WIRE_O_PER_FINGER_F * (candidate.mn_fingers + candidate.mp_fingers),
+        "cwx": WIRE_X_F, "cwxo": WIRE_XO_F,
     }
 
 
@@ -447,7 +462,9 @@ def network(ss: dict, rf: float, rb: float, cin: float, ccp: float, freq: float,
     branch(P, O, s * ss["cgdp"])
     branch(O, None, ss["gdsp"] + s * (ss["cddp"] - ss["cgdp"]))
     y[O][P] += ss["gmp"]
-    branch(O, None, s * LOAD_F)
+    branch(O, None, s * (LOAD_F + ss.get("cwo", 0.0)))
+    branch(X, None, s * ss.get("cwx", 0.0))
+    branch(X, O, s * ss.get("cwxo", 0.0))
     return y
 
 
@@ -621,6 +638,19 @@ def score(results: list[CornerResult]) -> float:
     return min(margins)
 
 
+# The stage current at tt_27, mA: 0.05 mA steps, as the supply current's
+# spread over the corners leaves little room between gain and current
+STAGE_MA = tuple(round(1.5 + 0.05 * i, 2) for i in range(9))
+# The bias cell's generators (docs/bias.md): vpw and vnp in the block's
+# default mode, forward body bias on (the limits file's header), so the
+# chosen candidate has these; the others stand in the comparison
+DEFAULT_MODE = (0.4, 0.4)  # (vnp below vdd, vpw), V
+
+
+def in_default_mode(candidate: Candidate) -> bool:
+    return (candidate.mp_fbb, candidate.mn_fbb) == DEFAULT_MODE
+
+
 def study_candidates() -> list[Candidate]:
     """The study's grid: both laws, MP's length, both body biases, and the
     devices' widths and current at the typical corner."""
@@ -629,9 +659,9 @@ def study_candidates() -> list[Candidate]:
         for mp_l in (0.15, 0.18, 0.25):
             for mp_fbb in (0.0, 0.4):
                 for mn_fbb in (0.0, 0.4):
-                    for mn_fingers in (40, 60, 80):
-                        for mp_fingers in (80, 120, 160):
-                            for stage_ma in (1.3, 1.5, 1.7, 1.9):
+                    for mn_fingers in (30, 40, 60, 80):
+                        for mp_fingers in (60, 80, 120, 160):
+                            for stage_ma in STAGE_MA:
                                 found.append(Candidate(law, mp_l, mp_fbb, mn_fbb, mn_fingers,
                                                        mp_fingers, 2, stage_ma))
     return found
@@ -681,14 +711,30 @@ def load_tables(corners: list, cache: Path, jobs: int, kit) -> dict:
     return {corner.name: tables for corner, tables in zip(corners, found)}
 
 
-def run_study(corners: list, tables: dict, facts: dict, model, candidates=None) -> list[Outcome]:
-    grid = [BAND[0], 0.7e9, BAND[1]]
-    outcomes = []
-    for candidate in candidates or study_candidates():
-        calibrated, results, missed = run_candidate(candidate, corners, tables, facts, model, grid=grid)
-        leak = mp_leak_ua(calibrated, tables) if results else math.nan
-        outcomes.append(Outcome(calibrated, results, missed, leak))
-    return outcomes
+STUDY_GRID = [BAND[0], 0.7e9, BAND[1]]
+_shared: tuple = ()
+
+
+def _study_one(candidate: Candidate) -> Outcome:
+    corners, tables, facts, model = _shared
+    calibrated, results, missed = run_candidate(candidate, corners, tables, facts, model,
+                                                grid=STUDY_GRID)
+    leak = mp_leak_ua(calibrated, tables) if results else math.nan
+    return Outcome(calibrated, results, missed, leak)
+
+
+def run_study(corners: list, tables: dict, facts: dict, model, candidates=None,
+              jobs: int = 1) -> list[Outcome]:
+    """Every candidate at every corner, in the grid's order; ``jobs``
+    processes share the grid (the order, so the choice, does not depend on it)."""
+    global _shared
+    _shared = (corners, tables, facts, model)
+    found = candidates or study_candidates()
+    if jobs <= 1:
+        return [_study_one(candidate) for candidate in found]
+    context = multiprocessing.get_context("fork")
+    with context.Pool(jobs) as pool:
+        return pool.map(_study_one, found, chunksize=16)
 
 
 def describe(candidate: Candidate) -> str:
@@ -870,8 +916,8 @@ def main(argv=None) -> int:
     model = resmodel.load_body_model(kit)
     tables = load_tables(corners, args.out / "devices", args.jobs, kit)
     facts = {corner.name: passives(corner, kit) for corner in corners}
-    outcomes = run_study(corners, tables, facts, model)
-    chosen = choose(outcomes)
+    outcomes = run_study(corners, tables, facts, model, jobs=args.jobs)
+    chosen = choose([outcome for outcome in outcomes if in_default_mode(outcome.candidate)])
     _, results, missed = run_candidate(chosen.candidate, corners, tables, facts, model, wide=True)
     document = sizes_document(chosen, results, GENERATOR)
     document["misses"] = missed

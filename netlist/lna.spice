@@ -19,262 +19,142 @@ xccp x gp lna_core_ccp
 .ends
 
 * expanding   symbol:  lna_core_mn.sym # of pins=6
-* lna_core_mn: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 fingers=80 deep_nwell=1
+* lna_core_mn: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 fingers=40 deep_nwell=1
 .subckt lna_core_mn d g s b nw sub
-XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM3 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM4 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM5 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM6 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM7 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM8 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM9 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM10 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM11 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM12 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM13 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM14 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM15 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM16 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM17 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM18 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM19 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM20 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM21 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM22 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM23 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM24 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM25 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM26 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM27 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM28 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM29 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM30 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM31 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM32 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM33 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM34 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM35 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM36 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM37 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM38 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM39 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM40 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM41 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM42 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM43 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM44 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM45 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM46 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM47 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM48 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM49 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM50 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM51 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM52 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM53 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM54 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM55 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM56 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM57 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM58 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM59 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM60 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM61 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM62 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM63 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM64 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM65 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM66 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM67 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM68 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM69 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM70 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM71 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM72 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM73 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM74 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM75 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM76 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM77 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM78 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM79 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
-XM80 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM3 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM4 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM5 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM6 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM7 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM8 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM9 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM10 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM11 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM12 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM13 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM14 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM15 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM16 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM17 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM18 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM19 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM20 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM21 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM22 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM23 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM24 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM25 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM26 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM27 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM28 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM29 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM30 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM31 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM32 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM33 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM34 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM35 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM36 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM37 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM38 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM39 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM40 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
 .ends
 
 * expanding   symbol:  lna_core_mp.sym # of pins=5
-* lna_core_mp: RFTransistor device=sky130_fd_pr__pfet_01v8 w=5 l=0.18 fingers=160 deep_nwell=0
+* lna_core_mp: RFTransistor device=sky130_fd_pr__pfet_01v8 w=5 l=0.18 fingers=80 deep_nwell=0
 .subckt lna_core_mp d g s b sub
-XM1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM2 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM3 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM4 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM5 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM6 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM7 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM8 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM9 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM10 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM11 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM12 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM13 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM14 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM15 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM16 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM17 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM18 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM19 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM20 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM21 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM22 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM23 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM24 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM25 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM26 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM27 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM28 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM29 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM30 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM31 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM32 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM33 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM34 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM35 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM36 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM37 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM38 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM39 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM40 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM41 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM42 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM43 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM44 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM45 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM46 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM47 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM48 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM49 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM50 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM51 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM52 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM53 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM54 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM55 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM56 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM57 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM58 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM59 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM60 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM61 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM62 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM63 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM64 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM65 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM66 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM67 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM68 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM69 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM70 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM71 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM72 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM73 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM74 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM75 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM76 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM77 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM78 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM79 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM80 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM81 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM82 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM83 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM84 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM85 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM86 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM87 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM88 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM89 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM90 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM91 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM92 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM93 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM94 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM95 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM96 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM97 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM98 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM99 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM100 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM101 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM102 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM103 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM104 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM105 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM106 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM107 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM108 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM109 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM110 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM111 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM112 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM113 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM114 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM115 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM116 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM117 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM118 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM119 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM120 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM121 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM122 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM123 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM124 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM125 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM126 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM127 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM128 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM129 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM130 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM131 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM132 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM133 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM134 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM135 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM136 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM137 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM138 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM139 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM140 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM141 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM142 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM143 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM144 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM145 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM146 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM147 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM148 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM149 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM150 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM151 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM152 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM153 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM154 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM155 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM156 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM157 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM158 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM159 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM160 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM3 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM4 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM5 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM6 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM7 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM8 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM9 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM10 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM11 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM12 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM13 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM14 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM15 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM16 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM17 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM18 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM19 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM20 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM21 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM22 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM23 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM24 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM25 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM26 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM27 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM28 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM29 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM30 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM31 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM32 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM33 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM34 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM35 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM36 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM37 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM38 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM39 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM40 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM41 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM42 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM43 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM44 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM45 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM46 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM47 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM48 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM49 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM50 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM51 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM52 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM53 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM54 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM55 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM56 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM57 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM58 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM59 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM60 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM61 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM62 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM63 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM64 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM65 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM66 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM67 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM68 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM69 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM70 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM71 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM72 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM73 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM74 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM75 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM76 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM77 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM78 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM79 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM80 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
 .ends
 
 * expanding   symbol:  lna_core_rf.sym # of pins=3
-* lna_core_rf: ResistorArray device=sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=2.74 units=4 connection=parallel dummies=1
+* lna_core_rf: ResistorArray device=sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=2.54 units=4 connection=parallel dummies=1
 .subckt lna_core_rf a b sub
-XR1 a b sub sky130_fd_pr__res_xhigh_po_2p85 l=2.74
-XR2 a b sub sky130_fd_pr__res_xhigh_po_2p85 l=2.74
-XR3 a b sub sky130_fd_pr__res_xhigh_po_2p85 l=2.74
-XR4 a b sub sky130_fd_pr__res_xhigh_po_2p85 l=2.74
+XR1 a b sub sky130_fd_pr__res_xhigh_po_2p85 l=2.54
+XR2 a b sub sky130_fd_pr__res_xhigh_po_2p85 l=2.54
+XR3 a b sub sky130_fd_pr__res_xhigh_po_2p85 l=2.54
+XR4 a b sub sky130_fd_pr__res_xhigh_po_2p85 l=2.54
 .ends
 
 * expanding   symbol:  lna_core_rb.sym # of pins=3
@@ -335,6 +215,8 @@ xm2 pg b vss vss vdd vss lna_bias_m2
 xm3 vnp a vss vss vdd vss lna_bias_m3
 xrref a vss vss lna_bias_rref
 xcc b vss lna_bias_cc
+xcvpw vpw vss lna_bias_cvpw
+xcvnp vnp vdd lna_bias_cvnp
 xsu2 sn a pdb vdd vss lna_bias_su2
 xsu13 pg sn sn a vss vss vdd vss lna_bias_su13
 xpbb vnp vnp vdd vnp vss lna_bias_pbb
@@ -371,8 +253,8 @@ XM16 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
 .ends
 
 * expanding   symbol:  lna_bias_nmir.sym # of pins=7
-* lna_bias_nmir: CommonCentroidMirror device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ratios=1:4 reference_units=1 pattern=ooroo
-*+ deep_nwell=1
+* lna_bias_nmir: CommonCentroidMirror device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ratios=1:12 reference_units=1
+*+ pattern=ooooooroooooo deep_nwell=1
 .subckt lna_bias_nmir dref dout g s b nw sub
 XM1 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 XM2 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
@@ -384,28 +266,44 @@ XM7 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 XM8 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 XM9 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 XM10 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM11 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM12 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM13 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM14 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM15 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM16 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM17 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM18 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM19 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM20 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM21 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM22 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM23 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM24 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM25 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM26 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 .ends
 
 * expanding   symbol:  lna_bias_m2.sym # of pins=6
 * lna_bias_m2: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 fingers=2 deep_nwell=1
 .subckt lna_bias_m2 d g s b nw sub
-XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
 .ends
 
 * expanding   symbol:  lna_bias_m3.sym # of pins=6
 * lna_bias_m3: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 fingers=2 deep_nwell=1
 .subckt lna_bias_m3 d g s b nw sub
-XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
 .ends
 
 * expanding   symbol:  lna_bias_rref.sym # of pins=3
-* lna_bias_rref: ResistorArray device=sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=11.47 units=3 connection=series dummies=1
+* lna_bias_rref: ResistorArray device=sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=13.4 units=3 connection=series dummies=1
 .subckt lna_bias_rref a b sub
-XR1 a n1 sub sky130_fd_pr__res_xhigh_po_0p69 l=11.47
-XR2 n1 n2 sub sky130_fd_pr__res_xhigh_po_0p69 l=11.47
-XR3 n2 b sub sky130_fd_pr__res_xhigh_po_0p69 l=11.47
+XR1 a n1 sub sky130_fd_pr__res_xhigh_po_0p69 l=13.4
+XR2 n1 n2 sub sky130_fd_pr__res_xhigh_po_0p69 l=13.4
+XR3 n2 b sub sky130_fd_pr__res_xhigh_po_0p69 l=13.4
 .ends
 
 * expanding   symbol:  lna_bias_cc.sym # of pins=2
@@ -415,11 +313,25 @@ XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends
 
+* expanding   symbol:  lna_bias_cvpw.sym # of pins=2
+* lna_bias_cvpw: MimArray w=30 l=30 columns=1 rows=2 dummies=0
+.subckt lna_bias_cvpw top bottom
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends
+
+* expanding   symbol:  lna_bias_cvnp.sym # of pins=2
+* lna_bias_cvnp: MimArray w=30 l=30 columns=1 rows=2 dummies=0
+.subckt lna_bias_cvnp top bottom
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends
+
 * expanding   symbol:  lna_bias_su2.sym # of pins=5
 * lna_bias_su2: RFTransistor device=sky130_fd_pr__pfet_01v8 w=0.42 l=4 fingers=2 deep_nwell=0
 .subckt lna_bias_su2 d g s b sub
-XM1 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=4
-XM2 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=4
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 .ends
 
 * expanding   symbol:  lna_bias_su13.sym # of pins=8
@@ -438,22 +350,22 @@ XM8 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 * expanding   symbol:  lna_bias_pbb.sym # of pins=5
 * lna_bias_pbb: RFTransistor device=sky130_fd_pr__pfet_01v8 w=2.5 l=1 fingers=2 deep_nwell=0
 .subckt lna_bias_pbb d g s b sub
-XM1 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1
-XM2 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
 .ends
 
 * expanding   symbol:  lna_bias_nbb.sym # of pins=6
 * lna_bias_nbb: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=5 l=1 fingers=2 deep_nwell=1
 .subckt lna_bias_nbb d g s b nw sub
-XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 .ends
 
 * expanding   symbol:  lna_bias_md.sym # of pins=5
 * lna_bias_md: RFTransistor device=sky130_fd_pr__pfet_01v8 w=5 l=0.18 fingers=2 deep_nwell=0
 .subckt lna_bias_md d g s b sub
-XM1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM2 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
 .ends
 
 * expanding   symbol:  lna_bias_swp.sym # of pins=8
@@ -481,8 +393,8 @@ XM16 dout3 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * expanding   symbol:  lna_bias_swf.sym # of pins=5
 * lna_bias_swf: RFTransistor device=sky130_fd_pr__pfet_01v8 w=1 l=0.15 fingers=2 deep_nwell=0
 .subckt lna_bias_swf d g s b sub
-XM1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XM2 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
 .ends
 
 * expanding   symbol:  lna_bias_swn.sym # of pins=9
@@ -510,8 +422,8 @@ XM16 dout3 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 * expanding   symbol:  lna_bias_swf2.sym # of pins=6
 * lna_bias_swf2: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 fingers=2 deep_nwell=1
 .subckt lna_bias_swf2 d g s b nw sub
-XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
 .ends
 
 * expanding   symbol:  lna_bias_invn.sym # of pins=8

@@ -7,6 +7,8 @@ xm2 pg b vss vss vdd vss lna_bias_m2
 xm3 vnp a vss vss vdd vss lna_bias_m3
 xrref a vss vss lna_bias_rref
 xcc b vss lna_bias_cc
+xcvpw vpw vss lna_bias_cvpw
+xcvnp vnp vdd lna_bias_cvnp
 xsu2 sn a pdb vdd vss lna_bias_su2
 xsu13 pg sn sn a vss vss vdd vss lna_bias_su13
 xpbb vnp vnp vdd vnp vss lna_bias_pbb
@@ -43,8 +45,8 @@ XM16 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
 .ends
 
 * expanding   symbol:  lna_bias_nmir.sym # of pins=7
-* lna_bias_nmir: CommonCentroidMirror device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ratios=1:4 reference_units=1 pattern=ooroo
-*+ deep_nwell=1
+* lna_bias_nmir: CommonCentroidMirror device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ratios=1:12 reference_units=1
+*+ pattern=ooooooroooooo deep_nwell=1
 .subckt lna_bias_nmir dref dout g s b nw sub
 XM1 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 XM2 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
@@ -56,28 +58,44 @@ XM7 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 XM8 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 XM9 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 XM10 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM11 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM12 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM13 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM14 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM15 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM16 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM17 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM18 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM19 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM20 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM21 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM22 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM23 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM24 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM25 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM26 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 .ends
 
 * expanding   symbol:  lna_bias_m2.sym # of pins=6
 * lna_bias_m2: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 fingers=2 deep_nwell=1
 .subckt lna_bias_m2 d g s b nw sub
-XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
 .ends
 
 * expanding   symbol:  lna_bias_m3.sym # of pins=6
 * lna_bias_m3: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 fingers=2 deep_nwell=1
 .subckt lna_bias_m3 d g s b nw sub
-XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
 .ends
 
 * expanding   symbol:  lna_bias_rref.sym # of pins=3
-* lna_bias_rref: ResistorArray device=sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=11.47 units=3 connection=series dummies=1
+* lna_bias_rref: ResistorArray device=sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=13.4 units=3 connection=series dummies=1
 .subckt lna_bias_rref a b sub
-XR1 a n1 sub sky130_fd_pr__res_xhigh_po_0p69 l=11.47
-XR2 n1 n2 sub sky130_fd_pr__res_xhigh_po_0p69 l=11.47
-XR3 n2 b sub sky130_fd_pr__res_xhigh_po_0p69 l=11.47
+XR1 a n1 sub sky130_fd_pr__res_xhigh_po_0p69 l=13.4
+XR2 n1 n2 sub sky130_fd_pr__res_xhigh_po_0p69 l=13.4
+XR3 n2 b sub sky130_fd_pr__res_xhigh_po_0p69 l=13.4
 .ends
 
 * expanding   symbol:  lna_bias_cc.sym # of pins=2
@@ -87,11 +105,25 @@ XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends
 
+* expanding   symbol:  lna_bias_cvpw.sym # of pins=2
+* lna_bias_cvpw: MimArray w=30 l=30 columns=1 rows=2 dummies=0
+.subckt lna_bias_cvpw top bottom
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends
+
+* expanding   symbol:  lna_bias_cvnp.sym # of pins=2
+* lna_bias_cvnp: MimArray w=30 l=30 columns=1 rows=2 dummies=0
+.subckt lna_bias_cvnp top bottom
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends
+
 * expanding   symbol:  lna_bias_su2.sym # of pins=5
 * lna_bias_su2: RFTransistor device=sky130_fd_pr__pfet_01v8 w=0.42 l=4 fingers=2 deep_nwell=0
 .subckt lna_bias_su2 d g s b sub
-XM1 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=4
-XM2 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=4
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 .ends
 
 * expanding   symbol:  lna_bias_su13.sym # of pins=8
@@ -110,22 +142,22 @@ XM8 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 * expanding   symbol:  lna_bias_pbb.sym # of pins=5
 * lna_bias_pbb: RFTransistor device=sky130_fd_pr__pfet_01v8 w=2.5 l=1 fingers=2 deep_nwell=0
 .subckt lna_bias_pbb d g s b sub
-XM1 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1
-XM2 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
 .ends
 
 * expanding   symbol:  lna_bias_nbb.sym # of pins=6
 * lna_bias_nbb: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=5 l=1 fingers=2 deep_nwell=1
 .subckt lna_bias_nbb d g s b nw sub
-XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 .ends
 
 * expanding   symbol:  lna_bias_md.sym # of pins=5
 * lna_bias_md: RFTransistor device=sky130_fd_pr__pfet_01v8 w=5 l=0.18 fingers=2 deep_nwell=0
 .subckt lna_bias_md d g s b sub
-XM1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
-XM2 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
 .ends
 
 * expanding   symbol:  lna_bias_swp.sym # of pins=8
@@ -153,8 +185,8 @@ XM16 dout3 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * expanding   symbol:  lna_bias_swf.sym # of pins=5
 * lna_bias_swf: RFTransistor device=sky130_fd_pr__pfet_01v8 w=1 l=0.15 fingers=2 deep_nwell=0
 .subckt lna_bias_swf d g s b sub
-XM1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XM2 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
 .ends
 
 * expanding   symbol:  lna_bias_swn.sym # of pins=9
@@ -182,8 +214,8 @@ XM16 dout3 g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 * expanding   symbol:  lna_bias_swf2.sym # of pins=6
 * lna_bias_swf2: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 fingers=2 deep_nwell=1
 .subckt lna_bias_swf2 d g s b nw sub
-XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
 .ends
 
 * expanding   symbol:  lna_bias_invn.sym # of pins=8

@@ -314,11 +314,14 @@ def test_ramp_ends_at_the_awake_op(runs, corner):
 
 
 def test_supply_current_is_the_mirror_of_the_sink_at_tt_27(runs):
-    # hand check: MP is 80 times MD at one length and n-well, so the stage
-    # draws 80 times the sink, less MP's channel-length modulation; the bias
-    # branches add about 45 uA (MD 20, P0 to P3 and PBB 5 each)
+    # hand check: MP is 40 times MD (80 fingers to 2) at one length and
+    # n-well, so the stage draws 40 times the sink, less MP's channel-length
+    # modulation; MD carries the sink, and P0 to P3 and M3 M1's current each,
+    # the sink's over SINK_RATIO
     found = runs["tt_27"]
-    assert found["idd_ma"] == pytest.approx(80 * found["sink_ua"] * 1e-3 + 0.045, rel=0.1)
+    sink_ma = found["sink_ua"] * 1e-3
+    hand = sink_ma * (40 + 1 + 5 / lna_bias.SINK_RATIO)
+    assert found["idd_ma"] == pytest.approx(hand, rel=0.1)
 
 
 def test_power_down_current_at_ff_85_is_under_the_specification(runs):

@@ -7,7 +7,8 @@ import re
 
 import pytest
 
-from iroprim import corners, devices, magic
+from iroprim import corners, devices, magic, sizing
+from iroprim import kit as k
 from iroprim.blocks import lna_core
 from iroprim.blocks.lna_core_layout import LnaCoreLayout
 from iroprim.checks.extent import gds_extent
@@ -123,6 +124,48 @@ def test_rfout_wiring_is_under_twice_the_load(extracted):
     # swamp the 200 fF load that the specification's rows are measured with
     _, text = extracted
     assert to_ground(caps_between(text), "rfout", GROUNDS) < 2 * 200e-15
+
+
+DEVICE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__\w+)\s+(.*)$")
+
+
+def inner_junctions(text: str, model: str, gate: str) -> str:
+    """The commonest ad/as/pd/ps of ``model``'s fingers on ``gate``: the
+    inner fingers', as the end ones own a whole stripe."""
+    counts: dict[str, int] = {}
+    for line in text.splitlines():
+        match = DEVICE.match(line.strip())
+        if match and match.group(4) == model and match.group(2) == gate:
+            params = dict(item.split("=") for item in match.group(5).split())
+            key = " ".join(f"{name}={float(params[name]):g}" for name in ("ad", "as", "pd", "ps"))
+            counts[key] = counts.get(key, 0) + 1
+    if not counts:
+        raise ValueError(f"no {model} on {gate} in the extraction")
+    return max(counts, key=counts.get)
+
+
+@pytest.mark.parametrize("role, model, gate", [("mn", k.NFET_LVT, "x"), ("mp", k.PFET, "gp")])
+def test_inner_fingers_carry_the_schematics_junctions(layout, extracted, role, model, gate):
+    # the schematic's and the device tables' ad, as, pd and ps (the sizing
+    # counts junction capacitance from them) are Magic's for an inner finger
+    _, text = extracted
+    assert inner_junctions(text, model, gate) == layout.roles[role].geometry.junction()
+
+
+def test_sizing_wiring_allowance_against_the_extraction(layout, extracted, sizes):
+    # iroprim.sizing counts the core's wiring from this extraction: rfout per
+    # finger of MN and MP, x as CIN's bottom plate; a factor of 2 must show
+    _, text = extracted
+    caps = caps_between(text)
+    fingers = sizes["devices"]["mn"]["fingers"] + sizes["devices"]["mp"]["fingers"]
+    rfout = to_ground(caps, "rfout", GROUNDS + ("gp",))
+    assert rfout == pytest.approx(sizing.WIRE_O_PER_FINGER_F * fingers, rel=0.3)
+    assert to_ground(caps, "x", GROUNDS) == pytest.approx(sizing.WIRE_X_F, rel=0.3)
+
+
+def test_no_device_in_an_extraction_raises():
+    with pytest.raises(ValueError, match="no "):
+        inner_junctions("* empty\n", k.NFET_LVT, "x")
 
 
 def test_no_capacitor_in_an_extraction_raises():

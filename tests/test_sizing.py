@@ -73,7 +73,7 @@ def test_singular_network_raises():
     ("idd_ma", 2.79, 2.81),
     ("av_min_db", 15.51, 15.49),
     ("s11_max_db", -11.01, -10.99),
-    ("nf_max_db", 4.99, 5.01),
+    ("nf_max_db", 4.79, 4.81),
 ])
 def test_condition_just_inside_passes_and_just_outside_fails(figure, inside, outside):
     assert sizing.misses([result("tt_27"), result("ss_m20", **{figure: inside})], 0.1) == []

@@ -44,9 +44,12 @@ SCHEMATIC = "lna_bias.sch"
 BENCH = "tb_bias_study.sch"
 BENCH_NETLIST = "bias_study.spice"
 
-# The reference's resistor: I(M1) = 5 uA at tt 27 C, so that the sink draws
-# the sizing's 20 uA (docs/bias.md)
-RREF = dict(width=0.69, length=11.47, units=3, connection="series")
+# The core's sink is SINK_RATIO times M1, and RREF sets M1's current, so
+# that the sink draws the sizing's law current, 50.4 uA at tt 27 C
+# (design/sizes.json, bias.iref_ua): the bias study read 50.2 uA there, so
+# M1 carries 4.2 uA (docs/bias.md)
+RREF = dict(width=0.69, length=13.4, units=3, connection="series")
+SINK_RATIO = 12
 
 
 def role_cells(kit=None) -> dict[str, Primitive]:
@@ -61,8 +64,9 @@ def role_cells(kit=None) -> dict[str, Primitive]:
         # P0 (diode, pg), P1 (a), P2 (b), P3 (vpw)
         "pmir": CommonCentroidMirror(p, 2.5, 0.18, ratios=(1, 1, 1, 1), reference_units=2,
                                      name=named("pmir"), kit=kit),
-        # M1 (b) and the core's sink (vbp), four times M1
-        "nmir": CommonCentroidMirror(n, 2.5, 0.5, ratios=(1, 4), reference_units=1, deep_nwell=True,
+        # M1 (b) and the core's sink (vbp), SINK_RATIO times M1
+        "nmir": CommonCentroidMirror(n, 2.5, 0.5, ratios=(1, SINK_RATIO), reference_units=1,
+                                     deep_nwell=True,
                                      name=named("nmir"), kit=kit),
         "m2": RFTransistor(n, 2.5, 0.5, 2, deep_nwell=True, name=named("m2"), kit=kit),
         "m3": RFTransistor(n, 2.5, 0.5, 2, deep_nwell=True, name=named("m3"), kit=kit),
@@ -71,6 +75,15 @@ def role_cells(kit=None) -> dict[str, Primitive]:
         # corners (30 ns period at tt 27 C) and the other two runs broke down.
         # 1.2 pF still rang at ss -20 C; 3.6 pF settles in three swings there.
         "cc": MimArray(30.0, 30.0, 1, 2, name=named("cc"), kit=kit),
+        # The body-bias nodes' AC grounds.  NBB and PBB hold vpw and vnp
+        # through some kohm only, and MN's and MP's drain junctions couple
+        # rfout onto them, so the bodies' gmb fed the output back: the lna's
+        # schematic read 14.17 dB at sf 85 C without them, 16.09 dB with
+        # 2 pF ideal capacitors (rf bench), against 16.69 dB on the core
+        # study bench with ideal body sources; 4 pF read 16.33 dB.  Two
+        # units each, 3.6 pF as CC.
+        "cvpw": MimArray(30.0, 30.0, 1, 2, name=named("cvpw"), kit=kit),
+        "cvnp": MimArray(30.0, 30.0, 1, 2, name=named("cvnp"), kit=kit),
         "su2": RFTransistor(p, 0.42, 4.0, 2, name=named("su2"), kit=kit),
         # SU1 (gate sn, drain pg) and SU3 (gate a, drain sn)
         "su13": InterdigitatedPair(n, 0.42, 0.5, units=2, deep_nwell=True, name=named("su13"), kit=kit),
@@ -99,6 +112,8 @@ NETS = {
     "m3": ["vnp", "a", "vss", "vss", "vdd", "vss"],
     "rref": ["a", "vss", "vss"],
     "cc": ["b", "vss"],
+    "cvpw": ["vpw", "vss"],
+    "cvnp": ["vnp", "vdd"],
     "su2": ["sn", "a", "pdb", "vdd", "vss"],
     "su13": ["pg", "sn", "sn", "a", "vss", "vss", "vdd", "vss"],
     "pbb": ["vnp", "vnp", "vdd", "vnp", "vss"],

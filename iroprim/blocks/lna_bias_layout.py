@@ -18,8 +18,10 @@ from ..primitives.resistor_array import ResistorArray
 from . import lna_bias
 from .lna_core_layout import VIAS
 
-RIGHT = ("pmir", "nmir", "m2", "m3", "rref", "su2", "su13", "pbb", "cc")
-LEFT = ("nbb", "md", "swp", "swf", "swn", "swf2", "invn", "invp")
+# A MiM array carries its top plate down below itself on metal 5, so no
+# MiM array stands directly under another in a column (met5.2)
+RIGHT = ("pmir", "nmir", "m2", "m3", "rref", "cvpw", "su2", "su13", "pbb", "cc")
+LEFT = ("nbb", "md", "swp", "swf", "swn", "swf2", "invn", "invp", "cvnp")
 # Deep n-wells must stand 6.3 um apart (dnwell.3); each cell's DNW lies
 # 1.3 um inside its outer box, so 4 um between boxes clears it
 CELL_GAP = 4.0

@@ -192,7 +192,7 @@ class LnaCoreLayout(Primitive):
     def route_rfout(self, tcl: Tcl):
         mn, mp, rf = self.placed["mn"], self.placed["mp"], self.placed["rf"]
         tcl.comment("rfout: MN's and MP's drains and RF's a, on metal 3")
-        column = mn.x + 15.0
+        column = self.rfout_column()
         mn_drain_y = centre(mn.pin("d"))[1]
         mp_drain_y = centre(mp.pin("d"))[1]
         ax, ay = centre(rf.pin("a"))
@@ -204,13 +204,24 @@ class LnaCoreLayout(Primitive):
         self.via(tcl, "via2", column, mp_drain_y)
         self.label("rfout", "m3", Box(column - 0.4, mn_drain_y + 2.0, column + 0.4, mn_drain_y + 3.0))
 
+    def rfout_column(self) -> float:
+        """x of rfout's metal-3 column: over MN's drain spine, three quarters
+        of its half length right of MN's centre, so it lands on MP's too
+        (MP is the wider device)"""
+        mn, mp = self.placed["mn"], self.placed["mp"]
+        drain = mn.pin("d")
+        column = round(mn.x + 0.75 * (drain.x1 - drain.x0) / 2, 1)
+        if not (mp.pin("d").x0 + 1.0 < column < mp.pin("d").x1 - 1.0):
+            raise ValueError(f"rfout's column at x {column:g} misses MP's drain spine")
+        return column
+
     def route_vdd(self, tcl: Tcl):
         mn, mp = self.placed["mn"], self.placed["mp"]
-        tcl.comment("vdd: MP's source and MN's deep n-well ring")
+        tcl.comment("vdd: MP's source and MN's deep n-well ring, left of rfout's column")
         column = mn.x
         source_y = centre(mp.pin("s"))[1]
         ring_y = mn.y + self.roles["mn"].rings()[1].centre.y1
-        left, right = column - 10.0, column + 10.0
+        left, right = column - 10.0, min(column + 10.0, round(self.rfout_column() - 2.0, 1))
         for x in (left, column, right):
             self.via(tcl, "via2", x, source_y)
         self.wire(tcl, "m3", left, source_y, right, source_y)
@@ -224,7 +235,9 @@ class LnaCoreLayout(Primitive):
         rail_y = mn.outer.y0 - 3.0
         sub_ring = mn.y + self.roles["mn"].rings()[-1].centre.y0
         spine_y = centre(mn.pin("s"))[1]
-        for x in (mn.x - 15.0, mn.x - 5.0, mn.x + 5.0):
+        source = mn.pin("s")
+        half = (source.x1 - source.x0) / 2
+        for x in (round(mn.x + f * half, 1) for f in (-0.75, -0.25, 0.25)):
             self.wire(tcl, "m2", x, spine_y, x, rail_y, 0.6)
             self.via(tcl, "via1", x, sub_ring)
         rf_ring = rf.y + self.roles["rf"].ring().centre.y0
@@ -245,7 +258,8 @@ class LnaCoreLayout(Primitive):
         mn, mp = self.placed["mn"], self.placed["mp"]
         tcl.comment("vpw: MN's p-well ring, out above MN")
         pwell = self.roles["mn"].rings()[0].centre
-        x, y = mn.x - 10.0, mn.y + pwell.y1
+        source = mn.pin("s")
+        x, y = round(mn.x - 0.5 * (source.x1 - source.x0) / 2, 1), mn.y + pwell.y1
         self.via(tcl, "via1", x, y)
         end = mn.outer.y1 + 2.5
         self.wire(tcl, "m2", x, y, x, end)

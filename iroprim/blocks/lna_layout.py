@@ -81,7 +81,14 @@ class LnaLayout(Primitive):
         found = None
         for placed in self.placed.values():
             found = placed.outer if found is None else found.union(placed.outer)
-        return Box(found.x0, found.y0, found.x1, self.run_top + 1.0)
+        return Box(found.x0, min(found.y0, self.decap_drop - 2.0), found.x1, self.run_top + 1.0)
+
+    @property
+    def decap_drop(self) -> float:
+        """Height of the decoupling's top-plate run to vdd: below the array
+        and below the bias cell"""
+        sheet = self.placed["decap"].box(self.decap.sheet)
+        return min(sheet.y0, self.placed["bias"].outer.y0) - 2.5
 
     # Wiring
 
@@ -179,13 +186,15 @@ class LnaLayout(Primitive):
             self.rect(tcl, "m3", x, sheet.y1 - 1.0, x, rail_y, 1.0)
             self.via(tcl, "via2", x, rail_y)
         # The top plate reaches vdd below everything else: on to the bias
-        # cell's vdd track, carried down past its last pin
+        # cell's vdd track, carried down past its last pin.  The run lies
+        # below the bias cell too, or it would cross the cell's other
+        # metal-4 tracks (vnp's among them)
+        bias = self.placed["bias"]
         bar = decap.pin("top")
-        drop = sheet.y0 - 2.5
+        drop = self.decap_drop
         tcl.rect("m5", Box(bar.x0, drop - 0.8, bar.x1, bar.y0 + 0.8))
         bar_x = (bar.x0 + bar.x1) / 2
         self.stack(tcl, bar_x, drop, 4, 5)
-        bias = self.placed["bias"]
         track = bias.box(bias.cell.pin_boxes()["vdd"][1])
         track_x = (track.x0 + track.x1) / 2
         self.rect(tcl, "m4", bar_x, drop, track_x, drop, M4 * 2)

@@ -87,7 +87,10 @@ class RFTransistor(Primitive):
         return ["d", "g", "s", "b"]
 
     def devices(self) -> list[str]:
-        return [f"XM{i + 1} d g s b {self.device} w={fmt(self.w)} l={fmt(self.l)}"
+        # each finger carries its junctions, as the layout's extraction does,
+        # so the schematic counts the drain capacitance (netgen ignores them)
+        junction = self.geometry.junction()
+        return [f"XM{i + 1} d g s b {self.device} w={fmt(self.w)} l={fmt(self.l)} {junction}"
                 for i in range(self.fingers)]
 
     # Geometry of the core, um, device centred on the origin

@@ -1,0 +1,20 @@
+* rf bench of lna, powered down: every current from vdd, pd and fbb_en
+Vdd vdd 0 {vdd}
+Vpd pd 0 {vdd}
+Vfbb fbb_en 0 {vdd}
+Vsrc src 0 dc 0
+Rsrc src rfin 50
+CL rfout 0 200f
+xdut vdd 0 rfin rfout pd fbb_en lna
+* The operating point by source stepping, the supplies ramped as at power-up.
+* Gmin stepping settled two of signoff's mismatch samples at tt_27 in states
+* no circuit reaches (sample 6: gp at -66 V; sample 25: node a of the bias
+* cell at 2.4 V, 8.6 mA); source stepping found their physical ones.
+.option gminsteps=0
+.control
+set num_threads=1
+op
+let ipd_ua = (-i(vdd) - i(vpd) - i(vfbb)) * 1e6
+echo "ipd_ua = $&ipd_ua"
+.endc
+.end

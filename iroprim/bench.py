@@ -1,0 +1,94 @@
+"""The block's benches as sign-off's command benches.
+
+    python -m iroprim.bench rf|ac
+
+Sign-off's own spice includes come after the kit's models, where ngspice
+ignores a second definition of a subcircuit, so the res_xhigh_po wrappers
+of iroprim.resmodel could not reach a plain deck.  This command puts them
+into sign-off's header for the run, ahead of the kit's subcircuits, then
+runs each of the bench's decks on the extracted netlist and prints their
+figures.  Any ngspice error, any missing figure, or a missing input exits
+non-zero.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import kit as k
+from . import ngspice, resmodel
+
+DECKS = {
+    "rf": ("benches/rf.spice", "benches/rf_noise.spice", "benches/rf_pd.spice"),
+    "ac": ("benches/ac.spice",),
+}
+FIGURES = {
+    "rf": ("av_min_db", "s11_max_db", "av_min_db_wide", "s11_max_db_wide", "idd_ma",
+           "nf_max_db", "nf_max_db_wide", "ipd_ua"),
+    "ac": ("av_min_db", "s11_max_db"),
+}
+MODELS = re.compile(r"^\.include\s+\S*continuous/models_global\.spice\s*$", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corrected(header: str, kit) -> str:
+    """``header`` with the res_xhigh_po wrappers ahead of the kit's models."""
+    found = MODELS.search(header)
+    if not found:
+        raise BenchError("the header includes no continuous/models_global.spice")
+    return header[:found.start()] + resmodel.wrappers(kit) + header[found.start():]
+
+
+def deck(path: Path, header: str, netlist: str) -> str:
+    title, _, body = Path(path).read_text().partition("\n")
+    return f"{title}\n{header}{netlist}\n{body}"
+
+
+def run(bench: str, environ=os.environ, root: Path = Path(".")) -> dict[str, float]:
+    if bench not in DECKS:
+        raise BenchError(f"no bench {bench!r} (benches: {', '.join(DECKS)})")
+    try:
+        header_path = Path(environ["SIGNOFF_HEADER"])
+        netlist_path = Path(environ["SIGNOFF_NETLIST"])
+        folder = Path(environ["SIGNOFF_DIR"])
+    except KeyError as exc:
+        raise BenchError(f"{exc.args[0]} is not set: run this under sign-off") from exc
+    for path in (header_path, netlist_path):
+        if not path.is_file():
+            raise BenchError(f"no {path}")
+    header = corrected(header_path.read_text(), k.load())
+    netlist = netlist_path.read_text()
+    found: dict[str, float] = {}
+    for index, name in enumerate(DECKS[bench]):
+        text = ngspice.run(deck(root / name, header, netlist), folder / f"{bench}_{index}")
+        for figure, value in ngspice.figures(text).items():
+            if figure in found:
+                raise BenchError(f"{figure} printed by two decks")
+            found[figure] = value
+    ngspice.need(found, *FIGURES[bench])
+    return {figure: found[figure] for figure in FIGURES[bench]}
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m iroprim.bench rf|ac", file=sys.stderr)
+        return 2
+    try:
+        figures = run(argv[0])
+    except (BenchError, ngspice.SimulationError, resmodel.ModelError) as exc:
+        print(f"iroprim.bench: {exc}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

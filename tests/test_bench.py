@@ -1,0 +1,134 @@
+"""iroprim.bench: the header correction, its refusals, and the rf and ac
+benches held together point by point on the block's schematic at tt 27 C;
+the rf bench's noise figure and supply currents against a second
+simulation (the sizing's model, the bias cell's study bench)."""
+
+import json
+
+import pytest
+
+from iroprim import bench, corners
+from iroprim.blocks import lna_bias
+
+ROWS = 61  # 0.4 to 1.0 GHz in 10 MHz steps
+
+
+def curves(path):
+    """(frequency, gain dB, S11 dB) rows of a bench's wrdata file."""
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            continue
+        if len(values) != 4 or values[0] != values[2]:
+            raise ValueError(f"unexpected curve line: {line!r}")
+        rows.append((values[0], values[1], values[3]))
+    if not rows:
+        raise ValueError(f"{path} holds no curve")
+    return rows
+
+
+@pytest.fixture(scope="module")
+def header(kit, root, tmp_path_factory):
+    typical = corners.by_name(corners.load(root=root), "tt_27")
+    path = tmp_path_factory.mktemp("header") / "header.spice"
+    path.write_text(corners.header(typical, kit))
+    return path
+
+
+@pytest.fixture(scope="module")
+def typical_runs(header, root, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("benches")
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(root / "netlist" / "lna.spice"),
+               "SIGNOFF_DIR": str(folder)}
+    return (bench.run("rf", environ, root), bench.run("ac", environ, root), folder)
+
+
+def test_correction_goes_ahead_of_the_kit_models(header, kit):
+    text = bench.corrected(header.read_text(), kit)
+    assert text.index("subckt sky130_fd_pr__res_xhigh_po_0p69") < text.index("models_global.spice")
+    assert text.index("parameters_res_nom.spice") < text.index("subckt sky130_fd_pr__res_xhigh_po_0p69")
+
+
+def test_header_without_the_kit_models_is_refused(kit):
+    with pytest.raises(bench.BenchError, match="models_global"):
+        bench.corrected("* nokit header\n.temp 27\n", kit)
+
+
+def test_missing_environment_is_refused(root):
+    with pytest.raises(bench.BenchError, match="SIGNOFF_HEADER"):
+        bench.run("rf", {}, root)
+
+
+def test_missing_netlist_is_refused(header, tmp_path, root):
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "absent.spice"),
+               "SIGNOFF_DIR": str(tmp_path)}
+    with pytest.raises(bench.BenchError, match="no "):
+        bench.run("ac", environ, root)
+
+
+def test_unknown_bench_is_refused(root):
+    with pytest.raises(bench.BenchError, match="no bench"):
+        bench.run("nokit", {}, root)
+
+
+def test_rf_and_ac_curves_agree_point_by_point(typical_runs):
+    _, _, folder = typical_runs
+    rf = curves(folder / "rf_0" / "rf_curves.txt")[:ROWS]
+    ac = curves(folder / "ac_0" / "ac_curves.txt")
+    assert len(ac) == ROWS and len(rf) == ROWS
+    for (f_rf, gain_rf, s11_rf), (f_ac, gain_ac, s11_ac) in zip(rf, ac):
+        assert f_rf == pytest.approx(f_ac)
+        assert gain_rf == pytest.approx(gain_ac, abs=0.05), f_rf
+        assert s11_rf == pytest.approx(s11_ac, abs=0.05), f_rf
+
+
+def test_worst_figures_agree_within_the_goal(typical_runs):
+    rf, ac, _ = typical_runs
+    assert abs(rf["av_min_db"] - ac["av_min_db"]) < 0.1
+    assert abs(rf["s11_max_db"] - ac["s11_max_db"]) < 0.1
+
+
+def test_every_figure_is_printed(typical_runs):
+    rf, ac, _ = typical_runs
+    assert sorted(rf) == sorted(bench.FIGURES["rf"])
+    assert sorted(ac) == sorted(bench.FIGURES["ac"])
+    assert rf["ipd_ua"] > 0 and rf["idd_ma"] > 0
+
+
+def test_garbled_curve_file_fails(tmp_path):
+    path = tmp_path / "curves.txt"
+    path.write_text("4e8 17.0 5e8 -12.0\n")
+    with pytest.raises(ValueError, match="unexpected"):
+        curves(path)
+    path.write_text("")
+    with pytest.raises(ValueError, match="no curve"):
+        curves(path)
+
+
+# The figures that sign-off takes as printed, each against a second simulation
+
+@pytest.fixture(scope="module")
+def bias_study_typical(root, kit, tmp_path_factory):
+    typical = corners.by_name(corners.load(root=root), "tt_27")
+    return lna_bias.run_corner(typical, kit, tmp_path_factory.mktemp("bias_study"), root=root)
+
+
+def test_noise_figure_against_the_sizing_model(typical_runs, root):
+    # the sizing's nodal model (its own noise equations, wiring counted); a
+    # factor of 2 in the noise power moves NF by 2 dB or more here
+    rf, _, _ = typical_runs
+    predicted = json.loads((root / "design" / "sizes.json").read_text())["predicted"]["tt_27"]
+    assert rf["nf_max_db"] == pytest.approx(predicted["nf_max_db"], abs=0.6)
+
+
+def test_supply_currents_against_the_bias_study_bench(typical_runs, bias_study_typical):
+    # the bias cell's study bench drives the same core and bias cell from
+    # its own deck: awake and with pd high, the two must agree
+    rf, _, _ = typical_runs
+    assert rf["idd_ma"] == pytest.approx(bias_study_typical["idd_ma"], rel=0.05)
+    assert rf["ipd_ua"] == pytest.approx(bias_study_typical["ipd_ua"], rel=0.25)

@@ -10,9 +10,12 @@ nfet_01v8_lvt in a deep n-well (forward body bias) and pfet_01v8.
 This release holds the primitives: the multi-finger RF transistor
 (`RFTransistor`) and its rings (`TapRing`, `NwellRing`, `DeepNwell`), the
 matched rows (`InterdigitatedPair`, `CommonCentroidMirror`), and the passive
-arrays (`ResistorArray`, `MimArray`). It also holds the sizing study, whose
-sizes the core's xschem schematic reads (`docs/sizing.md`). The rest of the
-block is listed, item by item, in `signoff/pending`.
+arrays (`ResistorArray`, `MimArray`). It holds the sizing study, whose sizes
+the core's xschem schematic reads (`docs/sizing.md`), the core, the bias
+cell (`docs/bias.md`) and the block `lna` built from them, and the rf and ac
+benches that sign-off runs on the block's extraction. The rest of the block
+(the wake path and bench, the iip3 bench, CACE, the views) is listed, item
+by item, in `signoff/pending`.
 
 ## Two commands
 
@@ -28,9 +31,11 @@ empty HOME, then the tests and both sign-off configurations.
 | command | does |
 |---|---|
 | `make build` | `build/gds/CELL.gds` (Magic) and `build/spice/CELL.spice` (the class's subcircuit, written apart from the layout) for every primitive cell |
-| `make netlists` | the core's role symbols and its xschem netlist into `build/` from the committed `design/sizes.json` |
-| `make sizes` | the sizing study into `build/sizes.json`, `build/sizes.spice` and `build/sizing.md`; it prints the 15-corner table. Copy `build/sizes.*` to `design/` to adopt them, then run `python -m iroprim.blocks.lna_core --sizes design/sizes.json --out build` to remake the committed netlist and symbols |
+| `make netlists` | the role symbols and xschem netlists of `lna_core`, `lna_bias` and `lna` into `build/`, from the committed `design/sizes.json` |
+| `make sizes` | the sizing study into `build/sizes.json`, `build/sizes.spice` and `build/sizing.md`; it prints the 15-corner table. Copy `build/sizes.*` to `design/` to adopt them, then run `python -m iroprim.blocks.lna_core --sizes design/sizes.json --out build`, `python -m iroprim.blocks.lna_bias --out build` and `python -m iroprim.blocks.lna --out build` to remake the committed netlists and symbols |
 | `make study` | the core study bench at every corner on the schematic, beside the study's predictions (`build/core_study.txt`) |
+| `make bias-study` | the bias cell's study bench at every corner on the schematics (`build/bias_study.txt`) |
+| `make check-rings` | the ring check on the GDS of lna_core, lna_bias and lna |
 | `make table` | the primitives' bench at tt 27 C on the extracted cells |
 | `make signoff` | both sign-off configurations |
 
@@ -232,22 +237,27 @@ the metal-5 bar on the cell's left edge. The MiM arrays sit beside the
 devices, not over them, so that no bottom plate couples into a drain. Every
 pin is labelled on metal in the top cell.
 
-Figures of `lna_core`, from `signoff run signoff/lna.toml` and Magic's own
-extraction in `tests/test_core_layout.py` (2026-12-23):
+The columns that take rfout, vss and vpw off the devices' spines sit at
+fractions of MN's spine length, so the layout follows the adopted finger
+counts.
+
+Figures of `lna_core` at MN 40 and MP 80 fingers, from `signoff run
+signoff/lna.toml` and Magic's flat extraction (C only) of the cell as
+`tests/test_core_layout.py` makes it (2026-12-24):
 
 | figure | value | set against |
 |---|---|---|
 | area (bounding box) | 42,643 um2 (272 x 157 um) | stretch row: 40,000 um2 |
-| drc, lvs, pex | pass; 277 devices and 9 ports match | |
-| x to AC ground, wiring | 407 fF | CIN's bottom-plate sheet by hand, 345 fF; MN's Cgg in the sizing, 466 fF |
-| rfout to AC ground, wiring | 365 fF | the 200 fF load; MN's and MP's Cdd in the sizing, 161 and 208 fF |
-| x to rfout, wiring | 14.6 fF | MN's Cgd, about 95 fF |
+| drc, lvs, pex | pass | |
+| x to AC ground, wiring | 395 fF | CIN's bottom-plate sheet by hand, 345 fF; the sizing's allowance, 407 fF |
+| rfout to AC ground and gp, wiring | 201 fF | the sizing's allowance, 1.63 fF a finger, 196 fF |
+| x to rfout, wiring | 8.2 fF | the sizing's allowance, 14.6 fF |
+| an inner finger's ad, as, pd, ps | as the schematic's | `MosGeometry.junction` |
 
-Extraction adds nearly as much capacitance on x as MN's gate, most of it the
-metal-3 bottom plate of CIN over substrate, and on rfout it adds more than
-the load. Most of rfout's share lies between MP's drain and source combs,
-which run side by side. The sizing study counted neither, so the rows after
-extraction (work item 6) will show the cost in S11 and in gain at 1 GHz.
+Most of rfout's wiring lies between the devices' drain and source combs,
+which run side by side. The first layout (MN 80, MP 160 fingers) carried
+392 fF there, which the first sizing study had not counted; the study now
+counts the junctions and this wiring (`docs/sizing.md`).
 
 ## The bias cell
 
@@ -257,10 +267,10 @@ sizing study chose, the sink and mirror diode that bias MP, the body-bias
 generators and the power-down switches. `docs/bias.md` describes the
 circuit and its study over the corners. The layout stands its role cells
 in two columns, each with a bundle of metal-4 tracks, one per net, and
-metal-3 links join the bundles above the columns. Its area is 17,829 um2
-(90 x 198 um), 3.6 pF of compensation MiM among it, and drc, lvs against
-its xschem netlist and pex pass (`signoff run signoff/lna.toml`,
-2026-12-23).
+metal-3 links join the bundles above the columns. Its area is 28,091 um2,
+3.6 pF of compensation MiM and 3.6 pF on each body-bias node among it, and
+drc, lvs against its xschem netlist and pex pass (`signoff run
+signoff/lna.toml`, 2026-12-24).
 
 | pin | meaning |
 |---|---|
@@ -272,10 +282,56 @@ its xschem netlist and pex pass (`signoff run signoff/lna.toml`,
 | vpw | MN's p-well bias |
 | vnp | MP's n-well bias |
 
+## The block lna and its benches
+
+`lna` (`iroprim.blocks.lna`, laid out by `iroprim.blocks.lna_layout`) places
+the core, the bias cell to its right and 5.5 pF of supply decoupling under
+the core's devices. `xschem/lna.sch` draws it from part symbols; its
+netlist is `netlist/lna.spice`.
+
+| pin | meaning |
+|---|---|
+| vdd, vss | 1.2 V and ground |
+| rfin | RF in, 50 ohm source at 0 V DC; CIN blocks the DC |
+| rfout | RF out, into the next stage's 200 fF |
+| pd | 1 = powered down |
+| fbb_en | 1 = forward body bias on (the signed-off mode) |
+
+Sign-off runs two benches of the project's on Magic's extraction of `lna`
+at the 15 corners and at 30 mismatch samples at tt 27 C. Each is a command,
+`python -m iroprim.bench rf|ac` (`iroprim/bench.py`), which puts the
+res_xhigh_po correction ahead of the kit's subcircuits in sign-off's header
+and runs the decks in `benches/`:
+
+| bench | decks | figures |
+|---|---|---|
+| rf | `rf.spice` (S-parameters, 50 ohm port on rfin, 1 Mohm port and 200 fF on rfout), `rf_noise.spice` (.noise, source at 290 K), `rf_pd.spice` (pd high) | gain and S11 over 0.4-1.0 and 0.4-2.4 GHz, NF, supply current awake and powered down |
+| ac | `ac.spice` (node voltages from a 50 ohm source) | gain and S11, the second bench |
+
+Every deck finds its operating point by source stepping: gmin stepping left
+two mismatch samples in states no circuit reaches (gp at -66 V, 8.6 mA).
+
+Rows after extraction, worst over the 15 corners and over the 30 samples
+(`signoff run signoff/lna.toml`, spec check, 2026-12-24):
+
+| row | limit | worst corner | worst sample |
+|---|---|---|---|
+| S11, 0.4-1.0 GHz | at most -10 dB | -10.19 dB (sf -20 C) | -13.35 dB |
+| gain, 0.4-1.0 GHz | at least 15 dB | 15.09 dB (sf 85 C) | 15.18 dB |
+| NF, 0.4-1.0 GHz | at most 5 dB | 4.94 dB (sf 85 C) | 4.40 dB |
+| supply current awake | at most 3 mA | 2.77 mA (fs 85 C) | 2.74 mA |
+| supply current powered down | at most 5 uA | 0.13 uA (ff 85 C) | |
+| S11 and gain, ac bench | as rf | within 0.01 dB of the rf bench | |
+| wake | at most 500 ns | not built | not built |
+
+The stretch rows miss: NF 4.94 dB against 3.5 dB, S11 -3.98 dB and gain
+9.98 dB over 0.4-2.4 GHz, and the block's area, 108,471 um2 against
+40,000 um2. The spec check took 45 s on 8 cores.
+
 ## The ring check
 
 `make check-rings` (`iroprim.checks.rings`, KLayout Python) reads the
-GDS of each block (lna_core, lna_bias). Every MOS device must lie inside a closed tap ring of its own well
+GDS of each block (lna_core, lna_bias, lna). Every MOS device must lie inside a closed tap ring of its own well
 (p+ for an NMOS, n+ in the n-well for a PMOS), and every deep n-well must be
 closed by an n-well ring with n+ taps, with each nfet_01v8_lvt in p-well
 inside it. A ring is closed when its merged taps leave a hole that holds the
@@ -293,6 +349,7 @@ test bug:
 | p-well tap ring missing round MN | the core's layout generator | `make check-rings` | caught |
 | MN's deep n-well without its n-well ring | the core's layout generator | `make check-rings` | caught |
 | feedback resistor opened in layout | the core's layout generator | lvs of lna_core | caught |
+| MN cut from 40 fingers to a quarter | design/sizes.json | the gain row and the S11 row | both caught: 13.34 dB at ff 85 C, -8.19 dB at sf -20 C |
 | one guard-ring spacing cut to 0.1 um | TapRing | drc of tap_ring_4x4 | caught (difftap.3) |
 
 Every res_xhigh_po in the study bench carries the correcting element of
@@ -305,10 +362,10 @@ because ngspice keeps the first definition of a subcircuit.
 
 | path | holds |
 |---|---|
-| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/lna_core.py` (the core's roles, symbols and netlist) |
+| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, symbols, netlists and layouts); `bench.py` (the rf and ac benches as sign-off commands) |
 | `design/` | the adopted sizes, written by the sizing study |
 | `xschem/`, `netlist/` | schematics, role symbols and the core's netlist |
-| `benches/` | ngspice decks: the primitives' bench that `signoff` runs, and the core study bench |
+| `benches/` | ngspice decks: the primitives' bench and the block's rf and ac benches that `signoff` runs, and the core and bias study benches |
 | `signoff/` | `primitives.toml`, `lna.toml`, the locked limits, `pending` |
 | `tests/` | pytest; inputs the project writes in `tests/cases/`, others in `tests/fixtures/` |
 | `doc/design_review.rst`, `docs/review.md`, `docs/sizing.md` | the design review's findings and the status of each; the sizing study |

@@ -15,7 +15,7 @@ reference resistor RREF. The PMOS mirror P0 to P3 feeds equal currents into
 a (P1), into M1's drain b (P2) and into the vpw generator (P3). M2 turns the
 voltage at b back into the current of the master diode P0. The loop settles
 where the current through RREF sets M1's gate-source voltage, so
-I = Vgs(M1)/R. At tt 27 C, M1 carries 5 uA. As the temperature rises, M1's
+I = Vgs(M1)/R. At tt 27 C, M1 carries 4.2 uA. As the temperature rises, M1's
 threshold falls and so does RREF's resistance. The two partly cancel in
 Vgs/R, so this reference spreads less than a constant-gm one (DR-1;
 Sizing of the LNA core, section The study).
@@ -31,12 +31,13 @@ probe, 1.2 pF still rang at ss -20 C, the weakest corner. With 3.6 pF, node
 a settled to within 1 mV 56 ns after the step there, crossing its final
 value three times.
 
-**Mirrors to the core.** The sink is four times M1 (8 fingers to M1's 2, on
-M1's gate). It pulls 19.8 uA at tt 27 C out of the mirror diode MD, a
+**Mirrors to the core.** The sink is twelve times M1 (24 fingers to M1's 2,
+on M1's gate). It pulls 50.2 uA at tt 27 C out of the mirror diode MD, a
 pfet_01v8 of MP's length whose n-well is at vnp, as MP's is (DR-3). MD's
 gate is vbp, which reaches MP's gate gp through RB in the core. MP is 80
-times MD, so the stage draws about 80 times the sink's current. By count, the cell's own branches (MD 20 uA, P0 to P3 and PBB 5 uA
-each) draw about 45 uA at tt 27 C.
+times MD, so the stage draws about 40 times the sink's current. By count,
+the cell's own branches (MD 50 uA, P0 to P3 and M3 4.2 uA each) draw about
+71 uA at tt 27 C.
 
 **Start-up.** The reference has a second stable state with no current. SU2,
 a weak pfet_01v8 (L 4 um) with its gate on a, pulls node sn high while a is
@@ -52,6 +53,14 @@ and M3 (a copy of M1) draws the reference current from it. PBB's drain is
 vnp, the n-well bias of MP and MD. The well junctions of MP and MD feed vnp
 too, so their forward current is bounded by M3's current. With `fbb_en`
 low, SWF ties vnp to vdd and SWF2 ties vpw to vss.
+
+**Body-bias decoupling.** NBB and PBB hold vpw and vnp through some kohm
+only, and the drain junctions of MN and MP couple rfout onto them, so the
+bodies' gmb fed the output back and cut the gain. CVPW (vpw to vss) and
+CVNP (vnp to vdd), 3.6 pF each, hold them at RF. On the rf bench at sf 85 C
+the block's schematic read 14.17 dB of gain without them, 16.09 dB with
+2 pF ideal capacitors and 16.33 dB with 4 pF; the core study bench, with
+ideal body sources, reads 16.69 dB there.
 
 **Power-down.** With `pd` high, the inverter drives pdb low. SWP then pulls
 pg, vbp, gp and vnp to vdd, so the mirror and MP are off. SWN pulls a, b,
@@ -76,11 +85,13 @@ leaks through MP and MN in series and through the off devices of the cell.
 | role | device | size | nets |
 |---|---|---|---|
 | pmir | pfet_01v8 mirror P0 (diode), P1, P2, P3 | 4 fingers each of 2.5 x 0.18 um | pg, a, b, vpw |
-| nmir | nfet_01v8_lvt M1 and the sink | 2 and 8 fingers of 2.5 x 0.5 um | b, vbp on gate a |
+| nmir | nfet_01v8_lvt M1 and the sink | 2 and 24 fingers of 2.5 x 0.5 um | b, vbp on gate a |
 | m2 | nfet_01v8_lvt | 2 fingers of 2.5 x 0.5 um | pg, gate b |
 | m3 | nfet_01v8_lvt | 2 fingers of 2.5 x 0.5 um | vnp, gate a |
-| rref | res_xhigh_po | 3 units of 0.69 x 11.47 um in series | a to vss |
+| rref | res_xhigh_po | 3 units of 0.69 x 13.4 um in series | a to vss |
 | cc | cap_mim_m3_1 | 2 units of 30 x 30 um, 3.6 pF | b to vss |
+| cvpw | cap_mim_m3_1 | 2 units of 30 x 30 um, 3.6 pF | vpw to vss |
+| cvnp | cap_mim_m3_1 | 2 units of 30 x 30 um, 3.6 pF | vnp to vdd |
 | su2 | pfet_01v8 | 2 fingers of 0.42 x 4 um | sn, gate a, source pdb |
 | su13 | nfet_01v8_lvt SU1, SU3 | 4 fingers each of 0.42 x 0.5 um | pg on gate sn; sn on gate a |
 | pbb | pfet_01v8 diode | 2 fingers of 2.5 x 1 um | vnp |
@@ -123,54 +134,55 @@ ramp ends with at least half the awake supply current and node a over
 which the two bounds alone cannot tell from an oscillating loop. Supply
 currents count everything drawn from vdd, pd and fbb_en.
 
-`python -m iroprim.blocks.lna_bias --study --jobs 2 --out build/biassch`
-ran the bench at the 15 corners (build/biassch/bias_study.txt). The law
-column is the sizing's reference current from design/sizes.json.
+`python -m iroprim.blocks.lna_bias --study --out build --jobs 8` (`make
+bias-study`, 2026-12-24) ran the bench at the 15 corners
+(build/bias_study.txt). The law column is the sizing's reference current
+from design/sizes.json.
 
 | corner | idd, fbb_en high (mA) | idd, fbb_en low (mA) | sink (uA) | law (uA) | vpw (V) | vnp (V) | gp (V) | started | pd high (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 1.584 | 1.316 | 19.83 | 20.04 | 0.420 | 0.672 | 0.494 | yes | 0.0009 |
-| tt_m20 | 1.278 | 1.056 | 17.38 | 18.50 | 0.421 | 0.757 | 0.373 | yes | 0.0002 |
-| tt_85 | 1.978 | 1.650 | 23.04 | 22.32 | 0.400 | 0.569 | 0.651 | yes | 0.0269 |
-| ss_27 | 1.387 | 1.169 | 17.70 | 18.03 | 0.432 | 0.676 | 0.461 | yes | 0.0003 |
-| ss_m20 | 1.129 | 0.948 | 15.43 | 16.53 | 0.425 | 0.760 | 0.343 | yes | 0.0002 |
-| ss_85 | 1.733 | 1.461 | 20.78 | 20.32 | 0.413 | 0.573 | 0.614 | yes | 0.0052 |
-| ff_27 | 1.879 | 1.535 | 22.82 | 22.82 | 0.409 | 0.667 | 0.529 | yes | 0.0067 |
-| ff_m20 | 1.496 | 1.211 | 20.06 | 21.22 | 0.417 | 0.753 | 0.407 | yes | 0.0004 |
-| ff_85 | 2.353 | 1.938 | 26.27 | 25.12 | 0.388 | 0.565 | 0.688 | yes | 0.1494 |
-| sf_27 | 1.254 | 1.036 | 15.68 | 15.99 | 0.387 | 0.680 | 0.441 | yes | 0.0004 |
-| sf_m20 | 1.000 | 0.820 | 13.64 | 14.75 | 0.399 | 0.763 | 0.317 | yes | 0.0002 |
-| sf_85 | 1.588 | 1.317 | 18.37 | 17.86 | 0.364 | 0.577 | 0.603 | yes | 0.0062 |
-| fs_27 | 2.027 | 1.697 | 25.48 | 25.59 | 0.454 | 0.664 | 0.543 | yes | 0.0051 |
-| fs_m20 | 1.657 | 1.382 | 22.50 | 23.66 | 0.439 | 0.750 | 0.426 | yes | 0.0004 |
-| fs_85 | 2.494 | 2.094 | 29.33 | 28.39 | 0.437 | 0.562 | 0.694 | yes | 0.1137 |
+| tt_27 | 1.992 | 1.587 | 50.24 | 50.41 | 0.415 | 0.515 | 0.490 | yes | 0.0009 |
+| tt_m20 | 1.792 | 1.296 | 45.56 | 45.81 | 0.436 | 0.424 | 0.473 | yes | 0.0002 |
+| tt_85 | 2.265 | 1.955 | 56.57 | 57.30 | 0.387 | 0.635 | 0.513 | yes | 0.0240 |
+| ss_27 | 1.761 | 1.420 | 44.87 | 45.09 | 0.428 | 0.519 | 0.461 | yes | 0.0002 |
+| ss_m20 | 1.582 | 1.167 | 40.53 | 40.72 | 0.449 | 0.426 | 0.450 | yes | 0.0002 |
+| ss_85 | 2.016 | 1.751 | 51.01 | 51.84 | 0.398 | 0.639 | 0.479 | yes | 0.0049 |
+| ff_27 | 2.324 | 1.825 | 57.73 | 57.79 | 0.403 | 0.511 | 0.518 | yes | 0.0064 |
+| ff_m20 | 2.085 | 1.473 | 52.41 | 52.85 | 0.425 | 0.421 | 0.496 | yes | 0.0004 |
+| ff_85 | 2.631 | 2.255 | 64.52 | 65.11 | 0.376 | 0.630 | 0.546 | yes | 0.1275 |
+| sf_27 | 1.585 | 1.241 | 39.79 | 40.31 | 0.381 | 0.522 | 0.446 | yes | 0.0004 |
+| sf_m20 | 1.423 | 0.994 | 36.02 | 36.60 | 0.403 | 0.428 | 0.432 | yes | 0.0002 |
+| sf_85 | 1.814 | 1.554 | 45.01 | 46.06 | 0.353 | 0.644 | 0.471 | yes | 0.0071 |
+| fs_27 | 2.536 | 2.053 | 64.40 | 64.38 | 0.450 | 0.509 | 0.526 | yes | 0.0048 |
+| fs_m20 | 2.289 | 1.706 | 58.60 | 58.57 | 0.470 | 0.421 | 0.508 | yes | 0.0003 |
+| fs_85 | 2.860 | 2.486 | 72.11 | 72.87 | 0.420 | 0.626 | 0.548 | yes | 0.0963 |
 
 What the table shows:
 
 - The reference starts and settles at every corner, and each ramp ends at
-  its awake operating point. Node a ends lowest at sf 85 C, at 0.474 V.
-- The highest supply current is 2.49 mA at fs 85 C, inside the 2.8 mA
-  budget before extraction (the architecture, section 1.4). The core study
-  bench read 2.42 mA there with an ideal reference (Sizing of the LNA
-  core, section Against the transistor-level bench).
-- The sink's current is within 2 % of the law at 27 C. It is 4.9 to 7.5 %
-  low at -20 C and 2.3 to 4.6 % high at 85 C, so the cell's current has a
-  steeper temperature slope than the sizing predicted.
-- gp is lowest at sf -20 C, at 0.317 V. The sink needs at least 0.2 V
+  its awake operating point. Node a ends lowest at sf 85 C, at 0.464 V.
+- The highest supply current is 2.86 mA at fs 85 C, 0.06 mA over the
+  2.8 mA budget before extraction (the architecture, section 1.4) and
+  inside the 3 mA limit. The study predicted 2.81 mA there (Sizing of the
+  LNA core, section The chosen design).
+- The sink's current is within 2.3 % of the law at every corner, low by
+  up to 2.3 % at 85 C.
+- gp is lowest at sf -20 C, at 0.432 V. The sink needs at least 0.2 V
   there (R2-2).
-- vpw stays within 0.36 to 0.45 V. vnp sits 0.44 to 0.64 V below vdd, which
-  is more forward bias than the 0.4 V that the sizing assumed, most of all
-  when hot.
-- With `fbb_en` low the supply current falls by 16 to 19 %, vpw falls to
+- vpw stays within 0.35 to 0.47 V. vnp sits 0.56 to 0.78 V below vdd, more
+  forward bias than the 0.4 V that the sizing assumed: the n-well junctions
+  of MP and MD conduct M3's current.
+- With `fbb_en` low the supply current falls by 13 to 30 %, vpw falls to
   under 10 mV and vnp rises to within 30 mV of vdd.
-- With `pd` high, the block (core and bias cell) draws at most 0.15 uA, at
+- With `pd` high, the block (core and bias cell) draws at most 0.13 uA, at
   ff 85 C, against the specification's 5 uA (the specification,
   Specification).
 
 `tests/test_bias_cell.py` runs the bench at tt_27, sf_m20 and ff_85. It
 holds the start-up and settling at the first two and the power-down current
 at ff_85 under 5 uA. As a hand check, it holds the supply current at tt_27
-to 80 times the sink's plus the cell's 45 uA, within 10 %.
+to 41 and 5/12 times the sink's (the stage at 40 times, MD, and five
+branches at M1's current), within 10 %.
 
 ## Layout
 
@@ -182,9 +194,10 @@ net's track at a height of its own. Metal-3 links above the columns join
 the two bundles' tracks of each net that both use. The nfet_01v8_lvt cells
 stand 4 um apart, so that their deep n-wells keep dnwell.3's 6.3 um. CC's
 top-plate bar is carried on below the array and taken down there, clear of
-its bottom plate. `signoff run signoff/lna.toml` (2026-12-23) passes drc,
-lvs against netlist/lna_bias.spice and pex on the cell, whose bounding box
-is 17,829 um2 (90 x 198 um), and `make check-rings` passes it. The study
+its bottom plate, so no MiM array stands right under another in a column
+(met5.2). `signoff run signoff/lna.toml` (2026-12-24) passes drc, lvs
+against netlist/lna_bias.spice and pex on the cell, whose bounding box is
+28,091 um2, and `make check-rings` passes it. The study
 above ran on the schematic. No figure of this page comes from the extracted
 cell.
 
@@ -192,7 +205,9 @@ cell.
 
 - Fast start (DR-6). The one-shot and the replica sources that precharge
   gp, vbp, x and vpw after `pd` falls are a later work item. So is the wake
-  bench. CC adds a slow node at b that the wake must allow for.
+  bench. CC adds a slow node at b that the wake must allow for, and CVPW
+  and CVNP two more: at M1's 4.2 uA, P3 takes about 0.36 us to bring CVPW
+  to 0.42 V, and M3 0.6 us to pull CVNP 0.7 V below vdd, by hand.
 - Loop stability. No loop-gain or phase-margin analysis is in the project.
   The bench catches only an oscillation that lasts to the end of the ramp.
   The margin quoted above comes from the throw-away probe.

@@ -10,18 +10,18 @@ and fixes are in the design review document, section Results.
 
 | id | kept by | status |
 |---|---|---|
-| DR-1 | sizing study's current and gain at 15 corners (item 2), and the idd and idd_mc rows after extraction (item 6) | study done: docs/sizing.md compares a constant-gm and a resistor-defined law over the 15 corners; the chosen one holds 2.33 mA worst (fs 85 C) before extraction; tests/test_sizing.py fails a candidate just past 2.8 mA; the rows after extraction are not built |
-| DR-2 | sizing study's worst-corner gain (item 2), and the gain row at every corner (item 6) | study done: stage and bias currents are counted apart, and the least gain is 16.03 dB (sf 85 C) before extraction, 16.14 dB on the study bench; tests/test_sizing.py fails a candidate just under 15.5 dB; the gain row after extraction is not built |
-| DR-3 | LVS of lna_bias (item 5) and lna (item 6) with named bodies, and idd at every corner (item 6) | lna_bias part met: its LVS passes with MD's body on vnp, the net of MP's n-well in the core, and the bias study gives idd at every corner (docs/bias.md); the shared n-well waits for a mirror with split gates (pending: iroprim:primitive:mirror_split_gates); lna is not built |
+| DR-1 | sizing study's current and gain at 15 corners (item 2), and the idd and idd_mc rows after extraction (item 6) | study done: docs/sizing.md compares a constant-gm and a resistor-defined law over the 15 corners, now with junctions and wiring counted; the chosen one predicts 2.81 mA worst (fs 85 C); tests/test_sizing.py fails a candidate just past 2.8 mA; after extraction idd reads 2.77 mA worst over the corners and 2.74 mA over the 30 samples (signoff run, 2026-12-24): met |
+| DR-2 | sizing study's worst-corner gain (item 2), and the gain row at every corner (item 6) | met: stage and bias currents are counted apart; the least gain is 15.60 dB (sf 85 C) in the study and 15.09 dB after extraction, 15.18 dB least over the 30 samples (signoff run, 2026-12-24); tests/test_sizing.py fails a candidate just under 15.5 dB |
+| DR-3 | LVS of lna_bias (item 5) and lna (item 6) with named bodies, and idd at every corner (item 6) | lna_bias and lna met: LVS of both passes with MD's body on vnp, the net of MP's n-well in the core, and idd is measured at every corner after extraction (2.77 mA worst); the shared n-well waits for a mirror with split gates (pending: iroprim:primitive:mirror_split_gates) |
 | DR-4 | sizing study's out and MP margin over Vdsat at every corner, with a test failing under 0.15 V (item 2) | met before extraction: the study prints out and MP's margin at every corner (least 0.43 V, fs 85 C), and tests/test_sizing.py fails a candidate at 0.149 V and passes one at 0.151 V |
-| DR-5 | rebuilt check of the sizes (item 2), and the finger faults (item 6) | sizes part met: the sizing writes build/, netlists read the committed design/, and signoff/lna.toml holds design/sizes.json, design/sizes.spice, the core's netlist, study bench and symbols to fresh builds (rebuilt passes); the finger faults are not built |
+| DR-5 | rebuilt check of the sizes (item 2), and the finger faults (item 6) | sizes part met: the sizing writes build/, netlists read the committed design/, and signoff/lna.toml holds design/sizes.json, design/sizes.spice, the netlists, study benches and symbols to fresh builds (rebuilt passes); the two finger faults are [[fault]] entries on the gain and S11 rows (the faults check gives their status) |
 | DR-6 | wake and wake_mc rows, precharge fault, and a run at every corner without the switch (item 7) | open, not built |
-| DR-7 | test holding one treated res_xhigh_po to 4kTR within 5 % (item 6), and the temperature gap as R2-3 | correcting element built (iroprim.resmodel) and carried by the core study bench; tests/test_resmodel.py holds treated 0p69 and 2p85 units to 4kTR within 5 % at -20, 27 and 85 C, and checks that the untreated kit body still shows the fault; the sign-off benches that must carry it are not built |
+| DR-7 | test holding one treated res_xhigh_po to 4kTR within 5 % (item 6), and the temperature gap as R2-3 | met for the rf and ac benches: the correcting element (iroprim.resmodel) rides in the core study bench and, through iroprim.bench, in the rf and ac benches ahead of the kit's subcircuits; tests/test_resmodel.py holds treated 0p69 and 2p85 units to 4kTR within 5 % at -20, 27 and 85 C; the wake and iip3 benches are not built |
 | DR-8 | tests of the wake measure with late settling, a final value 0.3 dB off, and garbled input (item 7) | open, not built |
-| DR-9 | bench times measured on the first extracted block (item 7), and sign-off times in a 2-core CI log | open; the 2-core CI frame exists (item 1), the benches do not |
-| DR-10 | as DR-9 | open; the 2-core CI frame exists (item 1), the benches do not |
-| DR-11 | each fault landing with its part (items 4, 6 and 7), and the faults line of the CI timing | open; the ring faults, the feedback-resistor fault and the spacing fault have landed with the core's layout and TapRing, and each rebuilds only its cell: the three core faults took 8.8 s together on 8 cores and the spacing fault 42 s (its drc reruns the primitive library); the finger and precharge faults are not built |
+| DR-9 | bench times measured on the first extracted block (item 7), and sign-off times in a 2-core CI log | part met: the spec check of the rf and ac benches on the extracted block took 45 s on 8 cores (signoff run, 2026-12-24); the 2-core CI log gives the whole run's time; the wake and iip3 benches are not built |
+| DR-10 | as DR-9 | as DR-9 |
+| DR-11 | each fault landing with its part (items 4, 6 and 7), and the faults line of the CI timing | open; the ring faults, the feedback-resistor fault and the spacing fault landed with the core's layout and TapRing; the two finger faults landed with the rf bench, each rebuilding the core and the block from the patched sizes; the precharge fault is not built |
 | DR-12 | each work item landing with its result checked in CI | open; item 1 landed with CI green |
 | R2-1 | wake bench short-sleep case, pd high for short times down to the one-shot's reset time, at both ends of its RC (item 7) | open, not built |
 | R2-2 | sizing study's gp and the reference sink's margin at every corner, with a test failing under the bound (item 2), and the bias cell's operating point at 15 corners (item 5) | met before extraction: the study gives gp at least 0.298 V (tests/test_sizing.py fails gp at 0.199 V), and the bias cell with its transistor-level reference gives gp at least 0.317 V at sf -20 C over the 15 corners (docs/bias.md) |
-| R2-3 | sizing study's tc-corrected resistance held to the hand values at -20 and 85 C (item 2), the benches' correcting element (item 6), and the pending row iroprim:model:res_xhigh_po_temperature until both exist | study part met: tests/test_sizing.py holds a 0p69 unit of 20 um to 70.42 and 54.36 kohm within 1 %, and tests/test_resmodel.py holds the treated device in ngspice to the same; the sign-off benches are not built, so the pending row stays |
+| R2-3 | sizing study's tc-corrected resistance held to the hand values at -20 and 85 C (item 2), the benches' correcting element (item 6), and the pending row iroprim:model:res_xhigh_po_temperature until both exist | met for the study, the core study bench and the rf and ac benches (iroprim.bench); tests/test_sizing.py holds a 0p69 unit of 20 um to 70.42 and 54.36 kohm within 1 %, and tests/test_resmodel.py holds the treated device in ngspice to the same; the pending row stays for the wake and iip3 benches, not built |
