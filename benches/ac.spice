@@ -1,11 +1,17 @@
 * ac bench of lna: gain and S11 from node voltages, the second bench beside rf
+* netlisted from xschem/tb_ac.sch by python -m iroprim.blocks.lna
+**.subckt tb_ac
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vfbb fbb_en 0 {vdd}
 Vsrc src 0 dc 0 ac 1
-Rsrc src rfin 50
-CL rfout 0 200f
+Rsrc src rfin 50 m=1
+CL rfout 0 200f m=1
+**** begin user architecture code
+
 xdut vdd 0 rfin rfout pd fbb_en lna
+
+
 * The operating point by source stepping, the supplies ramped as at power-up.
 * Gmin stepping settled two of signoff's mismatch samples at tt_27 in states
 * no circuit reaches (sample 6: gp at -66 V; sample 25: node a of the bias
@@ -24,4 +30,7 @@ let s11_max_db = vecmax(s11_db)
 echo "av_min_db = $&av_min_db"
 echo "s11_max_db = $&s11_max_db"
 .endc
+
+**** end user architecture code
+**.ends
 .end

@@ -1,13 +1,19 @@
 * rf bench of lna: S-parameters at 50 ohm into rfin and 1 Mohm with 200 fF on rfout
-* The rf command (iroprim.bench) runs this deck, then rf_noise.spice and rf_pd.spice.
+* netlisted from xschem/tb_rf.sch by python -m iroprim.blocks.lna
+**.subckt tb_rf
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vfbb fbb_en 0 {vdd}
-* port 1 holds rfin at 0 V DC through its 50 ohm, as a DC-grounded antenna feed does
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 portnum 2 z0 1e6
-CL rfout 0 200f
+CL rfout 0 200f m=1
+**** begin user architecture code
+
+* The rf command (iroprim.bench) runs this deck, then rf_noise.spice and rf_pd.spice.
+* Vp1, port 1, holds rfin at 0 V DC through its 50 ohm, as a DC-grounded antenna feed does
 xdut vdd 0 rfin rfout pd fbb_en lna
+
+
 * The operating point by source stepping, the supplies ramped as at power-up.
 * Gmin stepping settled two of signoff's mismatch samples at tt_27 in states
 * no circuit reaches (sample 6: gp at -66 V; sample 25: node a of the bias
@@ -31,4 +37,7 @@ echo "s11_max_db = $&s11_max_db"
 echo "av_min_db_wide = $&av_min_db_wide"
 echo "s11_max_db_wide = $&s11_max_db_wide"
 .endc
+
+**** end user architecture code
+**.ends
 .end

@@ -1,13 +1,19 @@
 * rf bench of lna, noise and the awake operating point
+* netlisted from xschem/tb_rf_noise.sch by python -m iroprim.blocks.lna
+**.subckt tb_rf_noise
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vfbb fbb_en 0 {vdd}
 Vsrc src 0 dc 0 ac 1
-* ngspice 45 takes a resistor's noise temperature as its temp in C plus TNOM
+Rsrc src rfin 50 temp=-10.15 m=1
+CL rfout 0 200f m=1
+**** begin user architecture code
+
+* Rsrc: ngspice 45 takes a resistor's noise temperature as its temp in C plus TNOM
 * in K (300.15), so temp=-10.15 puts the source's noise at 290 K
-Rsrc src rfin 50 temp=-10.15
-CL rfout 0 200f
 xdut vdd 0 rfin rfout pd fbb_en lna
+
+
 * The operating point by source stepping, the supplies ramped as at power-up.
 * Gmin stepping settled two of signoff's mismatch samples at tt_27 in states
 * no circuit reaches (sample 6: gp at -66 V; sample 25: node a of the bias
@@ -27,4 +33,7 @@ let nf_max_db_wide = vecmax(nf_db)
 echo "nf_max_db = $&nf_max_db"
 echo "nf_max_db_wide = $&nf_max_db_wide"
 .endc
+
+**** end user architecture code
+**.ends
 .end

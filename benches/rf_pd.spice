@@ -1,11 +1,17 @@
 * rf bench of lna, powered down: every current from vdd, pd and fbb_en
+* netlisted from xschem/tb_rf_pd.sch by python -m iroprim.blocks.lna
+**.subckt tb_rf_pd
 Vdd vdd 0 {vdd}
 Vpd pd 0 {vdd}
 Vfbb fbb_en 0 {vdd}
 Vsrc src 0 dc 0
-Rsrc src rfin 50
-CL rfout 0 200f
+Rsrc src rfin 50 m=1
+CL rfout 0 200f m=1
+**** begin user architecture code
+
 xdut vdd 0 rfin rfout pd fbb_en lna
+
+
 * The operating point by source stepping, the supplies ramped as at power-up.
 * Gmin stepping settled two of signoff's mismatch samples at tt_27 in states
 * no circuit reaches (sample 6: gp at -66 V; sample 25: node a of the bias
@@ -17,4 +23,7 @@ op
 let ipd_ua = (-i(vdd) - i(vpd) - i(vfbb)) * 1e6
 echo "ipd_ua = $&ipd_ua"
 .endc
+
+**** end user architecture code
+**.ends
 .end

@@ -9,6 +9,7 @@ import subprocess
 import pytest
 
 from iroprim import kit as k
+from iroprim import library
 from iroprim.primitives.rf_transistor import RFTransistor
 
 BENCH = "benches/primitive_devices.spice"
@@ -35,10 +36,28 @@ def figures(text: str) -> dict:
 
 
 @pytest.fixture(scope="module")
-def cells(kit):
-    mn = RFTransistor(k.NFET_LVT, w=5, l=0.15, fingers=80, deep_nwell=True, kit=kit)
-    mp = RFTransistor(k.PFET, w=5, l=0.18, fingers=160, kit=kit)
+def devices(kit):
+    """MN and MP at the adopted sizes, as the library names them."""
+    found = {cell.device: cell for cell in library.lna_cells(kit)
+             if isinstance(cell, RFTransistor) and type(cell) is RFTransistor}
+    return found[k.NFET_LVT], found[k.PFET]
+
+
+@pytest.fixture(scope="module")
+def cells(devices):
+    mn, mp = devices
     return mn.spice() + mp.spice()
+
+
+def test_bench_and_signoff_name_the_adopted_devices(devices, root):
+    # the devices bench and the primitives' sign-off follow design/sizes.json
+    names = [cell.name for cell in library.lna_cells()]
+    deck = (root / BENCH).read_text()
+    config = (root / "signoff" / "primitives.toml").read_text()
+    for device in devices:
+        assert f" {device.name}\n" in deck, device.name
+    for name in names:
+        assert f'"{name}"' in config, name
 
 
 @pytest.fixture(scope="module")
@@ -50,13 +69,14 @@ def bench_figures(kit, cells, root, tmp_path_factory):
     return figures(text)
 
 
-def dc_slope(kit, cells, folder, device: str) -> float:
+def dc_slope(kit, cells, names, folder, device: str) -> float:
     """gm + gds from two operating points 1 % apart, in mS."""
+    mn, mp = names
     if device == "mn":
-        body = "I1 0 n dc {itest}\nXD n n 0 0 vdd 0 rf_nfet_lvt_80x5_l0p15_dnw\n"
+        body = f"I1 0 n dc {{itest}}\nXD n n 0 0 vdd 0 {mn}\n"
         node = "v(n)"
     else:
-        body = "I1 n 0 dc {itest}\nXD n n vdd vdd 0 rf_pfet_160x5_l0p18\n"
+        body = f"I1 n 0 dc {{itest}}\nXD n n vdd vdd 0 {mp}\n"
         node = "(v(vdd) - v(n))"
     deck = (f"* dc slope\n.lib \"{models(kit)}\" tt\n.temp 27\n{cells}\n"
             f".param itest=2m\nVdd vdd 0 1.2\n{body}"
@@ -68,8 +88,8 @@ def dc_slope(kit, cells, folder, device: str) -> float:
 
 
 @pytest.mark.parametrize("device", ["mn", "mp"])
-def test_bench_gm_agrees_with_dc_slope(kit, cells, bench_figures, tmp_path, device):
-    slope = dc_slope(kit, cells, tmp_path, device)
+def test_bench_gm_agrees_with_dc_slope(kit, cells, devices, bench_figures, tmp_path, device):
+    slope = dc_slope(kit, cells, [cell.name for cell in devices], tmp_path, device)
     assert bench_figures[f"{device}_gm_ms"] == pytest.approx(slope, rel=0.05)
 
 

@@ -1,4 +1,5 @@
-"""Types out the core's, the bias cell's and the block's schematics and the study benches, net labels on every pin.
+"""Types out the core's, the bias cell's and the block's schematics, the study
+benches and the block's rf and ac benches, net labels on every pin.
 
     .venv/bin/python xschem/type_schematics.py
 """
@@ -347,6 +348,145 @@ def block_cell(cells) -> Drawing:
     return drawing
 
 
+# The block's rf and ac benches (the architecture, section 5): iroprim.bench
+# runs each deck under sign-off's header and the extracted lna, so a deck
+# carries only sources, the block's line and its control section.
+
+LNA_LINE = f"xdut vdd 0 {' '.join(lna.PINS[2:])} {lna.CELL}"
+
+GMIN_OPTION = """* The operating point by source stepping, the supplies ramped as at power-up.
+* Gmin stepping settled two of signoff's mismatch samples at tt_27 in states
+* no circuit reaches (sample 6: gp at -66 V; sample 25: node a of the bias
+* cell at 2.4 V, 8.6 mA); source stepping found their physical ones.
+.option gminsteps=0
+"""
+
+RF_CONTROL = GMIN_OPTION + r""".control
+set num_threads=1
+* 10 MHz steps from 0.4 to 2.4 GHz: the band is the first 61 points
+sp lin 201 0.4e9 2.4e9
+let av = sqrt(1e6 / 50) * s_2_1 / (1 + s_1_1)
+let av_db = db(av)
+let s11_db = db(s_1_1)
+wrdata rf_curves.txt av_db s11_db
+let band = 60
+let av_min_db = vecmin(av_db[0,band])
+let s11_max_db = vecmax(s11_db[0,band])
+let av_min_db_wide = vecmin(av_db)
+let s11_max_db_wide = vecmax(s11_db)
+echo "av_min_db = $&av_min_db"
+echo "s11_max_db = $&s11_max_db"
+echo "av_min_db_wide = $&av_min_db_wide"
+echo "s11_max_db_wide = $&s11_max_db_wide"
+.endc"""
+
+RF_NOISE_CONTROL = GMIN_OPTION + r""".control
+set num_threads=1
+op
+let idd_ma = (-i(vdd) - i(vpd) - i(vfbb)) * 1e3
+echo "idd_ma = $&idd_ma"
+noise v(rfout) Vsrc lin 201 0.4e9 2.4e9
+setplot noise1
+let nf_db = 10 * log10(inoise_spectrum * inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))
+let band = 60
+let nf_max_db = vecmax(nf_db[0,band])
+let nf_max_db_wide = vecmax(nf_db)
+echo "nf_max_db = $&nf_max_db"
+echo "nf_max_db_wide = $&nf_max_db_wide"
+.endc"""
+
+RF_PD_CONTROL = GMIN_OPTION + r""".control
+set num_threads=1
+op
+let ipd_ua = (-i(vdd) - i(vpd) - i(vfbb)) * 1e6
+echo "ipd_ua = $&ipd_ua"
+.endc"""
+
+AC_CONTROL = GMIN_OPTION + r""".control
+set num_threads=1
+* the rf bench's grid over the band: 10 MHz steps
+ac lin 61 0.4e9 1.0e9
+let av_db = db(v(rfout) / v(rfin))
+let zin = v(rfin) / (-i(vsrc))
+let s11_db = db((zin - 50) / (zin + 50))
+wrdata ac_curves.txt av_db s11_db
+let av_min_db = vecmin(av_db)
+let s11_max_db = vecmax(s11_db)
+echo "av_min_db = $&av_min_db"
+echo "s11_max_db = $&s11_max_db"
+.endc"""
+
+
+def lna_bench(name: str, words: str, pd: str, port, dut_notes: tuple[str, ...],
+              control: str) -> Drawing:
+    """lna between its supplies and a 200 fF load; ``port`` draws what drives rfin."""
+    drawing = Drawing()
+    drawing.text(-760, -460, f"{name}: {words} ({NOTE})")
+
+    # supplies: pd at 0 V wakes the block, fbb_en at vdd turns its body bias on
+    drawing.two_pin("vsource.sym", -720, -280, "vdd", "0", name="Vdd", value="{vdd}")
+    drawing.two_pin("vsource.sym", -600, -280, "pd", "0", name="Vpd", value=pd)
+    drawing.two_pin("vsource.sym", -480, -280, "fbb_en", "0", name="Vfbb", value="{vdd}")
+
+    port(drawing)
+    drawing.two_pin("capa.sym", 200, -100, "rfout", "0", name="CL", value="200f", m=1)
+
+    drawing.place("code_shown.sym", -120, 160, name="dut", only_toplevel="false",
+                  value="\n".join(dut_notes + (LNA_LINE,)))
+    drawing.place("code.sym", 320, -300, name="bench", only_toplevel="false", value=control)
+    return drawing
+
+
+def two_ports(drawing: Drawing):
+    drawing.two_pin("vsource.sym", -120, -100, "rfin", "0", name="Vp1",
+                    value="dc 0 ac 1 portnum 1 z0 50")
+    drawing.two_pin("vsource.sym", 80, -100, "rfout", "0", name="Vp2",
+                    value="dc 0 portnum 2 z0 1e6")
+
+
+def source(ac: bool, temp: str | None):
+    """A 50 ohm source into rfin, its noise at 290 K when ``temp`` is SOURCE_TEMP."""
+    def draw(drawing: Drawing):
+        drawing.two_pin("vsource.sym", -120, 40, "src", "0", name="Vsrc",
+                        value="dc 0 ac 1" if ac else "dc 0")
+        drawing.two_pin("res.sym", -120, -100, "src", "rfin", name="Rsrc",
+                        value=f"50 temp={temp}" if temp else "50", m=1)
+    return draw
+
+
+def rf_bench() -> Drawing:
+    return lna_bench(
+        "tb_rf", "lna's S-parameters, 50 ohm into rfin and 1 Mohm with 200 fF on rfout", "0",
+        two_ports,
+        ("* The rf command (iroprim.bench) runs this deck, then rf_noise.spice and rf_pd.spice.",
+         "* Vp1, port 1, holds rfin at 0 V DC through its 50 ohm, as a DC-grounded antenna feed does"),
+        RF_CONTROL)
+
+
+def rf_noise_bench() -> Drawing:
+    return lna_bench(
+        "tb_rf_noise", "lna's noise figure and awake operating point", "0",
+        source(ac=True, temp=SOURCE_TEMP),
+        ("* Rsrc: ngspice 45 takes a resistor's noise temperature as its temp in C plus TNOM",
+         "* in K (300.15), so temp=-10.15 puts the source's noise at 290 K"),
+        RF_NOISE_CONTROL)
+
+
+def rf_pd_bench() -> Drawing:
+    return lna_bench(
+        "tb_rf_pd", "lna powered down, every current from vdd, pd and fbb_en", "{vdd}",
+        source(ac=False, temp=None), (), RF_PD_CONTROL)
+
+
+def ac_bench() -> Drawing:
+    return lna_bench(
+        "tb_ac", "lna's gain and S11 from node voltages, the second bench beside rf", "0",
+        source(ac=True, temp=None), (), AC_CONTROL)
+
+
+LNA_BENCHES = {"rf": rf_bench, "rf_noise": rf_noise_bench, "rf_pd": rf_pd_bench, "ac": ac_bench}
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="xschem/type_schematics.py")
     parser.add_argument("--sizes", default=HERE.parent / "tests" / "cases" / "sizes_first.json",
@@ -358,6 +498,8 @@ def main(argv=None) -> int:
     bias_cell(lna_bias.role_cells()).write(HERE / lna_bias.SCHEMATIC)
     bias_bench().write(HERE / lna_bias.BENCH)
     block_cell(lna.role_cells(HERE.parent)).write(HERE / lna.SCHEMATIC)
+    for name, drawing in LNA_BENCHES.items():
+        drawing().write(HERE / lna.BENCHES[name].schematic)
     return 0
 
 

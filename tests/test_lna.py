@@ -1,0 +1,61 @@
+"""The block's rf and ac benches as xschem netlists them: the committed decks
+are the netlists of their testbenches, each with its title first, as
+iroprim.bench reads it."""
+
+import importlib.util
+import re
+
+import pytest
+
+from iroprim import bench
+from iroprim.blocks import lna
+
+
+@pytest.fixture(scope="module")
+def built(root, kit, tmp_path_factory):
+    return lna.build(tmp_path_factory.mktemp("lna"), root, adopt=False, kit=kit)
+
+
+@pytest.fixture(scope="module")
+def typing(root):
+    spec = importlib.util.spec_from_file_location("type_schematics",
+                                                  root / "xschem" / "type_schematics.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_benches_are_the_rf_and_ac_decks():
+    decks = {f"benches/{name}.spice" for name in lna.BENCHES}
+    assert decks == {deck for decks in bench.DECKS.values() for deck in decks}
+
+
+@pytest.mark.parametrize("name", sorted(lna.BENCHES))
+def test_committed_testbench_is_the_typed_out_one(typing, root, tmp_path, name):
+    path = tmp_path / lna.BENCHES[name].schematic
+    typing.LNA_BENCHES[name]().write(path)
+    assert path.read_text() == (root / "xschem" / lna.BENCHES[name].schematic).read_text()
+
+
+@pytest.mark.parametrize("name", sorted(lna.BENCHES))
+def test_committed_deck_is_a_fresh_netlisting(built, root, name):
+    assert built[name].read_bytes() == (root / "benches" / f"{name}.spice").read_bytes()
+
+
+@pytest.mark.parametrize("name", sorted(lna.BENCHES))
+def test_deck_opens_with_its_title_and_ends_once(built, name):
+    lines = built[name].read_text().splitlines()
+    assert lines[0] == lna.BENCHES[name].title
+    assert lines[1] == (f"* netlisted from xschem/{lna.BENCHES[name].schematic} "
+                        f"by {lna.COMMAND}")
+    assert lines[-1] == ".end" and lines.count(".end") == 1
+    for line in lines:
+        assert not re.match(r"\s*\.(include|lib|subckt|ends)\b", line, re.I), line
+    assert "xdut vdd 0 rfin rfout pd fbb_en lna" in lines
+    assert ".option gminsteps=0" in lines and "set num_threads=1" in lines
+
+
+def test_assembled_deck_puts_the_header_and_netlist_after_the_title(built):
+    text = bench.deck(built["rf"], "* header\n", "* netlist\n")
+    assert text.startswith(f"{lna.BENCHES['rf'].title}\n* header\n* netlist\n\n"
+                           f"* netlisted from xschem/")

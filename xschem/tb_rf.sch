@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tb_rf: lna's S-parameters, 50 ohm into rfin and 1 Mohm with 200 fF on rfout (typed out by xschem/type_schematics.py)} -760 -460 0 0 0.3 0.3 {}
+C {vsource.sym} -720 -280 0 0 {name=Vdd value=\{vdd\}}
+C {lab_pin.sym} -720 -310 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -720 -250 0 0 {name=l2 sig_type=std_logic lab=0}
+C {vsource.sym} -600 -280 0 0 {name=Vpd value=0}
+C {lab_pin.sym} -600 -310 0 0 {name=l3 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -600 -250 0 0 {name=l4 sig_type=std_logic lab=0}
+C {vsource.sym} -480 -280 0 0 {name=Vfbb value=\{vdd\}}
+C {lab_pin.sym} -480 -310 0 0 {name=l5 sig_type=std_logic lab=fbb_en}
+C {lab_pin.sym} -480 -250 0 0 {name=l6 sig_type=std_logic lab=0}
+C {vsource.sym} -120 -100 0 0 {name=Vp1 value="dc 0 ac 1 portnum 1 z0 50"}
+C {lab_pin.sym} -120 -130 0 0 {name=l7 sig_type=std_logic lab=rfin}
+C {lab_pin.sym} -120 -70 0 0 {name=l8 sig_type=std_logic lab=0}
+C {vsource.sym} 80 -100 0 0 {name=Vp2 value="dc 0 portnum 2 z0 1e6"}
+C {lab_pin.sym} 80 -130 0 0 {name=l9 sig_type=std_logic lab=rfout}
+C {lab_pin.sym} 80 -70 0 0 {name=l10 sig_type=std_logic lab=0}
+C {capa.sym} 200 -100 0 0 {name=CL value=200f m=1}
+C {lab_pin.sym} 200 -130 0 0 {name=l11 sig_type=std_logic lab=rfout}
+C {lab_pin.sym} 200 -70 0 0 {name=l12 sig_type=std_logic lab=0}
+C {code_shown.sym} -120 160 0 0 {name=dut only_toplevel=false value="* The rf command (iroprim.bench) runs this deck, then rf_noise.spice and rf_pd.spice.
+* Vp1, port 1, holds rfin at 0 V DC through its 50 ohm, as a DC-grounded antenna feed does
+xdut vdd 0 rfin rfout pd fbb_en lna"}
+C {code.sym} 320 -300 0 0 {name=bench only_toplevel=false value="* The operating point by source stepping, the supplies ramped as at power-up.
+* Gmin stepping settled two of signoff's mismatch samples at tt_27 in states
+* no circuit reaches (sample 6: gp at -66 V; sample 25: node a of the bias
+* cell at 2.4 V, 8.6 mA); source stepping found their physical ones.
+.option gminsteps=0
+.control
+set num_threads=1
+* 10 MHz steps from 0.4 to 2.4 GHz: the band is the first 61 points
+sp lin 201 0.4e9 2.4e9
+let av = sqrt(1e6 / 50) * s_2_1 / (1 + s_1_1)
+let av_db = db(av)
+let s11_db = db(s_1_1)
+wrdata rf_curves.txt av_db s11_db
+let band = 60
+let av_min_db = vecmin(av_db[0,band])
+let s11_max_db = vecmax(s11_db[0,band])
+let av_min_db_wide = vecmin(av_db)
+let s11_max_db_wide = vecmax(s11_db)
+echo \\"av_min_db = $&av_min_db\\"
+echo \\"s11_max_db = $&s11_max_db\\"
+echo \\"av_min_db_wide = $&av_min_db_wide\\"
+echo \\"s11_max_db_wide = $&s11_max_db_wide\\"
+.endc"}

@@ -1,0 +1,47 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tb_rf_noise: lna's noise figure and awake operating point (typed out by xschem/type_schematics.py)} -760 -460 0 0 0.3 0.3 {}
+C {vsource.sym} -720 -280 0 0 {name=Vdd value=\{vdd\}}
+C {lab_pin.sym} -720 -310 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -720 -250 0 0 {name=l2 sig_type=std_logic lab=0}
+C {vsource.sym} -600 -280 0 0 {name=Vpd value=0}
+C {lab_pin.sym} -600 -310 0 0 {name=l3 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -600 -250 0 0 {name=l4 sig_type=std_logic lab=0}
+C {vsource.sym} -480 -280 0 0 {name=Vfbb value=\{vdd\}}
+C {lab_pin.sym} -480 -310 0 0 {name=l5 sig_type=std_logic lab=fbb_en}
+C {lab_pin.sym} -480 -250 0 0 {name=l6 sig_type=std_logic lab=0}
+C {vsource.sym} -120 40 0 0 {name=Vsrc value="dc 0 ac 1"}
+C {lab_pin.sym} -120 10 0 0 {name=l7 sig_type=std_logic lab=src}
+C {lab_pin.sym} -120 70 0 0 {name=l8 sig_type=std_logic lab=0}
+C {res.sym} -120 -100 0 0 {name=Rsrc value="50 temp=-10.15" m=1}
+C {lab_pin.sym} -120 -130 0 0 {name=l9 sig_type=std_logic lab=src}
+C {lab_pin.sym} -120 -70 0 0 {name=l10 sig_type=std_logic lab=rfin}
+C {capa.sym} 200 -100 0 0 {name=CL value=200f m=1}
+C {lab_pin.sym} 200 -130 0 0 {name=l11 sig_type=std_logic lab=rfout}
+C {lab_pin.sym} 200 -70 0 0 {name=l12 sig_type=std_logic lab=0}
+C {code_shown.sym} -120 160 0 0 {name=dut only_toplevel=false value="* Rsrc: ngspice 45 takes a resistor's noise temperature as its temp in C plus TNOM
+* in K (300.15), so temp=-10.15 puts the source's noise at 290 K
+xdut vdd 0 rfin rfout pd fbb_en lna"}
+C {code.sym} 320 -300 0 0 {name=bench only_toplevel=false value="* The operating point by source stepping, the supplies ramped as at power-up.
+* Gmin stepping settled two of signoff's mismatch samples at tt_27 in states
+* no circuit reaches (sample 6: gp at -66 V; sample 25: node a of the bias
+* cell at 2.4 V, 8.6 mA); source stepping found their physical ones.
+.option gminsteps=0
+.control
+set num_threads=1
+op
+let idd_ma = (-i(vdd) - i(vpd) - i(vfbb)) * 1e3
+echo \\"idd_ma = $&idd_ma\\"
+noise v(rfout) Vsrc lin 201 0.4e9 2.4e9
+setplot noise1
+let nf_db = 10 * log10(inoise_spectrum * inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))
+let band = 60
+let nf_max_db = vecmax(nf_db[0,band])
+let nf_max_db_wide = vecmax(nf_db)
+echo \\"nf_max_db = $&nf_max_db\\"
+echo \\"nf_max_db_wide = $&nf_max_db_wide\\"
+.endc"}

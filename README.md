@@ -162,13 +162,13 @@ run prints them again.
 | res_xhigh_0p69_l5_p4 | the same in parallel, 3.76 kohm nominal | 96.69 |
 | mim_2x2_10x10 | 2 x 2 units of 10 x 10 um, 0.83 pF nominal | 568.48 |
 | mim_3x3_8x8_dummies | 3 x 3 units of 8 x 8 um inside a ring of 16 dummies, 1.21 pF nominal | 2531.9 |
-| rf_nfet_lvt_80x5_l0p15_dnw | MN: 80 x 5 um, L 0.15, in deep n-well | 707.48 |
-| rf_pfet_160x5_l0p18 | MP: 160 x 5 um, L 0.18 | 901.23 |
-| res_xhigh_2p85_l2p74_p4 | RF: 4 units of 2.85 x 2.74 um in parallel, 514 ohm nominal (500 ohm by the kit's model at tt 27 C) | 193.48 |
+| rf_nfet_lvt_40x5_l0p15_dnw | MN: 40 x 5 um, L 0.15, in deep n-well | 424.67 |
+| rf_pfet_80x5_l0p18 | MP: 80 x 5 um, L 0.18 | 481.90 |
+| res_xhigh_2p85_l2p54_p4 | RF: 4 units of 2.85 x 2.54 um in parallel, 464 ohm by the kit's model at tt 27 C (docs/sizing.md) | 189.17 |
 | res_xhigh_0p69_l1p54_s2 | RB: 2 units of 0.69 x 1.54 um in series, 10.0 kohm nominal | 48.72 |
 | mim_5x5_30x30 | CIN: 5 x 5 units of 30 x 30 um, 45.57 pF nominal | 25875 |
 | mim_3x2_30x27p5 | CCP: 3 x 2 units of 30 x 27.5 um, 10.03 pF nominal | 5637.3 |
-| mirror_pfet_1to80_2x5_l0p18 | MP with its mirror diode in one n-well: 2 and 160 fingers of 5 um, L 0.18, gates joined | 995.2 |
+| mirror_pfet_1to40_2x5_l0p18 | MP with its mirror diode in one n-well: 2 and 80 fingers of 5 um, L 0.18, gates joined | 537.47 |
 
 The last seven cells are the LNA core's devices at the adopted sizes, which
 `iroprim.library` reads from `design/sizes.json`. The mirror joins the
@@ -192,16 +192,17 @@ must pass 1/RS = 20 mS, without which the matched stage has no gain, and
 either device switched off across 1.2 V must leak less than the 5 uA that the
 power-down row allows the whole block. Worst figures over the 15 corners, on
 the extracted cells with wire resistance (`signoff run signoff/primitives.toml`,
-2026-12-23):
+2026-12-24, at MN 40 and MP 80 fingers):
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| stage gm, MN + MP at 2 mA, body bias off | at least 20 mS | 53.8 mS | ss 85 C |
-| MN off | at most 5 uA | 0.069 uA | sf 85 C |
-| MP off | at most 5 uA | 0.041 uA | fs 85 C |
+| stage gm, MN + MP at 2 mA, body bias off | at least 20 mS | 45.7 mS | ss 85 C |
+| MN off | at most 5 uA | 0.034 uA | sf 85 C |
+| MP off | at most 5 uA | 0.020 uA | fs 85 C |
 
 At the first sizes, MP (80 fingers at L 0.15 um) leaked 2.63 uA at ff 85 C.
-The sizing study moved MP to L 0.18 um, where twice the width leaks 0.04 uA.
+The sizing study moved MP to L 0.18 um, where 160 fingers leaked 0.04 uA and
+the adopted 80 leak 0.020 uA.
 
 ## Sizing and the core's schematic
 
@@ -301,7 +302,11 @@ Sign-off runs two benches of the project's on Magic's extraction of `lna`
 at the 15 corners and at 30 mismatch samples at tt 27 C. Each is a command,
 `python -m iroprim.bench rf|ac` (`iroprim/bench.py`), which puts the
 res_xhigh_po correction ahead of the kit's subcircuits in sign-off's header
-and runs the decks in `benches/`:
+and runs the decks in `benches/`. Each deck is netlisted by
+`python -m iroprim.blocks.lna` from an xschem testbench (`xschem/tb_rf.sch`,
+`tb_rf_noise.sch`, `tb_rf_pd.sch`, `tb_ac.sch`, typed out by
+`xschem/type_schematics.py`), and sign-off's `rebuilt` check holds the
+committed decks to a fresh netlisting:
 
 | bench | decks | figures |
 |---|---|---|
@@ -326,7 +331,22 @@ Rows after extraction, worst over the 15 corners and over the 30 samples
 
 The stretch rows miss: NF 4.94 dB against 3.5 dB, S11 -3.98 dB and gain
 9.98 dB over 0.4-2.4 GHz, and the block's area, 108,471 um2 against
-40,000 um2. The spec check took 45 s on 8 cores.
+40,000 um2.
+
+### Bench times
+
+One run of each bench on Magic's extraction of `lna` at tt 27 C, one
+ngspice thread, the kit's model load included (2026-12-24, on this
+project's 8-core machine under load):
+
+| bench | one run | runs in a sign-off | `minutes` (time-out of one run) |
+|---|---|---|---|
+| rf (three decks) | 6.1 s | 45: 15 corners, 30 samples | 1 |
+| ac | 2.1 s | 15 corners | 1 |
+
+The whole spec check took 45 s on 8 cores; the faults check, whose two
+finger faults each rerun the rf bench at 15 corners on a rebuilt block,
+took 92 s (`signoff run signoff/lna.toml`, 2026-12-24).
 
 ## The ring check
 
