@@ -344,9 +344,16 @@ project's 8-core machine under load):
 | rf (three decks) | 6.1 s | 45: 15 corners, 30 samples | 1 |
 | ac | 2.1 s | 15 corners | 1 |
 
-The whole spec check took 45 s on 8 cores; the faults check, whose two
-finger faults each rerun the rf bench at 15 corners on a rebuilt block,
-took 92 s (`signoff run signoff/lna.toml`, 2026-12-24).
+The faults check's two finger faults each rerun the rf bench at 15
+corners on a rebuilt block. Times of `signoff run signoff/lna.toml`
+(2026-12-24):
+
+| check | 8 cores | 2 cores, `.ci/run` on a clean clone |
+|---|---|---|
+| spec (rf and ac benches) | 46 s | 216 s |
+| faults | 74 s | 103 s |
+| the whole lna sign-off | 2 min 1 s | about 6 min 40 s |
+| the whole `.ci/run` | | 13 min 47 s |
 
 ## The ring check
 

@@ -18,7 +18,7 @@ and fixes are in the design review document, section Results.
 | DR-6 | wake and wake_mc rows, precharge fault, and a run at every corner without the switch (item 7) | open, not built |
 | DR-7 | test holding one treated res_xhigh_po to 4kTR within 5 % (item 6), and the temperature gap as R2-3 | met for the rf and ac benches: the correcting element (iroprim.resmodel) rides in the core study bench and, through iroprim.bench, in the rf and ac benches ahead of the kit's subcircuits; tests/test_resmodel.py holds treated 0p69 and 2p85 units to 4kTR within 5 % at -20, 27 and 85 C; the wake and iip3 benches are not built |
 | DR-8 | tests of the wake measure with late settling, a final value 0.3 dB off, and garbled input (item 7) | open, not built |
-| DR-9 | bench times measured on the first extracted block (item 7), and sign-off times in a 2-core CI log | part met: the spec check of the rf and ac benches on the extracted block took 45 s on 8 cores (signoff run, 2026-12-24); the 2-core CI log gives the whole run's time; the wake and iip3 benches are not built |
+| DR-9 | bench times measured on the first extracted block (item 7), and sign-off times in a 2-core CI log | part met: one rf run on the extracted block takes 6.1 s and one ac run 2.1 s on one thread; the spec check took 46 s on 8 cores and 216 s in the 2-core .ci/run on a clean clone, which took 13 min 47 s whole (2026-12-24, README, Bench times); the wake and iip3 benches are not built |
 | DR-10 | as DR-9 | as DR-9 |
 | DR-11 | each fault landing with its part (items 4, 6 and 7), and the faults line of the CI timing | open; the ring faults, the feedback-resistor fault and the spacing fault landed with the core's layout and TapRing; the two finger faults landed with the rf bench, each rebuilding the core and the block from the patched sizes; the precharge fault is not built |
 | DR-12 | each work item landing with its result checked in CI | open; item 1 landed with CI green |
