@@ -1,5 +1,6 @@
 * lna: netlisted from xschem/lna.sch by python -m iroprim.blocks.lna
 .subckt lna vdd vss rfin rfout pd fbb_en
+
 *.PININFO vdd:B vss:B rfin:I rfout:O pd:I fbb_en:I
 xcore vdd vss rfin rfout vbp gp x vpw vnp lna_core
 xbias vdd vss pd fbb_en vbp gp vpw vnp lna_bias

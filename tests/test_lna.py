@@ -59,3 +59,21 @@ def test_assembled_deck_puts_the_header_and_netlist_after_the_title(built):
     text = bench.deck(built["rf"], "* header\n", "* netlist\n")
     assert text.startswith(f"{lna.BENCHES['rf'].title}\n* header\n* netlist\n\n"
                            f"* netlisted from xschem/")
+
+
+# The block's symbol, the view a designer places
+
+SYMBOL_PIN = re.compile(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=(\w+)\}$", re.M)
+SCHEMATIC_PIN = re.compile(r"^C \{(ipin|opin|iopin)\.sym\} .*lab=(\w+)\}$", re.M)
+
+
+def test_block_symbol_is_the_committed_one(built, root):
+    assert (root / "xschem" / "lna.sym").read_text() == built["symbol"].read_text()
+
+
+def test_block_symbol_has_the_pins_in_order_and_the_schematics_directions(built, root):
+    pins = SYMBOL_PIN.findall(built["symbol"].read_text())
+    assert [pin for pin, _ in pins] == list(lna.PINS)
+    kinds = {"ipin": "in", "opin": "out", "iopin": "inout"}
+    drawn = {lab: kinds[kind] for kind, lab in SCHEMATIC_PIN.findall((root / "xschem" / "lna.sch").read_text())}
+    assert dict(pins) == drawn

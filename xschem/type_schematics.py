@@ -326,7 +326,8 @@ def bias_bench() -> Drawing:
 
 
 BLOCK = {"core": (-200, 0), "bias": (200, 0), "decap": (0, 240)}
-BLOCK_PIN_KINDS = {"rfin": "ipin", "pd": "ipin", "fbb_en": "ipin", "rfout": "opin"}
+# the block symbol's directions (iroprim.blocks.lna), which xschem holds the schematic to
+BLOCK_PIN_KINDS = {pin: {"in": "ipin", "out": "opin"}[way] for pin, way in lna.PIN_DIRECTIONS.items()}
 
 
 def block_cell(cells) -> Drawing:

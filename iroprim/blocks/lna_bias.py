@@ -17,7 +17,6 @@ vnp to vdd and vpw to vss.
 
 from __future__ import annotations
 
-import argparse
 import math
 import re
 import sys
@@ -353,12 +352,7 @@ def table(results: dict[str, dict], law: dict[str, float]) -> str:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("--out", default=Path("build"), type=Path)
-    parser.add_argument("--root", default=Path("."), type=Path,
-                        help="the project folder holding xschem/, netlist/ and benches/")
-    parser.add_argument("--scratch", action="store_true",
-                        help="write under --out only, leaving the project's files alone")
+    parser = schematic.netlisting_parser(COMMAND)
     parser.add_argument("--study", action="store_true",
                         help="run the study bench at every corner of the limits file instead")
     parser.add_argument("--jobs", default=2, type=int)
@@ -366,14 +360,8 @@ def main(argv=None) -> int:
                         help="the sizes whose reference current the study prints beside the sink's")
     args = parser.parse_args(argv)
     if not args.study:
-        try:
-            written = build(args.out, args.root, adopt=not args.scratch)
-        except (XschemError, ValueError) as exc:
-            print(f"{COMMAND}: {exc}", file=sys.stderr)
-            return 1
-        for path in written.values():
-            print(path)
-        return 0
+        return schematic.report_build(COMMAND, lambda: build(args.out, args.root,
+                                                             adopt=not args.scratch))
 
     report = args.out / "bias_study.txt"
     report.unlink(missing_ok=True)

@@ -13,10 +13,10 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..cell import Box, Primitive, Tcl, fmt
+from ..cell import Box, Primitive, Tcl
 from ..primitives.resistor_array import ResistorArray
 from . import lna_bias
-from .lna_core_layout import VIAS
+from .lna_core_layout import VIAS, place_cells
 
 # A MiM array carries its top plate down below itself on metal 5, so no
 # MiM array stands directly under another in a column (met5.2)
@@ -253,18 +253,7 @@ class LnaBiasLayout(Primitive):
         return points
 
     def draw_cells(self, tcl: Tcl):
-        for placed in self.placed.values():
-            tcl.add(f"load {placed.cell.name} -silent")
-            placed.cell.draw(tcl)
-        tcl.add(f"load {self.name}")
-        for placed in self.placed.values():
-            tcl.comment(f"{placed.role}: {placed.cell.name}")
-            tcl.add("box values 0 0 0 0")
-            orientation = " h" if placed.mirrored else ""
-            tcl.add(f"getcell {placed.cell.name}{orientation} child 0 0 "
-                    f"parent {fmt(placed.x)}um {fmt(placed.y)}um")
-            tcl.add("select clear")
-        tcl.add(f"load {self.name}")
+        place_cells(tcl, self.name, self.placed)
 
     def draw_routes(self, tcl: Tcl):
         ends = {side: {net: [] for net in nets} for side, nets in self.column_nets.items()}

@@ -6,7 +6,6 @@ core's netlist and study bench as xschem writes them.
 
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import sys
@@ -172,22 +171,11 @@ def build(sizes_path: Path, out: Path, root: Path, adopt: bool, kit=None) -> dic
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser = schematic.netlisting_parser(COMMAND)
     parser.add_argument("--sizes", default=Path("design/sizes.json"), type=Path)
-    parser.add_argument("--out", default=Path("build"), type=Path)
-    parser.add_argument("--root", default=Path("."), type=Path,
-                        help="the project folder holding xschem/, netlist/ and benches/")
-    parser.add_argument("--scratch", action="store_true",
-                        help="write under --out only, leaving the project's files alone")
     args = parser.parse_args(argv)
-    try:
-        written = build(args.sizes, args.out, args.root, adopt=not args.scratch)
-    except (SizesError, XschemError, ValueError) as exc:
-        print(f"{COMMAND}: {exc}", file=sys.stderr)
-        return 1
-    for path in written.values():
-        print(path)
-    return 0
+    return schematic.report_build(
+        COMMAND, lambda: build(args.sizes, args.out, args.root, adopt=not args.scratch))
 
 
 if __name__ == "__main__":

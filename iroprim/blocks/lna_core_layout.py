@@ -52,6 +52,23 @@ class Placed:
         return self.box(self.cell.outer)
 
 
+def place_cells(tcl: Tcl, top: str, placed: dict):
+    """Draw each part's own cell, then place every part in ``top`` by role;
+    a part whose ``mirrored`` is true is placed flipped left to right."""
+    for part in placed.values():
+        tcl.add(f"load {part.cell.name} -silent")
+        part.cell.draw(tcl)
+    tcl.add(f"load {top}")
+    for role, part in placed.items():
+        tcl.comment(f"{role}: {part.cell.name}")
+        tcl.add("box values 0 0 0 0")
+        orientation = " h" if getattr(part, "mirrored", False) else ""
+        tcl.add(f"getcell {part.cell.name}{orientation} child 0 0 "
+                f"parent {fmt(part.x)}um {fmt(part.y)}um")
+        tcl.add("select clear")
+    tcl.add(f"load {top}")
+
+
 def centre(box: Box) -> tuple[float, float]:
     return ((box.x0 + box.x1) / 2, (box.y0 + box.y1) / 2)
 
@@ -129,16 +146,7 @@ class LnaCoreLayout(Primitive):
     # Drawing
 
     def draw_cells(self, tcl: Tcl):
-        for placed in self.placed.values():
-            tcl.add(f"load {placed.cell.name} -silent")
-            placed.cell.draw(tcl)
-        tcl.add(f"load {self.name}")
-        for role, placed in self.placed.items():
-            tcl.comment(f"{role}: {placed.cell.name}")
-            tcl.add("box values 0 0 0 0")
-            tcl.add(f"getcell {placed.cell.name} child 0 0 parent {fmt(placed.x)}um {fmt(placed.y)}um")
-            tcl.add("select clear")
-        tcl.add(f"load {self.name}")
+        place_cells(tcl, self.name, self.placed)
 
     def route_x(self, tcl: Tcl):
         mn, rf, ccp = self.placed["mn"], self.placed["rf"], self.placed["ccp"]

@@ -8,11 +8,11 @@ and cross over the bias cell's top on metal 3 to its pin tracks.
 
 from __future__ import annotations
 
-from ..cell import Box, Primitive, Tcl, fmt
+from ..cell import Box, Primitive, Tcl
 from ..primitives.mim_array import MimArray
 from . import lna, lna_core
 from .lna_bias_layout import LnaBiasLayout
-from .lna_core_layout import LnaCoreLayout, Placed
+from .lna_core_layout import LnaCoreLayout, Placed, place_cells
 
 CHANNEL = 10.0  # between the core and the bias cell
 CHANNEL_PITCH = 1.5
@@ -128,16 +128,7 @@ class LnaLayout(Primitive):
 
     def draw_cells(self, tcl: Tcl):
         # each block draws its own parts, then itself
-        for placed in self.placed.values():
-            tcl.add(f"load {placed.cell.name} -silent")
-            placed.cell.draw(tcl)
-        tcl.add(f"load {self.name}")
-        for role, placed in self.placed.items():
-            tcl.comment(f"{role}: {placed.cell.name}")
-            tcl.add("box values 0 0 0 0")
-            tcl.add(f"getcell {placed.cell.name} child 0 0 parent {fmt(placed.x)}um {fmt(placed.y)}um")
-            tcl.add("select clear")
-        tcl.add(f"load {self.name}")
+        place_cells(tcl, self.name, self.placed)
 
     def draw_exits(self, tcl: Tcl) -> dict[str, tuple[float, float]]:
         """Each bias net out of the core to its channel column; returns the

@@ -49,12 +49,17 @@ def pin_places(pins: list[str]) -> list[tuple[str, int, int]]:
     return places
 
 
-def symbol(name: str, pins: list[str], spice: str | None, note: str) -> str:
+def symbol(name: str, pins: list[str], spice: str | None, note: str,
+           directions: dict[str, str] | None = None) -> str:
     """xschem symbol text: a box, ``pins`` on its sides, emitting ``name`` as the subcircuit.
 
     With ``spice`` the symbol carries that subcircuit (spice_sym_def), so a
-    netlist of any schematic that places it defines it too.
+    netlist of any schematic that places it defines it too.  ``directions``
+    gives a pin in or out (inout otherwise); a symbol that stands beside its
+    own schematic must match that schematic's ipin and opin, or xschem
+    refuses to netlist it (exit 10, no message).
     """
+    directions = directions or {}
     rows = (len(pins) + 1) // 2
     half_height = rows * PIN_PITCH // 2 + 10
     body = BODY_HALF_WIDTH
@@ -71,7 +76,8 @@ def symbol(name: str, pins: list[str], spice: str | None, note: str) -> str:
         edge = body if x > 0 else -body
         lines.append(f"L 4 {edge} {y} {x} {y} {{}}")
     for pin, x, y in pin_places(pins):
-        lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={pin} dir=inout}}")
+        lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} "
+                     f"{{name={pin} dir={directions.get(pin, 'inout')}}}")
     for pin, x, y in pin_places(pins):
         if x < 0:
             lines.append(f"T {{{pin}}} {-body + 5} {y - 6} 0 0 0.2 0.2 {{}}")
@@ -225,3 +231,29 @@ def build(cells: dict[str, Primitive], prefix: str, netlists: list[Netlist], not
             target.write_text(written[netlist.key].read_text())
             written[f"adopted_{netlist.key}"] = target
     return written
+
+
+def netlisting_parser(command: str):
+    """The arguments every block's netlisting command takes."""
+    import argparse
+    parser = argparse.ArgumentParser(prog=command)
+    parser.add_argument("--out", default=Path("build"), type=Path)
+    parser.add_argument("--root", default=Path("."), type=Path,
+                        help="the project folder holding xschem/, netlist/ and benches/")
+    parser.add_argument("--scratch", action="store_true",
+                        help="write under --out only, leaving the project's files alone")
+    return parser
+
+
+def report_build(command: str, make) -> int:
+    """Run ``make`` (returns what it wrote) and print each path; a missing
+    schematic, an xschem failure or bad sizes prints why and returns 1."""
+    import sys
+    try:
+        written = make()
+    except (XschemError, ValueError) as exc:
+        print(f"{command}: {exc}", file=sys.stderr)
+        return 1
+    for path in written.values():
+        print(path)
+    return 0

@@ -250,7 +250,7 @@ signoff/lna.toml` and Magic's flat extraction (C only) of the cell as
 |---|---|---|
 | area (bounding box) | 42,643 um2 (272 x 157 um) | stretch row: 40,000 um2 |
 | drc, lvs, pex | pass | |
-| x to AC ground, wiring | 395 fF | CIN's bottom-plate sheet by hand, 345 fF; the sizing's allowance, 407 fF |
+| x to AC ground, wiring | 395 fF | CIN's bottom-plate sheet from Magic's metal-3 area and perimeter capacitances, 345 fF (`tests/test_core_layout.py`); the sizing's allowance, 407 fF |
 | rfout to AC ground and gp, wiring | 201 fF | the sizing's allowance, 1.63 fF a finger, 196 fF |
 | x to rfout, wiring | 8.2 fF | the sizing's allowance, 14.6 fF |
 | an inner finger's ad, as, pd, ps | as the schematic's | `MosGeometry.junction` |
@@ -288,7 +288,9 @@ signoff/lna.toml`, 2026-12-24).
 `lna` (`iroprim.blocks.lna`, laid out by `iroprim.blocks.lna_layout`) places
 the core, the bias cell to its right and 5.5 pF of supply decoupling under
 the core's devices. `xschem/lna.sch` draws it from part symbols; its
-netlist is `netlist/lna.spice`.
+netlist is `netlist/lna.spice`. `xschem/lna.sym`, written by
+`python -m iroprim.blocks.lna` with the pins below in order, is the symbol
+a design places; sign-off's `rebuilt` check holds it to a fresh one.
 
 | pin | meaning |
 |---|---|

@@ -207,7 +207,8 @@ cell.
   gp, vbp, x and vpw after `pd` falls are a later work item. So is the wake
   bench. CC adds a slow node at b that the wake must allow for, and CVPW
   and CVNP two more: at M1's 4.2 uA, P3 takes about 0.36 us to bring CVPW
-  to 0.42 V, and M3 0.6 us to pull CVNP 0.7 V below vdd, by hand.
+  to 0.42 V, and M3 0.6 us to pull CVNP 0.7 V below vdd (t = C V / I, no
+  simulation).
 - Loop stability. No loop-gain or phase-margin analysis is in the project.
   The bench catches only an oscillation that lasts to the end of the ramp.
   The margin quoted above comes from the throw-away probe.
