@@ -19,6 +19,13 @@ xdut vdd 0 rfin rfout pd fbb_en lna
 * no circuit reaches (sample 6: gp at -66 V; sample 25: node a of the bias
 * cell at 2.4 V, 8.6 mA); source stepping found their physical ones.
 .option gminsteps=0
+.nodeset v(xdut.gp)={vdd-0.75} v(xdut.vbp)={vdd-0.75} v(xdut.vnp)={vdd-0.62}
+.nodeset v(xdut.vpw)=0.41 v(xdut.x)=0.6 v(xdut.xbias.a)=0.54 v(xdut.xbias.b)=0.545
+.nodeset v(xdut.xbias.pg)={vdd-0.76} v(xdut.xbias.nd)=0.54 v(xdut.xbias.dly)={vdd}
+.nodeset v(xdut.xbias.pren)=0 v(xdut.xbias.preb)={vdd} v(xdut.xbias.pre)=0
+.nodeset v(xdut.xbias.preb2)={vdd} v(xdut.xbias.pre2)=0
+.nodeset v(xdut.xbias.jb)=0.545 v(xdut.xbias.jw)=0.41
+.nodeset v(xdut.xbias.dly2)={vdd} v(xdut.xbias.prel)=0 v(xdut.xbias.pre2l)=0
 .control
 set num_threads=1
 op

@@ -1,14 +1,16 @@
 """The block's benches as sign-off's command benches.
 
-    python -m iroprim.bench rf|ac
+    python -m iroprim.bench rf|ac|wake
 
 Sign-off's own spice includes come after the kit's models, where ngspice
 ignores a second definition of a subcircuit, so the res_xhigh_po wrappers
 of iroprim.resmodel could not reach a plain deck.  This command puts them
 into sign-off's header for the run, ahead of the kit's subcircuits, then
 runs each of the bench's decks on the extracted netlist and prints their
-figures.  Any ngspice error, any missing figure, or a missing input exits
-non-zero.
+figures.  The wake bench's figures come from iroprim.measure on what its
+deck wrote: sign-off takes no post beside a command, so the command runs
+the measure itself.  Any ngspice error, any missing figure, or a missing
+input exits non-zero.
 """
 
 from __future__ import annotations
@@ -19,17 +21,22 @@ import sys
 from pathlib import Path
 
 from . import kit as k
-from . import ngspice, resmodel
+from . import measure, ngspice, resmodel
 
 DECKS = {
     "rf": ("benches/rf.spice", "benches/rf_noise.spice", "benches/rf_pd.spice"),
     "ac": ("benches/ac.spice",),
+    "wake": ("benches/wake.spice",),
 }
 FIGURES = {
     "rf": ("av_min_db", "s11_max_db", "av_min_db_wide", "s11_max_db_wide", "idd_ma",
            "nf_max_db", "nf_max_db_wide", "ipd_ua"),
     "ac": ("av_min_db", "s11_max_db"),
+    "wake": ("av_ac_db",),
 }
+# A deck probes the bias cell's nets by the schematic's hierarchy; Magic's
+# flat extraction of lna names them xbias_<net>
+BIAS_PROBE = re.compile(r"\bxdut\.xbias\.(\w+)")
 MODELS = re.compile(r"^\.include\s+\S*continuous/models_global\.spice\s*$", re.M)
 
 
@@ -47,6 +54,8 @@ def corrected(header: str, kit) -> str:
 
 def deck(path: Path, header: str, netlist: str) -> str:
     title, _, body = Path(path).read_text().partition("\n")
+    if not re.search(r"(?im)^\.subckt\s+lna_bias\s", netlist):
+        body = BIAS_PROBE.sub(r"xdut.xbias_\1", body)
     return f"{title}\n{header}{netlist}\n{body}"
 
 
@@ -72,17 +81,21 @@ def run(bench: str, environ=os.environ, root: Path = Path(".")) -> dict[str, flo
                 raise BenchError(f"{figure} printed by two decks")
             found[figure] = value
     ngspice.need(found, *FIGURES[bench])
-    return {figure: found[figure] for figure in FIGURES[bench]}
+    figures = {figure: found[figure] for figure in FIGURES[bench]}
+    if bench == "wake":
+        figures |= measure.figures(folder / "wake_0")
+    return figures
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python -m iroprim.bench rf|ac", file=sys.stderr)
+        print(f"usage: python -m iroprim.bench {'|'.join(DECKS)}", file=sys.stderr)
         return 2
     try:
         figures = run(argv[0])
-    except (BenchError, ngspice.SimulationError, resmodel.ModelError) as exc:
+    except (BenchError, ngspice.SimulationError, resmodel.ModelError, measure.MeasureError,
+            OSError) as exc:
         print(f"iroprim.bench: {exc}", file=sys.stderr)
         return 1
     for figure, value in figures.items():

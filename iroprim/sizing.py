@@ -89,7 +89,7 @@ from pathlib import Path
 from . import corners as corner_files
 from . import devices
 from . import kit as k
-from . import ngspice, resmodel
+from . import linalg, ngspice, resmodel
 from .blocks import lna_bias, lna_core
 
 RS = 50.0
@@ -123,7 +123,9 @@ WIRE_X_F = 407e-15
 WIRE_XO_F = 14.6e-15
 
 # The bias cell's own branches beside the mirror diode (docs/bias.md): P0
-# to P3 and M3 each carry M1's current, the sink's over SINK_RATIO
+# to P3 and M3 each carry M1's current, the sink's over SINK_RATIO.  P4,
+# added later for the reference's loop margin, is a sixth that the adopted
+# sizes do not count (signoff/pending, iroprim:sizing:bias_branches)
 BIAS_BRANCHES = 5 / lna_bias.SINK_RATIO
 
 
@@ -412,22 +414,11 @@ def small_signal(candidate: Candidate, tables: dict, op: dict) -> dict:
 
 
 def solve(matrix: list[list[complex]], rhs: list[complex]) -> list[complex]:
-    """Gaussian elimination with partial pivoting."""
-    size = len(rhs)
-    a = [row[:] + [value] for row, value in zip(matrix, rhs)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(a[row][column]))
-        if abs(a[pivot][column]) < 1e-30:
-            raise SizingError("the small-signal network is singular")
-        a[column], a[pivot] = a[pivot], a[column]
-        for row in range(column + 1, size):
-            factor = a[row][column] / a[column][column]
-            for j in range(column, size + 1):
-                a[row][j] -= factor * a[column][j]
-    x = [0j] * size
-    for row in reversed(range(size)):
-        x[row] = (a[row][size] - sum(a[row][j] * x[j] for j in range(row + 1, size))) / a[row][row]
-    return x
+    """The network's node voltages (iroprim.linalg.solve)."""
+    try:
+        return linalg.solve(matrix, rhs)
+    except linalg.SingularError as exc:
+        raise SizingError("the small-signal network is singular") from exc
 
 
 A, X, P, O = range(4)

@@ -4,10 +4,11 @@ the rf bench's noise figure and supply currents against a second
 simulation (the sizing's model, the bias cell's study bench)."""
 
 import json
+import math
 
 import pytest
 
-from iroprim import bench, corners
+from iroprim import bench, corners, measure
 from iroprim.blocks import lna_bias
 
 ROWS = 61  # 0.4 to 1.0 GHz in 10 MHz steps
@@ -132,3 +133,73 @@ def test_supply_currents_against_the_bias_study_bench(typical_runs, bias_study_t
     rf, _, _ = typical_runs
     assert rf["idd_ma"] == pytest.approx(bias_study_typical["idd_ma"], rel=0.05)
     assert rf["ipd_ua"] == pytest.approx(bias_study_typical["ipd_ua"], rel=0.25)
+
+
+def test_bias_probes_take_the_flat_names_of_an_extraction(tmp_path):
+    path = tmp_path / "deck.spice"
+    path.write_text("* title\nlet pre = v(xdut.xbias.pre)\n")
+    flat = bench.deck(path, "* header\n", ".subckt lna vdd vss\n.ends\n")
+    assert "v(xdut.xbias_pre)" in flat and "xbias.pre" not in flat
+    hierarchical = bench.deck(path, "* header\n", ".subckt lna_bias vdd vss\n.ends\n")
+    assert "v(xdut.xbias.pre)" in hierarchical
+
+
+@pytest.fixture(scope="module")
+def typical_wake(header, root, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("wake")
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(root / "netlist" / "lna.spice"),
+               "SIGNOFF_DIR": str(folder)}
+    return bench.run("wake", environ, root), folder
+
+
+def peak_to_peak_wake_ns(wave, edge, stop, period):
+    """A second estimate of t_wake: each period's gain as the ratio of the
+    output's and the input's peak-to-peak swings, samples as ngspice wrote
+    them, less the straight line between each period's first and last
+    sample (the bias nodes still move)."""
+    time, vin, vout = wave["time"], wave["v(rfin)"], wave["v(rfout)"]
+
+    def swing(values, inside):
+        first, last = inside[0], inside[-1]
+        slope = (values[last] - values[first]) / (time[last] - time[first])
+        level = [values[i] - slope * (time[i] - time[first]) for i in inside]
+        return max(level) - min(level)
+
+    gains, start = [], edge
+    while start + period <= stop:
+        inside = [i for i in range(len(time)) if start <= time[i] <= start + period]
+        gains.append((start + period, 20 * math.log10(swing(vout, inside) / swing(vin, inside))))
+        start += period
+    final = sum(gain for _, gain in gains[-10:]) / 10
+    outside = [end for end, gain in gains if abs(gain - final) > 1.0]
+    return ((outside[-1] - edge) * 1e9 if outside else 0.0), final
+
+
+@pytest.fixture(scope="module")
+def second_estimate(typical_wake):
+    figures, folder = typical_wake
+    wave = measure.read_waveform(folder / "wake_0" / measure.WAVE)
+    edges = measure.crossings(wave["time"], wave["v(pd)"], 0.6, rising=False)
+    return peak_to_peak_wake_ns(wave, edges[0], edges[0] + 1.5e-6, 2e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss (signoff/pending, iroprim:test:wake_second_estimate): "
+                   "one RF period at the late one-shot's release reads 1.03 dB over the final gain by the "
+                   "measure's fit and 0.81 dB by the swings, so t_wake reads 186 ns against 138 ns")
+def test_wake_against_a_peak_to_peak_envelope(typical_wake, second_estimate):
+    """The measure's t_wake (a fit of the tone to each period) against a
+    plain swing ratio on the same waveform at tt 27 C, within 3 RF periods."""
+    figures, _ = typical_wake
+    t_pp, _ = second_estimate
+    assert abs(figures["t_wake_sleep_ns"] - t_pp) <= 6.0
+
+
+def test_wake_final_gain_against_a_peak_to_peak_envelope_and_the_ac(typical_wake, second_estimate):
+    """The settled gain three ways at tt 27 C: the measure's fit, the swing
+    ratio and the deck's .ac, within 0.2 dB of one another; the worst
+    window is the one printed."""
+    figures, _ = typical_wake
+    _, final_pp = second_estimate
+    assert abs(figures["final_db_sleep"] - final_pp) <= 0.2
+    assert abs(figures["final_db_sleep"] - figures["av_ac_db"]) <= 0.2
+    assert figures["t_wake_ns"] == max(figures["t_wake_sleep_ns"], figures["t_wake_short_ns"])

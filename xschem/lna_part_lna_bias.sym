@@ -6,10 +6,11 @@ template="name=x1"
 spice_sym_def="* lna_bias: netlisted from xschem/lna_bias.sch by python -m iroprim.blocks.lna_bias
 .subckt lna_bias vdd vss pd fbb_en vbp gp vpw vnp
 *.PININFO vdd:B vss:B pd:I fbb_en:I vbp:O gp:O vpw:O vnp:O
-xpmir pg a b vpw pg vdd vdd vss lna_bias_pmir
-xnmir b vbp a vss vss vdd vss lna_bias_nmir
+xpmir pg a b vpw nd pg vdd vdd vss lna_bias_pmir
+xnmir nd vbp nd vss vss vdd vss lna_bias_nmir
+xm1 b a vss vss vdd vss lna_bias_m1
 xm2 pg b vss vss vdd vss lna_bias_m2
-xm3 vnp a vss vss vdd vss lna_bias_m3
+xm3 vnp nd vss vss vdd vss lna_bias_m3
 xrref a vss vss lna_bias_rref
 xcc b vss lna_bias_cc
 xcvpw vpw vss lna_bias_cvpw
@@ -25,12 +26,42 @@ xswn a b vpw sn pd vss vss vdd vss lna_bias_swn
 xswf2 vpw fbb_enb vss vss vdd vss lna_bias_swf2
 xinvn pdb fbb_enb pd fbb_en vss vss vdd vss lna_bias_invn
 xinvp pdb fbb_enb pd fbb_en vdd vdd vss lna_bias_invp
+xosr pdb dly vss lna_bias_osr
+xosc dly vss lna_bias_osc
+xosrst dly pd vss vss vdd vss lna_bias_osrst
+xnorn pren pren pd dly vss vss vdd vss lna_bias_norn
+xnorp1 norm pd vdd vdd vss lna_bias_norp1
+xnorp2 pren dly norm vdd vss lna_bias_norp2
+xbufn preb pre pren preb vss vss vdd vss lna_bias_bufn
+xbufp preb pre pren preb vdd vdd vss lna_bias_bufp
+xrbn preb2 pre vss vss vdd vss lna_bias_rbn
+xrbp preb2 pre vdd vdd vss lna_bias_rbp
+xrpn pre2 preb2 vss vss vdd vss lna_bias_rpn
+xrpp pre2 preb2 vdd vdd vss lna_bias_rpp
+xosr2 preb dly2 vss lna_bias_osr2
+xosc2 dly2 vss lna_bias_osc2
+xosrst2 dly2 pre vss vss vdd vss lna_bias_osrst2
+xbufn2 prel prelb dly2 prel vss vss vdd vss lna_bias_bufn2
+xbufp2 prel prelb dly2 prel vdd vdd vss lna_bias_bufp2
+xrln pre2l prelb vss vss vdd vss lna_bias_rln
+xrlp pre2l prelb vdd vdd vss lna_bias_rlp
+xinjb jb preb2 vdd vdd vss lna_bias_injb
+xinjw jw preb2 vdd vdd vss lna_bias_injw
+xrjb jb b vss lna_bias_rjb
+xrjw jw vpw vss lna_bias_rjw
+xsnkn vnp pre2 vss vss vdd vss lna_bias_snkn
+xsnkg gp pre2l vss vss vdd vss lna_bias_snkg
+xsnkgf gp pre2 vss vss vdd vss lna_bias_snkgf
+xclb b b preb2 vss vdd vss lna_bias_clb
+xclw vpw vpw preb2 vpw vdd vss lna_bias_clw
+xcln vnp vnp pre2 vnp vss lna_bias_cln
+xclg gp gp pre2l vnp vss lna_bias_clg
 .ends
 
-* expanding   symbol:  lna_bias_pmir.sym # of pins=8
-* lna_bias_pmir: CommonCentroidMirror device=sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ratios=1:1:1:1 reference_units=2
-*+ pattern=r123321r deep_nwell=0
-.subckt lna_bias_pmir dref dout1 dout2 dout3 g s b sub
+* expanding   symbol:  lna_bias_pmir.sym # of pins=9
+* lna_bias_pmir: CommonCentroidMirror device=sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ratios=1:1:1:1:1 reference_units=2
+*+ pattern=r12344321r deep_nwell=0
+.subckt lna_bias_pmir dref dout1 dout2 dout3 dout4 g s b sub
 XM1 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
 XM2 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
 XM3 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
@@ -47,6 +78,10 @@ XM13 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
 XM14 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
 XM15 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
 XM16 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM17 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM18 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM19 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM20 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
 .ends
 
 * expanding   symbol:  lna_bias_nmir.sym # of pins=7
@@ -81,6 +116,13 @@ XM25 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 XM26 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 .ends
 
+* expanding   symbol:  lna_bias_m1.sym # of pins=6
+* lna_bias_m1: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 fingers=2 deep_nwell=1
+.subckt lna_bias_m1 d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+.ends
+
 * expanding   symbol:  lna_bias_m2.sym # of pins=6
 * lna_bias_m2: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 fingers=2 deep_nwell=1
 .subckt lna_bias_m2 d g s b nw sub
@@ -104,10 +146,12 @@ XR3 n2 b sub sky130_fd_pr__res_xhigh_po_0p69 l=13.4
 .ends
 
 * expanding   symbol:  lna_bias_cc.sym # of pins=2
-* lna_bias_cc: MimArray w=30 l=30 columns=1 rows=2 dummies=0
+* lna_bias_cc: MimArray w=30 l=30 columns=2 rows=2 dummies=0
 .subckt lna_bias_cc top bottom
 XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC3 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends
 
 * expanding   symbol:  lna_bias_cvpw.sym # of pins=2
@@ -247,6 +291,357 @@ XM5 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XM6 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XM7 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XM8 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_osr.sym # of pins=3
+* lna_bias_osr: ResistorArray device=sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=26.8 units=1 connection=series dummies=1
+.subckt lna_bias_osr a b sub
+XR1 a b sub sky130_fd_pr__res_xhigh_po_0p69 l=26.8
+.ends
+
+* expanding   symbol:  lna_bias_osc.sym # of pins=2
+* lna_bias_osc: MimArray w=30 l=30 columns=1 rows=1 dummies=0
+.subckt lna_bias_osc top bottom
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends
+
+* expanding   symbol:  lna_bias_osrst.sym # of pins=6
+* lna_bias_osrst: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 fingers=2 deep_nwell=1
+.subckt lna_bias_osrst d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
+.ends
+
+* expanding   symbol:  lna_bias_norn.sym # of pins=8
+* lna_bias_norn: InterdigitatedPair device=sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 units=2 pattern=abba deep_nwell=1
+.subckt lna_bias_norn da db ga gb s b nw sub
+XM1 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM2 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM3 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM4 da ga s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM5 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM6 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM7 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM8 db gb s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_norp1.sym # of pins=5
+* lna_bias_norp1: RFTransistor device=sky130_fd_pr__pfet_01v8 w=1 l=0.15 fingers=2 deep_nwell=0
+.subckt lna_bias_norp1 d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
+.ends
+
+* expanding   symbol:  lna_bias_norp2.sym # of pins=5
+* lna_bias_norp2: RFTransistor device=sky130_fd_pr__pfet_01v8 w=1 l=0.15 fingers=2 deep_nwell=0
+.subckt lna_bias_norp2 d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
+.ends
+
+* expanding   symbol:  lna_bias_bufn.sym # of pins=8
+* lna_bias_bufn: InterdigitatedPair device=sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 units=2 pattern=abba deep_nwell=1
+.subckt lna_bias_bufn da db ga gb s b nw sub
+XM1 da ga s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM2 da ga s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM3 da ga s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM4 da ga s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM5 db gb s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM6 db gb s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM7 db gb s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM8 db gb s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_bufp.sym # of pins=7
+* lna_bias_bufp: InterdigitatedPair device=sky130_fd_pr__pfet_01v8 w=1 l=0.15 units=2 pattern=abba deep_nwell=0
+.subckt lna_bias_bufp da db ga gb s b sub
+XM1 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM2 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM3 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM4 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM5 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM6 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM7 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM8 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_rbn.sym # of pins=6
+* lna_bias_rbn: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 fingers=4 deep_nwell=1
+.subckt lna_bias_rbn d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM3 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM4 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+.ends
+
+* expanding   symbol:  lna_bias_rbp.sym # of pins=5
+* lna_bias_rbp: RFTransistor device=sky130_fd_pr__pfet_01v8 w=5 l=0.15 fingers=2 deep_nwell=0
+.subckt lna_bias_rbp d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+.ends
+
+* expanding   symbol:  lna_bias_rpn.sym # of pins=6
+* lna_bias_rpn: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 fingers=2 deep_nwell=1
+.subckt lna_bias_rpn d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.33 as=0.33 pd=2.33 ps=2.33
+.ends
+
+* expanding   symbol:  lna_bias_rpp.sym # of pins=5
+* lna_bias_rpp: RFTransistor device=sky130_fd_pr__pfet_01v8 w=5 l=0.15 fingers=12 deep_nwell=0
+.subckt lna_bias_rpp d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM3 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM4 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM5 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM6 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM7 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM8 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM9 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM10 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM11 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM12 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+.ends
+
+* expanding   symbol:  lna_bias_osr2.sym # of pins=3
+* lna_bias_osr2: ResistorArray device=sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=13.4 units=3 connection=series dummies=1
+.subckt lna_bias_osr2 a b sub
+XR1 a n1 sub sky130_fd_pr__res_xhigh_po_0p69 l=13.4
+XR2 n1 n2 sub sky130_fd_pr__res_xhigh_po_0p69 l=13.4
+XR3 n2 b sub sky130_fd_pr__res_xhigh_po_0p69 l=13.4
+.ends
+
+* expanding   symbol:  lna_bias_osc2.sym # of pins=2
+* lna_bias_osc2: MimArray w=30 l=15 columns=1 rows=1 dummies=0
+.subckt lna_bias_osc2 top bottom
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=15
+.ends
+
+* expanding   symbol:  lna_bias_osrst2.sym # of pins=6
+* lna_bias_osrst2: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 fingers=2 deep_nwell=1
+.subckt lna_bias_osrst2 d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.165 as=0.165 pd=1.33 ps=1.33
+.ends
+
+* expanding   symbol:  lna_bias_bufn2.sym # of pins=8
+* lna_bias_bufn2: InterdigitatedPair device=sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 units=2 pattern=abba deep_nwell=1
+.subckt lna_bias_bufn2 da db ga gb s b nw sub
+XM1 da ga s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM2 da ga s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM3 da ga s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM4 da ga s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM5 db gb s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM6 db gb s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM7 db gb s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM8 db gb s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_bufp2.sym # of pins=7
+* lna_bias_bufp2: InterdigitatedPair device=sky130_fd_pr__pfet_01v8 w=1 l=0.15 units=2 pattern=abba deep_nwell=0
+.subckt lna_bias_bufp2 da db ga gb s b sub
+XM1 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM2 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM3 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM4 da ga s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM5 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM6 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM7 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM8 db gb s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+
+* expanding   symbol:  lna_bias_rln.sym # of pins=6
+* lna_bias_rln: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 fingers=4 deep_nwell=1
+.subckt lna_bias_rln d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XM3 d g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XM4 d g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.33 as=0.33 pd=2.33 ps=2.33
+.ends
+
+* expanding   symbol:  lna_bias_rlp.sym # of pins=5
+* lna_bias_rlp: RFTransistor device=sky130_fd_pr__pfet_01v8 w=5 l=0.15 fingers=12 deep_nwell=0
+.subckt lna_bias_rlp d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM3 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM4 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM5 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM6 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM7 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM8 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM9 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM10 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM11 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM12 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33
+.ends
+
+* expanding   symbol:  lna_bias_injb.sym # of pins=5
+* lna_bias_injb: RFTransistor device=sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 fingers=16 deep_nwell=0
+.subckt lna_bias_injb d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM3 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM4 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM5 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM6 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM7 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM8 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM9 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM10 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM11 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM12 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM13 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM14 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM15 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM16 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+.ends
+
+* expanding   symbol:  lna_bias_injw.sym # of pins=5
+* lna_bias_injw: RFTransistor device=sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 fingers=8 deep_nwell=0
+.subckt lna_bias_injw d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM3 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM4 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM5 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM6 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM7 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+XM8 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.375 as=0.375 pd=2.8 ps=2.8
+.ends
+
+* expanding   symbol:  lna_bias_rjb.sym # of pins=3
+* lna_bias_rjb: ResistorArray device=sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=5.8 units=2 connection=parallel dummies=1
+.subckt lna_bias_rjb a b sub
+XR1 a b sub sky130_fd_pr__res_xhigh_po_0p69 l=5.8
+XR2 a b sub sky130_fd_pr__res_xhigh_po_0p69 l=5.8
+.ends
+
+* expanding   symbol:  lna_bias_rjw.sym # of pins=3
+* lna_bias_rjw: ResistorArray device=sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=7.8 units=1 connection=series dummies=1
+.subckt lna_bias_rjw a b sub
+XR1 a b sub sky130_fd_pr__res_xhigh_po_0p69 l=7.8
+.ends
+
+* expanding   symbol:  lna_bias_snkn.sym # of pins=6
+* lna_bias_snkn: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=1 l=2 fingers=2 deep_nwell=1
+.subckt lna_bias_snkn d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.145 as=0.145 pd=1.29 ps=1.29
+.ends
+
+* expanding   symbol:  lna_bias_snkg.sym # of pins=6
+* lna_bias_snkg: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=1 l=2 fingers=2 deep_nwell=1
+.subckt lna_bias_snkg d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.145 as=0.145 pd=1.29 ps=1.29
+.ends
+
+* expanding   symbol:  lna_bias_snkgf.sym # of pins=6
+* lna_bias_snkgf: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=1 l=2 fingers=6 deep_nwell=1
+.subckt lna_bias_snkgf d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XM3 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XM4 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XM5 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.145 as=0.145 pd=1.29 ps=1.29
+XM6 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.145 as=0.145 pd=1.29 ps=1.29
+.ends
+
+* expanding   symbol:  lna_bias_clb.sym # of pins=6
+* lna_bias_clb: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 fingers=32 deep_nwell=1
+.subckt lna_bias_clb d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM3 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM4 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM5 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM6 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM7 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM8 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM9 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM10 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM11 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM12 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM13 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM14 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM15 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM16 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM17 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM18 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM19 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM20 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM21 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM22 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM23 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM24 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM25 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM26 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM27 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM28 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM29 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM30 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM31 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM32 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+.ends
+
+* expanding   symbol:  lna_bias_clw.sym # of pins=6
+* lna_bias_clw: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=5 l=1 fingers=16 deep_nwell=1
+.subckt lna_bias_clw d g s b nw sub
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM3 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM4 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM5 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM6 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM7 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM8 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM9 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM10 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM11 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM12 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM13 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM14 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM15 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XM16 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+.ends
+
+* expanding   symbol:  lna_bias_cln.sym # of pins=5
+* lna_bias_cln: RFTransistor device=sky130_fd_pr__pfet_01v8 w=2.5 l=1 fingers=24 deep_nwell=0
+.subckt lna_bias_cln d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM3 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM4 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM5 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM6 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM7 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM8 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM9 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM10 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM11 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM12 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM13 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM14 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM15 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM16 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM17 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM18 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM19 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM20 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM21 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM22 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM23 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM24 d g s b sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+.ends
+
+* expanding   symbol:  lna_bias_clg.sym # of pins=5
+* lna_bias_clg: RFTransistor device=sky130_fd_pr__pfet_01v8 w=5 l=0.18 fingers=2 deep_nwell=0
+.subckt lna_bias_clg d g s b sub
+XM1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
+XM2 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=0.75 as=0.75 pd=5.3 ps=5.3
 .ends"
 }
 V {}

@@ -32,6 +32,13 @@ C {code.sym} 200 -300 0 0 {name=study only_toplevel=false value="* Without CC th
 * and ngspice said nothing.  With CC both rules print the same figures at
 * tt_27 and sf_m20; Gear's stays, as it damps such a step rather than rings.
 .option method=gear
+* The first guess of each state's op, that of the awake state (see AWAKE_GUESS)
+.nodeset v(gp)=\{vdd-0.75\} v(vbp)=\{vdd-0.75\} v(vnp)=\{vdd-0.62\}
+.nodeset v(vpw)=0.41 v(rfout)=0.6 v(xbias.a)=0.54 v(xbias.b)=0.545
+.nodeset v(xbias.pg)=\{vdd-0.76\} v(xbias.nd)=0.54 v(xbias.dly)=\{vdd\}
+.nodeset v(xbias.pren)=0 v(xbias.preb)=\{vdd\} v(xbias.pre)=0
+.nodeset v(xbias.preb2)=\{vdd\} v(xbias.pre2)=0 v(xbias.jb)=0.545 v(xbias.jw)=0.41
+.nodeset v(xbias.dly2)=\{vdd\} v(xbias.prel)=0 v(xbias.pre2l)=0
 .control
 set num_threads=1
 

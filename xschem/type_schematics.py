@@ -7,9 +7,14 @@ benches and the block's rf and ac benches, net labels on every pin.
 from __future__ import annotations
 
 import argparse
+import sys
 from pathlib import Path
 
-from iroprim.blocks import lna, lna_bias, lna_core, schematic
+# The tree that holds this script, ahead of an installed iroprim: a copy of
+# the project (a fault's) must type out its own tables
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from iroprim.blocks import lna, lna_bias, lna_core, schematic  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
@@ -189,7 +194,20 @@ BIAS = {
     "md": (-480, -100), "pbb": (-160, -100), "su2": (160, -100), "rref": (480, -100),
     "nmir": (-480, 100), "m2": (-160, 100), "m3": (160, 100), "su13": (480, 100),
     "nbb": (-480, 300), "swn": (-160, 300), "swf2": (160, 300), "invn": (480, 300),
-    "cc": (800, -100), "cvpw": (800, 100), "cvnp": (800, 300),
+    "cc": (800, -100), "cvpw": (800, 100), "cvnp": (800, 300), "m1": (800, -300),
+    # the fast start: the one-shot and its rails, then the sources and clamps
+    "osr": (-480, 500), "osc": (-160, 500), "osrst": (160, 500), "norn": (480, 500),
+    "norp1": (800, 500),
+    "norp2": (-480, 700), "bufn": (-160, 700), "bufp": (160, 700), "rbn": (480, 700),
+    "rbp": (800, 700),
+    "rpn": (-480, 900), "rpp": (-160, 900), "injb": (480, 900),
+    "injw": (800, 900),
+    "rjb": (-160, 1100), "rjw": (160, 1100), "snkn": (480, 1100),
+    "snkg": (800, 1100),
+    "clb": (-160, 1300), "clw": (160, 1300), "cln": (480, 1300),
+    "clg": (800, 1300),
+    "osr2": (-480, 1500), "osc2": (-160, 1500), "osrst2": (160, 1500), "bufn2": (480, 1500),
+    "bufp2": (800, 1500), "rln": (-480, 1700), "rlp": (-160, 1700), "snkgf": (160, 1700),
 }
 BIAS_PIN_KINDS = {"pd": "ipin", "fbb_en": "ipin", "vbp": "opin", "gp": "opin", "vpw": "opin",
                   "vnp": "opin"}
@@ -197,7 +215,7 @@ BIAS_PIN_KINDS = {"pd": "ipin", "fbb_en": "ipin", "vbp": "opin", "gp": "opin", "
 
 def bias_cell(cells) -> Drawing:
     drawing = Drawing()
-    drawing.text(-840, -460, f"lna_bias: threshold reference, mirrors, body bias, power-down ({NOTE})")
+    drawing.text(-840, -460, f"lna_bias: threshold reference, mirrors, body bias, power-down, fast start ({NOTE})")
     if set(BIAS) != set(cells) or set(lna_bias.NETS) != set(cells):
         raise SystemExit(f"the drawing's roles {sorted(BIAS)} are not {sorted(cells)}")
     for role, cell in cells.items():
@@ -220,6 +238,13 @@ BIAS_CONTROL = r"""* Without CC the trapezoidal rule took the ramp to gp = -14 V
 * and ngspice said nothing.  With CC both rules print the same figures at
 * tt_27 and sf_m20; Gear's stays, as it damps such a step rather than rings.
 .option method=gear
+* The first guess of each state's op, that of the awake state (see AWAKE_GUESS)
+.nodeset v(gp)={vdd-0.75} v(vbp)={vdd-0.75} v(vnp)={vdd-0.62}
+.nodeset v(vpw)=0.41 v(rfout)=0.6 v(xbias.a)=0.54 v(xbias.b)=0.545
+.nodeset v(xbias.pg)={vdd-0.76} v(xbias.nd)=0.54 v(xbias.dly)={vdd}
+.nodeset v(xbias.pren)=0 v(xbias.preb)={vdd} v(xbias.pre)=0
+.nodeset v(xbias.preb2)={vdd} v(xbias.pre2)=0 v(xbias.jb)=0.545 v(xbias.jw)=0.41
+.nodeset v(xbias.dly2)={vdd} v(xbias.prel)=0 v(xbias.pre2l)=0
 .control
 set num_threads=1
 
@@ -362,7 +387,33 @@ GMIN_OPTION = """* The operating point by source stepping, the supplies ramped a
 .option gminsteps=0
 """
 
-RF_CONTROL = GMIN_OPTION + r""".control
+# A first guess for each operating point.  The kit's res_xhigh_po body falls
+# with the voltage across it and goes negative past about 10 V (its bp2 and
+# bq2 terms), so the op equations have roots with nodes at tens of volts:
+# with the fast start in the bias cell, ngspice found one with RB's middle
+# at -15.5 V and gp at 2.9 V in power-down at tt 27 C, by gmin and by source
+# stepping alike, and one with the one-shot's node at 11.9 V awake in a
+# mismatch sample: each a node that a res_xhigh_po string leaves alone in
+# DC (dly behind OSR, jb and jw behind their open switches).  From these
+# guesses it finds the physical op.
+AWAKE_GUESS = """.nodeset v(xdut.gp)={vdd-0.75} v(xdut.vbp)={vdd-0.75} v(xdut.vnp)={vdd-0.62}
+.nodeset v(xdut.vpw)=0.41 v(xdut.x)=0.6 v(xdut.xbias.a)=0.54 v(xdut.xbias.b)=0.545
+.nodeset v(xdut.xbias.pg)={vdd-0.76} v(xdut.xbias.nd)=0.54 v(xdut.xbias.dly)={vdd}
+.nodeset v(xdut.xbias.pren)=0 v(xdut.xbias.preb)={vdd} v(xdut.xbias.pre)=0
+.nodeset v(xdut.xbias.preb2)={vdd} v(xdut.xbias.pre2)=0
+.nodeset v(xdut.xbias.jb)=0.545 v(xdut.xbias.jw)=0.41
+.nodeset v(xdut.xbias.dly2)={vdd} v(xdut.xbias.prel)=0 v(xdut.xbias.pre2l)=0
+"""
+PD_GUESS = """.nodeset v(xdut.gp)={vdd} v(xdut.vbp)={vdd} v(xdut.vnp)={vdd}
+.nodeset v(xdut.vpw)=0 v(xdut.x)=0 v(xdut.xbias.a)=0 v(xdut.xbias.b)=0
+.nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.nd)=0 v(xdut.xbias.dly)=0
+.nodeset v(xdut.xbias.pren)=0 v(xdut.xbias.preb)={vdd} v(xdut.xbias.pre)=0
+.nodeset v(xdut.xbias.preb2)={vdd} v(xdut.xbias.pre2)=0
+.nodeset v(xdut.xbias.jb)=0 v(xdut.xbias.jw)=0
+.nodeset v(xdut.xbias.dly2)={vdd} v(xdut.xbias.prel)=0 v(xdut.xbias.pre2l)=0
+"""
+
+RF_CONTROL = GMIN_OPTION + AWAKE_GUESS + r""".control
 set num_threads=1
 * 10 MHz steps from 0.4 to 2.4 GHz: the band is the first 61 points
 sp lin 201 0.4e9 2.4e9
@@ -381,7 +432,7 @@ echo "av_min_db_wide = $&av_min_db_wide"
 echo "s11_max_db_wide = $&s11_max_db_wide"
 .endc"""
 
-RF_NOISE_CONTROL = GMIN_OPTION + r""".control
+RF_NOISE_CONTROL = GMIN_OPTION + AWAKE_GUESS + r""".control
 set num_threads=1
 op
 let idd_ma = (-i(vdd) - i(vpd) - i(vfbb)) * 1e3
@@ -396,14 +447,14 @@ echo "nf_max_db = $&nf_max_db"
 echo "nf_max_db_wide = $&nf_max_db_wide"
 .endc"""
 
-RF_PD_CONTROL = GMIN_OPTION + r""".control
+RF_PD_CONTROL = GMIN_OPTION + PD_GUESS + r""".control
 set num_threads=1
 op
 let ipd_ua = (-i(vdd) - i(vpd) - i(vfbb)) * 1e6
 echo "ipd_ua = $&ipd_ua"
 .endc"""
 
-AC_CONTROL = GMIN_OPTION + r""".control
+AC_CONTROL = GMIN_OPTION + AWAKE_GUESS + r""".control
 set num_threads=1
 * the rf bench's grid over the band: 10 MHz steps
 ac lin 61 0.4e9 1.0e9
@@ -419,15 +470,15 @@ echo "s11_max_db = $&s11_max_db"
 
 
 def lna_bench(name: str, words: str, pd: str, port, dut_notes: tuple[str, ...],
-              control: str) -> Drawing:
+              control: str, supply: str = "{vdd}") -> Drawing:
     """lna between its supplies and a 200 fF load; ``port`` draws what drives rfin."""
     drawing = Drawing()
     drawing.text(-760, -460, f"{name}: {words} ({NOTE})")
 
     # supplies: pd at 0 V wakes the block, fbb_en at vdd turns its body bias on
-    drawing.two_pin("vsource.sym", -720, -280, "vdd", "0", name="Vdd", value="{vdd}")
+    drawing.two_pin("vsource.sym", -720, -280, "vdd", "0", name="Vdd", value=supply)
     drawing.two_pin("vsource.sym", -600, -280, "pd", "0", name="Vpd", value=pd)
-    drawing.two_pin("vsource.sym", -480, -280, "fbb_en", "0", name="Vfbb", value="{vdd}")
+    drawing.two_pin("vsource.sym", -480, -280, "fbb_en", "0", name="Vfbb", value=supply)
 
     port(drawing)
     drawing.two_pin("capa.sym", 200, -100, "rfout", "0", name="CL", value="200f", m=1)
@@ -485,7 +536,67 @@ def ac_bench() -> Drawing:
         source(ac=True, temp=None), (), AC_CONTROL)
 
 
-LNA_BENCHES = {"rf": rf_bench, "rf_noise": rf_noise_bench, "rf_pd": rf_pd_bench, "ac": ac_bench}
+# The wake bench (the architecture, section 5; the design review, DR-8 and
+# R2-1).  The op and the .ac take the sources' dc values: awake.  The
+# transient's op takes their values at t = 0, pd high: the settled sleep,
+# with every net that the power-down switches and the logic hold at a rail
+# set there by .ic (forced during that op only; the op's first guess is
+# the awake one above, and ngspice's uic would start from that guess).
+# pd falls at 100 ns; 1.5 us later it rises for 30 ns, a short sleep after
+# a settled wake, and falls again at 1640 ns for a second window of 1 us
+# (the architecture's 1.5 us is the settled sleep's; the short sleep's is
+# shorter to keep CI within its hour, architecture section 8: 600 ns left
+# the gain 0.27 dB over the .ac at ss -20 C, still settling).
+WAKE_PD = "dc 0 pwl(0 {vdd} 100n {vdd} 101n 0 1610n 0 1611n {vdd} 1640n {vdd} 1641n 0)"
+# -40 dBm available from 50 ohm at 0.5 GHz: 2 sqrt(2 x 50 ohm x 0.1 uW) = 6.3246 mV peak open-circuit
+WAKE_TONE = "dc 0 ac 1 sin(0 6.3246m 0.5e9)"
+WAKE_SLEEP = """.ic v(xdut.gp)={vdd} v(xdut.vbp)={vdd} v(xdut.vnp)={vdd} v(xdut.vpw)=0
+.ic v(xdut.xbias.pg)={vdd} v(xdut.xbias.a)=0 v(xdut.xbias.b)=0 v(xdut.xbias.dly)=0
+.ic v(xdut.xbias.pren)=0 v(xdut.xbias.preb)={vdd} v(xdut.xbias.pre)=0
+.ic v(xdut.xbias.preb2)={vdd} v(xdut.xbias.pre2)=0 v(xdut.xbias.dly2)={vdd}
+.ic v(xdut.xbias.prel)=0 v(xdut.xbias.prelb)={vdd} v(xdut.xbias.pre2l)=0
+.ic v(xdut.xbias.jb)=0 v(xdut.xbias.jw)=0
+"""
+# 0.25 ns steps, 8 a period (docs/wake.md, The bench): t_wake as with 0.1 ns
+# steps on the extracted lna at tt 27 C, the final gain 0.06 dB lower, the
+# trapezoidal rule's frequency warping (0.3 ns steps took 0.17 dB at ss -20 C,
+# near DR-8's 0.2 dB).  KLU ran 10 % faster at tt 27 C and 18 times slower at
+# ss -20 C, so the default solver stays.
+WAKE_CONTROL = GMIN_OPTION + AWAKE_GUESS + WAKE_SLEEP + r""".control
+set num_threads=1
+op
+let vdd_v = v(vdd)
+echo "vdd_v = $&vdd_v"
+* the reference gain: awake, at the tone, in the same run (DR-8)
+ac lin 1 0.5e9 0.5e9
+let av_ac_db = db(v(rfout) / v(rfin))
+echo "av_ac_db = $&av_ac_db"
+echo "tone_hz = 5e8"
+echo "window_ns = 1500"
+echo "short_window_ns = 1000"
+tran 0.25n 2.65u
+* The one-shot's output inside the bias cell; iroprim.bench names it as
+* Magic's flat extraction does
+let pre = v(xdut.xbias.pre)
+set wr_singlescale
+set wr_vecnames
+wrdata wake_wave.txt v(pd) v(rfin) v(rfout) v(xdut.x) v(xdut.gp) v(xdut.vpw) pre
+.endc"""
+
+
+def wake_bench() -> Drawing:
+    def tone(drawing: Drawing):
+        drawing.two_pin("vsource.sym", -120, 40, "src", "0", name="Vsrc", value=WAKE_TONE)
+        drawing.two_pin("res.sym", -120, -100, "src", "rfin", name="Rsrc", value="50", m=1)
+    return lna_bench(
+        "tb_wake", "lna waking from power-down with a -40 dBm tone at 0.5 GHz", WAKE_PD, tone,
+        ("* The wake command (iroprim.bench) runs this deck, then iroprim.measure on",
+         "* wake_wave.txt: the gain envelope per RF period and t_wake in each window"),
+        WAKE_CONTROL)
+
+
+LNA_BENCHES = {"rf": rf_bench, "rf_noise": rf_noise_bench, "rf_pd": rf_pd_bench, "ac": ac_bench,
+               "wake": wake_bench}
 
 
 def main(argv=None) -> int:

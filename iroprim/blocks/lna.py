@@ -46,6 +46,8 @@ BENCHES = {
                    "* rf bench of lna, powered down: every current from vdd, pd and fbb_en"),
     "ac": Bench("tb_ac.sch", "* ac bench of lna: gain and S11 from node voltages, "
                              "the second bench beside rf"),
+    "wake": Bench("tb_wake.sch", "* wake bench of lna: the gain at the tone awake, then the "
+                                 "transient from power-down released"),
 }
 
 NETS = {

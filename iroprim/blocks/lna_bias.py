@@ -2,14 +2,28 @@
 
 A threshold reference sets I = Vgs(M1)/R: P1 feeds R at node a, which is
 M1's gate, P2 feeds M1's drain b, and M2 turns b back into the current of
-the master diode P0.  CC on b is the loop's dominant pole.  The sink, four
-times M1 and on M1's gate, pulls the core's reference current out of the
-mirror diode MD (body vnp), whose gate vbp reaches MP through RB in the
-core.  A start-up pair holds pg down while a is low.  The body-bias
+the master diode P0.  CC on b is the loop's dominant pole.  P4 feeds the
+diode ND, and the sink, SINK_RATIO times ND and on its gate, pulls the
+core's reference current out of the mirror diode MD (body vnp), whose gate
+vbp reaches MP through RB in the core.  A start-up pair holds pg down while a is low.  The body-bias
 generators are diodes fed from the reference: an nfet_01v8_lvt in a p-well
 of its own for vpw, a pfet_01v8 in its own n-well for vnp.  pd high pulls
 pg, vbp, gp and vnp to vdd and a, b, sn and vpw to vss; fbb_en low pulls
 vnp to vdd and vpw to vss.
+
+The fast start (the architecture, section 1.3; the design review, DR-6 and
+R2-1): when pd falls, a one-shot (RC from pdb, reset while pd is high)
+raises pre for 90-210 ns.  Meanwhile switched sources drive the slow nodes
+b and vpw up and vnp and gp down, each into a clamp: a diode-connected
+copy of the device that sets the node when awake, at its current density,
+whose source rides on a rail that only the one-shot brings to vdd or vss.
+Each source's gate rides on its clamp's rail, whose edge takes a fraction
+of a nanosecond, so that neither lets go while the other still drives: a
+source switched ahead of its clamp, or after it, moved its node by 70 mV
+(gp) or 0.24 V (a) on the way (docs/wake.md).  A late one-shot (prel) holds
+gp's clamp and sink on for a further 60-130 ns, while the reference, vpw
+and vnp settle by themselves.  x follows gp: with MP at its awake gate
+voltage the stage charges CIN itself.
 
     python -m iroprim.blocks.lna_bias [--out build] [--scratch]
     python -m iroprim.blocks.lna_bias --study [--jobs N] [--out build]
@@ -43,12 +57,23 @@ SCHEMATIC = "lna_bias.sch"
 BENCH = "tb_bias_study.sch"
 BENCH_NETLIST = "bias_study.spice"
 
-# The core's sink is SINK_RATIO times M1, and RREF sets M1's current, so
-# that the sink draws the sizing's law current, 50.4 uA at tt 27 C
-# (design/sizes.json, bias.iref_ua): the bias study read 50.2 uA there, so
-# M1 carries 4.2 uA (docs/bias.md)
+# The core's sink is SINK_RATIO times ND, which P4 feeds with M1's current;
+# RREF sets that current, so that the sink draws the sizing's law current,
+# 50.4 uA at tt 27 C (design/sizes.json, bias.iref_ua), and M1 carries about
+# 4.2 uA (docs/bias.md)
 RREF = dict(width=0.69, length=13.4, units=3, connection="series")
 SINK_RATIO = 12
+# The one-shot's resistor: with OSC's 1.8 pF, pre stays high from about
+# 90 ns at ff -20 C, its shortest corner, to 210 ns at ss -20 C (docs/wake.md)
+ONE_SHOT_R = dict(width=0.69, length=26.8, units=1, connection="series")
+# The late one-shot's resistor, RREF's units: with OSC2's 0.9 pF, gp's
+# clamp holds on for about 80 ns at tt 27 C after pre falls, while the
+# reference, vpw and vnp settle by themselves (docs/wake.md)
+LATE_R = dict(width=0.69, length=13.4, units=3, connection="series")
+# The sources' resistors, each from vdd through its switch into its node:
+# about 68 and 34 uA at tt 27 C, each clamp's share at its device's density
+INJECT_R = {"b": dict(width=0.69, length=5.8, units=2, connection="parallel"),
+            "vpw": dict(width=0.69, length=7.8, units=1, connection="series")}
 
 
 def role_cells(kit=None) -> dict[str, Primitive]:
@@ -60,20 +85,27 @@ def role_cells(kit=None) -> dict[str, Primitive]:
 
     n, p = k.NFET_LVT, k.PFET
     return {
-        # P0 (diode, pg), P1 (a), P2 (b), P3 (vpw)
-        "pmir": CommonCentroidMirror(p, 2.5, 0.18, ratios=(1, 1, 1, 1), reference_units=2,
+        # P0 (diode, pg), P1 (a), P2 (b), P3 (vpw), P4 (nd)
+        "pmir": CommonCentroidMirror(p, 2.5, 0.18, ratios=(1, 1, 1, 1, 1), reference_units=2,
                                      name=named("pmir"), kit=kit),
-        # M1 (b) and the core's sink (vbp), SINK_RATIO times M1
+        # The diode ND (nd) and the core's sink (vbp), SINK_RATIO times ND.
+        # The sink hung on M1's gate at first: its 24 fingers put a pole at
+        # a, inside the loop, and the loop had 12-22 degrees of phase margin
+        # on the schematic (docs/bias.md); one extracted mismatch sample in
+        # three oscillated.  P4 into ND gives it a gate of its own.
         "nmir": CommonCentroidMirror(n, 2.5, 0.5, ratios=(1, SINK_RATIO), reference_units=1,
                                      deep_nwell=True,
                                      name=named("nmir"), kit=kit),
+        "m1": RFTransistor(n, 2.5, 0.5, 2, deep_nwell=True, name=named("m1"), kit=kit),
         "m2": RFTransistor(n, 2.5, 0.5, 2, deep_nwell=True, name=named("m2"), kit=kit),
         "m3": RFTransistor(n, 2.5, 0.5, 2, deep_nwell=True, name=named("m3"), kit=kit),
         "rref": ResistorArray(name=named("rref"), kit=kit, **RREF),
-        # Without CC the loop a-b-pg oscillates: a swung by 0.8-1 V at 13
-        # corners (30 ns period at tt 27 C) and the other two runs broke down.
-        # 1.2 pF still rang at ss -20 C; 3.6 pF settles in three swings there.
-        "cc": MimArray(30.0, 30.0, 1, 2, name=named("cc"), kit=kit),
+        # CC on b is the loop's dominant pole.  Without it the loop a-b-pg
+        # oscillates: a swung by 0.8-1 V at 13 corners (30 ns period at tt
+        # 27 C).  3.6 pF left 12-22 degrees with the sink on a; with the sink
+        # on nd, 7.2 pF leaves 41-55 degrees with 100 fF more on a than the
+        # schematic has (docs/bias.md, Loop)
+        "cc": MimArray(30.0, 30.0, 2, 2, name=named("cc"), kit=kit),
         # The body-bias nodes' AC grounds.  NBB and PBB hold vpw and vnp
         # through some kohm only, and MN's and MP's drain junctions couple
         # rfout onto them, so the bodies' gmb fed the output back: the lna's
@@ -100,15 +132,76 @@ def role_cells(kit=None) -> dict[str, Primitive]:
         # inverters pd -> pdb (a) and fbb_en -> fbb_enb (b)
         "invn": InterdigitatedPair(n, 0.5, 0.15, units=2, deep_nwell=True, name=named("invn"), kit=kit),
         "invp": InterdigitatedPair(p, 1.0, 0.15, units=2, name=named("invp"), kit=kit),
+        # The one-shot: OSR from pdb into OSC, OSRST empties OSC while pd is
+        # high so that a 30 ns sleep re-arms it (R2-1); pren = NOR(pd, dly)
+        "osr": ResistorArray(name=named("osr"), kit=kit, **ONE_SHOT_R),
+        "osc": MimArray(30.0, 30.0, 1, 1, name=named("osc"), kit=kit),
+        "osrst": RFTransistor(n, 1.0, 0.15, 2, deep_nwell=True, name=named("osrst"), kit=kit),
+        "norn": InterdigitatedPair(n, 0.5, 0.15, units=2, deep_nwell=True, name=named("norn"), kit=kit),
+        "norp1": RFTransistor(p, 1.0, 0.15, 2, name=named("norp1"), kit=kit),
+        "norp2": RFTransistor(p, 1.0, 0.15, 2, name=named("norp2"), kit=kit),
+        # inverters pren -> preb (a) and preb -> pre (b): the sources' gates
+        "bufn": InterdigitatedPair(n, 1.0, 0.15, units=2, deep_nwell=True, name=named("bufn"), kit=kit),
+        "bufp": InterdigitatedPair(p, 1.0, 0.15, units=2, name=named("bufp"), kit=kit),
+        # pre -> preb2, the nfet clamps' rail: its pull-down carries their
+        # current; preb2 -> pre2, the rail of vnp's clamp (a clamp's voltage
+        # follows its rail one for one)
+        "rbn": RFTransistor(n, 5.0, 0.15, 4, deep_nwell=True, name=named("rbn"), kit=kit),
+        "rbp": RFTransistor(p, 5.0, 0.15, 2, name=named("rbp"), kit=kit),
+        "rpn": RFTransistor(n, 2.0, 0.15, 2, deep_nwell=True, name=named("rpn"), kit=kit),
+        "rpp": RFTransistor(p, 5.0, 0.15, 12, name=named("rpp"), kit=kit),
+        # The late one-shot holds gp's clamp and sink on after pre falls.
+        # At release the reference sits where b's clamp put it, and at ss
+        # -20 C node a stood 17 % low: gp let go with it dipped the gain by
+        # 2.7 dB and t_wake read 572 ns after extraction (docs/wake.md).
+        # OSR2 charges OSC2 from preb once pre falls; OSRST2 empties it
+        # while pre is high.  prel = not dly2, and the rail pre2l follows.
+        "osr2": ResistorArray(name=named("osr2"), kit=kit, **LATE_R),
+        "osc2": MimArray(30.0, 15.0, 1, 1, name=named("osc2"), kit=kit),
+        "osrst2": RFTransistor(n, 1.0, 0.15, 2, deep_nwell=True, name=named("osrst2"), kit=kit),
+        # inverters dly2 -> prel (a) and prel -> prelb (b)
+        "bufn2": InterdigitatedPair(n, 1.0, 0.15, units=2, deep_nwell=True, name=named("bufn2"), kit=kit),
+        "bufp2": InterdigitatedPair(p, 1.0, 0.15, units=2, name=named("bufp2"), kit=kit),
+        # prelb -> pre2l, the rail of gp's clamp, within a few mV of vdd at
+        # the clamp's 50 uA
+        "rln": RFTransistor(n, 2.0, 0.15, 4, deep_nwell=True, name=named("rln"), kit=kit),
+        "rlp": RFTransistor(p, 5.0, 0.15, 12, name=named("rlp"), kit=kit),
+        # Sources into b and vpw: pfet switches on preb2, each through a
+        # resistor that sets its current (pfet_01v8 at 1.2 V is too weak
+        # and too spread to serve as a current source itself).  Node a has
+        # none: with b clamped, P1 brings a to its value within the
+        # one-shot (RREF with a's 0.2 pF, about 26 ns), and a clamp of its
+        # own kicked a by 0.24 V as it let go at ss -20 C (docs/wake.md)
+        "injb": RFTransistor(p, 2.5, 0.18, 16, name=named("injb"), kit=kit),
+        "injw": RFTransistor(p, 2.5, 0.18, 8, name=named("injw"), kit=kit),
+        "rjb": ResistorArray(name=named("rjb"), kit=kit, **INJECT_R["b"]),
+        "rjw": ResistorArray(name=named("rjw"), kit=kit, **INJECT_R["vpw"]),
+        # Sinks out of vnp (about 50 uA at tt 27 C, on pre2) and gp (SNKGF,
+        # 150 uA on pre2, to pull gp down fast; SNKG, 50 uA on pre2l, to hold
+        # it against its clamp at MD's density through the late one-shot):
+        # nfet_01v8_lvt at full gate drive spreads by about 25 % over the
+        # corners.  gp's clamp is small because every femtofarad on gp costs
+        # noise figure: 30 fF less on gp read 0.019 dB less NF at sf 85 C
+        # after extraction (docs/wake.md)
+        "snkn": RFTransistor(n, 1.0, 2.0, 2, deep_nwell=True, name=named("snkn"), kit=kit),
+        "snkg": RFTransistor(n, 1.0, 2.0, 2, deep_nwell=True, name=named("snkg"), kit=kit),
+        "snkgf": RFTransistor(n, 1.0, 2.0, 6, deep_nwell=True, name=named("snkgf"), kit=kit),
+        # The clamps, each a copy of its node's device at the source's
+        # current density: M2 for b, NBB for vpw, PBB for vnp, MD for gp
+        "clb": RFTransistor(n, 2.5, 0.5, 32, deep_nwell=True, name=named("clb"), kit=kit),
+        "clw": RFTransistor(n, 5.0, 1.0, 16, deep_nwell=True, name=named("clw"), kit=kit),
+        "cln": RFTransistor(p, 2.5, 1.0, 24, name=named("cln"), kit=kit),
+        "clg": RFTransistor(p, 5.0, 0.18, 2, name=named("clg"), kit=kit),
     }
 
 
 # Each role's nets in its cell's pin order
 NETS = {
-    "pmir": ["pg", "a", "b", "vpw", "pg", "vdd", "vdd", "vss"],
-    "nmir": ["b", "vbp", "a", "vss", "vss", "vdd", "vss"],
+    "pmir": ["pg", "a", "b", "vpw", "nd", "pg", "vdd", "vdd", "vss"],
+    "nmir": ["nd", "vbp", "nd", "vss", "vss", "vdd", "vss"],
+    "m1": ["b", "a", "vss", "vss", "vdd", "vss"],
     "m2": ["pg", "b", "vss", "vss", "vdd", "vss"],
-    "m3": ["vnp", "a", "vss", "vss", "vdd", "vss"],
+    "m3": ["vnp", "nd", "vss", "vss", "vdd", "vss"],
     "rref": ["a", "vss", "vss"],
     "cc": ["b", "vss"],
     "cvpw": ["vpw", "vss"],
@@ -124,6 +217,36 @@ NETS = {
     "swf2": ["vpw", "fbb_enb", "vss", "vss", "vdd", "vss"],
     "invn": ["pdb", "fbb_enb", "pd", "fbb_en", "vss", "vss", "vdd", "vss"],
     "invp": ["pdb", "fbb_enb", "pd", "fbb_en", "vdd", "vdd", "vss"],
+    "osr": ["pdb", "dly", "vss"],
+    "osc": ["dly", "vss"],
+    "osrst": ["dly", "pd", "vss", "vss", "vdd", "vss"],
+    "norn": ["pren", "pren", "pd", "dly", "vss", "vss", "vdd", "vss"],
+    "norp1": ["norm", "pd", "vdd", "vdd", "vss"],
+    "norp2": ["pren", "dly", "norm", "vdd", "vss"],
+    "bufn": ["preb", "pre", "pren", "preb", "vss", "vss", "vdd", "vss"],
+    "bufp": ["preb", "pre", "pren", "preb", "vdd", "vdd", "vss"],
+    "rbn": ["preb2", "pre", "vss", "vss", "vdd", "vss"],
+    "rbp": ["preb2", "pre", "vdd", "vdd", "vss"],
+    "rpn": ["pre2", "preb2", "vss", "vss", "vdd", "vss"],
+    "rpp": ["pre2", "preb2", "vdd", "vdd", "vss"],
+    "injb": ["jb", "preb2", "vdd", "vdd", "vss"],
+    "injw": ["jw", "preb2", "vdd", "vdd", "vss"],
+    "rjb": ["jb", "b", "vss"],
+    "rjw": ["jw", "vpw", "vss"],
+    "snkn": ["vnp", "pre2", "vss", "vss", "vdd", "vss"],
+    "snkg": ["gp", "pre2l", "vss", "vss", "vdd", "vss"],
+    "snkgf": ["gp", "pre2", "vss", "vss", "vdd", "vss"],
+    "clb": ["b", "b", "preb2", "vss", "vdd", "vss"],
+    "clw": ["vpw", "vpw", "preb2", "vpw", "vdd", "vss"],
+    "cln": ["vnp", "vnp", "pre2", "vnp", "vss"],
+    "clg": ["gp", "gp", "pre2l", "vnp", "vss"],
+    "osr2": ["preb", "dly2", "vss"],
+    "osc2": ["dly2", "vss"],
+    "osrst2": ["dly2", "pre", "vss", "vss", "vdd", "vss"],
+    "bufn2": ["prel", "prelb", "dly2", "prel", "vss", "vss", "vdd", "vss"],
+    "bufp2": ["prel", "prelb", "dly2", "prel", "vdd", "vdd", "vss"],
+    "rln": ["pre2l", "prelb", "vss", "vss", "vdd", "vss"],
+    "rlp": ["pre2l", "prelb", "vdd", "vdd", "vss"],
 }
 
 

@@ -20,8 +20,15 @@ from .lna_core_layout import VIAS, place_cells
 
 # A MiM array carries its top plate down below itself on metal 5, so no
 # MiM array stands directly under another in a column (met5.2)
-RIGHT = ("pmir", "nmir", "m2", "m3", "rref", "cvpw", "su2", "su13", "pbb", "cc")
-LEFT = ("nbb", "md", "swp", "swf", "swn", "swf2", "invn", "invp", "cvnp")
+# gp's and vbp's cells stand near the top of the left column, next to the
+# core's channel, so that their tracks stay short: each track runs from its
+# top pin to its lowest, and gp's capacitance reaches MP's gate through CCP
+# (NF read 5.03 dB at sf 85 C after extraction with gp's clamp at the column's foot)
+RIGHT = ("pmir", "nmir", "m1", "m2", "m3", "rref", "cvpw", "su2", "su13", "pbb", "cc",
+         "osr", "osrst", "norn", "norp1", "norp2", "osc", "bufn", "bufp", "rbn", "rbp",
+         "rpn", "rpp", "osr2", "osrst2", "bufn2", "bufp2", "osc2")
+LEFT = ("md", "swp", "clg", "snkg", "snkgf", "rln", "rlp", "nbb", "swf", "swn", "swf2", "invn", "invp",
+        "cvnp", "injb", "injw", "rjb", "rjw", "snkn", "clb", "clw", "cln")
 # Deep n-wells must stand 6.3 um apart (dnwell.3); each cell's DNW lies
 # 1.3 um inside its outer box, so 4 um between boxes clears it
 CELL_GAP = 4.0
@@ -35,7 +42,8 @@ WIRE = 0.4  # metal-3 runs from pins to tracks
 SLOT = 0.75  # least pitch of two runs: 0.4 um wide, met3.2 0.3 um apart
 REACH = 0.2  # into a pin's shape from its end
 NETS = ("vdd", "vss", "pd", "fbb_en", "vbp", "gp", "vpw", "vnp",
-        "pg", "a", "b", "sn", "pdb", "fbb_enb")
+        "pg", "a", "b", "nd", "sn", "pdb", "fbb_enb",
+        "dly", "norm", "pren", "preb", "pre", "preb2", "pre2", "jb", "jw", "dly2", "prel", "prelb", "pre2l")
 
 
 class LayoutError(ValueError):

@@ -12,10 +12,10 @@ This release holds the primitives: the multi-finger RF transistor
 matched rows (`InterdigitatedPair`, `CommonCentroidMirror`), and the passive
 arrays (`ResistorArray`, `MimArray`). It holds the sizing study, whose sizes
 the core's xschem schematic reads (`docs/sizing.md`), the core, the bias
-cell (`docs/bias.md`) and the block `lna` built from them, and the rf and ac
-benches that sign-off runs on the block's extraction. The rest of the block
-(the wake path and bench, the iip3 bench, CACE, the views) is listed, item
-by item, in `signoff/pending`.
+cell (`docs/bias.md`) with its fast start (`docs/wake.md`), the block `lna`
+built from them, and the rf, ac and wake benches that sign-off runs on the
+block's extraction. The rest of the block (the iip3 bench, CACE, the
+views) is listed, item by item, in `signoff/pending`.
 
 ## Two commands
 
@@ -263,15 +263,23 @@ counts the junctions and this wiring (`docs/sizing.md`).
 ## The bias cell
 
 `lna_bias` (`iroprim.blocks.lna_bias`, laid out by
-`iroprim.blocks.lna_bias_layout`) holds the threshold reference that the
-sizing study chose, the sink and mirror diode that bias MP, the body-bias
-generators and the power-down switches. `docs/bias.md` describes the
-circuit and its study over the corners. The layout stands its role cells
-in two columns, each with a bundle of metal-4 tracks, one per net, and
-metal-3 links join the bundles above the columns. Its area is 28,091 um2,
-3.6 pF of compensation MiM and 3.6 pF on each body-bias node among it, and
-drc, lvs against its xschem netlist and pex pass (`signoff run
-signoff/lna.toml`, 2026-12-24).
+`iroprim.blocks.lna_bias_layout`) holds:
+
+- the threshold reference that the sizing study chose;
+- the sink and mirror diode that bias MP;
+- the body-bias generators;
+- the power-down switches;
+- the fast start: a one-shot on `pd` falling, a late one-shot, and the
+  switched sources and clamps that precharge the slow nodes.
+
+`docs/bias.md` describes the circuit and its study over the corners, and
+`docs/wake.md` the fast start and its bench. The layout stands its role
+cells in two columns, each with a bundle of metal-4 tracks, one per net,
+and metal-3 links join the bundles above the columns. Its area is
+100,003 um2, of which MiM takes a large share: 7.2 pF of compensation,
+3.6 pF on each body-bias node and the one-shots' 2.7 pF. drc, lvs against
+its xschem netlist and pex pass (`signoff run signoff/lna.toml`,
+2026-12-24).
 
 | pin | meaning |
 |---|---|
@@ -300,13 +308,13 @@ a design places; sign-off's `rebuilt` check holds it to a fresh one.
 | pd | 1 = powered down |
 | fbb_en | 1 = forward body bias on (the signed-off mode) |
 
-Sign-off runs two benches of the project's on Magic's extraction of `lna`
+Sign-off runs three benches of the project's on Magic's extraction of `lna`
 at the 15 corners and at 30 mismatch samples at tt 27 C. Each is a command,
-`python -m iroprim.bench rf|ac` (`iroprim/bench.py`), which puts the
+`python -m iroprim.bench rf|ac|wake` (`iroprim/bench.py`), which puts the
 res_xhigh_po correction ahead of the kit's subcircuits in sign-off's header
 and runs the decks in `benches/`. Each deck is netlisted by
 `python -m iroprim.blocks.lna` from an xschem testbench (`xschem/tb_rf.sch`,
-`tb_rf_noise.sch`, `tb_rf_pd.sch`, `tb_ac.sch`, typed out by
+`tb_rf_noise.sch`, `tb_rf_pd.sch`, `tb_ac.sch`, `tb_wake.sch`, typed out by
 `xschem/type_schematics.py`), and sign-off's `rebuilt` check holds the
 committed decks to a fresh netlisting:
 
@@ -314,26 +322,33 @@ committed decks to a fresh netlisting:
 |---|---|---|
 | rf | `rf.spice` (S-parameters, 50 ohm port on rfin, 1 Mohm port and 200 fF on rfout), `rf_noise.spice` (.noise, source at 290 K), `rf_pd.spice` (pd high) | gain and S11 over 0.4-1.0 and 0.4-2.4 GHz, NF, supply current awake and powered down |
 | ac | `ac.spice` (node voltages from a 50 ohm source) | gain and S11, the second bench |
+| wake | `wake.spice` (.ac at 0.5 GHz awake; transient from a settled sleep, then a 30 ns sleep, -40 dBm tone), then `iroprim.measure` on its waveform | t_wake, the worse of the two windows (`docs/wake.md`) |
 
 Every deck finds its operating point by source stepping: gmin stepping left
 two mismatch samples in states no circuit reaches (gp at -66 V, 8.6 mA).
+Each also gives ngspice a first guess of the nodes (`.nodeset`). The kit's
+res_xhigh_po body goes negative past about 10 V, and without the guesses
+ngspice found roots with the fast start's one-shot node at 11.9 V
+(`docs/wake.md`).
 
 Rows after extraction, worst over the 15 corners and over the 30 samples
 (`signoff run signoff/lna.toml`, spec check, 2026-12-24):
 
 | row | limit | worst corner | worst sample |
 |---|---|---|---|
-| S11, 0.4-1.0 GHz | at most -10 dB | -10.19 dB (sf -20 C) | -13.35 dB |
-| gain, 0.4-1.0 GHz | at least 15 dB | 15.09 dB (sf 85 C) | 15.18 dB |
-| NF, 0.4-1.0 GHz | at most 5 dB | 4.94 dB (sf 85 C) | 4.40 dB |
-| supply current awake | at most 3 mA | 2.77 mA (fs 85 C) | 2.74 mA |
-| supply current powered down | at most 5 uA | 0.13 uA (ff 85 C) | |
+| S11, 0.4-1.0 GHz | at most -10 dB | -10.27 dB (sf -20 C) | -13.42 dB |
+| gain, 0.4-1.0 GHz | at least 15 dB | 15.07 dB (sf 85 C) | 15.21 dB |
+| NF, 0.4-1.0 GHz | at most 5 dB | 4.97 dB (sf 85 C) | 4.40 dB |
+| supply current awake | at most 3 mA | 2.75 mA (fs 85 C) | 2.66 mA |
+| supply current powered down | at most 5 uA | 1.06 uA (ff 85 C) | |
 | S11 and gain, ac bench | as rf | within 0.01 dB of the rf bench | |
-| wake | at most 500 ns | not built | not built |
+| wake | at most 500 ns | 370 ns (ss -20 C) | 232 ns |
 
-The stretch rows miss: NF 4.94 dB against 3.5 dB, S11 -3.98 dB and gain
-9.98 dB over 0.4-2.4 GHz, and the block's area, 108,471 um2 against
-40,000 um2.
+The stretch rows miss: NF 4.97 dB against 3.5 dB, S11 -3.94 dB and gain
+9.95 dB over 0.4-2.4 GHz, and the block's area, 271,050 um2 against
+40,000 um2. The fast start took the block from 108,471 um2: the bias
+cell's two columns grew long, and the block's bounding box follows the
+taller column.
 
 ### Bench times
 
@@ -345,10 +360,13 @@ project's 8-core machine under load):
 |---|---|---|---|
 | rf (three decks) | 6.1 s | 45: 15 corners, 30 samples | 1 |
 | ac | 2.1 s | 15 corners | 1 |
+| wake | about 67 s (two side by side; the 2.65 us transient at 0.25 ns steps) | 45: 15 corners, 30 samples | 5 |
 
 The faults check's two finger faults each rerun the rf bench at 15
-corners on a rebuilt block. Times of `signoff run signoff/lna.toml`
-(2026-12-24):
+corners on a rebuilt block. The precharge fault reruns the wake bench at
+tt 27 C only, through `signoff sim`: at 15 corners on one core it would
+take about 17 minutes. Times of `signoff run signoff/lna.toml` before the
+wake bench (2026-12-24):
 
 | check | 8 cores | 2 cores, `.ci/run` on a clean clone |
 |---|---|---|
@@ -379,6 +397,7 @@ test bug:
 | MN's deep n-well without its n-well ring | the core's layout generator | `make check-rings` | caught |
 | feedback resistor opened in layout | the core's layout generator | lvs of lna_core | caught |
 | MN cut from 40 fingers to a quarter | design/sizes.json | the gain row and the S11 row | both caught: 13.34 dB at ff 85 C, -8.19 dB at sf -20 C |
+| precharge switch INJB removed from the bias cell | the bias cell's tables, schematic and layout alike | the wake row, at tt 27 C | caught; without the switch, wake misses 500 ns at all 15 corners (`docs/wake.md`) |
 | one guard-ring spacing cut to 0.1 um | TapRing | drc of tap_ring_4x4 | caught (difftap.3) |
 
 Every res_xhigh_po in the study bench carries the correcting element of
@@ -391,10 +410,10 @@ because ngspice keeps the first definition of a subcircuit.
 
 | path | holds |
 |---|---|
-| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, symbols, netlists and layouts); `bench.py` (the rf and ac benches as sign-off commands) |
+| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, symbols, netlists and layouts); `bench.py` (the rf, ac and wake benches as sign-off commands); `measure.py` (the wake measure) |
 | `design/` | the adopted sizes, written by the sizing study |
 | `xschem/`, `netlist/` | schematics, role symbols and the core's netlist |
-| `benches/` | ngspice decks: the primitives' bench and the block's rf and ac benches that `signoff` runs, and the core and bias study benches |
+| `benches/` | ngspice decks: the primitives' bench and the block's rf, ac and wake benches that `signoff` runs, and the core and bias study benches |
 | `signoff/` | `primitives.toml`, `lna.toml`, the locked limits, `pending` |
 | `tests/` | pytest; inputs the project writes in `tests/cases/`, others in `tests/fixtures/` |
 | `doc/design_review.rst`, `docs/review.md`, `docs/sizing.md` | the design review's findings and the status of each; the sizing study |

@@ -2,7 +2,8 @@
 
 The bias cell `lna_bias` makes the core's reference current, mirrors it into
 the core's current source MP, and generates the two body-bias voltages. It
-also holds the logic that powers the block down. It follows the
+also holds the logic that powers the block down, and the fast start that
+wakes it (Wake, the project's page on it). It follows the
 architecture, section 1.3, with the resistor-defined law that the sizing
 study chose (Sizing of the LNA core, section The chosen design). Every device is a library primitive, placed by
 role, and the logic is drawn from pfet_01v8 and nfet_01v8_lvt without kit
@@ -25,19 +26,35 @@ three nodes and none of them dominates, so without compensation it
 oscillates. In a throw-away probe (not project code), the cell was started
 at its operating point and vdd stepped by 20 mV. Node a then swung by 0.8
 to 1 V with a period of about 30 ns at 13 of the 15 corners, and the other
-two runs broke down. CC (two 30 x 30 um cap_mim_m3_1 units, 3.6 pF, from b
-to vss) makes b the dominant pole. With an ideal capacitor at b in the same
-probe, 1.2 pF still rang at ss -20 C, the weakest corner. With 3.6 pF, node
-a settled to within 1 mV 56 ns after the step there, crossing its final
-value three times.
+two runs broke down. CC from b to vss makes b the dominant pole.
 
-**Mirrors to the core.** The sink is twelve times M1 (24 fingers to M1's 2,
-on M1's gate). It pulls 50.2 uA at tt 27 C out of the mirror diode MD, a
+The first cell had 3.6 pF there and hung the core's sink on M1's gate, at
+a. The wake bench found that too little. One extracted mismatch sample in
+three oscillated after wake: node a swung 0.47 to 0.59 V with a period of
+about 120 ns, and the gain differed from the `.ac` by up to 0.9 dB.
+
+A throw-away probe then measured the loop gain on the schematic, with a
+voltage injected at M2's gate. It read 12 to 22 degrees of phase margin
+over five corners (tt 27, ss -20, ff 85, sf -20, fs 85 C). The sink's 24
+fingers put a pole at a, inside the loop. Two changes mend it:
+
+- P4, a fifth mirror leg, feeds a diode ND, and the sink and M3 mirror ND
+  instead of a. This gave 49 to 61 degrees.
+- CC is doubled to 7.2 pF (four units). With 100 fF more on a, for the
+  wiring, this keeps 41 to 55 degrees at unity-gain frequencies of 7 to
+  11 MHz.
+
+After both, the 30 extracted samples settle to within 0.09 dB of their
+`.ac` gain (Wake).
+
+**Mirrors to the core.** P4 feeds the diode ND with the reference current,
+and the sink is twelve times ND (24 fingers to ND's 2, on ND's gate). It
+pulls 50.6 uA at tt 27 C out of the mirror diode MD, a
 pfet_01v8 of MP's length whose n-well is at vnp, as MP's is (DR-3). MD's
 gate is vbp, which reaches MP's gate gp through RB in the core. MP is 80
 times MD, so the stage draws about 40 times the sink's current. By count,
-the cell's own branches (MD 50 uA, P0 to P3 and M3 4.2 uA each) draw about
-71 uA at tt 27 C.
+the cell's own branches (MD 50 uA, P0 to P4 and M3 4.2 uA each) draw about
+75 uA at tt 27 C.
 
 **Start-up.** The reference has a second stable state with no current. SU2,
 a weak pfet_01v8 (L 4 um) with its gate on a, pulls node sn high while a is
@@ -84,12 +101,13 @@ leaks through MP and MN in series and through the off devices of the cell.
 
 | role | device | size | nets |
 |---|---|---|---|
-| pmir | pfet_01v8 mirror P0 (diode), P1, P2, P3 | 4 fingers each of 2.5 x 0.18 um | pg, a, b, vpw |
-| nmir | nfet_01v8_lvt M1 and the sink | 2 and 24 fingers of 2.5 x 0.5 um | b, vbp on gate a |
+| pmir | pfet_01v8 mirror P0 (diode), P1, P2, P3, P4 | 4 fingers each of 2.5 x 0.18 um | pg, a, b, vpw, nd |
+| nmir | nfet_01v8_lvt ND (diode) and the sink | 2 and 24 fingers of 2.5 x 0.5 um | nd, vbp on gate nd |
+| m1 | nfet_01v8_lvt | 2 fingers of 2.5 x 0.5 um | b, gate a |
 | m2 | nfet_01v8_lvt | 2 fingers of 2.5 x 0.5 um | pg, gate b |
-| m3 | nfet_01v8_lvt | 2 fingers of 2.5 x 0.5 um | vnp, gate a |
+| m3 | nfet_01v8_lvt | 2 fingers of 2.5 x 0.5 um | vnp, gate nd |
 | rref | res_xhigh_po | 3 units of 0.69 x 13.4 um in series | a to vss |
-| cc | cap_mim_m3_1 | 2 units of 30 x 30 um, 3.6 pF | b to vss |
+| cc | cap_mim_m3_1 | 4 units of 30 x 30 um, 7.2 pF | b to vss |
 | cvpw | cap_mim_m3_1 | 2 units of 30 x 30 um, 3.6 pF | vpw to vss |
 | cvnp | cap_mim_m3_1 | 2 units of 30 x 30 um, 3.6 pF | vnp to vdd |
 | su2 | pfet_01v8 | 2 fingers of 0.42 x 4 um | sn, gate a, source pdb |
@@ -102,6 +120,16 @@ leaks through MP and MN in series and through the off devices of the cell.
 | swn | nfet_01v8_lvt pull-downs, gate pd | 4 fingers each of 1 x 0.15 um | a, b, vpw, sn |
 | swf2 | nfet_01v8_lvt pull-down, gate fbb_enb | 2 fingers of 1 x 0.15 um | vpw |
 | invn, invp | inverters pd to pdb, fbb_en to fbb_enb | nfet 0.5 x 0.15 um, pfet 1 x 0.15 um, 4 fingers each | pdb, fbb_enb |
+| osr, osc, osrst | the one-shot's RC and its reset on pd | res_xhigh_po 0.69 x 26.8 um; cap_mim_m3_1 30 x 30 um; nfet 2 x 1 x 0.15 um | pdb to dly |
+| norn, norp1, norp2 | pren = NOR(pd, dly) | nfet 4 fingers each of 0.5 x 0.15 um; pfets 2 of 1 x 0.15 um | pren |
+| bufn, bufp | inverters pren to preb, preb to pre | nfet 1 x 0.15 um, pfet 1 x 0.15 um, 4 fingers each | preb, pre |
+| rbn, rbp; rpn, rpp | the clamps' rails: pre to preb2, preb2 to pre2 | nfet 4 x 5 um, pfet 2 x 5 um; nfet 2 x 2 um, pfet 12 x 5 um, L 0.15 | preb2, pre2 |
+| osr2, osc2, osrst2 | the late one-shot's RC from preb, reset on pre | res_xhigh_po 3 x 13.4 um; cap_mim_m3_1 30 x 15 um; nfet 2 x 1 um | dly2 |
+| bufn2, bufp2; rln, rlp | dly2 to prel to prelb; gp's rail prelb to pre2l | 4 fingers each of 1 x 0.15 um; nfet 4 x 2 um, pfet 12 x 5 um | prel, pre2l |
+| injb, injw; rjb, rjw | sources into b and vpw, gates on preb2 | pfet 16 and 8 fingers of 2.5 x 0.18 um; res_xhigh_po 2 x 5.8 um in parallel, 7.8 um | jb to b, jw to vpw |
+| snkn, snkgf, snkg | sinks out of vnp (pre2), gp (pre2, then pre2l) | nfet_01v8_lvt 2, 6 and 2 fingers of 1 x 2 um | vnp, gp |
+| clb, clw | clamps of b (copy of M2) and vpw (copy of NBB, own p-well) on preb2 | nfet 32 fingers of 2.5 x 0.5 um; 16 of 5 x 1 um | b, vpw |
+| cln, clg | clamps of vnp (copy of PBB, own n-well) on pre2 and gp (copy of MD, body vnp) on pre2l | pfet 24 fingers of 2.5 x 1 um; 2 of 5 x 0.18 um | vnp, gp |
 
 Every nfet_01v8_lvt sits in deep n-well. `iroprim.blocks.lna_bias` holds the
 roles and their nets. xschem/type_schematics.py types out
@@ -141,21 +169,21 @@ from design/sizes.json.
 
 | corner | idd, fbb_en high (mA) | idd, fbb_en low (mA) | sink (uA) | law (uA) | vpw (V) | vnp (V) | gp (V) | started | pd high (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 1.992 | 1.587 | 50.24 | 50.41 | 0.415 | 0.515 | 0.490 | yes | 0.0009 |
-| tt_m20 | 1.792 | 1.296 | 45.56 | 45.81 | 0.436 | 0.424 | 0.473 | yes | 0.0002 |
-| tt_85 | 2.265 | 1.955 | 56.57 | 57.30 | 0.387 | 0.635 | 0.513 | yes | 0.0240 |
-| ss_27 | 1.761 | 1.420 | 44.87 | 45.09 | 0.428 | 0.519 | 0.461 | yes | 0.0002 |
-| ss_m20 | 1.582 | 1.167 | 40.53 | 40.72 | 0.449 | 0.426 | 0.450 | yes | 0.0002 |
-| ss_85 | 2.016 | 1.751 | 51.01 | 51.84 | 0.398 | 0.639 | 0.479 | yes | 0.0049 |
-| ff_27 | 2.324 | 1.825 | 57.73 | 57.79 | 0.403 | 0.511 | 0.518 | yes | 0.0064 |
-| ff_m20 | 2.085 | 1.473 | 52.41 | 52.85 | 0.425 | 0.421 | 0.496 | yes | 0.0004 |
-| ff_85 | 2.631 | 2.255 | 64.52 | 65.11 | 0.376 | 0.630 | 0.546 | yes | 0.1275 |
-| sf_27 | 1.585 | 1.241 | 39.79 | 40.31 | 0.381 | 0.522 | 0.446 | yes | 0.0004 |
-| sf_m20 | 1.423 | 0.994 | 36.02 | 36.60 | 0.403 | 0.428 | 0.432 | yes | 0.0002 |
-| sf_85 | 1.814 | 1.554 | 45.01 | 46.06 | 0.353 | 0.644 | 0.471 | yes | 0.0071 |
-| fs_27 | 2.536 | 2.053 | 64.40 | 64.38 | 0.450 | 0.509 | 0.526 | yes | 0.0048 |
-| fs_m20 | 2.289 | 1.706 | 58.60 | 58.57 | 0.470 | 0.421 | 0.508 | yes | 0.0003 |
-| fs_85 | 2.860 | 2.486 | 72.11 | 72.87 | 0.420 | 0.626 | 0.548 | yes | 0.0963 |
+| tt_27 | 2.009 | 1.601 | 50.57 | 50.41 | 0.415 | 0.515 | 0.489 | yes | 0.0042 |
+| tt_m20 | 1.827 | 1.323 | 46.38 | 45.81 | 0.436 | 0.423 | 0.472 | yes | 0.0005 |
+| tt_85 | 2.264 | 1.954 | 56.41 | 57.30 | 0.387 | 0.635 | 0.513 | yes | 0.1562 |
+| ss_27 | 1.777 | 1.434 | 45.20 | 45.09 | 0.428 | 0.518 | 0.460 | yes | 0.0008 |
+| ss_m20 | 1.609 | 1.188 | 41.14 | 40.72 | 0.449 | 0.426 | 0.449 | yes | 0.0004 |
+| ss_85 | 2.022 | 1.756 | 51.05 | 51.84 | 0.398 | 0.639 | 0.479 | yes | 0.0221 |
+| ff_27 | 2.336 | 1.836 | 57.93 | 57.79 | 0.403 | 0.511 | 0.518 | yes | 0.0526 |
+| ff_m20 | 2.129 | 1.507 | 53.48 | 52.85 | 0.425 | 0.420 | 0.494 | yes | 0.0019 |
+| ff_85 | 2.613 | 2.240 | 63.88 | 65.11 | 0.376 | 0.631 | 0.547 | yes | 1.0600 |
+| sf_27 | 1.600 | 1.254 | 40.09 | 40.31 | 0.381 | 0.522 | 0.446 | yes | 0.0016 |
+| sf_m20 | 1.453 | 1.017 | 36.74 | 36.60 | 0.403 | 0.427 | 0.430 | yes | 0.0005 |
+| sf_85 | 1.814 | 1.555 | 44.90 | 46.06 | 0.353 | 0.644 | 0.471 | yes | 0.0459 |
+| fs_27 | 2.555 | 2.070 | 64.78 | 64.38 | 0.450 | 0.508 | 0.526 | yes | 0.0236 |
+| fs_m20 | 2.329 | 1.739 | 59.48 | 58.57 | 0.470 | 0.420 | 0.507 | yes | 0.0010 |
+| fs_85 | 2.859 | 2.485 | 71.91 | 72.87 | 0.420 | 0.626 | 0.548 | yes | 0.5611 |
 
 What the table shows:
 
@@ -165,18 +193,19 @@ What the table shows:
   2.8 mA budget before extraction (the architecture, section 1.4) and
   inside the 3 mA limit. The study predicted 2.81 mA there (Sizing of the
   LNA core, section The chosen design).
-- The sink's current is within 2.3 % of the law at every corner, low by
-  up to 2.3 % at 85 C.
-- gp is lowest at sf -20 C, at 0.432 V. The sink needs at least 0.2 V
+- The sink's current is within 2.5 % of the law at every corner, low by
+  up to 2.5 % at 85 C.
+- gp is lowest at sf -20 C, at 0.430 V. The sink needs at least 0.2 V
   there (R2-2).
 - vpw stays within 0.35 to 0.47 V. vnp sits 0.56 to 0.78 V below vdd, more
   forward bias than the 0.4 V that the sizing assumed: the n-well junctions
   of MP and MD conduct M3's current.
 - With `fbb_en` low the supply current falls by 13 to 30 %, vpw falls to
   under 10 mV and vnp rises to within 30 mV of vdd.
-- With `pd` high, the block (core and bias cell) draws at most 0.13 uA, at
-  ff 85 C, against the specification's 5 uA (the specification,
-  Specification).
+- With `pd` high, the block (core and bias cell) draws at most 1.06 uA,
+  at ff 85 C, against the specification's 5 uA (the specification,
+  Specification). The fast start's off switches and drivers draw most of
+  it; the cell without them drew 0.13 uA there.
 
 `tests/test_bias_cell.py` runs the bench at tt_27, sf_m20 and ff_85. It
 holds the start-up and settling at the first two and the power-down current
@@ -195,23 +224,21 @@ the two bundles' tracks of each net that both use. The nfet_01v8_lvt cells
 stand 4 um apart, so that their deep n-wells keep dnwell.3's 6.3 um. CC's
 top-plate bar is carried on below the array and taken down there, clear of
 its bottom plate, so no MiM array stands right under another in a column
-(met5.2). `signoff run signoff/lna.toml` (2026-12-24) passes drc, lvs
-against netlist/lna_bias.spice and pex on the cell, whose bounding box is
-28,091 um2, and `make check-rings` passes it. The study
-above ran on the schematic. No figure of this page comes from the extracted
-cell.
+(met5.2). gp's and vbp's cells stand at the top of the left column, next to
+the core's channel, so that their tracks stay short: capacitance on gp
+costs noise figure (Wake). `signoff run signoff/lna.toml` (2026-12-24)
+passes drc, lvs against netlist/lna_bias.spice and pex on the cell, whose
+bounding box is 100,003 um2, and `make check-rings` passes it. The
+study above ran on the schematic; the figures of the loop's oscillation
+and of the wake come from the extracted block (Wake).
 
 ## Not yet checked
 
-- Fast start (DR-6). The one-shot and the replica sources that precharge
-  gp, vbp, x and vpw after `pd` falls are a later work item. So is the wake
-  bench. CC adds a slow node at b that the wake must allow for, and CVPW
-  and CVNP two more: at M1's 4.2 uA, P3 takes about 0.36 us to bring CVPW
-  to 0.42 V, and M3 0.6 us to pull CVNP 0.7 V below vdd (t = C V / I, no
-  simulation).
-- Loop stability. No loop-gain or phase-margin analysis is in the project.
-  The bench catches only an oscillation that lasts to the end of the ramp.
-  The margin quoted above comes from the throw-away probe.
+- Loop stability in the project's own benches. The phase margins above
+  come from a throw-away probe on the schematic. The study bench catches
+  only an oscillation that lasts to the end of its ramp. On the extraction,
+  the evidence is the wake bench's 30 samples, each settling to within
+  0.09 dB of its `.ac` gain.
 - Start-up over other supply ramps. Only the 10 us ramp to 1.2 V has been
   run, with no faster or slower ramp and no other supply.
 - The deeper n-well forward bias. Up to 0.64 V of forward bias on the

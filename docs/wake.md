@@ -1,0 +1,238 @@
+# Wake
+
+The radio sleeps between packets, so the LNA must come back from power-down
+to within 1 dB of its final gain in 500 ns, at every corner and mismatch
+sample (the specification, Specification; the architecture, sections 1.3
+and 5; the design review, DR-6, DR-8 and R2-1). This page describes the
+fast start in the bias cell, the wake bench that judges it, and the runs
+that were made.
+
+## Why the block needs a fast start
+
+With pd released and nothing else, the block took more than the 1.5 us
+window to wake at tt 27 C. The slow nodes, each charged by a few uA:
+
+| node | capacitance | what charges it | awake value, tt 27 C |
+|---|---|---|---|
+| b, the reference's compensation node | CC, 7.2 pF | P2 less M1, a few uA | 0.545 V |
+| vpw, MN's p-well | CVPW, 3.6 pF | P3, 4.2 uA | 0.415 V |
+| vnp, the n-well of MP and MD | CVNP, 3.6 pF | M3, 4.2 uA, against the wells' junctions | 0.515 V |
+| gp, MP's gate | CCP, 10 pF, to x | RB (10 kohm) from vbp | 0.49 V |
+| x, MN's gate | CIN, 45.6 pF | the stage itself, 1.8 mA, once gp is right | 0.61 V |
+
+x is fast once MP conducts, so the fast start drives b, vpw, vnp and gp,
+and the stage brings x with it.
+
+## The circuit
+
+`pd` falling starts two one-shots (`iroprim.blocks.lna_bias`):
+
+- **The one-shot.** OSR (res_xhigh_po, 26.8 um) charges OSC (cap_mim_m3_1,
+  1.8 pF) from pdb. `pre = NOR(pd, dly)`, buffered, is high for 76 to
+  217 ns (extracted, over the 15 corners). OSRST empties OSC while `pd`
+  is high, so a 30 ns sleep re-arms it (R2-1).
+- **The late one-shot.** Once `pre` falls, OSR2 (three 13.4 um units)
+  charges OSC2 (0.9 pF) from preb; OSRST2 empties OSC2 while `pre` is high.
+  `prel = not dly2` stays high a further 60 to 130 ns.
+
+While they run, switched sources drive each slow node into a clamp. A
+clamp is a diode-connected copy of the device that sets its node when
+awake, at that device's current density. Its source rides on a rail that
+only the one-shot brings to vdd (pfet clamps) or vss (nfet clamps), so
+awake and asleep the clamp is off.
+
+| node | source | clamp (copy of) | rail | released with |
+|---|---|---|---|---|
+| b | INJB (pfet switch) and RJB from vdd, about 68 uA | CLB, 32 fingers (M2) | preb2 | pre |
+| vpw | INJW and RJW from vdd, about 34 uA | CLW, 16 fingers in its own p-well (NBB) | preb2 | pre |
+| vnp | SNKN to vss, about 50 uA | CLN, 24 fingers in its own n-well (PBB) | pre2 | pre |
+| gp | SNKGF to vss, about 150 uA, then SNKG, about 50 uA | CLG, 2 fingers, body vnp (MD) | pre2l | prel |
+
+Two rules came out of the runs below:
+
+1. **A source's gate rides on its clamp's own rail.** The rail's edge
+   takes a fraction of a nanosecond, so neither lets go while the other
+   still drives. With the sources switched a few ns ahead of their clamps,
+   gp's clamp pushed gp up by 68 mV as it let go (tt 27 C, schematic). A
+   clamp on node a, released after its source, pulled a down by 0.24 V at
+   ss -20 C (extracted), and the reference took 200 ns to recover. Node a
+   now has no clamp: with b clamped, P1 brings a to its value within the
+   one-shot.
+2. **gp is held longer than the rest.** A replica cannot set the
+   reference's loop state closely: b's clamp sat 12 mV low at ss -20 C,
+   which left a 17 % low. With everything released at once, vbp was wrong
+   when gp let go, the gain dipped 2.7 dB and t_wake read 572 ns (extracted).
+   The late one-shot holds gp, and so MP's current, while the reference,
+   vpw and vnp settle by themselves. During the first one-shot SNKGF pulls
+   gp down fast, and CLG holds it some 60 mV low. In the late one-shot,
+   SNKG's 50 uA puts CLG at MD's density, and gp comes up to MD's
+   voltage.
+
+gp's clamp is small because capacitance on gp costs noise figure. On the
+extracted block at sf 85 C, removing 30 fF from gp read 0.019 dB less NF,
+and adding 0.3 pF read 0.2 dB more (throw-away probe). With CLG at 6
+fingers, NF read 5.011 dB against the 5 dB limit. With 2 fingers and the
+two sinks, it reads 4.968 dB (the same probe on the rebuilt extraction).
+
+vnp's clamp is the least exact. The awake vnp is set as much by the
+forward-biased wells of MP and MD as by PBB's channel, and a copy of PBB
+cannot scale those wells. During the one-shot vnp sits about 70 mV below
+its awake value at tt 27 C. It is released with the first one-shot, and
+gp's clamp, which shares vnp as its body, tracks it until then.
+
+The fast start costs power-down current. The off switches and drivers
+leak up to 1.06 uA at ff 85 C, where the block drew 0.13 uA before; the
+limit is 5 uA (`make bias-study`, 2026-12-24).
+
+## The bench
+
+`xschem/tb_wake.sch` (typed out by `xschem/type_schematics.py`, netlisted
+to `benches/wake.spice`):
+
+- **The reference gain.** An `.op` and an `.ac` at 0.5 GHz, awake, give the
+  gain v(rfout)/v(rfin) (DR-8).
+- **The transient.** Its operating point is the settled sleep (pd high).
+  The nets that the power-down switches and the logic hold at a rail are
+  set there by `.ic`, forced during that operating point only. pd falls at
+  100 ns. 1.5 us later it rises for 30 ns, a short sleep after a settled
+  wake (R2-1), and falls again for a second window of 1 us. The
+  architecture's 1.5 us is the settled sleep's window. The short sleep's is
+  shorter to keep CI within its hour (the architecture, section 8). A
+  600 ns window left the gain 0.27 dB over the `.ac` at ss -20 C, still
+  settling.
+- **The tone.** -40 dBm available from 50 ohm at 0.5 GHz (6.3246 mV peak
+  open-circuit).
+- **The step.** 0.25 ns, eight points a period. On the extracted block at
+  tt 27 C this gave the same t_wake as a 0.1 ns step (186 ns), with a final
+  gain 0.06 dB lower. The loss is the trapezoidal rule's frequency warping,
+  which grows as the square of the step. A 0.3 ns step lost 0.17 dB at
+  ss -20 C, near DR-8's 0.2 dB. Each run takes about 67 s on the extracted
+  block (two runs side by side, 2026-12-24).
+- **The solver.** ngspice's KLU ran 10 % faster at tt 27 C but 18 times
+  slower at ss -20 C, so the deck keeps the default solver.
+
+`python -m iroprim.bench wake` runs the deck with the res_xhigh_po
+correction (DR-7, R2-3) and then `iroprim.measure` on its waveform.
+Sign-off takes no post beside a command, so the command runs the measure
+itself.
+
+For each fall of pd, the measure:
+
+- takes each RF period's gain as the ratio of the output's and the input's
+  fundamental, each by a least-squares fit of a sine, a cosine, an offset
+  and a ramp to the samples as ngspice wrote them;
+- takes the final gain as the mean of the window's last 10 periods;
+- takes t_wake as the end of the last period outside final +-1 dB;
+- prints t_wake as the window's length when the final gain is more than
+  0.2 dB from the `.ac` gain (DR-8).
+
+The row's figure `t_wake_ns` is the greater of the two windows'. The
+measure also prints the one-shot's length and v(x), v(gp) and v(vpw) at its
+end. `tests/test_measure.py` holds the measure to:
+
+- settling just inside and just past 500 ns;
+- a final gain 0.3 dB off the reference;
+- two windows in both orders;
+- a sine's amplitude from eight uneven samples a period;
+- garbled, missing and truncated input failing.
+
+`tests/test_bench.py` runs the bench on the schematic at tt 27 C. It holds
+the measure's t_wake within three RF periods of a second estimate, made from
+each period's peak-to-peak swing.
+
+## Results after extraction
+
+`signoff run signoff/lna.toml`, 2026-12-24, on the tree as committed with
+this page (15 corners; 30 mismatch samples at tt 27 C):
+
+| corner | .ac gain (dB) | final gain (dB) | t_wake, sleep (ns) | t_wake, short sleep (ns) | one-shot (ns) | x at its end (V) | gp at its end (V) | vpw at its end (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 17.85 | 17.77 | 216 | 216 | 124 | 0.687 | 0.303 | 0.415 |
+| tt_m20 | 18.32 | 18.24 | 254 | 254 | 147 | 0.689 | 0.213 | 0.432 |
+| tt_85 | 17.20 | 17.13 | 186 | 186 | 106 | 0.656 | 0.378 | 0.396 |
+| ss_27 | 18.43 | 18.32 | 304 | 304 | 178 | 0.719 | 0.278 | 0.426 |
+| ss_m20 | 18.90 | 18.79 | 370 | 370 | 217 | 0.716 | 0.195 | 0.444 |
+| ss_85 | 17.82 | 17.72 | 252 | 252 | 146 | 0.689 | 0.340 | 0.406 |
+| ff_27 | 17.04 | 17.00 | 106 | 110 | 86 | 0.652 | 0.338 | 0.405 |
+| ff_m20 | 17.50 | 17.45 | 172 | 172 | 98 | 0.662 | 0.239 | 0.421 |
+| ff_85 | 16.38 | 16.34 | 136 | 136 | 76 | 0.620 | 0.424 | 0.386 |
+| sf_27 | 17.62 | 17.51 | 222 | 234 | 125 | 0.625 | 0.254 | 0.385 |
+| sf_m20 | 18.03 | 17.93 | 364 | 364 | 150 | 0.637 | 0.168 | 0.402 |
+| sf_85 | 16.97 | 16.89 | 192 | 192 | 106 | 0.585 | 0.346 | 0.365 |
+| fs_27 | 17.88 | 17.82 | 200 | 200 | 118 | 0.739 | 0.356 | 0.446 |
+| fs_m20 | 18.39 | 18.33 | 160 | 160 | 139 | 0.741 | 0.265 | 0.462 |
+| fs_85 | 17.20 | 17.16 | 174 | 104 | 102 | 0.716 | 0.421 | 0.428 |
+
+- **The worst corner.** ss -20 C wakes in 370 ns (the row's limit is
+  500 ns). The one-shot there is the longest, 217 ns.
+- **The fastest corner.** ff 27 C wakes in 106 ns.
+- **The short sleep.** At every corner it wakes as fast as the long
+  sleep, or within 12 ns of it. Each short sleep re-armed the one-shot to
+  its full length.
+- **The mismatch samples.** The 30 samples at tt 27 C wake in 142 to
+  232 ns (samples 21 and 17). Every sample's final gain lies within
+  0.09 dB of its `.ac` gain, and the one-shot runs 118 to 129 ns.
+
+The other rows of the same run, worst over the corners: S11 -10.27 dB
+(sf -20 C), gain 15.07 dB (sf 85 C), NF 4.97 dB (sf 85 C), supply current
+2.75 mA (fs 85 C), and powered down 1.06 uA (ff 85 C). The fast start's
+off devices raised the last from 0.13 uA.
+
+## The precharge fault
+
+The fault to plant is the precharge switch removed (the specification,
+Acceptance; the architecture, section 6). The design review, DR-6, asks for
+a run at every corner without the switch before the fault's entry is
+written.
+
+The switch taken out is INJB, the pfet through which the fast start
+precharges b, CC's node. b is the slowest node and the reference's own.
+`tests/faults/precharge_removed.patch` deletes INJB from the bias cell's
+tables, and the build retypes the schematic and redraws the layout from
+them, so the two stay alike. RJB is left hanging from b.
+
+The run: the patch applied to a copy of the tree, built, and
+`signoff sim signoff/lna.toml wake --samples 0` on its extraction
+(2026-12-24).
+
+| corner | t_wake, sleep (ns) | t_wake, short sleep (ns) | final gain (dB) | .ac gain (dB) |
+|---|---|---|---|---|
+| tt_27 | 1500 | 1500 | 15.49 | 17.85 |
+| tt_m20 | 1500 | 1500 | 15.74 | 18.32 |
+| tt_85 | 1500 | 1500 | 15.26 | 17.20 |
+| ss_27 | 1500 | 1500 | 15.79 | 18.43 |
+| ss_m20 | 1500 | 1500 | 16.30 | 18.90 |
+| ss_85 | 1500 | 1500 | 15.45 | 17.82 |
+| ff_27 | 1500 | 1500 | 16.62 | 17.04 |
+| ff_m20 | 1500 | 1500 | 16.22 | 17.50 |
+| ff_85 | 1500 | 1500 | 16.13 | 16.38 |
+| sf_27 | 1500 | 1500 | 14.37 | 17.62 |
+| sf_m20 | 1500 | 1500 | 14.57 | 18.03 |
+| sf_85 | 1500 | 1500 | 14.08 | 16.97 |
+| fs_27 | 1500 | 1500 | 17.64 | 17.88 |
+| fs_m20 | 1500 | 1500 | 17.93 | 18.39 |
+| fs_85 | 1158 | 1148 | 17.09 | 17.20 |
+
+A t_wake of 1500 ns is the window's length. At those corners the final
+envelope was still more than 0.2 dB below the `.ac` gain, 0.4 to 3.0 dB
+(DR-8). Without the switch, CC charges from P2's few uA only. The reference
+is still low when the one-shots end, and the block misses 500 ns at all 15
+corners: by 658 ns at fs 85 C, and by the whole window at the other 14.
+The `[[fault]]` entry `precharge_removed` in `signoff/lna.toml` therefore
+fails `spec:wake`, and the faults check must catch it.
+
+## Not checked
+
+- Sleeps shorter than 30 ns, down to OSRST's reset time, and the two ends
+  of the one-shot's RC at each (R2-1 names them). Only the 30 ns case is
+  run.
+- Wake with fbb_en low. The row is judged in the block's default mode.
+- Every operating point of the benches starts from a first guess
+  (`.nodeset`). The kit's res_xhigh_po body falls with the voltage across
+  it, and it goes negative past about 10 V. So the operating-point
+  equations have roots with nodes at tens of volts. Without the guesses,
+  ngspice found such a root at some corners and samples, with the one-shot
+  node at 11.9 V or RB's middle at -15.5 V. A guess only starts the
+  solution, and another sample could still land on such a root. The wake
+  measure catches an `.ac` that disagrees with the transient by 0.2 dB, and
+  then prints the failing window length.
