@@ -365,15 +365,19 @@ project's 8-core machine under load):
 The faults check's two finger faults each rerun the rf bench at 15
 corners on a rebuilt block. The precharge fault reruns the wake bench at
 tt 27 C only, through `signoff sim`: at 15 corners on one core it would
-take about 17 minutes. Times of `signoff run signoff/lna.toml` before the
-wake bench (2026-12-24):
+take about 17 minutes. Times of `signoff run signoff/lna.toml` on the tree
+committed as 4e85104 (2026-12-24):
 
-| check | 8 cores | 2 cores, `.ci/run` on a clean clone |
+| check | 8 cores, the test suite running alongside | 2 cores, `.ci/run` on a clean clone |
 |---|---|---|
-| spec (rf and ac benches) | 46 s | 216 s |
-| faults | 74 s | 103 s |
-| the whole lna sign-off | 2 min 1 s | about 6 min 40 s |
-| the whole `.ci/run` | | 13 min 47 s |
+| spec (rf, ac and wake benches) | 569 s | 1753 s |
+| faults | 232 s | 316 s |
+| the whole `.ci/run` | | 47 min 16 s |
+
+Against the architecture's CI budget (section 8), the spec step takes
+29 min where 14 min were planned, and the faults 5 min where 12 were. The
+wake bench's 45 runs of about 67 s each make the difference. The whole CI
+ends with 13 minutes to spare of its hour.
 
 ## The ring check
 
