@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= 2
 
-.PHONY: all build netlists sizes study bias-study table check-rings test signoff clean
+.PHONY: all build netlists sizes study bias-study table check-rings test signoff cace sim mc clean
 
 all: build netlists sizes study bias-study check-rings table
 
@@ -54,6 +54,34 @@ test: $(PY)
 signoff: build netlists sizes
 	signoff run signoff/primitives.toml
 	signoff run signoff/lna.toml
+
+# The CACE datasheet cace/lna.yaml at every corner on sign-off's extraction of
+# lna, into build/cace and cace/reports/lna.md.  The report is written even
+# when CACE fails, and either failing fails the target.
+cace: export PDK_ROOT ?= /opt/pdk
+cace: export PDK ?= sky130A
+cace: build
+	$(PY) -m pip install --quiet -e '.[cace]'
+	signoff sim signoff/lna.toml rf ac wake iip3 --corner tt_27 --samples 0 -j $(JOBS) --out build/cace/signoff
+	$(PY) cace/characterise.py prepare
+	$(VENV)/bin/cace cace/lna.yaml --source rcx --jobs $(JOBS) --max-runs 1 --no-progress-bar; \
+	status=$$?; $(PY) cace/characterise.py report --command 'make cace JOBS=$(JOBS)' && exit $$status
+
+# One bench in plain ngspice at one corner, on the schematic or on NETLIST
+BENCH ?= rf
+CORNER ?= tt_27
+NETLIST ?= netlist/lna.spice
+sim: $(PY)
+	$(PY) -m iroprim.sim $(BENCH) $(CORNER) --netlist $(NETLIST)
+
+# Mismatch at tt 27 C on the extracted block: the rf and wake benches by
+# sign-off's sim with its fixed seeds, then histograms and yields into docs/
+MC_SAMPLES := 500
+mc: build
+	git describe --always --dirty > build/mc_tree.txt
+	signoff sim signoff/lna.toml rf wake --corner tt_27 --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc; \
+	status=$$?; $(PY) -m iroprim.mc build/mc/spec/values.csv --samples $(MC_SAMPLES) \
+	    --tree build/mc_tree.txt --out docs && exit $$status
 
 clean:
 	rm -rf build

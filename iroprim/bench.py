@@ -1,15 +1,15 @@
 """The block's benches as sign-off's command benches.
 
-    python -m iroprim.bench rf|ac|wake
+    python -m iroprim.bench rf|ac|wake|iip3
 
 Sign-off's own spice includes come after the kit's models, where ngspice
 ignores a second definition of a subcircuit, so the res_xhigh_po wrappers
 of iroprim.resmodel could not reach a plain deck.  This command puts them
 into sign-off's header for the run, ahead of the kit's subcircuits, then
 runs each of the bench's decks on the extracted netlist and prints their
-figures.  The wake bench's figures come from iroprim.measure on what its
-deck wrote: sign-off takes no post beside a command, so the command runs
-the measure itself.  Any ngspice error, any missing figure, or a missing
+figures.  The wake and iip3 benches' figures come from iroprim.measure on
+what their decks wrote: sign-off takes no post beside a command, so the
+command runs the measure itself.  Any ngspice error, any missing figure, or a missing
 input exits non-zero.
 """
 
@@ -27,12 +27,14 @@ DECKS = {
     "rf": ("benches/rf.spice", "benches/rf_noise.spice", "benches/rf_pd.spice"),
     "ac": ("benches/ac.spice",),
     "wake": ("benches/wake.spice",),
+    "iip3": ("benches/iip3.spice",),
 }
 FIGURES = {
     "rf": ("av_min_db", "s11_max_db", "av_min_db_wide", "s11_max_db_wide", "idd_ma",
            "nf_max_db", "nf_max_db_wide", "ipd_ua"),
     "ac": ("av_min_db", "s11_max_db"),
     "wake": ("av_ac_db",),
+    "iip3": (),
 }
 # A deck probes the bias cell's nets by the schematic's hierarchy; Magic's
 # flat extraction of lna names them xbias_<net>
@@ -82,8 +84,9 @@ def run(bench: str, environ=os.environ, root: Path = Path(".")) -> dict[str, flo
             found[figure] = value
     ngspice.need(found, *FIGURES[bench])
     figures = {figure: found[figure] for figure in FIGURES[bench]}
-    if bench == "wake":
-        figures |= measure.figures(folder / "wake_0")
+    if bench in measure.MEASURES:
+        run_name, measured = measure.MEASURES[bench]
+        figures |= measured(folder / run_name)
     return figures
 
 

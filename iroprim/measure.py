@@ -1,6 +1,7 @@
-"""Wake of the LNA from its wake bench: the gain envelope after each fall of
-pd, the time it takes to settle, and the bias nodes at the one-shot's end
-(the architecture, section 5; the design review, DR-8 and R2-1)."""
+"""Wake and third-order intercept of the LNA from their benches: the gain
+envelope after each fall of pd, the time it takes to settle and the bias
+nodes at the one-shot's end (the design review, DR-8 and R2-1); the
+two-tone products over a coherent window (the architecture, section 5)."""
 
 from __future__ import annotations
 
@@ -16,6 +17,8 @@ from iroprim import linalg, ngspice
 COMMAND = "iroprim.measure"
 RUN = "wake_0"
 WAVE = "wake_wave.txt"
+IIP3_RUN = "iip3_0"
+IIP3_WAVE = "iip3_wave.txt"
 LOG = "ngspice.log"
 NODES = ("v(xdut.x)", "v(xdut.gp)", "v(xdut.vpw)")
 LABELS = ("sleep", "short")  # the settled sleep, then the short sleep (the design review, R2-1)
@@ -243,17 +246,135 @@ def figures(run: Path) -> dict[str, float]:
     return report(wake(wave, reference_db, tone_hz, window_ns, vdd, later_window_ns=later_ns))
 
 
+# The bins beside the tones hold what is not a steady two-tone response: the
+# tones' slow drift while the bias settles, and the solver's noise.  A
+# product 15 dB over them could be off by 1.4 dB, its iip3 by 0.7 dB, so
+# less is not measured.
+FLOOR_MARGIN_DB = 15.0
+# Cycles in the window that count as whole
+COHERENT_TOLERANCE = 1e-6
+
+
+@dataclass(frozen=True)
+class Intercept:
+    iip3_dbm: float         # the worse side
+    iip3_low_dbm: float     # from 2 f1 - f2 beside f1
+    iip3_high_dbm: float    # from 2 f2 - f1 beside f2
+    im3_dbc: float          # the larger product against its tone, negative
+    floor_margin_db: float  # the smaller product over the largest empty bin
+
+
+def window_samples(time, values, start, length) -> list[float]:
+    """The evenly spaced samples from start over length, the last left out."""
+    _same_length(time, values)
+    lo = bisect.bisect_left(time, start - 1e-9 * length)
+    if lo >= len(time) or abs(time[lo] - start) > 1e-6 * length:
+        raise MeasureError(f"no sample at the window's start, {start / NS:.6g} ns")
+    if lo + 1 >= len(time):
+        raise MeasureError(f"one sample from {start / NS:.6g} ns")
+    step = time[lo + 1] - time[lo]
+    count = round(length / step)
+    if count < 8 or abs(count * step - length) > 1e-6 * length:
+        raise MeasureError(f"a step of {step:g} s does not divide the "
+                           f"{length / NS:.6g} ns window")
+    if lo + count > len(time):
+        raise MeasureError(f"the data ends at {time[-1] / NS:.6g} ns, inside the window "
+                           f"from {start / NS:.6g} ns")
+    for i in range(lo + 1, lo + count):
+        if abs(time[i] - time[i - 1] - step) > 1e-3 * step:
+            raise MeasureError(f"uneven samples at {time[i] / NS:.6g} ns: "
+                               f"linearize the transient first")
+    return values[lo:lo + count]
+
+
+def bin_amplitude(samples, cycles: int) -> float:
+    """Peak amplitude of the tone with ``cycles`` whole cycles in the window."""
+    count = len(samples)
+    if not 0 < cycles < count / 2:
+        raise MeasureError(f"{cycles} cycles in {count} samples lie past Nyquist")
+    real = imag = 0.0
+    for n, value in enumerate(samples):
+        phase = 2 * math.pi * cycles * n / count
+        real += value * math.cos(phase)
+        imag -= value * math.sin(phase)
+    return 2 * math.hypot(real, imag) / count
+
+
+def whole_cycles(frequency: float, length: float, what: str) -> int:
+    cycles = frequency * length
+    nearest = round(cycles)
+    if nearest < 1 or abs(cycles - nearest) > COHERENT_TOLERANCE * max(cycles, 1.0):
+        raise MeasureError(f"{what} at {frequency:g} Hz runs {cycles:.6g} cycles in the "
+                           f"{length / NS:.6g} ns window: the window is not coherent")
+    return nearest
+
+
+def intercept(time, vout, tone_hz, pin_dbm, start, length) -> Intercept:
+    """Input third-order intercept per tone, in dBm of available power, from
+    the output's two tones and their products 2 f1 - f2 and 2 f2 - f1."""
+    low, high = sorted(tone_hz)
+    if not 0 < low < high:
+        raise MeasureError(f"tones at {low:g} and {high:g} Hz: need two, apart")
+    if length <= 0:
+        raise MeasureError(f"a window of {length:g} s")
+    samples = window_samples(time, vout, start, length)
+    k_low = whole_cycles(low, length, "the lower tone")
+    k_high = whole_cycles(high, length, "the upper tone")
+    k_im_low, k_im_high = 2 * k_low - k_high, 2 * k_high - k_low
+    if k_im_low < 2:
+        raise MeasureError("the lower product falls at or below the window's first bins")
+    amplitude = {k: bin_amplitude(samples, k) for k in (k_low, k_high, k_im_low, k_im_high)}
+    # Bins between and beside the four lines, where a steady two-tone response has nothing
+    empty = sorted({k_im_low - 1, k_low - 1, k_low + 1, k_high - 1, k_high + 1, k_im_high + 1}
+                   - set(amplitude))
+    floor = max(bin_amplitude(samples, k) for k in empty)
+    if amplitude[k_low] <= 0 or amplitude[k_high] <= 0:
+        raise MeasureError("no tone at the output")
+    products = min(amplitude[k_im_low], amplitude[k_im_high])
+    margin = 20 * math.log10(products / floor) if floor > 0 and products > 0 else (
+        math.inf if products > 0 else -math.inf)
+    if margin < FLOOR_MARGIN_DB:
+        raise MeasureError(f"a third-order product stands {margin:.3g} dB over the empty "
+                           f"bins, less than {FLOOR_MARGIN_DB:g} dB: not measured")
+    side_low = pin_dbm + 10 * math.log10(amplitude[k_low] / amplitude[k_im_low])
+    side_high = pin_dbm + 10 * math.log10(amplitude[k_high] / amplitude[k_im_high])
+    im3 = max(20 * math.log10(amplitude[k_im_low] / amplitude[k_low]),
+              20 * math.log10(amplitude[k_im_high] / amplitude[k_high]))
+    return Intercept(min(side_low, side_high), side_low, side_high, im3, margin)
+
+
+def iip3(run: Path) -> dict[str, float]:
+    """The iip3 figures of one run of the iip3 deck, from the waveform and
+    the log that it left in ``run``."""
+    run = Path(run)
+    wave = read_waveform(run / IIP3_WAVE)
+    found = ngspice.figures((run / LOG).read_text())
+    tone1, tone2, pin_dbm, start_ns, window_ns = ngspice.need(
+        found, "tone1_hz", "tone2_hz", "pin_dbm", "window_start_ns", "window_ns")
+    if "v(rfout)" not in wave:
+        raise MeasureError(f"{run / IIP3_WAVE} has no column v(rfout)")
+    result = intercept(wave["time"], wave["v(rfout)"], (tone1, tone2), pin_dbm,
+                       start_ns * NS, window_ns * NS)
+    return {"iip3_dbm": result.iip3_dbm, "iip3_low_dbm": result.iip3_low_dbm,
+            "iip3_high_dbm": result.iip3_high_dbm, "im3_dbc": result.im3_dbc,
+            "im3_floor_margin_db": result.floor_margin_db}
+
+
+MEASURES = {"wake": (RUN, figures), "iip3": (IIP3_RUN, iip3)}
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] != "wake" or len(argv) > 2:
-        print(f"usage: python -m {COMMAND} wake [FOLDER]", file=sys.stderr)
+    if not argv or argv[0] not in MEASURES or len(argv) > 2:
+        print(f"usage: python -m {COMMAND} {'|'.join(MEASURES)} [FOLDER]", file=sys.stderr)
         return 2
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print(f"{COMMAND}: no FOLDER given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        found = figures(Path(folder) / RUN)
+        run, measure = MEASURES[argv[0]]
+        found = measure(Path(folder) / run)
     except (MeasureError, ngspice.SimulationError, OSError) as exc:
         print(f"{COMMAND}: {exc}", file=sys.stderr)
         return 1

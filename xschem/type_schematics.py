@@ -595,8 +595,50 @@ def wake_bench() -> Drawing:
         WAKE_CONTROL)
 
 
+# The iip3 bench (the architecture, section 5): two tones 10 MHz apart,
+# each -30 dBm available from 50 ohm (20 mV peak open-circuit), 20 dB and
+# more under the stretch row's -10 dBm so that the products keep their
+# 3:1 slope.  The 200 ns window from 100 ns holds 140 and 142 cycles of the
+# tones and 138 and 144 of the products, so each falls on a bin of its own.
+# Steps of at most 50 ps (28 a period) read iip3 within 0.01 dB of 25 ps
+# steps on the extracted lna at tt 27 C, in half the time; 100 ns more
+# settling moved it by 0.02 dB, and reltol 1e-4 by 0.001 dB (docs/iip3.md).
+IIP3_TONES = ("dc 0 sin(0 20m 0.70e9)", "dc 0 sin(0 20m 0.71e9)")
+# rshunt: at ss -20 C on the extracted lna, source stepping met a singular
+# matrix in the middle of OSR2's res_xhigh_po string, whose body conductance
+# the kit's model takes through zero far from the op; 1 Tohm from each node
+# to ground removes it and draws 1 pA a volt.
+IIP3_SHUNT = ".option rshunt=1e12\n"
+IIP3_CONTROL = GMIN_OPTION + IIP3_SHUNT + AWAKE_GUESS + r""".control
+set num_threads=1
+echo "tone1_hz = 7e8"
+echo "tone2_hz = 7.1e8"
+echo "pin_dbm = -30"
+echo "window_start_ns = 100"
+echo "window_ns = 200"
+tran 25p 300n 100n 50p
+* even samples for the measure's bins: linearize onto tran's 25 ps step
+linearize v(rfout)
+set wr_singlescale
+set wr_vecnames
+wrdata iip3_wave.txt v(rfout)
+.endc"""
+
+
+def iip3_bench() -> Drawing:
+    def tones(drawing: Drawing):
+        drawing.two_pin("vsource.sym", -120, 160, "tone", "0", name="Vtone1", value=IIP3_TONES[0])
+        drawing.two_pin("vsource.sym", -120, 40, "src", "tone", name="Vtone2", value=IIP3_TONES[1])
+        drawing.two_pin("res.sym", -120, -100, "src", "rfin", name="Rsrc", value="50", m=1)
+    return lna_bench(
+        "tb_iip3", "lna's two-tone products at 0.70 and 0.71 GHz, -30 dBm a tone", "0", tones,
+        ("* The iip3 command (iroprim.bench) runs this deck, then iroprim.measure on",
+         "* iip3_wave.txt: the tones and third-order products over the coherent window"),
+        IIP3_CONTROL)
+
+
 LNA_BENCHES = {"rf": rf_bench, "rf_noise": rf_noise_bench, "rf_pd": rf_pd_bench, "ac": ac_bench,
-               "wake": wake_bench}
+               "wake": wake_bench, "iip3": iip3_bench}
 
 
 def main(argv=None) -> int:

@@ -3,7 +3,7 @@
     python -m iroprim.blocks.lna [--out build] [--scratch]
 
 writes the block's symbol of each part, netlists xschem/lna.sch, and
-netlists the rf and ac benches' schematics into benches/.
+netlists the benches' schematics into benches/.
 """
 
 from __future__ import annotations
@@ -29,13 +29,13 @@ DECAP = dict(w=30.0, l=30.0, columns=3, rows=1)
 
 @dataclass(frozen=True)
 class Bench:
-    """One deck of the rf and ac benches: its schematic and its title line."""
+    """One deck of the benches: its schematic and its title line."""
 
     schematic: str
     title: str
 
 
-# The rf and ac benches (the architecture, section 5), each netlisted into
+# The benches (the architecture, section 5), each netlisted into
 # benches/<name>.spice.  iroprim.bench puts sign-off's header and the
 # extracted netlist right after a deck's first line, so the title comes first.
 BENCHES = {
@@ -48,6 +48,8 @@ BENCHES = {
                              "the second bench beside rf"),
     "wake": Bench("tb_wake.sch", "* wake bench of lna: the gain at the tone awake, then the "
                                  "transient from power-down released"),
+    "iip3": Bench("tb_iip3.sch", "* iip3 bench of lna: two tones at 0.70 and 0.71 GHz and "
+                                 "their third-order products"),
 }
 
 NETS = {

@@ -13,9 +13,10 @@ matched rows (`InterdigitatedPair`, `CommonCentroidMirror`), and the passive
 arrays (`ResistorArray`, `MimArray`). It holds the sizing study, whose sizes
 the core's xschem schematic reads (`docs/sizing.md`), the core, the bias
 cell (`docs/bias.md`) with its fast start (`docs/wake.md`), the block `lna`
-built from them, and the rf, ac and wake benches that sign-off runs on the
-block's extraction. The rest of the block (the iip3 bench, CACE, the
-views) is listed, item by item, in `signoff/pending`.
+built from them, the rf, ac, wake and iip3 benches that sign-off runs on the
+block's extraction, the same benches in plain ngspice (`make sim`), and the
+500-sample mismatch run (`make mc`, `docs/mc.md`). The rest of the block
+(the views, the datasheet) is listed, item by item, in `signoff/pending`.
 
 ## Two commands
 
@@ -38,6 +39,9 @@ empty HOME, then the tests and both sign-off configurations.
 | `make check-rings` | the ring check on the GDS of lna_core, lna_bias and lna |
 | `make table` | the primitives' bench at tt 27 C on the extracted cells |
 | `make signoff` | both sign-off configurations |
+| `make sim BENCH=rf CORNER=tt_27` | one bench (rf, ac, wake or iip3) in plain ngspice at one corner of the limits file, on the schematic `netlist/lna.spice`, or on an extraction given as `NETLIST=` (sign-off leaves its own in `build/signoff/lna/netlists/lna.spice`); the run's folder is `build/sim/BENCH_CORNER` |
+| `make cace` | the CACE datasheet `cace/lna.yaml` on sign-off's extraction of lna at the 15 corners, about 18 minutes on 2 cores; the report is `cace/reports/lna.md` (`docs/cace.md`) |
+| `make mc` | the rf and wake benches at 500 mismatch samples at tt 27 C on the extracted block, by `signoff sim` with its fixed seeds; `python -m iroprim.mc` writes the histograms and yields into `docs/mc.md` |
 
 Sign-off's `rebuilt` check holds `design/`, `netlist/lna_core.spice`,
 `benches/core_study.spice` and the role symbols to what the build makes, so
@@ -308,13 +312,14 @@ a design places; sign-off's `rebuilt` check holds it to a fresh one.
 | pd | 1 = powered down |
 | fbb_en | 1 = forward body bias on (the signed-off mode) |
 
-Sign-off runs three benches of the project's on Magic's extraction of `lna`
-at the 15 corners and at 30 mismatch samples at tt 27 C. Each is a command,
-`python -m iroprim.bench rf|ac|wake` (`iroprim/bench.py`), which puts the
+Sign-off runs four benches of the project's on Magic's extraction of `lna`
+at the 15 corners, and rf and wake also at 30 mismatch samples at tt 27 C.
+Each is a command, `python -m iroprim.bench rf|ac|wake|iip3`
+(`iroprim/bench.py`), which puts the
 res_xhigh_po correction ahead of the kit's subcircuits in sign-off's header
 and runs the decks in `benches/`. Each deck is netlisted by
 `python -m iroprim.blocks.lna` from an xschem testbench (`xschem/tb_rf.sch`,
-`tb_rf_noise.sch`, `tb_rf_pd.sch`, `tb_ac.sch`, `tb_wake.sch`, typed out by
+`tb_rf_noise.sch`, `tb_rf_pd.sch`, `tb_ac.sch`, `tb_wake.sch`, `tb_iip3.sch`, typed out by
 `xschem/type_schematics.py`), and sign-off's `rebuilt` check holds the
 committed decks to a fresh netlisting:
 
@@ -323,6 +328,12 @@ committed decks to a fresh netlisting:
 | rf | `rf.spice` (S-parameters, 50 ohm port on rfin, 1 Mohm port and 200 fF on rfout), `rf_noise.spice` (.noise, source at 290 K), `rf_pd.spice` (pd high) | gain and S11 over 0.4-1.0 and 0.4-2.4 GHz, NF, supply current awake and powered down |
 | ac | `ac.spice` (node voltages from a 50 ohm source) | gain and S11, the second bench |
 | wake | `wake.spice` (.ac at 0.5 GHz awake; transient from a settled sleep, then a 30 ns sleep, -40 dBm tone), then `iroprim.measure` on its waveform | t_wake, the worse of the two windows (`docs/wake.md`) |
+| iip3 | `iip3.spice` (transient, two tones at 0.70 and 0.71 GHz, -30 dBm each), then `iroprim.measure` on the coherent 200 ns window | iip3, the worse of the two third-order products (`docs/iip3.md`) |
+
+`make sim` runs the same decks without sign-off: `iroprim.sim` writes the
+corner's header as sign-off composes its own, and `iroprim.bench` runs the
+bench on it. At tt 27 C on the schematic the rf bench's figures equal
+sign-off's to its five printed digits (`tests/test_sim.py`, which runs both).
 
 Every deck finds its operating point by source stepping: gmin stepping left
 two mismatch samples in states no circuit reaches (gp at -66 V, 8.6 mA).
@@ -344,7 +355,14 @@ Rows after extraction, worst over the 15 corners and over the 30 samples
 | S11 and gain, ac bench | as rf | within 0.01 dB of the rf bench | |
 | wake | at most 500 ns | 370 ns (ss -20 C) | 232 ns |
 
-The stretch rows miss: NF 4.97 dB against 3.5 dB, S11 -3.94 dB and gain
+At 500 mismatch samples (`make mc`, `docs/mc.md`; the rf and wake benches of
+0577b63 on its extraction, 2026-12-24) every row holds but gain: 14 samples
+read under 15 dB, the least 14.65 dB, a yield of 97.2 % (mean 16.04 dB,
+sigma 0.49 dB). The 30 samples that sign-off runs all hold. The miss stands
+in `signoff/pending`.
+
+The stretch row iip3 is met at every corner: -0.41 dBm at worst (ss -20 C),
+against at least -10 dBm (`docs/iip3.md`). The other stretch rows miss: NF 4.97 dB against 3.5 dB, S11 -3.94 dB and gain
 9.95 dB over 0.4-2.4 GHz, and the block's area, 271,050 um2 against
 40,000 um2. The fast start took the block from 108,471 um2: the bias
 cell's two columns grew long, and the block's bounding box follows the
@@ -361,6 +379,7 @@ project's 8-core machine under load):
 | rf (three decks) | 6.1 s | 45: 15 corners, 30 samples | 1 |
 | ac | 2.1 s | 15 corners | 1 |
 | wake | about 67 s (two side by side; the 2.65 us transient at 0.25 ns steps) | 45: 15 corners, 30 samples | 5 |
+| iip3 | 35 to 50 s (the 300 ns transient at 50 ps steps at most) | 15 corners | 5 |
 
 The faults check's two finger faults each rerun the rf bench at 15
 corners on a rebuilt block. The precharge fault reruns the wake bench at
@@ -414,10 +433,10 @@ because ngspice keeps the first definition of a subcircuit.
 
 | path | holds |
 |---|---|
-| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, symbols, netlists and layouts); `bench.py` (the rf, ac and wake benches as sign-off commands); `measure.py` (the wake measure) |
+| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, symbols, netlists and layouts); `bench.py` (the rf, ac, wake and iip3 benches as sign-off commands); `measure.py` (the wake and two-tone measures); `sim.py` (a bench in plain ngspice); `mc.py` (the mismatch report) |
 | `design/` | the adopted sizes, written by the sizing study |
 | `xschem/`, `netlist/` | schematics, role symbols and the core's netlist |
-| `benches/` | ngspice decks: the primitives' bench and the block's rf, ac and wake benches that `signoff` runs, and the core and bias study benches |
+| `benches/` | ngspice decks: the primitives' bench and the block's rf, ac, wake and iip3 benches that `signoff` runs, and the core and bias study benches |
 | `signoff/` | `primitives.toml`, `lna.toml`, the locked limits, `pending` |
 | `tests/` | pytest; inputs the project writes in `tests/cases/`, others in `tests/fixtures/` |
 | `doc/design_review.rst`, `docs/review.md`, `docs/sizing.md` | the design review's findings and the status of each; the sizing study |
