@@ -6,9 +6,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= 2
 
-.PHONY: all build netlists sizes study bias-study table check-rings test signoff cace sim mc clean
+.PHONY: all build lef netlists sizes study bias-study table check-rings test signoff cace sim mc veriloga datasheet clean
 
-all: build netlists sizes study bias-study check-rings table
+all: build lef netlists sizes study bias-study check-rings table
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,6 +18,11 @@ $(PY): pyproject.toml
 
 build: $(PY)
 	$(PY) -m iroprim.build --out build --jobs $(JOBS)
+
+# The block's LEF abstract, by Magic from the GDS just built, into
+# build/lef; copy it to lef/ to adopt (sign-off holds the two equal)
+lef: build
+	$(PY) -m iroprim.lef --out build lna
 
 # The core's schematic netlist and role symbols from the committed design/sizes.json
 netlists: $(PY)
@@ -51,9 +56,14 @@ table: build
 test: $(PY)
 	$(PY) -m pytest -q
 
-signoff: build netlists sizes
+signoff: build lef netlists sizes
 	signoff run signoff/primitives.toml
+	git describe --always --dirty > build/signoff-lna-tree.txt
 	signoff run signoff/lna.toml
+
+# docs/datasheet.md from the last `make signoff`, docs/mc.md and the CACE report
+datasheet: $(PY)
+	$(PY) -m iroprim.datasheet --run build/signoff/lna --tree build/signoff-lna-tree.txt --out docs
 
 # The CACE datasheet cace/lna.yaml at every corner on sign-off's extraction of
 # lna, into build/cace and cace/reports/lna.md.  The report is written even
@@ -82,6 +92,11 @@ mc: build
 	signoff sim signoff/lna.toml rf wake --corner tt_27 --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc; \
 	status=$$?; $(PY) -m iroprim.mc build/mc/spec/values.csv --samples $(MC_SAMPLES) \
 	    --tree build/mc_tree.txt --out docs && exit $$status
+
+# The Verilog-A model of lna, compiled for ngspice (pre_osdi build/veriloga/lna.osdi)
+veriloga:
+	mkdir -p build/veriloga
+	openvaf veriloga/lna.va -o build/veriloga/lna.osdi
 
 clean:
 	rm -rf build

@@ -34,6 +34,7 @@ echo "idd_ma = $&idd_ma"
 noise v(rfout) Vsrc lin 201 0.4e9 2.4e9
 setplot noise1
 let nf_db = 10 * log10(inoise_spectrum * inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))
+wrdata rf_noise_curves.txt nf_db
 let band = 60
 let nf_max_db = vecmax(nf_db[0,band])
 let nf_max_db_wide = vecmax(nf_db)

@@ -15,8 +15,10 @@ the core's xschem schematic reads (`docs/sizing.md`), the core, the bias
 cell (`docs/bias.md`) with its fast start (`docs/wake.md`), the block `lna`
 built from them, the rf, ac, wake and iip3 benches that sign-off runs on the
 block's extraction, the same benches in plain ngspice (`make sim`), and the
-500-sample mismatch run (`make mc`, `docs/mc.md`). The rest of the block
-(the views, the datasheet) is listed, item by item, in `signoff/pending`.
+500-sample mismatch run (`make mc`, `docs/mc.md`), the CACE datasheet
+(`make cace`), and the hand-over views: the symbol, the LEF abstract, a
+Verilog-A model and the datasheet `docs/datasheet.md`. What is still open is
+listed, item by item, in `signoff/pending`.
 
 ## Two commands
 
@@ -40,6 +42,9 @@ empty HOME, then the tests and both sign-off configurations.
 | `make table` | the primitives' bench at tt 27 C on the extracted cells |
 | `make signoff` | both sign-off configurations |
 | `make sim BENCH=rf CORNER=tt_27` | one bench (rf, ac, wake or iip3) in plain ngspice at one corner of the limits file, on the schematic `netlist/lna.spice`, or on an extraction given as `NETLIST=` (sign-off leaves its own in `build/signoff/lna/netlists/lna.spice`); the run's folder is `build/sim/BENCH_CORNER` |
+| `make lef` | the LEF abstract of lna by Magic from its GDS into `build/lef/lna.lef` (part of `make`) |
+| `make veriloga` | the Verilog-A model `veriloga/lna.va` compiled by openvaf into `build/veriloga/lna.osdi` |
+| `make datasheet` | `docs/datasheet.md` and its plots from the last `make signoff`, `docs/mc.md` and the CACE report |
 | `make cace` | the CACE datasheet `cace/lna.yaml` on sign-off's extraction of lna at the 15 corners, about 18 minutes on 2 cores; the report is `cace/reports/lna.md` (`docs/cace.md`) |
 | `make mc` | the rf and wake benches at 500 mismatch samples at tt 27 C on the extracted block, by `signoff sim` with its fixed seeds; `python -m iroprim.mc` writes the histograms and yields into `docs/mc.md` |
 
@@ -398,6 +403,38 @@ Against the architecture's CI budget (section 8), the spec step takes
 wake bench's 45 runs of about 67 s each make the difference. The whole CI
 ends with 13 minutes to spare of its hour.
 
+## Hand-over views
+
+`make lef` runs `python -m iroprim.lef --out build lna`. Magic reads
+`build/gds/lna.gds` with the kit's magicrc, sets each pin's direction and use
+on its port (vdd USE POWER, vss USE GROUND, rfin and rfout ANALOG, pd and
+fbb_en SIGNAL; directions as on the symbol), and writes the abstract with
+`lef write lna -hide`. The six pins sit on their port labels (vdd, vss, pd
+and fbb_en on metal 4, rfin on metal 5, rfout on metal 3), and each layer
+lies under one obstruction with the pins cut out. The generator fails when
+the GDS is missing, when Magic fails, or when the LEF lacks a pin or lists
+them in another order. Sign-off's `rebuilt` check holds `lef/lna.lef` to the
+built one, and its `lef` check passes on it (`signoff run
+signoff/lna.toml`, 2026-12-24: 452.86 by 598.53 um, 6 pins, no metal outside
+a PIN or OBS). Sign-off counts the pins' own metal in the cut-out beside each
+pin as covered.
+
+`veriloga/lna.va` is a behavioural model for system simulation: the block's
+small-signal network (input coupling, feedback, one transconductance stage
+into its output load), white input-referred noise, the wake after pd falls
+and the supply currents, fitted to the extraction at tt 27 C
+(`veriloga/README.md`). `tests/test_veriloga.py` compiles it with openvaf
+and holds it to the transistor-level rf and wake benches on the extraction
+at tt 27 C, run by `signoff sim` in the test: the least gain over the band
+16.139 dB against 16.107 dB, the worst NF 4.040 dB against 4.039 dB, t_wake
+216 ns against 216 ns (2026-12-24; tolerances 0.5 dB, 0.5 dB and 20 %).
+
+`make datasheet` writes `docs/datasheet.md`: the pins, sign-off's table of
+the rows, S11, gain and NF over frequency at the 15 corners, the wake
+transient, the mismatch histograms, the CACE run and the open items.
+`make signoff` names the tree it ran on in `build/signoff-lna-tree.txt`,
+which the sheet quotes.
+
 ## The ring check
 
 `make check-rings` (`iroprim.checks.rings`, KLayout Python) reads the
@@ -433,10 +470,12 @@ because ngspice keeps the first definition of a subcircuit.
 
 | path | holds |
 |---|---|
-| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, symbols, netlists and layouts); `bench.py` (the rf, ac, wake and iip3 benches as sign-off commands); `measure.py` (the wake and two-tone measures); `sim.py` (a bench in plain ngspice); `mc.py` (the mismatch report) |
+| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, symbols, netlists and layouts); `bench.py` (the rf, ac, wake and iip3 benches as sign-off commands); `measure.py` (the wake and two-tone measures); `sim.py` (a bench in plain ngspice); `mc.py` (the mismatch report); `lef.py` (the LEF abstract); `datasheet.py` |
 | `design/` | the adopted sizes, written by the sizing study |
 | `xschem/`, `netlist/` | schematics, role symbols and the core's netlist |
 | `benches/` | ngspice decks: the primitives' bench and the block's rf, ac, wake and iip3 benches that `signoff` runs, and the core and bias study benches |
 | `signoff/` | `primitives.toml`, `lna.toml`, the locked limits, `pending` |
+| `lef/`, `veriloga/` | the LEF abstract of lna; its Verilog-A model and the fit that set its parameters |
+| `cace/` | the CACE datasheet, its templates and `characterise.py`; the last CACE report |
 | `tests/` | pytest; inputs the project writes in `tests/cases/`, others in `tests/fixtures/` |
 | `doc/design_review.rst`, `docs/review.md`, `docs/sizing.md` | the design review's findings and the status of each; the sizing study |
