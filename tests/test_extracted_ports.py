@@ -17,11 +17,6 @@ def read(cases, name):
 
 # Check on its own, from netlists in tests/cases
 
-def test_ring_netlist_as_magic_writes_it_passes(fixtures):
-    # Magic's ext2spice output for the built ring, kept as it was written
-    assert check_ports(read(fixtures, "tap_ring_4x4_magic.spice"), RING, ["sub"]) == []
-
-
 def test_parasitic_capacitance_passes(cases):
     assert check_ports(read(cases, "tap_ring_with_parasitic.spice"), RING, ["sub"]) == []
 

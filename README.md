@@ -62,14 +62,36 @@ a change of sizes that is not adopted fails CI.
 | Python 3.11, make | the library and the build |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`; it is not a sign-off.
+everything that failed stands in `signoff/pending`, one row for each item
+with its reason, and it is not a sign-off.
+
+A locked list says which items may stand open there, and why. Every
+primitive cell passes drc, lvs and pex, and the devices bench meets its
+rows, so `primitives` may hold only a listed fault miss and the lvs rows of
+the three lone rings (`tap_ring_4x4`, `nwell_ring_4x4` and
+`deep_nwell_4x4`). Those three are tool rows. Sign-off's lvs refuses a cell
+whose schematic holds no device, and a ring alone holds none, so Magic's
+extraction of each ring, with exactly its one port and no device, stands in.
+The block `lna` signs off with every row of the specification and both
+goals met at every corner and sample, so it may hold only a listed fault
+miss and, while its bench is new, the reference loop's own spec row with its
+figure. Every layout check of `lna` must pass as each cell lands. A listed
+fault miss is a planted fault that its stated check does not catch, kept on
+a row of its own with the reason. Rows under `iroprim:` are the project's
+own open items: the specification's rows, cells, faults and views not yet
+built, design targets not yet met, and listed test misses. A row is removed
+once nothing under it fails.
 
 The corners, the specification's rows and the list of rows that may stand
-open are locked. The project's copies are refreshed with
+open are locked. The project's copies are refreshed from the top of the
+checkout with
 
     rsync -rl --exclude pending ../shared/lock/ .
 
-and `signoff run` compares them with the lock.
+which leaves the project's own `signoff/pending` alone. `signoff lock`
+compares the copies with the lock and every pending row with the locked
+list, and prints `LOCK PASS` when both agree. Every `signoff run` makes the
+same check.
 
 ## The RF transistor
 
@@ -478,4 +500,4 @@ because ngspice keeps the first definition of a subcircuit.
 | `lef/`, `veriloga/` | the LEF abstract of lna; its Verilog-A model and the fit that set its parameters |
 | `cace/` | the CACE datasheet, its templates and `characterise.py`; the last CACE report |
 | `tests/` | pytest; inputs the project writes in `tests/cases/`, others in `tests/fixtures/` |
-| `doc/design_review.rst`, `docs/review.md`, `docs/sizing.md` | the design review's findings and the status of each; the sizing study |
+| `docs/review.md`, `docs/sizing.md` | the design review record, each finding with its case, fix, test and status; the sizing study |
