@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= 2
 
-.PHONY: all build lef netlists sizes study bias-study table check-rings test signoff cace sim mc veriloga datasheet clean
+.PHONY: all build lef netlists sizes study bias-study table check-rings mismatch test signoff cace sim mc mc-corners veriloga datasheet clean
 
 all: build lef netlists sizes study bias-study check-rings table
 
@@ -49,6 +49,16 @@ check-rings: $(PY)
 bias-study: netlists
 	$(PY) -m iroprim.blocks.lna_bias --study --out build --jobs $(JOBS)
 
+# Where the spread under mismatch comes from: each device group's share of
+# the supply current's and the gain's variance at tt 27 C on the schematic
+# (python -m iroprim.mismatch), held against sign-off's own Monte Carlo on
+# the schematic at the same corner, the second estimate
+MISMATCH_SAMPLES := 100
+mismatch: netlists
+	signoff sim signoff/lna.toml rf --corner tt_27 --schematic --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch/mc
+	$(PY) -m iroprim.mismatch --jobs $(JOBS) --out build/mismatch \
+	    --values build/mismatch/mc/spec/values.csv --samples $(MISMATCH_SAMPLES)
+
 # The primitives' own bench at the typical corner, on the extracted cells
 table: build
 	signoff sim signoff/primitives.toml devices --corner tt_27
@@ -85,13 +95,31 @@ sim: $(PY)
 	$(PY) -m iroprim.sim $(BENCH) $(CORNER) --netlist $(NETLIST)
 
 # Mismatch at tt 27 C on the extracted block: the rf and wake benches by
-# sign-off's sim with its fixed seeds, then histograms and yields into docs/
+# sign-off's sim with its fixed seeds, then histograms and yields into docs/.
+# MC_TT_BENCHES=rf runs the rf bench alone (its rows only)
 MC_SAMPLES := 500
+MC_TT_BENCHES ?= rf wake
 mc: build
 	git describe --always --dirty > build/mc_tree.txt
-	signoff sim signoff/lna.toml rf wake --corner tt_27 --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc; \
+	signoff sim signoff/lna.toml $(MC_TT_BENCHES) --corner tt_27 --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc; \
 	status=$$?; $(PY) -m iroprim.mc build/mc/spec/values.csv --samples $(MC_SAMPLES) \
-	    --tree build/mc_tree.txt --out docs && exit $$status
+	    --benches $(MC_TT_BENCHES) --tree build/mc_tree.txt --out docs && exit $$status
+
+# Mismatch at each of the 15 corners on the extracted block, 30 samples a
+# corner, by sign-off's sim with its fixed seeds: the design targets of
+# the architecture, section 1.5 (every binding row met by 30 samples at each
+# corner).  Not run by CI, which would pass its hour.  MC_BENCHES=rf runs
+# the rf bench alone; each corner's rows are in build/mc_corners/<corner>.txt
+MC_CORNER_SAMPLES := 30
+MC_CORNERS := tt_27 tt_m20 tt_85 ss_27 ss_m20 ss_85 ff_27 ff_m20 ff_85 sf_27 sf_m20 sf_85 fs_27 fs_m20 fs_85
+MC_BENCHES ?= rf wake
+mc-corners: build
+	mkdir -p build/mc_corners
+	status=0; for corner in $(MC_CORNERS); do \
+	    signoff sim signoff/lna.toml $(MC_BENCHES) --corner $$corner --samples $(MC_CORNER_SAMPLES) \
+	        -j $(JOBS) --out build/mc_corners/$$corner > build/mc_corners/$$corner.txt || status=1; \
+	    grep '^row' build/mc_corners/$$corner.txt; \
+	done; exit $$status
 
 # The Verilog-A model of lna, compiled for ngspice (pre_osdi build/veriloga/lna.osdi)
 veriloga:

@@ -19,6 +19,11 @@ xcore vdd 0 rfin rfout vbp gp x vpw vnp lna_core
 * and ngspice said nothing.  With CC both rules print the same figures at
 * tt_27 and sf_m20; Gear's stays, as it damps such a step rather than rings.
 .option method=gear
+* Each state's op by source stepping, as in the block's benches: with the
+* chain sized for matching (Bias cell, Mismatch) gmin stepping found a root at
+* sf -20 C with 22 mA and vpw at 0.93 V, and one at ss 27 C with fbb_en low
+* where vnp sat at 1.87 V, while the power-up ramp reached the physical ones
+.option gminsteps=0
 * The first guess of each state's op, that of the awake state (see AWAKE_GUESS)
 .nodeset v(gp)={vdd-0.75} v(vbp)={vdd-0.75} v(vnp)={vdd-0.62}
 .nodeset v(vpw)=0.41 v(rfout)=0.6 v(xbias.a)=0.54 v(xbias.b)=0.545

@@ -7,7 +7,9 @@ ignores a second definition of a subcircuit, so the res_xhigh_po wrappers
 of iroprim.resmodel could not reach a plain deck.  This command puts them
 into sign-off's header for the run, ahead of the kit's subcircuits, then
 runs each of the bench's decks on the extracted netlist and prints their
-figures.  The wake and iip3 benches' figures come from iroprim.measure on
+figures.  Each deck runs twice (iroprim.opcheck): its operating point
+first, checked against the root windows, then the deck with every node set
+at that point.  The wake and iip3 benches' figures come from iroprim.measure on
 what their decks wrote: sign-off takes no post beside a command, so the
 command runs the measure itself.  Any ngspice error, any missing figure, or a missing
 input exits non-zero.
@@ -21,7 +23,7 @@ import sys
 from pathlib import Path
 
 from . import kit as k
-from . import measure, ngspice, resmodel
+from . import measure, ngspice, opcheck, resmodel
 
 DECKS = {
     "rf": ("benches/rf.spice", "benches/rf_noise.spice", "benches/rf_pd.spice"),
@@ -36,6 +38,9 @@ FIGURES = {
     "wake": ("av_ac_db",),
     "iip3": (),
 }
+# Each deck's operating point is awake but rf_pd's (iroprim.opcheck); the
+# wake deck's op and .ac are awake and its transient starts asleep from .ic
+STATES = {"benches/rf_pd.spice": opcheck.ASLEEP}
 # A deck probes the bias cell's nets by the schematic's hierarchy; Magic's
 # flat extraction of lna names them xbias_<net>
 BIAS_PROBE = re.compile(r"\bxdut\.xbias\.(\w+)")
@@ -61,6 +66,60 @@ def deck(path: Path, header: str, netlist: str) -> str:
     return f"{title}\n{header}{netlist}\n{body}"
 
 
+def checked_root(text: str, folder: Path, state: opcheck.State) -> tuple[dict[str, float], str]:
+    """The checked operating point of deck ``text`` and the deck that found
+    it: its own op first, in ``folder``_op; off its root, the op with finer
+    source steps, in ``folder``_opf; off its root still with the kit's
+    mismatch on, that op again with the mismatch stepped in from none, in
+    ``folder``_op0 and on (iroprim.opcheck)."""
+    folder = Path(folder)
+    first = folder.with_name(folder.name + "_op")
+    ngspice.run(opcheck.op_deck(text), first)
+    values = opcheck.read_raw(first / opcheck.RAW_FILE)
+    try:
+        opcheck.check(values, state)
+        return values, text
+    except opcheck.OpError as fault:
+        off = fault
+    text = opcheck.with_finer_steps(text)
+    finer = folder.with_name(folder.name + "_opf")
+    ngspice.run(opcheck.op_deck(text), finer)
+    values = opcheck.read_raw(finer / opcheck.RAW_FILE)
+    try:
+        opcheck.check(values, state)
+        return values, text
+    except opcheck.OpError as fault:
+        if opcheck.factors(text) == (None,):
+            raise opcheck.OpError(f"{off}; with {opcheck.FINER_STEPS} source steps: {fault}") from fault
+    values = None
+    try:
+        for number, factor in enumerate(opcheck.factors(text)):
+            step = opcheck.with_factor(text, factor)
+            if values is not None:
+                step = opcheck.with_nodesets(step, values)
+            again = folder.with_name(f"{folder.name}_op{number}")
+            ngspice.run(opcheck.op_deck(step), again)
+            values = opcheck.read_raw(again / opcheck.RAW_FILE)
+            opcheck.check(values, state)
+    except opcheck.OpError as fault:
+        raise opcheck.OpError(f"{off}; with the mismatch stepped in from none, at "
+                              f"mismatch_factor {factor:g}: {fault}") from fault
+    return values, text
+
+
+def operating_point(text: str, folder: Path, state: opcheck.State) -> dict[str, float]:
+    """The checked operating point of deck ``text`` (checked_root)."""
+    return checked_root(text, folder, state)[0]
+
+
+def simulate(text: str, folder: Path, state: opcheck.State = opcheck.AWAKE) -> str:
+    """ngspice's output on deck ``text`` in ``folder``, its analyses started
+    at the checked operating point set at every node (iroprim.opcheck), with
+    the source steps that found it."""
+    values, found = checked_root(text, folder, state)
+    return ngspice.run(opcheck.with_nodesets(found, values), folder)
+
+
 def run(bench: str, environ=os.environ, root: Path = Path(".")) -> dict[str, float]:
     if bench not in DECKS:
         raise BenchError(f"no bench {bench!r} (benches: {', '.join(DECKS)})")
@@ -77,7 +136,8 @@ def run(bench: str, environ=os.environ, root: Path = Path(".")) -> dict[str, flo
     netlist = netlist_path.read_text()
     found: dict[str, float] = {}
     for index, name in enumerate(DECKS[bench]):
-        text = ngspice.run(deck(root / name, header, netlist), folder / f"{bench}_{index}")
+        text = simulate(deck(root / name, header, netlist), folder / f"{bench}_{index}",
+                        STATES.get(name, opcheck.AWAKE))
         for figure, value in ngspice.figures(text).items():
             if figure in found:
                 raise BenchError(f"{figure} printed by two decks")
@@ -97,8 +157,8 @@ def main(argv=None) -> int:
         return 2
     try:
         figures = run(argv[0])
-    except (BenchError, ngspice.SimulationError, resmodel.ModelError, measure.MeasureError,
-            OSError) as exc:
+    except (BenchError, ngspice.SimulationError, opcheck.OpError, resmodel.ModelError,
+            measure.MeasureError, OSError) as exc:
         print(f"iroprim.bench: {exc}", file=sys.stderr)
         return 1
     for figure, value in figures.items():

@@ -122,11 +122,11 @@ WIRE_O_PER_FINGER_F = 1.63e-15
 WIRE_X_F = 407e-15
 WIRE_XO_F = 14.6e-15
 
-# The bias cell's own branches beside the mirror diode (docs/bias.md): P0
-# to P3 and M3 each carry M1's current, the sink's over SINK_RATIO.  P4,
-# added later for the reference's loop margin, is a sixth that the adopted
-# sizes do not count (signoff/pending, iroprim:sizing:bias_branches)
-BIAS_BRANCHES = 5 / lna_bias.SINK_RATIO
+# The bias cell's own branches beside the mirror diode, over the sink's
+# current (docs/bias.md): P0, P2, P3 and M3 at M1's current, P1 at
+# P1_RATIO and P4 at ND_FEED times it, M1's current being the sink's over
+# SINK_GAIN
+BIAS_BRANCHES = lna_bias.BRANCHES / lna_bias.SINK_GAIN
 
 
 class SizingError(ValueError):

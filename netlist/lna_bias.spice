@@ -54,61 +54,117 @@ xclg gp gp pre2l vnp vss lna_bias_clg
 .ends
 
 * expanding   symbol:  lna_bias_pmir.sym # of pins=9
-* lna_bias_pmir: CommonCentroidMirror device=sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ratios=1:1:1:1:1 reference_units=2
-*+ pattern=r12344321r deep_nwell=0
+* lna_bias_pmir: CommonCentroidMirror device=sky130_fd_pr__pfet_01v8 w=2.5 l=0.36 ratios=1:3:1:1:3 reference_units=4
+*+ pattern=14r12341414r123414414321r41414321r41 deep_nwell=0
 .subckt lna_bias_pmir dref dout1 dout2 dout3 dout4 g s b sub
-XM1 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM2 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM3 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM4 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM5 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM6 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM7 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM8 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM9 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM10 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM11 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM12 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM13 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM14 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM15 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM16 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM17 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM18 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM19 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-XM20 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
+XM1 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM2 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM3 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM4 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM5 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM6 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM7 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM8 dref g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM9 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM10 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM11 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM12 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM13 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM14 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM15 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM16 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM17 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM18 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM19 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM20 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM21 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM22 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM23 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM24 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM25 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM26 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM27 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM28 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM29 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM30 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM31 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM32 dout1 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM33 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM34 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM35 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM36 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM37 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM38 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM39 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM40 dout2 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM41 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM42 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM43 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM44 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM45 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM46 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM47 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM48 dout3 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM49 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM50 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM51 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM52 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM53 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM54 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM55 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM56 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM57 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM58 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM59 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM60 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM61 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM62 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM63 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM64 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM65 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM66 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM67 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM68 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM69 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM70 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM71 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
+XM72 dout4 g s b sky130_fd_pr__pfet_01v8 w=2.5 l=0.36
 .ends
 
 * expanding   symbol:  lna_bias_nmir.sym # of pins=7
-* lna_bias_nmir: CommonCentroidMirror device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ratios=1:12 reference_units=1
-*+ pattern=ooooooroooooo deep_nwell=1
+* lna_bias_nmir: CommonCentroidMirror device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 ratios=1:4 reference_units=3
+*+ pattern=ooorooorooorooo deep_nwell=1
 .subckt lna_bias_nmir dref dout g s b nw sub
-XM1 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM2 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM3 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM4 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM5 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM6 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM7 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM8 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM9 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM10 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM11 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM12 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM13 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM14 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM15 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM16 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM17 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM18 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM19 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM20 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM21 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM22 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM23 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM24 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM25 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
-XM26 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XM1 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM2 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM3 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM4 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM5 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM6 dref g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM7 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM8 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM9 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM10 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM11 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM12 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM13 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM14 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM15 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM16 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM17 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM18 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM19 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM20 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM21 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM22 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM23 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM24 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM25 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM26 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM27 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM28 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM29 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+XM30 dout g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
 .ends
 
 * expanding   symbol:  lna_bias_m1.sym # of pins=6
@@ -126,18 +182,18 @@ XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 
 .ends
 
 * expanding   symbol:  lna_bias_m3.sym # of pins=6
-* lna_bias_m3: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 fingers=2 deep_nwell=1
+* lna_bias_m3: RFTransistor device=sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 fingers=2 deep_nwell=1
 .subckt lna_bias_m3 d g s b nw sub
-XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
-XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
 .ends
 
 * expanding   symbol:  lna_bias_rref.sym # of pins=3
-* lna_bias_rref: ResistorArray device=sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=13.4 units=3 connection=series dummies=1
+* lna_bias_rref: ResistorArray device=sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=38.8 units=3 connection=parallel dummies=1
 .subckt lna_bias_rref a b sub
-XR1 a n1 sub sky130_fd_pr__res_xhigh_po_0p69 l=13.4
-XR2 n1 n2 sub sky130_fd_pr__res_xhigh_po_0p69 l=13.4
-XR3 n2 b sub sky130_fd_pr__res_xhigh_po_0p69 l=13.4
+XR1 a b sub sky130_fd_pr__res_xhigh_po_0p69 l=38.8
+XR2 a b sub sky130_fd_pr__res_xhigh_po_0p69 l=38.8
+XR3 a b sub sky130_fd_pr__res_xhigh_po_0p69 l=38.8
 .ends
 
 * expanding   symbol:  lna_bias_cc.sym # of pins=2

@@ -316,11 +316,12 @@ def test_ramp_ends_at_the_awake_op(runs, corner):
 def test_supply_current_is_the_mirror_of_the_sink_at_tt_27(runs):
     # hand check: MP is 40 times MD (80 fingers to 2) at one length and
     # n-well, so the stage draws 40 times the sink, less MP's channel-length
-    # modulation; MD carries the sink, and P0 to P3 and M3 M1's current each,
-    # the sink's over SINK_RATIO
+    # modulation; MD carries the sink, P0, P2, P3 and M3 M1's current each,
+    # P1 P1_RATIO times it and P4 ND_FEED times it (BRANCHES in all), M1's
+    # current being the sink's over SINK_GAIN
     found = runs["tt_27"]
     sink_ma = found["sink_ua"] * 1e-3
-    hand = sink_ma * (40 + 1 + 5 / lna_bias.SINK_RATIO)
+    hand = sink_ma * (40 + 1 + lna_bias.BRANCHES / lna_bias.SINK_GAIN)
     assert found["idd_ma"] == pytest.approx(hand, rel=0.1)
 
 

@@ -157,3 +157,14 @@ def test_a_missing_or_garbled_tree_name_fails(tmp_path, text):
         path.write_text(text)
     with pytest.raises(MonteCarloError, match="tree"):
         mc.tree_name(path)
+
+
+def test_the_rows_of_the_benches_run(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS + '\n[[spec]]\nname = "wake_mc"\nfigure = "wake.t_wake_ns"\n'
+                    'max = 500\nunit = "ns"\nsamples = 30\n')
+    assert [row.name for row in mc.mismatch_rows(path)] == ["s11_mc", "gain_mc", "wake_mc"]
+    assert mc.mismatch_rows(path, ("rf",)) == [S11, GAIN]
+    assert [row.name for row in mc.mismatch_rows(path, ("wake",))] == ["wake_mc"]
+    with pytest.raises(mc.MonteCarloError, match="no mismatch row of ac"):
+        mc.mismatch_rows(path, ("ac",))

@@ -2,9 +2,9 @@
 
 A threshold reference sets I = Vgs(M1)/R: P1 feeds R at node a, which is
 M1's gate, P2 feeds M1's drain b, and M2 turns b back into the current of
-the master diode P0.  CC on b is the loop's dominant pole.  P4 feeds the
-diode ND, and the sink, SINK_RATIO times ND and on its gate, pulls the
-core's reference current out of the mirror diode MD (body vnp), whose gate
+the master diode P0.  CC on b is the loop's dominant pole.  P4, ND_FEED
+times P0, feeds the diode ND, and the sink, SINK_RATIO times ND and on its
+gate, pulls the core's reference current out of the mirror diode MD (body vnp), whose gate
 vbp reaches MP through RB in the core.  A start-up pair holds pg down while a is low.  The body-bias
 generators are diodes fed from the reference: an nfet_01v8_lvt in a p-well
 of its own for vpw, a pfet_01v8 in its own n-well for vnp.  pd high pulls
@@ -57,16 +57,26 @@ SCHEMATIC = "lna_bias.sch"
 BENCH = "tb_bias_study.sch"
 BENCH_NETLIST = "bias_study.spice"
 
-# The core's sink is SINK_RATIO times ND, which P4 feeds with M1's current;
-# RREF sets that current, so that the sink draws the sizing's law current,
-# 50.4 uA at tt 27 C (design/sizes.json, bias.iref_ua), and M1 carries about
-# 4.2 uA (docs/bias.md)
-RREF = dict(width=0.69, length=13.4, units=3, connection="series")
-SINK_RATIO = 12
+# P4 feeds ND with ND_FEED times M1's current, and the core's sink is
+# SINK_RATIO times ND; RREF sets M1's current, about 4.2 uA, so that the
+# sink draws the sizing's law current, 50.4 uA at tt 27 C (design/sizes.json,
+# bias.iref_ua; docs/bias.md).  P1 feeds RREF with P1_RATIO times M1's
+# current, and RREF is P1_RATIO times lower, three strips in parallel: the
+# law is the same, and P1 and P4, the pair that sets the sink's current by
+# their match, are both wider (docs/bias.md, Mismatch)
+RREF = dict(width=0.69, length=38.8, units=3, connection="parallel")
+ND_FEED = 3
+P1_RATIO = 3
+SINK_RATIO = 4
+# The sink's current over M1's, and the bias branches beside MD in the same
+# unit: P0, P2, P3 and M3 at M1's current, P1 at P1_RATIO and P4 at ND_FEED
+# times it
+SINK_GAIN = ND_FEED * SINK_RATIO
+BRANCHES = 4 + P1_RATIO + ND_FEED
 # The one-shot's resistor: with OSC's 1.8 pF, pre stays high from about
 # 90 ns at ff -20 C, its shortest corner, to 210 ns at ss -20 C (docs/wake.md)
 ONE_SHOT_R = dict(width=0.69, length=26.8, units=1, connection="series")
-# The late one-shot's resistor, RREF's units: with OSC2's 0.9 pF, gp's
+# The late one-shot's resistor, three strips in series: with OSC2's 0.9 pF, gp's
 # clamp holds on for about 80 ns at tt 27 C after pre falls, while the
 # reference, vpw and vnp settle by themselves (docs/wake.md)
 LATE_R = dict(width=0.69, length=13.4, units=3, connection="series")
@@ -85,20 +95,33 @@ def role_cells(kit=None) -> dict[str, Primitive]:
 
     n, p = k.NFET_LVT, k.PFET
     return {
-        # P0 (diode, pg), P1 (a), P2 (b), P3 (vpw), P4 (nd)
-        "pmir": CommonCentroidMirror(p, 2.5, 0.18, ratios=(1, 1, 1, 1, 1), reference_units=2,
+        # P0 (diode, pg), P1 (a), P2 (b), P3 (vpw), P4 (nd).  P1 and P4 set
+        # the stage's current by their match, at 4.2 uA in moderate
+        # inversion: at 4 fingers of 2.5 x 0.18 um they gave 62 % of its
+        # variance under mismatch (docs/bias.md, Mismatch).  Longer devices
+        # of the same W/L match better, but each step in L costs pg's
+        # headroom at sf -20 C and loop margin through pg's capacitance, and
+        # L 0.36 um is where both still hold; P1 at P1_RATIO units and P4 at
+        # ND_FEED are wider again at the same length
+        "pmir": CommonCentroidMirror(p, 2.5, 0.36, ratios=(1, P1_RATIO, 1, 1, ND_FEED), reference_units=4,
                                      name=named("pmir"), kit=kit),
         # The diode ND (nd) and the core's sink (vbp), SINK_RATIO times ND.
         # The sink hung on M1's gate at first: its 24 fingers put a pole at
         # a, inside the loop, and the loop had 12-22 degrees of phase margin
         # on the schematic (docs/bias.md); one extracted mismatch sample in
-        # three oscillated.  P4 into ND gives it a gate of its own.
-        "nmir": CommonCentroidMirror(n, 2.5, 0.5, ratios=(1, SINK_RATIO), reference_units=1,
+        # three oscillated.  P4 into ND gives it a gate of its own.  ND
+        # takes ND_FEED times M1's current so that it can be larger at the
+        # same density: only P4 charges nd at wake, so nd's capacitance
+        # over P4's current must stay short beside the one-shot. At L 2.0 um
+        # ND, the sink and M3 match as the chain's second pair; their share
+        # fell from 29 % to a few % (docs/bias.md, Mismatch)
+        "nmir": CommonCentroidMirror(n, 2.5, 2.0, ratios=(1, SINK_RATIO), reference_units=3,
                                      deep_nwell=True,
                                      name=named("nmir"), kit=kit),
         "m1": RFTransistor(n, 2.5, 0.5, 2, deep_nwell=True, name=named("m1"), kit=kit),
         "m2": RFTransistor(n, 2.5, 0.5, 2, deep_nwell=True, name=named("m2"), kit=kit),
-        "m3": RFTransistor(n, 2.5, 0.5, 2, deep_nwell=True, name=named("m3"), kit=kit),
+        # ND's density, for M1's current
+        "m3": RFTransistor(n, 2.5, 2.0, 2, deep_nwell=True, name=named("m3"), kit=kit),
         "rref": ResistorArray(name=named("rref"), kit=kit, **RREF),
         # CC on b is the loop's dominant pole.  Without it the loop a-b-pg
         # oscillates: a swung by 0.8-1 V at 13 corners (30 ns period at tt

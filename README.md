@@ -46,7 +46,9 @@ empty HOME, then the tests and both sign-off configurations.
 | `make veriloga` | the Verilog-A model `veriloga/lna.va` compiled by openvaf into `build/veriloga/lna.osdi` |
 | `make datasheet` | `docs/datasheet.md` and its plots from the last `make signoff`, `docs/mc.md` and the CACE report |
 | `make cace` | the CACE datasheet `cace/lna.yaml` on sign-off's extraction of lna at the 15 corners, about 18 minutes on 2 cores; the report is `cace/reports/lna.md` (`docs/cace.md`) |
-| `make mc` | the rf and wake benches at 500 mismatch samples at tt 27 C on the extracted block, by `signoff sim` with its fixed seeds; `python -m iroprim.mc` writes the histograms and yields into `docs/mc.md` |
+| `make mc` | the rf and wake benches (`MC_TT_BENCHES`) at 500 mismatch samples at tt 27 C on the extracted block, by `signoff sim` with its fixed seeds; `python -m iroprim.mc` writes the histograms and yields of the benches run into `docs/mc.md` |
+| `make mc-corners` | the rf and wake benches (`MC_BENCHES`) at 30 mismatch samples at each of the 15 corners on the extracted block, each corner's rows into `build/mc_corners/CORNER.txt`; outside CI |
+| `make mismatch` | each device group's share of the supply current's and the gain's variance at tt 27 C on the schematic (`python -m iroprim.mismatch`, into `build/mismatch/shares.md`), held against sign-off's Monte Carlo of 100 samples there (docs/bias.md, section Mismatch) |
 
 Sign-off's `rebuilt` check holds `design/`, `netlist/lna_core.spice`,
 `benches/core_study.spice` and the role symbols to what the build makes, so
@@ -369,18 +371,44 @@ res_xhigh_po body goes negative past about 10 V, and without the guesses
 ngspice found roots with the fast start's one-shot node at 11.9 V
 (`docs/wake.md`).
 
+The guesses alone did not hold: with an intermediate sizing of the bias chain (Bias cell, section Mismatch), 7 of 100
+mismatch samples at tt 27 C on the schematic found roots with nodes at
+-80 V and the wells past vdd, and one extracted sample's noise analysis
+redid its operating point onto a root at -10 mA while the deck's own `op`
+had found the physical one. So `iroprim.bench` runs each deck in passes
+(`iroprim/opcheck.py`): the deck's `op` alone; where that is off its
+root, the `op` again with 200 source steps, and where that is off too and
+the kit's mismatch is on, the mismatch stepped in from none, each pass
+started from the last one's nodes; then the deck itself with every node
+set at the result. The finer steps came in when the input-fingers fault's
+core at ff 27 C, a corner without mismatch, found a root with vbp at 5.8 V
+by ngspice's own steps and the physical one with 200. Each pass's operating
+point is checked: every node of the block, its devices' body nodes too,
+within -0.1 V and vdd + 0.1 V, the supply current within 0.5 to 6 mA
+awake (-1 to 100 uA asleep, the rf_pd deck), vdd - vnp within 0.2 to
+1.0 V and vpw within 0.1 to 0.8 V awake (within 0.1 V of their rails
+asleep). These are windows on the root, wider than the corners and
+samples spread (`docs/bias.md`), not the specification's limits. A run
+outside one exits non-zero naming each node and figure
+(`tests/test_opcheck.py`); sign-off then counts the row as not measured.
+
 Rows after extraction, worst over the 15 corners and over the 30 samples
 (`signoff run signoff/lna.toml`, spec check, 2026-12-24):
 
 | row | limit | worst corner | worst sample |
 |---|---|---|---|
-| S11, 0.4-1.0 GHz | at most -10 dB | -10.27 dB (sf -20 C) | -13.42 dB |
-| gain, 0.4-1.0 GHz | at least 15 dB | 15.07 dB (sf 85 C) | 15.21 dB |
-| NF, 0.4-1.0 GHz | at most 5 dB | 4.97 dB (sf 85 C) | 4.40 dB |
-| supply current awake | at most 3 mA | 2.75 mA (fs 85 C) | 2.66 mA |
-| supply current powered down | at most 5 uA | 1.06 uA (ff 85 C) | |
+| S11, 0.4-1.0 GHz | at most -10 dB | -10.83 dB (sf -20 C) | -14.92 dB |
+| gain, 0.4-1.0 GHz | at least 15 dB | 15.20 dB (sf 85 C) | 15.93 dB |
+| NF, 0.4-1.0 GHz | at most 5 dB | 4.94 dB (sf 85 C) | 4.13 dB |
+| supply current awake | at most 3 mA | 2.96 mA (fs 85 C) | 2.27 mA |
+| supply current powered down | at most 5 uA | 1.03 uA (ff 85 C) | |
 | S11 and gain, ac bench | as rf | within 0.01 dB of the rf bench | |
-| wake | at most 500 ns | 370 ns (ss -20 C) | 232 ns |
+| wake | at most 500 ns | 370 ns (ss -20 C) | 220 ns |
+
+Every row holds, with little to spare at some corners: 0.06 dB of NF and
+0.20 dB of gain at sf 85 C, 0.04 mA of supply current at fs 85 C. Each
+corner's margins, and the chain resized for matching that narrowed the
+samples' spread, are in docs/bias.md, section Mismatch.
 
 At 500 mismatch samples (`make mc`, `docs/mc.md`; the rf and wake benches of
 0577b63 on its extraction, 2026-12-24) every row holds but gain: 14 samples
@@ -388,12 +416,13 @@ read under 15 dB, the least 14.65 dB, a yield of 97.2 % (mean 16.04 dB,
 sigma 0.49 dB). The 30 samples that sign-off runs all hold. The miss stands
 in `signoff/pending`.
 
-The stretch row iip3 is met at every corner: -0.41 dBm at worst (ss -20 C),
-against at least -10 dBm (`docs/iip3.md`). The other stretch rows miss: NF 4.97 dB against 3.5 dB, S11 -3.94 dB and gain
-9.95 dB over 0.4-2.4 GHz, and the block's area, 271,050 um2 against
-40,000 um2. The fast start took the block from 108,471 um2: the bias
+The stretch row iip3 is met at every corner: -0.60 dBm at worst (ss -20 C),
+against at least -10 dBm (`docs/iip3.md`). The other stretch rows miss: NF 4.94 dB against 3.5 dB, S11 -4.14 dB and gain
+10.12 dB over 0.4-2.4 GHz, and the block's area, 292,527 um2 against
+40,000 um2 (the same sign-off run). The fast start took the block from 108,471 um2: the bias
 cell's two columns grew long, and the block's bounding box follows the
-taller column.
+taller column. The chain's mirrors, resized for matching, took it on from
+271,050 um2.
 
 ### Bench times
 
@@ -403,10 +432,15 @@ project's 8-core machine under load):
 
 | bench | one run | runs in a sign-off | `minutes` (time-out of one run) |
 |---|---|---|---|
-| rf (three decks) | 6.1 s | 45: 15 corners, 30 samples | 1 |
-| ac | 2.1 s | 15 corners | 1 |
+| rf (three decks) | 6.1 s | 45: 15 corners, 30 samples | 3 |
+| ac | 2.1 s | 15 corners | 2 |
 | wake | about 67 s (two side by side; the 2.65 us transient at 0.25 ns steps) | 45: 15 corners, 30 samples | 5 |
 | iip3 | 35 to 50 s (the 300 ns transient at 50 ps steps at most) | 15 corners | 5 |
+
+The rf and ac times were taken before each deck ran its operating point
+first (section on the operating point above), which about doubles them;
+with sign-off and a mismatch run sharing 8 cores, 2 of 15 rf runs and 2 of
+30 samples passed a minute, so rf has three minutes and ac two.
 
 The faults check's two finger faults each rerun the rf bench at 15
 corners on a rebuilt block. The precharge fault reruns the wake bench at
@@ -492,7 +526,7 @@ because ngspice keeps the first definition of a subcircuit.
 
 | path | holds |
 |---|---|
-| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, symbols, netlists and layouts); `bench.py` (the rf, ac, wake and iip3 benches as sign-off commands); `measure.py` (the wake and two-tone measures); `sim.py` (a bench in plain ngspice); `mc.py` (the mismatch report); `lef.py` (the LEF abstract); `datasheet.py` |
+| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, symbols, netlists and layouts); `bench.py` (the rf, ac, wake and iip3 benches as sign-off commands); `opcheck.py` (each deck's operating point, found and checked before it runs); `mismatch.py` (the mismatch study); `measure.py` (the wake and two-tone measures); `sim.py` (a bench in plain ngspice); `mc.py` (the mismatch report); `lef.py` (the LEF abstract); `datasheet.py` |
 | `design/` | the adopted sizes, written by the sizing study |
 | `xschem/`, `netlist/` | schematics, role symbols and the core's netlist |
 | `benches/` | ngspice decks: the primitives' bench and the block's rf, ac, wake and iip3 benches that `signoff` runs, and the core and bias study benches |

@@ -12,11 +12,12 @@ standard cells.
 ## How it works
 
 **Reference.** M1 is an nfet_01v8_lvt whose gate sits on node a, across the
-reference resistor RREF. The PMOS mirror P0 to P3 feeds equal currents into
-a (P1), into M1's drain b (P2) and into the vpw generator (P3). M2 turns the
-voltage at b back into the current of the master diode P0. The loop settles
-where the current through RREF sets M1's gate-source voltage, so
-I = Vgs(M1)/R. At tt 27 C, M1 carries 4.2 uA. As the temperature rises, M1's
+reference resistor RREF. The PMOS mirror P0 to P4 feeds M1's drain b (P2)
+and the vpw generator (P3) with P0's current, and a (P1) with three times
+it. M2 turns the voltage at b back into the current of the master diode
+P0. RREF is three strips in parallel, a third of one strip, so the loop
+settles where 3I through R/3 sets M1's gate-source voltage: I = Vgs(M1)/R,
+the law the sizing chose. At tt 27 C, M1 carries 4.2 uA. As the temperature rises, M1's
 threshold falls and so does RREF's resistance. The two partly cancel in
 Vgs/R, so this reference spreads less than a constant-gm one (DR-1;
 Sizing of the LNA core, section The study).
@@ -47,14 +48,16 @@ fingers put a pole at a, inside the loop. Two changes mend it:
 After both, the 30 extracted samples settle to within 0.09 dB of their
 `.ac` gain (Wake).
 
-**Mirrors to the core.** P4 feeds the diode ND with the reference current,
-and the sink is twelve times ND (24 fingers to ND's 2, on ND's gate). It
+**Mirrors to the core.** P4 feeds the diode ND with three times the
+reference current, and the sink is four times ND (24 fingers to ND's 6,
+L 2 um, on ND's gate), twelve times M1's current. It
 pulls 50.6 uA at tt 27 C out of the mirror diode MD, a
 pfet_01v8 of MP's length whose n-well is at vnp, as MP's is (DR-3). MD's
 gate is vbp, which reaches MP's gate gp through RB in the core. MP is 80
 times MD, so the stage draws about 40 times the sink's current. By count,
-the cell's own branches (MD 50 uA, P0 to P4 and M3 4.2 uA each) draw about
-75 uA at tt 27 C.
+the cell's own branches (MD 50 uA; P0, P2, P3 and M3 4.2 uA each; P1 and
+P4 12.6 uA each) draw about 92 uA at tt 27 C. The ratios and lengths of
+the chain were set for matching (section Mismatch).
 
 **Start-up.** The reference has a second stable state with no current. SU2,
 a weak pfet_01v8 (L 4 um) with its gate on a, pulls node sn high while a is
@@ -101,12 +104,12 @@ leaks through MP and MN in series and through the off devices of the cell.
 
 | role | device | size | nets |
 |---|---|---|---|
-| pmir | pfet_01v8 mirror P0 (diode), P1, P2, P3, P4 | 4 fingers each of 2.5 x 0.18 um | pg, a, b, vpw, nd |
-| nmir | nfet_01v8_lvt ND (diode) and the sink | 2 and 24 fingers of 2.5 x 0.5 um | nd, vbp on gate nd |
+| pmir | pfet_01v8 mirror P0 (diode), P1, P2, P3, P4 | 8, 24, 8, 8 and 24 fingers of 2.5 x 0.36 um | pg, a, b, vpw, nd |
+| nmir | nfet_01v8_lvt ND (diode) and the sink | 6 and 24 fingers of 2.5 x 2 um | nd, vbp on gate nd |
 | m1 | nfet_01v8_lvt | 2 fingers of 2.5 x 0.5 um | b, gate a |
 | m2 | nfet_01v8_lvt | 2 fingers of 2.5 x 0.5 um | pg, gate b |
-| m3 | nfet_01v8_lvt | 2 fingers of 2.5 x 0.5 um | vnp, gate nd |
-| rref | res_xhigh_po | 3 units of 0.69 x 13.4 um in series | a to vss |
+| m3 | nfet_01v8_lvt | 2 fingers of 2.5 x 2 um | vnp, gate nd |
+| rref | res_xhigh_po | 3 units of 0.69 x 38.8 um in parallel | a to vss |
 | cc | cap_mim_m3_1 | 4 units of 30 x 30 um, 7.2 pF | b to vss |
 | cvpw | cap_mim_m3_1 | 2 units of 30 x 30 um, 3.6 pF | vpw to vss |
 | cvnp | cap_mim_m3_1 | 2 units of 30 x 30 um, 3.6 pF | vnp to vdd |
@@ -162,47 +165,47 @@ ramp ends with at least half the awake supply current and node a over
 which the two bounds alone cannot tell from an oscillating loop. Supply
 currents count everything drawn from vdd, pd and fbb_en.
 
-`python -m iroprim.blocks.lna_bias --study --out build --jobs 8` (`make
-bias-study`, 2026-12-24) ran the bench at the 15 corners
-(build/bias_study.txt). The law column is the sizing's reference current
+`python -m iroprim.blocks.lna_bias --study --out build --jobs 3` (`make
+bias-study`, 2026-12-24, the chain sized for matching) ran the bench at the
+15 corners (build/bias_study.txt). The law column is the sizing's reference current
 from design/sizes.json.
 
 | corner | idd, fbb_en high (mA) | idd, fbb_en low (mA) | sink (uA) | law (uA) | vpw (V) | vnp (V) | gp (V) | started | pd high (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 2.009 | 1.601 | 50.57 | 50.41 | 0.415 | 0.515 | 0.489 | yes | 0.0042 |
-| tt_m20 | 1.827 | 1.323 | 46.38 | 45.81 | 0.436 | 0.423 | 0.472 | yes | 0.0005 |
-| tt_85 | 2.264 | 1.954 | 56.41 | 57.30 | 0.387 | 0.635 | 0.513 | yes | 0.1562 |
-| ss_27 | 1.777 | 1.434 | 45.20 | 45.09 | 0.428 | 0.518 | 0.460 | yes | 0.0008 |
-| ss_m20 | 1.609 | 1.188 | 41.14 | 40.72 | 0.449 | 0.426 | 0.449 | yes | 0.0004 |
-| ss_85 | 2.022 | 1.756 | 51.05 | 51.84 | 0.398 | 0.639 | 0.479 | yes | 0.0221 |
-| ff_27 | 2.336 | 1.836 | 57.93 | 57.79 | 0.403 | 0.511 | 0.518 | yes | 0.0526 |
-| ff_m20 | 2.129 | 1.507 | 53.48 | 52.85 | 0.425 | 0.420 | 0.494 | yes | 0.0019 |
-| ff_85 | 2.613 | 2.240 | 63.88 | 65.11 | 0.376 | 0.631 | 0.547 | yes | 1.0600 |
-| sf_27 | 1.600 | 1.254 | 40.09 | 40.31 | 0.381 | 0.522 | 0.446 | yes | 0.0016 |
-| sf_m20 | 1.453 | 1.017 | 36.74 | 36.60 | 0.403 | 0.427 | 0.430 | yes | 0.0005 |
-| sf_85 | 1.814 | 1.555 | 44.90 | 46.06 | 0.353 | 0.644 | 0.471 | yes | 0.0459 |
-| fs_27 | 2.555 | 2.070 | 64.78 | 64.38 | 0.450 | 0.508 | 0.526 | yes | 0.0236 |
-| fs_m20 | 2.329 | 1.739 | 59.48 | 58.57 | 0.470 | 0.420 | 0.507 | yes | 0.0010 |
-| fs_85 | 2.859 | 2.485 | 71.91 | 72.87 | 0.420 | 0.626 | 0.548 | yes | 0.5611 |
+| tt_27 | 2.026 | 1.674 | 50.61 | 50.41 | 0.411 | 0.515 | 0.489 | yes | 0.0042 |
+| tt_m20 | 1.859 | 1.418 | 46.85 | 45.81 | 0.433 | 0.423 | 0.471 | yes | 0.0006 |
+| tt_85 | 2.264 | 1.998 | 55.93 | 57.30 | 0.384 | 0.636 | 0.514 | yes | 0.1512 |
+| ss_27 | 1.809 | 1.514 | 45.66 | 45.09 | 0.425 | 0.518 | 0.459 | yes | 0.0009 |
+| ss_m20 | 1.651 | 1.283 | 41.91 | 40.72 | 0.446 | 0.425 | 0.447 | yes | 0.0005 |
+| ss_85 | 2.040 | 1.813 | 51.10 | 51.84 | 0.395 | 0.639 | 0.478 | yes | 0.0211 |
+| ff_27 | 2.334 | 1.897 | 57.40 | 57.79 | 0.399 | 0.511 | 0.519 | yes | 0.0522 |
+| ff_m20 | 2.148 | 1.597 | 53.55 | 52.85 | 0.420 | 0.420 | 0.494 | yes | 0.0020 |
+| ff_85 | 2.587 | 2.264 | 62.64 | 65.11 | 0.372 | 0.632 | 0.549 | yes | 1.0296 |
+| sf_27 | 1.611 | 1.312 | 40.06 | 40.31 | 0.378 | 0.522 | 0.445 | yes | 0.0016 |
+| sf_m20 | 1.476 | 1.089 | 37.06 | 36.60 | 0.400 | 0.427 | 0.429 | yes | 0.0006 |
+| sf_85 | 1.810 | 1.589 | 44.42 | 46.06 | 0.351 | 0.646 | 0.472 | yes | 0.0435 |
+| fs_27 | 2.583 | 2.161 | 64.95 | 64.38 | 0.446 | 0.508 | 0.526 | yes | 0.0233 |
+| fs_m20 | 2.374 | 1.859 | 60.22 | 58.57 | 0.466 | 0.419 | 0.505 | yes | 0.0011 |
+| fs_85 | 2.865 | 2.542 | 71.46 | 72.87 | 0.416 | 0.627 | 0.549 | yes | 0.5352 |
 
 What the table shows:
 
 - The reference starts and settles at every corner, and each ramp ends at
   its awake operating point. Node a ends lowest at sf 85 C, at 0.464 V.
-- The highest supply current is 2.86 mA at fs 85 C, 0.06 mA over the
+- The highest supply current is 2.87 mA at fs 85 C, 0.07 mA over the
   2.8 mA budget before extraction (the architecture, section 1.4) and
-  inside the 3 mA limit. The study predicted 2.81 mA there (Sizing of the
+  inside the 3 mA limit. The study predicted 2.84 mA there (Sizing of the
   LNA core, section The chosen design).
-- The sink's current is within 2.5 % of the law at every corner, low by
-  up to 2.5 % at 85 C.
-- gp is lowest at sf -20 C, at 0.430 V. The sink needs at least 0.2 V
+- The sink's current is within 4 % of the law at every corner: high by up
+  to 2.9 % at -20 C, low by up to 3.8 % at 85 C.
+- gp is lowest at sf -20 C, at 0.429 V. The sink needs at least 0.2 V
   there (R2-2).
-- vpw stays within 0.35 to 0.47 V. vnp sits 0.56 to 0.78 V below vdd, more
+- vpw stays within 0.35 to 0.47 V. vnp sits 0.55 to 0.78 V below vdd, more
   forward bias than the 0.4 V that the sizing assumed: the n-well junctions
   of MP and MD conduct M3's current.
-- With `fbb_en` low the supply current falls by 13 to 30 %, vpw falls to
+- With `fbb_en` low the supply current falls by 11 to 26 %, vpw falls to
   under 10 mV and vnp rises to within 30 mV of vdd.
-- With `pd` high, the block (core and bias cell) draws at most 1.06 uA,
+- With `pd` high, the block (core and bias cell) draws at most 1.03 uA,
   at ff 85 C, against the specification's 5 uA (the specification,
   Specification). The fast start's off switches and drivers draw most of
   it; the cell without them drew 0.13 uA there.
@@ -210,8 +213,162 @@ What the table shows:
 `tests/test_bias_cell.py` runs the bench at tt_27, sf_m20 and ff_85. It
 holds the start-up and settling at the first two and the power-down current
 at ff_85 under 5 uA. As a hand check, it holds the supply current at tt_27
-to 41 and 5/12 times the sink's (the stage at 40 times, MD, and five
-branches at M1's current), within 10 %.
+to 41 and 10/12 times the sink's (the stage at 40 times, MD, and ten of
+M1's current in the cell's own branches), within 10 %.
+
+## Mismatch
+
+The block's spread under mismatch once came mostly from this cell. At tt
+27 C, 500 extracted samples (Mismatch at tt 27 C, the run on 0577b63)
+gave a supply current sigma of 0.21 mA (11 %) and a gain sigma of
+0.486 dB, so 14 of 500 samples missed the gain row. The architecture's
+section 1.5 sets the design's own targets: a supply current sigma of at
+most 3 % and a gain sigma of at most 0.2 dB at 500 samples after
+extraction, and margins after extraction at every corner of 0.5 dB of
+gain, 1 dB of S11, 0.4 dB of NF and 0.2 mA of supply current. These are
+the design's targets; the specification's limits do not change.
+
+**Method.** `python -m iroprim.mismatch` (`make mismatch`) shifts one
+device at a time on the schematic at tt 27 C, with the kit's own mismatch
+switched off (MC_MM_SWITCH=0). A MOS device's threshold moves by the kit's
+sigma for its size, A/sqrt(W L) a finger over the square root of its finger
+count (the kit's sw_mm_vth0 constants in models_global.spice), through a
+source in series with its gate. A res_xhigh_po device's body is made longer
+or shorter by the kit's relative sigma. Each device is shifted up and down,
+and half the difference is its one-sigma effect on the supply current and
+on the gain (least over 0.4 to 1.0 GHz, from node voltages,
+benches/mismatch.spice). A group's share is the sum of its devices'
+squared effects over the sum of all. Each run's operating point is checked
+first (iroprim.opcheck), and each shifted run starts from the nominal's
+checked root. The summed variance is then held against sign-off's own Monte
+Carlo on the schematic at the same corner (`signoff sim signoff/lna.toml rf
+--corner tt_27 --schematic --samples 100`), the second estimate; the two
+must agree within 25 % of the variance. `tests/test_mismatch.py` holds the
+method's parts: the shift of one device against the kit's mismatch over 200
+of its own samples, the shares in both orders, a share just past the
+table's 10 % threshold, and missing or garbled inputs.
+
+**Before and after.** Before is the cell as signed off on 6279902, by
+the study alone (`python -m iroprim.mismatch --netlist` on that commit's
+netlist/lna.spice, 2026-12-24). After is the chain as it stands (`make
+mismatch`, 2026-12-24; its study part rerun once each shifted run started
+from the nominal's root, since one shifted run had landed on a root with
+node b at 2.3 V). Each cell gives the group's one-sigma effect and its share
+of the variance:
+
+| group | supply current, before | after | gain, before | after |
+|---|---|---|---|---|
+| P0 to P4 | 0.185 mA (62.3 %) | 0.0607 mA (39.9 %) | 0.331 dB (61.0 %) | 0.101 dB (36.3 %) |
+| ND and the sink | 0.126 mA (29.2 %) | 0.030 mA (9.8 %) | 0.230 dB (29.3 %) | 0.0512 dB (9.3 %) |
+| MD | 0.0619 mA (7.0 %) | 0.0645 mA (45.1 %) | 0.119 dB (7.9 %) | 0.116 dB (47.4 %) |
+| M1 | 0.0193 mA (0.7 %) | 0.0155 mA (2.6 %) | 0.0344 dB (0.7 %) | 0.0257 dB (2.3 %) |
+| RREF | 0.0179 mA (0.6 %) | 0.0112 mA (1.4 %) | 0.0319 dB (0.6 %) | 0.0185 dB (1.2 %) |
+| MP | 0.0106 mA (0.2 %) | 0.0108 mA (1.3 %) | 0.0203 dB (0.2 %) | 0.0194 dB (1.3 %) |
+| RF | none | none | 0.0250 dB (0.3 %) | 0.0247 dB (2.2 %) |
+| all groups, summed | 0.234 mA (11.64 % of 2.009 mA) | 0.0961 mA (4.57 % of 2.102 mA) | 0.424 dB | 0.168 dB |
+| Monte Carlo, 100 samples | not run | 0.0967 mA | not run | 0.171 dB |
+
+M2, M3, MN, NBB, PBB, RB and the rest of the cell hold under 0.1 % each,
+before and after. The two estimates agree: the summed variance is 1.3 %
+(supply current) and 3.2 % (gain) under the Monte Carlo's. Before, the
+500 extracted samples of Mismatch at tt 27 C (0.21 mA, 0.486 dB) stand
+beside the summed 0.234 mA and 0.424 dB on the schematic.
+
+Before, the PMOS mirror P0 to P4 held most of the spread: P1 and P4 each
+carried M1's current, about 4.2 uA, at four fingers of 2.5 x 0.18 um, and
+set the sink's current by their match (P1, ND and P4 were the three largest
+devices). ND and the sink, at L 0.5 um, came next, and MD, the core
+mirror's diode, third. After, MD is the largest share.
+
+The sizes changed, from the reference to MD:
+
+| device | before | after |
+|---|---|---|
+| P0, P2, P3 | 4 fingers of 2.5 x 0.18 um | 8 fingers of 2.5 x 0.36 um |
+| P1 | 4 fingers of 2.5 x 0.18 um, M1's current | 24 fingers of 2.5 x 0.36 um, three times M1's current |
+| P4 | 4 fingers of 2.5 x 0.18 um, M1's current | 24 fingers of 2.5 x 0.36 um, three times M1's current |
+| RREF | 3 units of 0.69 x 13.4 um in series | 3 units of 0.69 x 38.8 um in parallel |
+| ND | 2 fingers of 2.5 x 0.5 um | 6 fingers of 2.5 x 2 um |
+| the sink | 24 fingers of 2.5 x 0.5 um, 12 times ND | 24 fingers of 2.5 x 2 um, 4 times ND |
+| M3 | 2 fingers of 2.5 x 0.5 um | 2 fingers of 2.5 x 2 um |
+| MD, MP | 2 and 80 fingers of 5 x 0.18 um | unchanged |
+
+P1 at three times M1's current into RREF at a third of its resistance keeps
+the law I = Vgs(M1)/R, and makes P1 three times wider at the same density.
+P4 at three times M1's current into ND, with the sink four times ND in
+place of twelve, keeps the sink's current. Longer mirrors match better at
+the same W/L, but each step in L costs pg's headroom at sf -20 C and loop
+phase margin through the capacitance on pg and nd (attempts B and C below).
+RREF is 3.5 % shorter than the law's length: the first sign-off run of the
+resized chain read 5.019 dB of NF at sf 85 C after extraction, over the
+5 dB limit, and 3.5 % more current in the whole chain took it to 4.942 dB
+(below, Margins).
+
+**Attempts.** Each candidate chain went through the study on the
+schematic at tt 27 C (`python -m iroprim.mismatch --netlist` on the
+candidate's netlist, 2026-12-24) and, where it got that far, through the
+bias study and the throw-away loop probe above (five corners). The
+candidates' netlists were kept in build/ and are not committed; the table
+gives what each run showed:
+
+| attempt | chain | supply current sigma | what stopped it |
+|---|---|---|---|
+| B | P0 to P4 at L 2 um, ND and the sink at L 4 um | not run | the loop was dead at the cold corners |
+| C | P0 to P4 at L 1 um | not run | pg at 0.03 V at sf -20 C |
+| K2 | P1 and P4 wider, ND larger | 6.19 % | nd's capacitance too large for the wake |
+| K3 | not kept | 5.0 % | 37 to 44 degrees of loop phase margin |
+| K6 | not kept | 5.88 %, gain 0.218 dB | 48 to 58 degrees; P0 to P4 still the largest share |
+| K7 | not kept | 4.98 %, gain 0.188 dB | 55 to 68 degrees |
+| K8 | the sizes above, RREF 40.2 um | 4.61 % | 55 to 59 degrees; MD 45.6 % |
+| as built | K8 with RREF 38.8 um | 4.57 %, gain 0.168 dB | MD 45 %, P0 to P4 40 % |
+
+An earlier try with P0 to P4 at L 0.5 um and ND and the sink at L 1 um
+(attempt A) was not carried on; its figures were not kept. The loop probe
+was not rerun on the chain as built.
+
+**MD is the floor.** MD is two fingers of 5 x 0.18 um, 1.8 um2. Its
+threshold sigma, about 5.5 mV (design review, R3-7), moves its current and
+so MP's by 3.1 % (0.0645 mA of the 0.0961 mA). At MP's length only more area cuts it: MD at
+four fingers halves its variance but doubles the sink's current, about
+50 uA more at tt 27 C and 70 uA at fs 85 C, where the supply current
+already reads 2.96 mA against the 3 mA limit after extraction. A longer MD
+than MP leaves the mirror's ratio to the two lengths' channel-length
+modulation, which the corners move. A servo that compares a replica of the
+stage with the reference and sets gp was weighed and not built: it is a
+second loop on gp, which the fast start drives at wake, and its own offset
+would take MD's place. The 3 % target is not reached; the best figure is
+4.57 % on the schematic (iroprim:mismatch:idd_sigma).
+
+**Margins.** After extraction, from `signoff run signoff/lna.toml`
+(2026-12-24, the run of the README's table), each row's margin to its limit
+at each corner:
+
+| corner | gain (margin) | S11 (margin) | NF (margin) | supply current (margin) | wake (margin) |
+|---|---|---|---|---|---|
+| tt 27 C | 16.25 dB (1.25) | -16.13 dB (6.13) | 3.99 dB (1.01) | 2.06 mA (0.94) | 216 ns (284) |
+| tt -20 C | 16.73 dB (1.73) | -14.71 dB (4.71) | 3.33 dB (1.67) | 1.77 mA (1.23) | 254 ns (246) |
+| tt 85 C | 15.76 dB (0.76) | -19.00 dB (9.00) | 4.68 dB (0.32) | 2.34 mA (0.66) | 186 ns (314) |
+| ss 27 C | 16.30 dB (1.30) | -12.99 dB (2.99) | 4.15 dB (0.85) | 1.85 mA (1.15) | 304 ns (196) |
+| ss -20 C | 16.77 dB (1.77) | -11.94 dB (1.94) | 3.46 dB (1.54) | 1.58 mA (1.42) | 370 ns (130) |
+| ss 85 C | 15.87 dB (0.87) | -15.23 dB (5.23) | 4.83 dB (0.17) | 2.11 mA (0.89) | 252 ns (248) |
+| ff 27 C | 15.98 dB (0.98) | -19.43 dB (9.43) | 3.82 dB (1.18) | 2.37 mA (0.63) | 108 ns (392) |
+| ff -20 C | 16.44 dB (1.44) | -17.78 dB (7.78) | 3.20 dB (1.80) | 2.02 mA (0.98) | 172 ns (328) |
+| ff 85 C | 15.43 dB (0.43) | -19.07 dB (9.07) | 4.52 dB (0.48) | 2.67 mA (0.33) | 136 ns (364) |
+| sf 27 C | 15.65 dB (0.65) | -11.88 dB (1.88) | 4.25 dB (0.75) | 1.64 mA (1.36) | 222 ns (278) |
+| sf -20 C | 16.05 dB (1.05) | -10.83 dB (0.83) | 3.57 dB (1.43) | 1.39 mA (1.61) | 298 ns (202) |
+| sf 85 C | 15.20 dB (0.20) | -13.76 dB (3.76) | 4.94 dB (0.06) | 1.87 mA (1.13) | 192 ns (308) |
+| fs 27 C | 16.67 dB (1.67) | -19.29 dB (9.29) | 3.79 dB (1.21) | 2.63 mA (0.37) | 202 ns (298) |
+| fs -20 C | 17.21 dB (2.21) | -20.21 dB (10.21) | 3.14 dB (1.86) | 2.28 mA (0.72) | 154 ns (346) |
+| fs 85 C | 16.11 dB (1.11) | -17.75 dB (7.75) | 4.47 dB (0.53) | 2.96 mA (0.04) | 176 ns (324) |
+
+The gain, NF and supply-current margins miss the architecture's targets at
+the hot corners and S11's at sf -20 C (iroprim:margin:extraction). The
+current spreads from 1.39 mA (sf -20 C) to 2.96 mA (fs 85 C), since the
+law's current goes as 1/R and sf runs with high passives and fs with low:
+NF at sf 85 C wants more current, and the supply current at fs 85 C wants
+less. The mismatch fix narrowed the tt 27 C spread (the 30 samples' supply
+current now reads 1.92 to 2.27 mA, against 1.58 to 2.66 mA on 6279902) but
+not the corners'.
 
 ## Layout
 
@@ -235,16 +392,18 @@ and of the wake come from the extracted block (Wake).
 ## Not yet checked
 
 - Loop stability in the project's own benches. The phase margins above
-  come from a throw-away probe on the schematic. The study bench catches
+  and in section Mismatch come from a throw-away probe on the schematic,
+  not rerun since RREF was shortened by 3.5 %. The study bench catches
   only an oscillation that lasts to the end of its ramp. On the extraction,
   the evidence is the wake bench's 30 samples, each settling to within
   0.09 dB of its `.ac` gain.
 - Start-up over other supply ramps. Only the 10 us ramp to 1.2 V has been
   run, with no faster or slower ramp and no other supply.
-- The deeper n-well forward bias. Up to 0.64 V of forward bias on the
+- The deeper n-well forward bias. Up to 0.65 V of forward bias on the
   n-wells of MP and MD is simulated with the kit's MOS models only. Those
   models leave out the vertical PNP that a forward-biased p+ to n-well
   junction forms with the substrate.
-- Mismatch. No Monte Carlo run of the reference or its mirrors has been
-  made.
-- Extraction. Every figure here is from the schematic netlists.
+- Mismatch at other corners than tt 27 C. The study and its Monte Carlo
+  ran at tt 27 C on the schematic only (section Mismatch).
+- Extraction. Every figure here but the margins of section Mismatch is
+  from the schematic netlists.

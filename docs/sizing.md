@@ -56,8 +56,12 @@ pulls the reference current out of it. Two reference laws are compared
 
 R is set so that the stage draws the candidate's current at tt 27 C, and RF
 so that Re(Zin) is 50 ohm there at 0.5 GHz. The bias cell's own branches
-beside the diode (P0 to P3 and M3, each at M1's current) are counted as
-5/12 of the diode's current, as the drawn cell has them (docs/bias.md).
+beside the diode are counted as the drawn cell has them (docs/bias.md,
+`iroprim.sizing.BIAS_BRANCHES`): P0, P2, P3 and M3 at M1's current, P1 and
+P4 at three times it, 10/12 of the diode's current in all. The study
+counted 5/12 until the chain was sized for matching (five branches, without
+P4, at the chain's old ratios); rerun with 10/12 it chose the same
+candidate.
 
 ## The study
 
@@ -88,35 +92,35 @@ settings stand in the table for comparison. Among those candidates, the one
 that meets most conditions is chosen, then the one with the largest least
 margin, each margin scaled by its bound. The table gives the best candidate
 of each law, length and body-bias setting, with the worst figure over the
-corners and where it falls. It comes from `make sizes` on 2026-12-24
-(`build/sizing.md`).
+corners and where it falls. It comes from `make sizes` on 2026-12-24,
+the rerun with the bias cell's ten branches (`build/sizing.md`).
 
 | law | MP L (um) | vnp below vdd (V) | vpw (V) | MN, MP fingers | stage at tt (mA) | idd max (mA) | gain min (dB) | S11 max (dB) | NF max (dB) | gp min (V) | MP margin min (V) | MP leak ff_85 (uA) | misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | constant_gm | 0.15 | 0 | 0 | 30, 60 | 1.9 | | | | | | | | not evaluated: mn_l0p15_fbb0: 40.4 uA/um is outside the table (0.2 to 40) |
-| constant_gm | 0.15 | 0 | 0.4 | 40, 80 | 1.9 | 4.26 (ff_85) | 13.31 (sf_m20) | -10.12 (sf_m20) | 4.20 (ss_85) | 0.21 (sf_m20) | 0.24 (fs_85) | 2.6 | supply current 4.26 mA at ff_85 (over 2.8); gain 13.3 dB at sf_m20 (under 15.5); S11 -10.1 dB at sf_m20 (over -11) |
-| constant_gm | 0.15 | 0.4 | 0 | 40, 60 | 1.9 | 4.26 (fs_85) | 13.82 (ff_m20) | -11.00 (sf_m20) | 4.37 (ss_85) | 0.30 (sf_m20) | 0.16 (fs_85) | 1.95 | supply current 4.26 mA at fs_85 (over 2.8); gain 13.8 dB at ff_m20 (under 15.5) |
-| constant_gm | 0.15 | 0.4 | 0.4 | 40, 60 | 1.9 | 4.15 (ff_85) | 13.90 (sf_m20) | -11.13 (sf_m20) | 4.56 (ss_85) | 0.30 (sf_m20) | 0.22 (fs_85) | 1.95 | supply current 4.15 mA at ff_85 (over 2.8); gain 13.9 dB at sf_m20 (under 15.5) |
-| constant_gm | 0.18 | 0 | 0 | 40, 80 | 1.75 | 3.55 (fs_85) | 15.60 (sf_m20) | -9.99 (sf_m20) | 4.06 (ss_85) | 0.13 (sf_m20) | 0.22 (fs_85) | 0.0254 | supply current 3.55 mA at fs_85 (over 2.8); S11 -9.99 dB at sf_m20 (over -11); gp 0.131 V at sf_m20 (under 0.2) |
-| constant_gm | 0.18 | 0 | 0.4 | 30, 80 | 1.75 | 3.50 (fs_85) | 15.54 (sf_m20) | -10.05 (sf_m20) | 4.35 (ss_85) | 0.13 (sf_m20) | 0.24 (fs_85) | 0.0254 | supply current 3.5 mA at fs_85 (over 2.8); S11 -10 dB at sf_m20 (over -11); gp 0.132 V at sf_m20 (under 0.2) |
-| constant_gm | 0.18 | 0.4 | 0 | 40, 60 | 1.7 | 3.48 (fs_85) | 15.54 (sf_m20) | -10.52 (sf_m20) | 4.44 (ss_85) | 0.23 (sf_m20) | 0.19 (fs_85) | 0.0191 | supply current 3.48 mA at fs_85 (over 2.8); S11 -10.5 dB at sf_m20 (over -11) |
-| constant_gm | 0.18 | 0.4 | 0.4 | 40, 60 | 1.75 | 3.55 (fs_85) | 15.61 (sf_m20) | -10.35 (sf_m20) | 4.52 (ss_85) | 0.23 (sf_m20) | 0.23 (fs_85) | 0.0191 | supply current 3.55 mA at fs_85 (over 2.8); S11 -10.4 dB at sf_m20 (over -11) |
-| constant_gm | 0.25 | 0 | 0 | 30, 120 | 1.8 | 3.30 (fs_85) | 15.60 (sf_m20) | -8.95 (ss_m20) | 4.34 (ss_85) | 0.06 (sf_m20) | 0.23 (fs_85) | 0.000311 | supply current 3.3 mA at fs_85 (over 2.8); S11 -8.95 dB at ss_m20 (over -11); gp 0.0622 V at sf_m20 (under 0.2) |
-| constant_gm | 0.25 | 0 | 0.4 | 30, 120 | 1.9 | 3.48 (fs_85) | 15.86 (sf_m20) | -8.79 (ss_m20) | 4.33 (ss_85) | 0.06 (sf_m20) | 0.27 (fs_85) | 0.000311 | supply current 3.48 mA at fs_85 (over 2.8); S11 -8.79 dB at ss_m20 (over -11); gp 0.0597 V at sf_m20 (under 0.2) |
-| constant_gm | 0.25 | 0.4 | 0 | 80, 160 | 1.55 | 2.72 (ff_85) | 12.47 (ss_m20) | -7.27 (ss_m20) | 4.75 (ss_85) | 0.22 (sf_m20) | 0.35 (fs_85) | 0.000415 | gain 12.5 dB at ss_m20 (under 15.5); S11 -7.27 dB at ss_m20 (over -11) |
-| constant_gm | 0.25 | 0.4 | 0.4 | 30, 60 | 1.8 | 3.61 (fs_85) | 16.10 (sf_m20) | -10.07 (ss_m20) | 4.76 (ss_85) | 0.13 (sf_m20) | 0.19 (fs_85) | 0.000156 | supply current 3.61 mA at fs_85 (over 2.8); S11 -10.1 dB at ss_m20 (over -11); gp 0.133 V at sf_m20 (under 0.2) |
-| resistor | 0.15 | 0 | 0 | 80, 80 | 1.55 | 2.79 (fs_85) | 12.37 (sf_m20) | -9.70 (sf_m20) | 4.68 (sf_85) | 0.21 (ss_m20) | 0.31 (fs_85) | 2.6 | gain 12.4 dB at sf_m20 (under 15.5); S11 -9.7 dB at sf_m20 (over -11) |
-| resistor | 0.15 | 0 | 0.4 | 40, 80 | 1.8 | 3.16 (fs_85) | 13.69 (ff_m20) | -11.36 (sf_m20) | 4.74 (sf_85) | 0.20 (ss_m20) | 0.30 (fs_85) | 2.6 | supply current 3.16 mA at fs_85 (over 2.8); gain 13.7 dB at ff_m20 (under 15.5) |
-| resistor | 0.15 | 0.4 | 0 | 80, 60 | 1.9 | 3.24 (fs_85) | 14.62 (sf_m20) | -11.38 (sf_m20) | 4.39 (sf_85) | 0.28 (ss_m20) | 0.26 (fs_85) | 1.95 | supply current 3.24 mA at fs_85 (over 2.8); gain 14.6 dB at sf_m20 (under 15.5) |
-| resistor | 0.15 | 0.4 | 0.4 | 80, 60 | 1.9 | 3.16 (fs_85) | 14.46 (sf_m20) | -11.49 (sf_m20) | 4.60 (sf_85) | 0.29 (ss_m20) | 0.32 (fs_85) | 1.95 | supply current 3.16 mA at fs_85 (over 2.8); gain 14.5 dB at sf_m20 (under 15.5) |
-| resistor | 0.18 | 0 | 0 | 40, 80 | 1.6 | 2.58 (fs_85) | 15.50 (sf_85) | -11.22 (sf_m20) | 4.73 (sf_85) | 0.13 (sf_m20) | 0.27 (fs_85) | 0.0254 | gp 0.125 V at sf_m20 (under 0.2) |
-| resistor | 0.18 | 0 | 0.4 | 40, 80 | 1.7 | 2.72 (fs_85) | 15.67 (sf_85) | -11.16 (sf_m20) | 4.69 (sf_85) | 0.12 (sf_m20) | 0.31 (fs_85) | 0.0254 | gp 0.123 V at sf_m20 (under 0.2) |
-| resistor | 0.18 | 0.4 | 0 | 60, 60 | 1.7 | 2.71 (fs_85) | 15.67 (sf_85) | -11.78 (sf_m20) | 4.68 (sf_85) | 0.21 (sf_m20) | 0.26 (fs_85) | 0.0191 | none |
-| resistor | 0.18 | 0.4 | 0.4 | 40, 80 | 1.8 | 2.81 (fs_85) | 15.60 (sf_85) | -11.33 (sf_m20) | 4.79 (sf_85) | 0.23 (sf_m20) | 0.30 (fs_85) | 0.0254 | supply current 2.81 mA at fs_85 (over 2.8) |
-| resistor | 0.25 | 0 | 0 | 40, 80 | 1.7 | 2.62 (fs_85) | 16.03 (sf_85) | -11.10 (sf_m20) | 4.75 (sf_85) | 0.03 (sf_m20) | 0.25 (fs_85) | 0.000207 | gp 0.0256 V at sf_m20 (under 0.2) |
-| resistor | 0.25 | 0 | 0.4 | 60, 60 | 1.7 | 2.66 (fs_85) | 15.70 (sf_85) | -11.24 (sf_m20) | 4.80 (sf_85) | 0.00 (sf_m20) | 0.30 (fs_85) | 0.000156 | gp 0.00265 V at sf_m20 (under 0.2) |
-| resistor | 0.25 | 0.4 | 0 | 80, 60 | 1.75 | 2.73 (fs_85) | 15.59 (sf_85) | -11.17 (sf_m20) | 4.64 (sf_85) | 0.12 (sf_m20) | 0.27 (fs_85) | 0.000156 | gp 0.118 V at sf_m20 (under 0.2) |
-| resistor | 0.25 | 0.4 | 0.4 | 30, 80 | 1.8 | 2.75 (fs_85) | 15.63 (sf_85) | -11.00 (sf_m20) | 5.11 (sf_85) | 0.14 (sf_m20) | 0.28 (fs_85) | 0.000207 | NF 5.11 dB at sf_85 (over 4.8); gp 0.142 V at sf_m20 (under 0.2) |
+| constant_gm | 0.15 | 0 | 0.4 | 40, 80 | 1.9 | 4.31 (ff_85) | 13.31 (sf_m20) | -10.12 (sf_m20) | 4.20 (ss_85) | 0.21 (sf_m20) | 0.24 (fs_85) | 2.6 | supply current 4.31 mA at ff_85 (over 2.8); gain 13.3 dB at sf_m20 (under 15.5); S11 -10.1 dB at sf_m20 (over -11) |
+| constant_gm | 0.15 | 0.4 | 0 | 40, 60 | 1.9 | 4.33 (fs_85) | 13.82 (ff_m20) | -11.00 (sf_m20) | 4.37 (ss_85) | 0.30 (sf_m20) | 0.16 (fs_85) | 1.95 | supply current 4.33 mA at fs_85 (over 2.8); gain 13.8 dB at ff_m20 (under 15.5) |
+| constant_gm | 0.15 | 0.4 | 0.4 | 40, 60 | 1.9 | 4.21 (ff_85) | 13.90 (sf_m20) | -11.13 (sf_m20) | 4.56 (ss_85) | 0.30 (sf_m20) | 0.22 (fs_85) | 1.95 | supply current 4.21 mA at ff_85 (over 2.8); gain 13.9 dB at sf_m20 (under 15.5) |
+| constant_gm | 0.18 | 0 | 0 | 40, 80 | 1.75 | 3.59 (fs_85) | 15.60 (sf_m20) | -9.99 (sf_m20) | 4.06 (ss_85) | 0.13 (sf_m20) | 0.22 (fs_85) | 0.0254 | supply current 3.59 mA at fs_85 (over 2.8); S11 -9.99 dB at sf_m20 (over -11); gp 0.131 V at sf_m20 (under 0.2) |
+| constant_gm | 0.18 | 0 | 0.4 | 30, 80 | 1.75 | 3.54 (fs_85) | 15.54 (sf_m20) | -10.05 (sf_m20) | 4.35 (ss_85) | 0.13 (sf_m20) | 0.24 (fs_85) | 0.0254 | supply current 3.54 mA at fs_85 (over 2.8); S11 -10 dB at sf_m20 (over -11); gp 0.132 V at sf_m20 (under 0.2) |
+| constant_gm | 0.18 | 0.4 | 0 | 40, 60 | 1.7 | 3.53 (fs_85) | 15.54 (sf_m20) | -10.52 (sf_m20) | 4.44 (ss_85) | 0.23 (sf_m20) | 0.19 (fs_85) | 0.0191 | supply current 3.53 mA at fs_85 (over 2.8); S11 -10.5 dB at sf_m20 (over -11) |
+| constant_gm | 0.18 | 0.4 | 0.4 | 40, 60 | 1.75 | 3.61 (fs_85) | 15.61 (sf_m20) | -10.35 (sf_m20) | 4.52 (ss_85) | 0.23 (sf_m20) | 0.23 (fs_85) | 0.0191 | supply current 3.61 mA at fs_85 (over 2.8); S11 -10.4 dB at sf_m20 (over -11) |
+| constant_gm | 0.25 | 0 | 0 | 30, 120 | 1.8 | 3.33 (fs_85) | 15.60 (sf_m20) | -8.95 (ss_m20) | 4.34 (ss_85) | 0.06 (sf_m20) | 0.23 (fs_85) | 0.000311 | supply current 3.33 mA at fs_85 (over 2.8); S11 -8.95 dB at ss_m20 (over -11); gp 0.0622 V at sf_m20 (under 0.2) |
+| constant_gm | 0.25 | 0 | 0.4 | 30, 120 | 1.9 | 3.51 (fs_85) | 15.86 (sf_m20) | -8.79 (ss_m20) | 4.33 (ss_85) | 0.06 (sf_m20) | 0.27 (fs_85) | 0.000311 | supply current 3.51 mA at fs_85 (over 2.8); S11 -8.79 dB at ss_m20 (over -11); gp 0.0597 V at sf_m20 (under 0.2) |
+| constant_gm | 0.25 | 0.4 | 0 | 80, 160 | 1.55 | 2.74 (ff_85) | 12.47 (ss_m20) | -7.27 (ss_m20) | 4.75 (ss_85) | 0.22 (sf_m20) | 0.35 (fs_85) | 0.000415 | gain 12.5 dB at ss_m20 (under 15.5); S11 -7.27 dB at ss_m20 (over -11) |
+| constant_gm | 0.25 | 0.4 | 0.4 | 30, 60 | 1.8 | 3.66 (fs_85) | 16.10 (sf_m20) | -10.07 (ss_m20) | 4.76 (ss_85) | 0.13 (sf_m20) | 0.19 (fs_85) | 0.000156 | supply current 3.66 mA at fs_85 (over 2.8); S11 -10.1 dB at ss_m20 (over -11); gp 0.133 V at sf_m20 (under 0.2) |
+| resistor | 0.15 | 0 | 0 | 80, 80 | 1.5 | 2.73 (fs_85) | 12.08 (sf_m20) | -9.64 (sf_m20) | 4.78 (sf_85) | 0.21 (ss_m20) | 0.32 (fs_85) | 2.6 | gain 12.1 dB at sf_m20 (under 15.5); S11 -9.64 dB at sf_m20 (over -11) |
+| resistor | 0.15 | 0 | 0.4 | 40, 80 | 1.8 | 3.20 (fs_85) | 13.69 (ff_m20) | -11.36 (sf_m20) | 4.74 (sf_85) | 0.20 (ss_m20) | 0.30 (fs_85) | 2.6 | supply current 3.2 mA at fs_85 (over 2.8); gain 13.7 dB at ff_m20 (under 15.5) |
+| resistor | 0.15 | 0.4 | 0 | 80, 60 | 1.9 | 3.28 (fs_85) | 14.62 (sf_m20) | -11.38 (sf_m20) | 4.39 (sf_85) | 0.28 (ss_m20) | 0.26 (fs_85) | 1.95 | supply current 3.28 mA at fs_85 (over 2.8); gain 14.6 dB at sf_m20 (under 15.5) |
+| resistor | 0.15 | 0.4 | 0.4 | 80, 60 | 1.9 | 3.21 (fs_85) | 14.46 (sf_m20) | -11.49 (sf_m20) | 4.60 (sf_85) | 0.29 (ss_m20) | 0.32 (fs_85) | 1.95 | supply current 3.21 mA at fs_85 (over 2.8); gain 14.5 dB at sf_m20 (under 15.5) |
+| resistor | 0.18 | 0 | 0 | 40, 80 | 1.6 | 2.61 (fs_85) | 15.50 (sf_85) | -11.22 (sf_m20) | 4.73 (sf_85) | 0.13 (sf_m20) | 0.27 (fs_85) | 0.0254 | gp 0.125 V at sf_m20 (under 0.2) |
+| resistor | 0.18 | 0 | 0.4 | 40, 80 | 1.7 | 2.75 (fs_85) | 15.67 (sf_85) | -11.16 (sf_m20) | 4.69 (sf_85) | 0.12 (sf_m20) | 0.31 (fs_85) | 0.0254 | gp 0.123 V at sf_m20 (under 0.2) |
+| resistor | 0.18 | 0.4 | 0 | 60, 60 | 1.7 | 2.75 (fs_85) | 15.67 (sf_85) | -11.78 (sf_m20) | 4.68 (sf_85) | 0.21 (sf_m20) | 0.26 (fs_85) | 0.0191 | none |
+| resistor | 0.18 | 0.4 | 0.4 | 40, 80 | 1.8 | 2.84 (fs_85) | 15.60 (sf_85) | -11.33 (sf_m20) | 4.79 (sf_85) | 0.23 (sf_m20) | 0.30 (fs_85) | 0.0254 | supply current 2.84 mA at fs_85 (over 2.8) |
+| resistor | 0.25 | 0 | 0 | 40, 80 | 1.7 | 2.65 (fs_85) | 16.03 (sf_85) | -11.10 (sf_m20) | 4.75 (sf_85) | 0.03 (sf_m20) | 0.25 (fs_85) | 0.000207 | gp 0.0256 V at sf_m20 (under 0.2) |
+| resistor | 0.25 | 0 | 0.4 | 60, 60 | 1.7 | 2.70 (fs_85) | 15.70 (sf_85) | -11.24 (sf_m20) | 4.80 (sf_85) | 0.00 (sf_m20) | 0.30 (fs_85) | 0.000156 | gp 0.00265 V at sf_m20 (under 0.2) |
+| resistor | 0.25 | 0.4 | 0 | 80, 60 | 1.75 | 2.77 (fs_85) | 15.59 (sf_85) | -11.17 (sf_m20) | 4.64 (sf_85) | 0.12 (sf_m20) | 0.27 (fs_85) | 0.000156 | gp 0.118 V at sf_m20 (under 0.2) |
+| resistor | 0.25 | 0.4 | 0.4 | 30, 80 | 1.8 | 2.78 (fs_85) | 15.63 (sf_85) | -11.00 (sf_m20) | 5.11 (sf_85) | 0.14 (sf_m20) | 0.28 (fs_85) | 0.000207 | NF 5.11 dB at sf_85 (over 4.8); gp 0.142 V at sf_m20 (under 0.2) |
 
 What the table shows:
 
@@ -136,7 +140,7 @@ What the table shows:
   grid's 80 and 160 finger candidate at 1.5 mA, the first study's choice,
   reads 11.9 dB.
 - In the default mode no candidate meets every condition. The chosen one
-  misses the study's 2.8 mA by 0.01 mA (2.81 mA predicted at fs 85 C,
+  misses the study's 2.8 mA by 0.04 mA (2.84 mA predicted at fs 85 C,
   inside the 3 mA limit); 0.05 mA less stage current loses 0.2 dB of gain
   and misses the 15.5 dB condition instead. Without body bias on MN (vpw 0),
   MN 60 and MP 60 fingers meet every condition, but that is not the mode
@@ -160,11 +164,11 @@ vdd, vpw 0.4 V, 1.8 mA of stage current at tt 27 C.
 | CCP | cap_mim_m3_1, 3 x 2 units of 30 x 27.5 um | 10.0 pF |
 
 Worst predicted figures over the 15 corners, before extraction, wiring
-counted (`make sizes`, 2026-12-24):
+counted (`make sizes`, 2026-12-24, the rerun with ten branches):
 
 | figure | worst | corner | condition |
 |---|---|---|---|
-| supply current | 2.81 mA | fs 85 C | at most 2.8 mA |
+| supply current | 2.84 mA | fs 85 C | at most 2.8 mA |
 | gain, 0.4-1.0 GHz | 15.60 dB | sf 85 C | at least 15.5 dB |
 | S11, 0.4-1.0 GHz | -11.33 dB | sf -20 C | at most -11 dB |
 | NF, 0.4-1.0 GHz | 4.79 dB | sf 85 C | at most 4.8 dB (stretch 3.5 dB) |
