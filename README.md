@@ -393,7 +393,7 @@ outside one exits non-zero naming each node and figure
 (`tests/test_opcheck.py`); sign-off then counts the row as not measured.
 
 Rows after extraction, worst over the 15 corners and over the 30 samples
-(`signoff run signoff/lna.toml`, spec check, 2026-12-24):
+(`signoff run signoff/lna.toml`, spec check, 2026-12-24, on c8fcf89):
 
 | row | limit | worst corner | worst sample |
 |---|---|---|---|
@@ -512,7 +512,7 @@ test bug:
 | p-well tap ring missing round MN | the core's layout generator | `make check-rings` | caught |
 | MN's deep n-well without its n-well ring | the core's layout generator | `make check-rings` | caught |
 | feedback resistor opened in layout | the core's layout generator | lvs of lna_core | caught |
-| MN cut from 40 fingers to a quarter | design/sizes.json | the gain row and the S11 row | both caught: 13.34 dB at ff 85 C, -8.19 dB at sf -20 C |
+| MN cut from 40 fingers to a quarter | design/sizes.json | the gain row and the S11 row | both caught: 13.24 dB at ff 85 C, -8.59 dB at sf -20 C (c8fcf89) |
 | precharge switch INJB removed from the bias cell | the bias cell's tables, schematic and layout alike | the wake row, at tt 27 C | caught; without the switch, wake misses 500 ns at all 15 corners (`docs/wake.md`) |
 | one guard-ring spacing cut to 0.1 um | TapRing | drc of tap_ring_4x4 | caught (difftap.3) |
 

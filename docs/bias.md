@@ -17,7 +17,7 @@ and the vpw generator (P3) with P0's current, and a (P1) with three times
 it. M2 turns the voltage at b back into the current of the master diode
 P0. RREF is three strips in parallel, a third of one strip, so the loop
 settles where 3I through R/3 sets M1's gate-source voltage: I = Vgs(M1)/R,
-the law the sizing chose. At tt 27 C, M1 carries 4.2 uA. As the temperature rises, M1's
+the law the sizing chose. At tt 27 C, M1 carries 4.4 uA. As the temperature rises, M1's
 threshold falls and so does RREF's resistance. The two partly cancel in
 Vgs/R, so this reference spreads less than a constant-gm one (DR-1;
 Sizing of the LNA core, section The study).
@@ -51,12 +51,12 @@ After both, the 30 extracted samples settle to within 0.09 dB of their
 **Mirrors to the core.** P4 feeds the diode ND with three times the
 reference current, and the sink is four times ND (24 fingers to ND's 6,
 L 2 um, on ND's gate), twelve times M1's current. It
-pulls 50.6 uA at tt 27 C out of the mirror diode MD, a
+pulls 52.6 uA at tt 27 C out of the mirror diode MD, a
 pfet_01v8 of MP's length whose n-well is at vnp, as MP's is (DR-3). MD's
 gate is vbp, which reaches MP's gate gp through RB in the core. MP is 80
 times MD, so the stage draws about 40 times the sink's current. By count,
-the cell's own branches (MD 50 uA; P0, P2, P3 and M3 4.2 uA each; P1 and
-P4 12.6 uA each) draw about 92 uA at tt 27 C. The ratios and lengths of
+the cell's own branches (MD 53 uA; P0, P2, P3 and M3 4.4 uA each; P1 and
+P4 13.1 uA each) draw about 96 uA at tt 27 C. The ratios and lengths of
 the chain were set for matching (section Mismatch).
 
 **Start-up.** The reference has a second stable state with no current. SU2,
@@ -165,40 +165,42 @@ ramp ends with at least half the awake supply current and node a over
 which the two bounds alone cannot tell from an oscillating loop. Supply
 currents count everything drawn from vdd, pd and fbb_en.
 
-`python -m iroprim.blocks.lna_bias --study --out build --jobs 3` (`make
-bias-study`, 2026-12-24, the chain sized for matching) ran the bench at the
+`python -m iroprim.blocks.lna_bias --study --out build --jobs 2` (`make
+bias-study`, 2026-12-24, on c8fcf89, the chain sized for matching and RREF at 38.8 um) ran the bench at the
 15 corners (build/bias_study.txt). The law column is the sizing's reference current
 from design/sizes.json.
 
 | corner | idd, fbb_en high (mA) | idd, fbb_en low (mA) | sink (uA) | law (uA) | vpw (V) | vnp (V) | gp (V) | started | pd high (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 2.026 | 1.674 | 50.61 | 50.41 | 0.411 | 0.515 | 0.489 | yes | 0.0042 |
-| tt_m20 | 1.859 | 1.418 | 46.85 | 45.81 | 0.433 | 0.423 | 0.471 | yes | 0.0006 |
-| tt_85 | 2.264 | 1.998 | 55.93 | 57.30 | 0.384 | 0.636 | 0.514 | yes | 0.1512 |
-| ss_27 | 1.809 | 1.514 | 45.66 | 45.09 | 0.425 | 0.518 | 0.459 | yes | 0.0009 |
-| ss_m20 | 1.651 | 1.283 | 41.91 | 40.72 | 0.446 | 0.425 | 0.447 | yes | 0.0005 |
-| ss_85 | 2.040 | 1.813 | 51.10 | 51.84 | 0.395 | 0.639 | 0.478 | yes | 0.0211 |
-| ff_27 | 2.334 | 1.897 | 57.40 | 57.79 | 0.399 | 0.511 | 0.519 | yes | 0.0522 |
-| ff_m20 | 2.148 | 1.597 | 53.55 | 52.85 | 0.420 | 0.420 | 0.494 | yes | 0.0020 |
-| ff_85 | 2.587 | 2.264 | 62.64 | 65.11 | 0.372 | 0.632 | 0.549 | yes | 1.0296 |
-| sf_27 | 1.611 | 1.312 | 40.06 | 40.31 | 0.378 | 0.522 | 0.445 | yes | 0.0016 |
-| sf_m20 | 1.476 | 1.089 | 37.06 | 36.60 | 0.400 | 0.427 | 0.429 | yes | 0.0006 |
-| sf_85 | 1.810 | 1.589 | 44.42 | 46.06 | 0.351 | 0.646 | 0.472 | yes | 0.0435 |
-| fs_27 | 2.583 | 2.161 | 64.95 | 64.38 | 0.446 | 0.508 | 0.526 | yes | 0.0233 |
-| fs_m20 | 2.374 | 1.859 | 60.22 | 58.57 | 0.466 | 0.419 | 0.505 | yes | 0.0011 |
-| fs_85 | 2.865 | 2.542 | 71.46 | 72.87 | 0.416 | 0.627 | 0.549 | yes | 0.5352 |
+| tt_27 | 2.102 | 1.738 | 52.58 | 50.41 | 0.413 | 0.514 | 0.485 | yes | 0.0042 |
+| tt_m20 | 1.927 | 1.472 | 48.65 | 45.81 | 0.434 | 0.422 | 0.467 | yes | 0.0006 |
+| tt_85 | 2.348 | 2.074 | 58.15 | 57.30 | 0.385 | 0.634 | 0.509 | yes | 0.1512 |
+| ss_27 | 1.877 | 1.572 | 47.43 | 45.09 | 0.427 | 0.517 | 0.456 | yes | 0.0009 |
+| ss_m20 | 1.713 | 1.331 | 43.53 | 40.72 | 0.448 | 0.424 | 0.443 | yes | 0.0005 |
+| ss_85 | 2.117 | 1.882 | 53.12 | 51.84 | 0.397 | 0.638 | 0.474 | yes | 0.0211 |
+| ff_27 | 2.420 | 1.969 | 59.64 | 57.79 | 0.400 | 0.510 | 0.515 | yes | 0.0522 |
+| ff_m20 | 2.226 | 1.659 | 55.61 | 52.85 | 0.422 | 0.419 | 0.490 | yes | 0.0020 |
+| ff_85 | 2.682 | 2.349 | 65.13 | 65.11 | 0.374 | 0.630 | 0.545 | yes | 1.0296 |
+| sf_27 | 1.672 | 1.362 | 41.64 | 40.31 | 0.379 | 0.520 | 0.442 | yes | 0.0016 |
+| sf_m20 | 1.531 | 1.129 | 38.49 | 36.60 | 0.402 | 0.426 | 0.426 | yes | 0.0006 |
+| sf_85 | 1.879 | 1.650 | 46.20 | 46.06 | 0.352 | 0.644 | 0.468 | yes | 0.0435 |
+| fs_27 | 2.678 | 2.243 | 67.47 | 64.38 | 0.448 | 0.507 | 0.521 | yes | 0.0233 |
+| fs_m20 | 2.461 | 1.930 | 62.52 | 58.57 | 0.468 | 0.418 | 0.501 | yes | 0.0011 |
+| fs_85 | 2.971 | 2.637 | 74.27 | 72.87 | 0.418 | 0.625 | 0.544 | yes | 0.5352 |
 
 What the table shows:
 
 - The reference starts and settles at every corner, and each ramp ends at
-  its awake operating point. Node a ends lowest at sf 85 C, at 0.464 V.
-- The highest supply current is 2.87 mA at fs 85 C, 0.07 mA over the
+  its awake operating point. Node a ends lowest at sf 85 C, at 0.466 V.
+- The highest supply current is 2.97 mA at fs 85 C, 0.17 mA over the
   2.8 mA budget before extraction (the architecture, section 1.4) and
-  inside the 3 mA limit. The study predicted 2.84 mA there (Sizing of the
-  LNA core, section The chosen design).
-- The sink's current is within 4 % of the law at every corner: high by up
-  to 2.9 % at -20 C, low by up to 3.8 % at 85 C.
-- gp is lowest at sf -20 C, at 0.429 V. The sink needs at least 0.2 V
+  inside the 3 mA limit. The sizing's study predicted 2.84 mA there at
+  the law's current (Sizing of the LNA core, section The chosen design);
+  the sink runs 1.9 % over the law there.
+- The sink's current sits 0 to 7 % above the law: RREF was narrowed from
+  40.2 to 38.8 um for 3.5 % more current (section Mismatch). It is highest
+  over the law, by 6.9 %, at ss -20 C, and on it at ff 85 C.
+- gp is lowest at sf -20 C, at 0.426 V. The sink needs at least 0.2 V
   there (R2-2).
 - vpw stays within 0.35 to 0.47 V. vnp sits 0.55 to 0.78 V below vdd, more
   forward bias than the 0.4 V that the sizing assumed: the n-well junctions
@@ -330,7 +332,7 @@ was not rerun on the chain as built.
 threshold sigma, about 5.5 mV (design review, R3-7), moves its current and
 so MP's by 3.1 % (0.0645 mA of the 0.0961 mA). At MP's length only more area cuts it: MD at
 four fingers halves its variance but doubles the sink's current, about
-50 uA more at tt 27 C and 70 uA at fs 85 C, where the supply current
+53 uA more at tt 27 C and 74 uA at fs 85 C, where the supply current
 already reads 2.96 mA against the 3 mA limit after extraction. A longer MD
 than MP leaves the mirror's ratio to the two lengths' channel-length
 modulation, which the corners move. A servo that compares a replica of the
@@ -340,7 +342,7 @@ would take MD's place. The 3 % target is not reached; the best figure is
 4.57 % on the schematic (iroprim:mismatch:idd_sigma).
 
 **Margins.** After extraction, from `signoff run signoff/lna.toml`
-(2026-12-24, the run of the README's table), each row's margin to its limit
+(2026-12-24, on c8fcf89, the run of the README's table), each row's margin to its limit
 at each corner:
 
 | corner | gain (margin) | S11 (margin) | NF (margin) | supply current (margin) | wake (margin) |
@@ -369,6 +371,44 @@ NF at sf 85 C wants more current, and the supply current at fs 85 C wants
 less. The mismatch fix narrowed the tt 27 C spread (the 30 samples' supply
 current now reads 1.92 to 2.27 mA, against 1.58 to 2.66 mA on 6279902) but
 not the corners'.
+
+**Where extraction costs at sf 85 C.** A throw-away probe (not project
+code; 2026-12-24, on the extraction of the chain before RREF was
+shortened) took parasitics out of the extracted core one group at a time
+and reran the rf deck at sf 85 C. What it read, and the lever each
+points at:
+
+- The capacitance on rfout (112 fF across MP's drain and source, 56 fF on
+  MN's drain) costs 1.22 dB of gain. Fewer fingers of MP or MN, or a
+  narrower output track, give it back; both devices' widths are set by
+  gm at the stage's current, so this trades against NF.
+- CIN's bottom plate puts 385 fF on x, worth 0.1 to 0.18 dB of NF; gp's
+  101 fF to vss, 0.06 dB. Flipping CIN so that its bottom plate sits on
+  rfin is the cheaper of the two.
+- Current: about 0.02 dB of NF and 0.05 dB of gain per % of the stage's
+  current, so the NF margin of 0.4 dB at sf 85 C would take about 17 %
+  more current, which fs 85 C does not have (0.04 mA of margin).
+- At 1 GHz the source resistance makes 31.5 % of the output noise, MN
+  about 40 %, MP about 17 % and RF 11 %.
+
+None of these levers was taken: each moves the layout of the core, and the
+time of this change went to the chain's matching. Only the 3.5 % of current
+above was tried for the margins, one attempt where three are asked; the
+margins stand open (iroprim:margin:extraction).
+
+**At 1.14 V.** The rf bench on the extraction with vdd at 1.14 V
+(`signoff sim signoff/lna.toml rf --corner sf_85 --at vdd=1.14 --samples 0`,
+and the same at ff_85; c8fcf89 with these docs edited, 2026-12-24):
+
+| corner | gain | S11 | NF | supply current |
+|---|---|---|---|---|
+| sf 85 C | 14.98 dB | -13.27 dB | 5.01 dB | 1.82 mA |
+| ff 85 C | 15.22 dB | -19.47 dB | 4.59 dB | 2.58 mA |
+
+sf 85 C misses the gain row by 0.02 dB and the NF row by 0.01 dB at the
+low supply; the probe on 2f8501c before the chain was resized read
+14.80 dB and 5.06 dB there. The other corners at 1.14 V were not run
+(iroprim:margin:low_supply).
 
 ## Layout
 
