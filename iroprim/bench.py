@@ -9,10 +9,13 @@ into sign-off's header for the run, ahead of the kit's subcircuits, then
 runs each of the bench's decks on the extracted netlist and prints their
 figures.  Each deck runs twice (iroprim.opcheck): its operating point
 first, checked against the root windows, then the deck with every node set
-at that point.  The wake and iip3 benches' figures come from iroprim.measure on
-what their decks wrote: sign-off takes no post beside a command, so the
-command runs the measure itself.  Any ngspice error, any missing figure, or a missing
-input exits non-zero.
+at that point.  The extraction's parallel fingers run as one device each
+(iroprim.parallel), which cut a wake run from about 160 s to 35 s and an
+rf run from about 80 s to 11 s with the same figures (README, section
+Bench times).  The wake and iip3 benches'
+figures come from iroprim.measure on what their decks wrote: sign-off
+takes no post beside a command, so the command runs the measure itself.
+Any ngspice error, any missing figure, or a missing input exits non-zero.
 """
 
 from __future__ import annotations
@@ -23,7 +26,7 @@ import sys
 from pathlib import Path
 
 from . import kit as k
-from . import measure, ngspice, opcheck, resmodel
+from . import measure, ngspice, opcheck, parallel, resmodel
 
 DECKS = {
     "rf": ("benches/rf.spice", "benches/rf_noise.spice", "benches/rf_pd.spice"),
@@ -133,7 +136,7 @@ def run(bench: str, environ=os.environ, root: Path = Path(".")) -> dict[str, flo
         if not path.is_file():
             raise BenchError(f"no {path}")
     header = corrected(header_path.read_text(), k.load())
-    netlist = netlist_path.read_text()
+    netlist = parallel.merged(netlist_path.read_text())
     found: dict[str, float] = {}
     for index, name in enumerate(DECKS[bench]):
         text = simulate(deck(root / name, header, netlist), folder / f"{bench}_{index}",
@@ -158,7 +161,7 @@ def main(argv=None) -> int:
     try:
         figures = run(argv[0])
     except (BenchError, ngspice.SimulationError, opcheck.OpError, resmodel.ModelError,
-            measure.MeasureError, OSError) as exc:
+            measure.MeasureError, parallel.ParallelError, OSError) as exc:
         print(f"iroprim.bench: {exc}", file=sys.stderr)
         return 1
     for figure, value in figures.items():

@@ -1,0 +1,159 @@
+"""Parallel fingers of an extracted netlist merged into one device each.
+
+Magic's extraction writes every finger of a multi-finger transistor as a
+device of its own: lna's 572 transistors are 83 devices drawn in parallel
+(MP's 80 fingers, MN's 40, the mirrors' 24).  ngspice sets up and evaluates
+the kit's model once per instance, so a bench on the extraction spends most
+of its time there.  ``merged`` writes each set of transistors that share
+model, gate, bulk, width and length and join the same two nets with drain
+and source (in either order) as one instance with ``m`` and ``mult`` equal
+to their count, the way LVS combines parallel devices:
+
+- ``m`` is ngspice's multiplier of a subcircuit instance: it scales every
+  current and charge of the device by the count;
+- ``mult`` is the kit's own parameter that divides each device's mismatch by
+  the square root of its multiplier, ``/sqrt(l*w*mult)`` in the delvto of
+  the kit's models, so one draw stands for the average of the fingers'
+  independent draws, with the same sigma.
+
+A finger written with drain and source swapped against the set's first is
+turned round (ad with as, pd with ps) before the areas and perimeters are
+averaged; the count times the mean keeps each set's total junction area
+and perimeter.  Every other line (parasitic capacitors, resistors, MiM
+capacitors, single transistors) is kept as it stands.  A line this reader
+cannot take apart, a transistor that already carries a multiplier, or a
+netlist with no transistor raises ParallelError: a bench never runs on a
+netlist that was half read.
+"""
+
+from __future__ import annotations
+
+import re
+from collections import OrderedDict
+
+MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+JUNCTIONS = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+MULTIPLIERS = ("m", "mult")
+
+
+class ParallelError(ValueError):
+    pass
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[tgkmunpfa])?$", re.I)
+
+
+def number(text: str) -> float:
+    """A SPICE number with its scale suffix: '1.17906k' is 1179.06."""
+    found = NUMBER.match(text.strip())
+    if not found:
+        raise ParallelError(f"{text!r} is not a SPICE number")
+    value = float(found.group(1))
+    return value * SCALE[found.group(2).lower()] if found.group(2) else value
+
+
+def _joined(text: str) -> list[str]:
+    """Lines with SPICE's '+' continuations joined to the line before."""
+    lines: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise ParallelError("the netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _transistor(line: str):
+    """(name, [d, g, s, b], model, {param: text}) of an X line whose model is
+    one of the kit's transistors, or None for any other line."""
+    fields = line.split()
+    if not fields or fields[0][0] not in "xX":
+        return None
+    models = [index for index, field in enumerate(fields) if "=" not in field and MOS.match(field)]
+    if not models:
+        return None
+    where = models[0]
+    nets = fields[1:where]
+    if len(nets) != 4:
+        raise ParallelError(f"a transistor with {len(nets)} terminals, not 4: {line!r}")
+    params: dict[str, str] = {}
+    for field in fields[where + 1:]:
+        name, sign, value = field.partition("=")
+        if not sign or not name or not value:
+            raise ParallelError(f"a parameter this reader cannot take apart, {field!r}: {line!r}")
+        params[name.lower()] = value
+    for name in ("w", "l"):
+        if name not in params:
+            raise ParallelError(f"a transistor without {name}: {line!r}")
+    for name in MULTIPLIERS:
+        if name in params:
+            raise ParallelError(f"a transistor that already carries {name}: {line!r}")
+    for name in JUNCTIONS:
+        if name in params:
+            try:
+                number(params[name])
+            except ParallelError as exc:
+                raise ParallelError(f"{name}={params[name]} is not a number: {line!r}") from exc
+    return fields[0], nets, fields[where], params
+
+
+def merged(text: str) -> str:
+    """``text`` with each set of parallel transistors written as one."""
+    lines = _joined(text)
+    groups: OrderedDict = OrderedDict()
+    slots: list = []          # each line's place: its text, or its group's key
+    count = 0
+    for line in lines:
+        found = _transistor(line)
+        if found is None:
+            slots.append(line)
+            continue
+        count += 1
+        name, (drain, gate, source, bulk), model, params = found
+        others = tuple(sorted((key, value) for key, value in params.items() if key not in JUNCTIONS))
+        key = (model, frozenset((drain, source)), gate, bulk, others)
+        if key not in groups:
+            groups[key] = {"name": name, "nets": (drain, gate, source, bulk), "model": model,
+                           "params": params, "members": []}
+            slots.append(key)
+        group = groups[key]
+        if set(params) & set(JUNCTIONS) != set(group["params"]) & set(JUNCTIONS):
+            raise ParallelError(f"junction parameters differ between {group['name']} and {name}, "
+                                f"fingers of one set")
+        turned = drain != group["nets"][0] and drain != source
+        junctions = {(SWAPPED[j] if turned else j): number(params[j])
+                     for j in JUNCTIONS if j in params}
+        group["members"].append(junctions)
+    if count == 0:
+        raise ParallelError("the netlist holds no transistor of the kit")
+    out = []
+    for slot in slots:
+        if isinstance(slot, str):
+            out.append(slot)
+            continue
+        group = groups[slot]
+        members = group["members"]
+        fields = [group["name"], *group["nets"], group["model"]]
+        for key, value in group["params"].items():
+            if key in JUNCTIONS:
+                values = [member[key] for member in members]
+                fields.append(f"{key}={sum(values) / len(values):.6g}")
+            else:
+                fields.append(f"{key}={value}")
+        if len(members) > 1:
+            fields += [f"m={len(members)}", f"mult={len(members)}"]
+        out.append(" ".join(fields))
+    return "\n".join(out) + "\n"
+
+
+def counts(text: str) -> tuple[int, int]:
+    """(transistors before, instances after) of ``merged``."""
+    before = sum(1 for line in _joined(text) if _transistor(line) is not None)
+    after = sum(1 for line in _joined(merged(text)) if line.split() and line.split()[0][0] in "xX"
+                and any(MOS.match(field) for field in line.split()))
+    return before, after
