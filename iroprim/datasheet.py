@@ -37,6 +37,11 @@ VIEWS = (("symbol", "xschem/lna.sym"), ("schematic", "xschem/lna.sch"),
 SPEC_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 
 
+# iroprim.mc names its run as "The block's rf bench ran ..." or "The block's
+# rf and wake benches ran ...", after the benches it was given
+RUN_LINE = re.compile(r"^The block's \w+(?: and \w+)* bench(?:es)? ran ")
+
+
 class DatasheetError(ValueError):
     pass
 
@@ -93,7 +98,7 @@ def run_line(path: Path, what: str) -> str:
     """The line that names the run in a generated report."""
     text = read_text(path, what)
     for line in text.splitlines():
-        if line.startswith("The block's rf and wake benches ran") or line.startswith("| commit |"):
+        if RUN_LINE.match(line) or line.startswith("| commit |"):
             return line
     raise DatasheetError(f"{path} names no run")
 

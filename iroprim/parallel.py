@@ -6,7 +6,7 @@ device of its own: lna's 572 transistors are 83 devices drawn in parallel
 the kit's model once per instance, so a bench on the extraction spends most
 of its time there.  ``merged`` writes each set of transistors that share
 model, gate, bulk, width and length and join the same two nets with drain
-and source (in either order) as one instance with ``m`` and ``mult`` equal
+and source (in either order), inside one subcircuit, as one instance with ``m`` and ``mult`` equal
 to their count, the way LVS combines parallel devices:
 
 - ``m`` is ngspice's multiplier of a subcircuit instance: it scales every
@@ -108,7 +108,11 @@ def merged(text: str) -> str:
     groups: OrderedDict = OrderedDict()
     slots: list = []          # each line's place: its text, or its group's key
     count = 0
+    scope = 0                 # fingers join only within one subcircuit
     for line in lines:
+        word = line.split()[0].lower() if line.split() else ""
+        if word in (".subckt", ".ends"):
+            scope += 1
         found = _transistor(line)
         if found is None:
             slots.append(line)
@@ -116,7 +120,7 @@ def merged(text: str) -> str:
         count += 1
         name, (drain, gate, source, bulk), model, params = found
         others = tuple(sorted((key, value) for key, value in params.items() if key not in JUNCTIONS))
-        key = (model, frozenset((drain, source)), gate, bulk, others)
+        key = (scope, model, frozenset((drain, source)), gate, bulk, others)
         if key not in groups:
             groups[key] = {"name": name, "nets": (drain, gate, source, bulk), "model": model,
                            "params": params, "members": []}

@@ -183,12 +183,13 @@ def second_estimate(typical_wake):
     return peak_to_peak_wake_ns(wave, edges[0], edges[0] + 1.5e-6, 2e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="a listed miss (signoff/pending, iroprim:test:wake_second_estimate): "
-                   "one RF period at the late one-shot's release reads 1.03 dB over the final gain by the "
-                   "measure's fit and 0.81 dB by the swings, so t_wake reads 186 ns against 138 ns")
 def test_wake_against_a_peak_to_peak_envelope(typical_wake, second_estimate):
     """The measure's t_wake (a fit of the tone to each period) against a
-    plain swing ratio on the same waveform at tt 27 C, within 3 RF periods."""
+    plain swing ratio on the same waveform at tt 27 C, within 3 RF periods.
+    It failed on 6279902 (186 ns against 138 ns: one RF period at the late
+    one-shot's release read 1.03 dB over the final gain by the fit and
+    0.81 dB by the swings) and passes on the chain sized for matching
+    (132 ns both, 2026-12-24)."""
     figures, _ = typical_wake
     t_pp, _ = second_estimate
     assert abs(figures["t_wake_sleep_ns"] - t_pp) <= 6.0

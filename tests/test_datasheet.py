@@ -103,3 +103,25 @@ def test_a_bad_tree_name_fails_on_the_command_line(tmp_path, capsys):
     assert datasheet.main(["--run", str(tmp_path), "--tree", str(tree),
                            "--out", str(tmp_path)]) == 1
     assert "one-line name" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line", [
+    "The block's rf bench ran on its extracted netlist at tt 27 C over 500 samples.",
+    "The block's rf and wake benches ran on its extracted netlist at tt 27 C over 500 samples.",
+])
+def test_the_mc_run_line_of_one_bench_or_two_is_found(tmp_path, line):
+    path = tmp_path / "mc.md"
+    path.write_text(f"# Mismatch at tt 27 C\n\n{line}\n")
+    assert datasheet.run_line(path, "the mismatch report") == line
+
+
+@pytest.mark.parametrize("line", [
+    "The block's benches ran somewhere.",
+    "The block's rf bench was run.",
+    "",
+])
+def test_a_report_without_its_run_line_fails(tmp_path, line):
+    path = tmp_path / "mc.md"
+    path.write_text(f"# Mismatch at tt 27 C\n\n{line}\n")
+    with pytest.raises(DatasheetError, match="names no run"):
+        datasheet.run_line(path, "the mismatch report")

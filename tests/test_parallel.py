@@ -75,6 +75,15 @@ def test_counts():
     assert parallel.counts(CASE.read_text()) == (7, 4)
 
 
+def test_fingers_of_two_subcircuits_stay_apart():
+    finger = "X{0} d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1 as=1 pd=1 ps=1"
+    text = "\n".join([".subckt one d g s b", finger.format(0), finger.format(1), ".ends one",
+                      ".subckt two d g s b", finger.format(2), finger.format(3), ".ends two"])
+    merged = instances(parallel.merged(text))
+    assert list(merged) == ["X0", "X2"]
+    assert params(merged["X0"])["m"] == params(merged["X2"])["m"] == "2"
+
+
 def test_continuation_lines_are_joined():
     text = "X0 d g s b sky130_fd_pr__nfet_01v8 w=1\n+ l=0.15 ad=1 as=1 pd=1 ps=1\n" \
            "X1 s g d b sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1 as=1 pd=1 ps=1\n"

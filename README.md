@@ -410,11 +410,14 @@ Every row holds, with little to spare at some corners: 0.06 dB of NF and
 corner's margins, and the chain resized for matching that narrowed the
 samples' spread, are in docs/bias.md, section Mismatch.
 
-At 500 mismatch samples (`make mc`, `docs/mc.md`; the rf and wake benches of
-0577b63 on its extraction, 2026-12-24) every row holds but gain: 14 samples
-read under 15 dB, the least 14.65 dB, a yield of 97.2 % (mean 16.04 dB,
-sigma 0.49 dB). The 30 samples that sign-off runs all hold. The miss stands
-in `signoff/pending`.
+At 500 mismatch samples (`docs/mc.md`; the rf bench of 5eb39d1 on its
+extraction, `signoff sim signoff/lna.toml rf --corner tt_27 --samples 500`,
+2026-12-25) every sample meets every row of the rf bench: gain 15.57 dB at
+least (mean 16.24 dB, sigma 0.196 dB), S11 -14.15 dB and NF 4.28 dB at
+worst, supply current 2.37 mA at most (sigma 0.0926 mA, 4.5 %). Before
+the chain was sized for matching (0577b63), 14 of 500 missed the gain row.
+The wake bench was not run at 500 samples on this tree
+(iroprim:mc:wake_500).
 
 The stretch row iip3 is met at every corner: -0.60 dBm at worst (ss -20 C),
 against at least -10 dBm (`docs/iip3.md`). The other stretch rows miss: NF 4.94 dB against 3.5 dB, S11 -4.14 dB and gain
@@ -426,38 +429,41 @@ taller column. The chain's mirrors, resized for matching, took it on from
 
 ### Bench times
 
-One run of each bench on Magic's extraction of `lna` at tt 27 C, one
-ngspice thread, the kit's model load included (2026-12-24, on this
-project's 8-core machine under load):
+Every bench runs the extraction with its parallel fingers merged into one
+device each (`iroprim.parallel`; `docs/wake.md`, The bench): lna's 572
+transistors run as 83 devices, with `m` and the kit's `mult` set to each
+set's count, so the currents and the mismatch sigma stay those of the
+fingers. ngspice spends most of each run setting up and evaluating the
+kit's model once per instance. One run of each bench on sign-off's
+extraction at tt 27 C, one ngspice thread, the kit's model load included,
+by `python -m iroprim.bench` on this machine (2026-12-24, 8 cores, other
+runs alongside):
 
-| bench | one run | runs in a sign-off | `minutes` (time-out of one run) |
-|---|---|---|---|
-| rf (three decks) | 6.1 s | 45: 15 corners, 30 samples | 3 |
-| ac | 2.1 s | 15 corners | 2 |
-| wake | about 67 s (two side by side; the 2.65 us transient at 0.25 ns steps) | 45: 15 corners, 30 samples | 5 |
-| iip3 | 35 to 50 s (the 300 ns transient at 50 ps steps at most) | 15 corners | 5 |
+| bench | one run, every finger (c8fcf89) | one run, merged (5eb39d1) | runs in a sign-off | `minutes` (time-out of one run) |
+|---|---|---|---|---|
+| rf (three decks, each with its operating point first) | 88 s | 9.7 s | 45: 15 corners, 30 samples | 3 |
+| ac | 22 s | 3.2 s | 15 corners | 2 |
+| wake | 224 s | 47 s (46 to 50 s at tt 27, ss -20 and fs 85 C) | 45: 15 corners, 30 samples | 5 |
+| iip3 | 119 s | 35 s | 15 corners | 5 |
 
-The rf and ac times were taken before each deck ran its operating point
-first (section on the operating point above), which about doubles them;
-with sign-off and a mismatch run sharing 8 cores, 2 of 15 rf runs and 2 of
-30 samples passed a minute, so rf has three minutes and ac two.
+The every-finger times are sign-off's own runs of c8fcf89 with eight
+runs side by side, which slowed each; one wake deck alone beside one other
+took 159 s. On the machine of the earlier sessions the same wake deck had
+taken about 67 s, so this machine runs the kit's models about twice as
+slowly. The figures of the two netlists agree (`docs/wake.md`).
 
 The faults check's two finger faults each rerun the rf bench at 15
 corners on a rebuilt block. The precharge fault reruns the wake bench at
-tt 27 C only, through `signoff sim`: at 15 corners on one core it would
-take about 17 minutes. Times of `signoff run signoff/lna.toml` on the tree
-committed as 4e85104 (2026-12-24):
+tt 27 C only, through `signoff sim`. Times of `signoff run
+signoff/lna.toml`:
 
-| check | 8 cores, the test suite running alongside | 2 cores, `.ci/run` on a clean clone |
+| check | c8fcf89, every finger, 8 cores, other runs alongside | 2 cores, `.ci/run` on a clean clone |
 |---|---|---|
-| spec (rf, ac and wake benches) | 569 s | 1753 s |
-| faults | 232 s | 316 s |
-| the whole `.ci/run` | | 47 min 16 s |
+| spec (rf, ac, wake and iip3 benches) | 1916 s | not yet measured |
+| faults | 902 s | not yet measured |
+| the whole `.ci/run` | | not yet measured |
 
-Against the architecture's CI budget (section 8), the spec step takes
-29 min where 14 min were planned, and the faults 5 min where 12 were. The
-wake bench's 45 runs of about 67 s each make the difference. The whole CI
-ends with 13 minutes to spare of its hour.
+The 2-core column waits for a clean-clone run of this tree.
 
 ## Hand-over views
 

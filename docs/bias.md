@@ -276,6 +276,21 @@ before and after. The two estimates agree: the summed variance is 1.3 %
 500 extracted samples of Mismatch at tt 27 C (0.21 mA, 0.486 dB) stand
 beside the summed 0.234 mA and 0.424 dB on the schematic.
 
+**After extraction, 500 samples.** `signoff sim signoff/lna.toml rf
+--corner tt_27 --samples 500` on 5eb39d1 (the chain as built, the
+extraction's fingers merged; Mismatch at tt 27 C, 2026-12-25):
+
+| figure | before (0577b63) | after (5eb39d1) | the design's target |
+|---|---|---|---|
+| supply current sigma | 0.21 mA of 1.906 mA (11 %) | 0.0926 mA of 2.062 mA (4.49 %) | at most 3 % |
+| gain sigma | 0.486 dB | 0.196 dB | at most 0.2 dB |
+| least gain | 14.65 dB, 14 samples under 15 dB | 15.57 dB, none under 15 dB | every sample |
+| worst S11, NF | -12.17 dB, 4.617 dB | -14.15 dB, 4.279 dB | every sample |
+
+The gain sigma meets its target by 0.004 dB; the supply current sigma
+misses it by 1.5 points (iroprim:mismatch:idd_sigma). The gain's mean
+stands 1.24 dB over the row, 6.3 sigma.
+
 Before, the PMOS mirror P0 to P4 held most of the spread: P1 and P4 each
 carried M1's current, about 4.2 uA, at four fingers of 2.5 x 0.18 um, and
 set the sink's current by their match (P1, ND and P4 were the three largest
@@ -338,8 +353,9 @@ than MP leaves the mirror's ratio to the two lengths' channel-length
 modulation, which the corners move. A servo that compares a replica of the
 stage with the reference and sets gp was weighed and not built: it is a
 second loop on gp, which the fast start drives at wake, and its own offset
-would take MD's place. The 3 % target is not reached; the best figure is
-4.57 % on the schematic (iroprim:mismatch:idd_sigma).
+would take MD's place. The 3 % target is not reached; the best figures are
+4.57 % on the schematic and 4.49 % at 500 samples after extraction
+(iroprim:mismatch:idd_sigma).
 
 **Margins.** After extraction, from `signoff run signoff/lna.toml`
 (2026-12-24, on c8fcf89, the run of the README's table), each row's margin to its limit

@@ -110,6 +110,38 @@ to `benches/wake.spice`):
   block (two runs side by side, 2026-12-24).
 - **The solver.** ngspice's KLU ran 10 % faster at tt 27 C but 18 times
   slower at ss -20 C, so the deck keeps the default solver.
+- **The netlist.** Every bench runs the extraction with its parallel
+  fingers merged (`iroprim.parallel`): each set of transistors that share
+  model, gate, bulk, width and length and join the same two nets becomes
+  one device with `m` and the kit's `mult` set to the count, so lna's 572
+  transistors run as 83 devices. The kit's models divide each device's
+  threshold mismatch by sqrt(l w mult), so one draw has the sigma of the
+  fingers' average (`tests/test_parallel.py` holds 200 devices of m=4 to
+  half the spread of 200 single fingers within 25 %, and the merged device's
+  current to its four fingers'). ngspice spends most of a run setting up and
+  evaluating the kit's model once per instance: on this machine, on the
+  chain sized for matching, a wake run took about 160 s with every finger
+  (one ngspice run beside another) and 47 s merged.
+
+The merged netlist against every finger, at tt 27 C, ss -20 C and fs 85 C,
+each bench run by `python -m iroprim.bench` on sign-off's header and
+extraction of c8fcf89 (2026-12-24); every finger is sign-off's own run of
+that tree:
+
+| corner | t_wake, every finger | t_wake, merged | settled sleep's window | short sleep's window | final gain, settled sleep |
+|---|---|---|---|---|---|
+| tt 27 C | 216 ns | 216 ns | 216 / 216 ns | 216 / 216 ns | 17.851 / 17.854 dB |
+| ss -20 C | 370 ns | 370 ns | 266 / 370 ns | 370 / 370 ns | 19.071 / 19.070 dB |
+| fs 85 C | 176 ns | 176 ns | 176 / 174 ns | 176 / 176 ns | 17.195 / 17.196 dB |
+
+The row's figure, the greater of the two windows, is the same at all
+three. The settled sleep's window at ss -20 C moved by 104 ns: there the
+envelope runs along the edge of its 1 dB band from about 266 ns to
+370 ns, so a change in the fourth digit of one period's gain moves the end
+of the last period outside the band by several periods. At tt 27 C the rf
+bench's figures agree to the fifth digit (gain 16.2537 dB, S11 -16.1305 dB,
+NF 3.99385 and 3.99384 dB, supply current 2.06343 mA), the ac bench's to
+0.0001 dB and the iip3 bench's to 0.0001 dBm.
 
 `python -m iroprim.bench wake` runs the deck with the res_xhigh_po
 correction (DR-7, R2-3) and then `iroprim.measure` on its waveform.
@@ -138,7 +170,9 @@ end. `tests/test_measure.py` holds the measure to:
 
 `tests/test_bench.py` runs the bench on the schematic at tt 27 C. It holds
 the measure's t_wake within three RF periods of a second estimate, made from
-each period's peak-to-peak swing.
+each period's peak-to-peak swing. On 6279902 the two read 186 and 138 ns
+and the test stood as a listed miss; on the chain sized for matching both
+read 132 ns (2026-12-24), and the test holds.
 
 ## Results after extraction
 
