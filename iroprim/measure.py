@@ -23,6 +23,10 @@ LOG = "ngspice.log"
 NODES = ("v(xdut.x)", "v(xdut.gp)", "v(xdut.vpw)")
 LABELS = ("sleep", "short")  # the settled sleep, then the short sleep (the design review, R2-1)
 NS = 1e-9
+# A row whose time repeats the row before is kept once where every value
+# agrees within this: ngspice wrote the wake deck's last point twice, 30 nV
+# apart, at one of 30 samples at sf -20 C.  Any wider difference fails.
+REPEAT_V = 1e-6
 
 
 class MeasureError(ValueError):
@@ -61,7 +65,13 @@ def read_waveform(path) -> dict[str, list[float]]:
                 raise MeasureError(f"{path}, line {number}: {text!r} is not finite")
             column.append(value)
         time = columns[0]
-        if len(time) > 1 and time[-1] <= time[-2]:
+        if len(time) > 1 and time[-1] == time[-2] and all(
+                abs(column[-1] - column[-2]) <= REPEAT_V for column in columns[1:]):
+            # ngspice at times writes a time point twice, the second a
+            # repeat of the first: kept once
+            for column in columns:
+                column.pop()
+        elif len(time) > 1 and time[-1] <= time[-2]:
             raise MeasureError(f"{path}, line {number}: time {time[-1]:g} s "
                                f"does not increase")
     return dict(zip(names, columns))

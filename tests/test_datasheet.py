@@ -125,3 +125,18 @@ def test_a_report_without_its_run_line_fails(tmp_path, line):
     path.write_text(f"# Mismatch at tt 27 C\n\n{line}\n")
     with pytest.raises(DatasheetError, match="names no run"):
         datasheet.run_line(path, "the mismatch report")
+
+
+def test_the_sheet_shows_the_histograms_that_the_mismatch_report_shows(tmp_path):
+    path = tmp_path / "mc.md"
+    path.write_text("# Mismatch at tt 27 C\n\n![gain_mc](mc/gain_mc.png)\n\ntext\n\n"
+                    "![idd_mc](mc/idd_mc.png)\n")
+    assert datasheet.pictures_of(path, "the mismatch report") == ["gain_mc", "idd_mc"]
+
+
+@pytest.mark.parametrize("text", ["# Mismatch at tt 27 C\n", "![gain_mc](mc/idd_mc.png)\n"])
+def test_a_mismatch_report_without_histograms_fails(tmp_path, text):
+    path = tmp_path / "mc.md"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match="shows no histogram"):
+        datasheet.pictures_of(path, "the mismatch report")

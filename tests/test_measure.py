@@ -161,13 +161,33 @@ HEADER = " time            v(pd)           pre\n"
     (HEADER, "fewer than two rows"),
     (HEADER + " 0 1.2 0\n 1e-9 1.2 x\n", "not a number"),
     (HEADER + " 0 1.2 0\n 1e-9 1.2\n", "2 values under 3 names"),
-    (HEADER + " 0 1.2 0\n 1e-9 1.2 0\n 1e-9 1.2 0\n", "does not increase"),
+    (HEADER + " 0 1.2 0\n 1e-9 1.2 0\n 1e-9 1.2 2e-6\n", "does not increase"),
+    (HEADER + " 0 1.2 0\n 1e-9 1.2 0\n 0.5e-9 1.2 0\n", "does not increase"),
     (" time v(pd) v(pd)\n 0 1 1\n 1 1 1\n", "named twice"),
-], ids=["empty", "header_only", "non_number", "short_row", "time_repeats", "duplicate_name"])
+], ids=["empty", "header_only", "non_number", "short_row", "time_repeats_with_other_values",
+        "time_goes_back", "duplicate_name"])
 def test_garbled_file_raises(tmp_path, text, match):
     path = tmp_path / "wake_wave.txt"
     path.write_text(text)
     with pytest.raises(MeasureError, match=match):
+        measure.read_waveform(path)
+
+
+def test_a_point_written_twice_is_read_once(tmp_path):
+    # ngspice wrote the wake deck's last point twice, 30 nV apart, at one of
+    # 30 samples at sf -20 C; until 2026-12-25 this reader refused any
+    # repeated time, exactly equal rows too (the case time_repeats)
+    path = tmp_path / "wake_wave.txt"
+    path.write_text(HEADER + " 0 1.2 0\n 1e-9 1.2 -1.02645960e-04\n 1e-9 1.2 -1.02615982e-04\n")
+    wave = measure.read_waveform(path)
+    assert wave["time"] == [0.0, 1e-9]
+    assert wave["pre"] == [0.0, -1.02645960e-04]
+
+
+def test_a_repeat_just_past_a_microvolt_fails(tmp_path):
+    path = tmp_path / "wake_wave.txt"
+    path.write_text(HEADER + " 0 1.2 0\n 1e-9 1.2 0\n 1e-9 1.2 1.1e-6\n")
+    with pytest.raises(MeasureError, match="does not increase"):
         measure.read_waveform(path)
 
 

@@ -393,24 +393,25 @@ outside one exits non-zero naming each node and figure
 (`tests/test_opcheck.py`); sign-off then counts the row as not measured.
 
 Rows after extraction, worst over the 15 corners and over the 30 samples
-(`signoff run signoff/lna.toml`, spec check, 2026-12-24, on c8fcf89):
+(`signoff run signoff/lna.toml`, spec check, in `.ci/run` on a clean clone of 365cc0e,
+2026-12-25; the corners read the same on c8fcf89 before the fingers were merged):
 
 | row | limit | worst corner | worst sample |
 |---|---|---|---|
-| S11, 0.4-1.0 GHz | at most -10 dB | -10.83 dB (sf -20 C) | -14.92 dB |
-| gain, 0.4-1.0 GHz | at least 15 dB | 15.20 dB (sf 85 C) | 15.93 dB |
-| NF, 0.4-1.0 GHz | at most 5 dB | 4.94 dB (sf 85 C) | 4.13 dB |
-| supply current awake | at most 3 mA | 2.96 mA (fs 85 C) | 2.27 mA |
+| S11, 0.4-1.0 GHz | at most -10 dB | -10.83 dB (sf -20 C) | -14.79 dB |
+| gain, 0.4-1.0 GHz | at least 15 dB | 15.20 dB (sf 85 C) | 15.80 dB |
+| NF, 0.4-1.0 GHz | at most 5 dB | 4.94 dB (sf 85 C) | 4.18 dB |
+| supply current awake | at most 3 mA | 2.96 mA (fs 85 C) | 2.28 mA |
 | supply current powered down | at most 5 uA | 1.03 uA (ff 85 C) | |
 | S11 and gain, ac bench | as rf | within 0.01 dB of the rf bench | |
-| wake | at most 500 ns | 370 ns (ss -20 C) | 220 ns |
+| wake | at most 500 ns | 370 ns (ss -20 C) | 222 ns |
 
 Every row holds, with little to spare at some corners: 0.06 dB of NF and
 0.20 dB of gain at sf 85 C, 0.04 mA of supply current at fs 85 C. Each
 corner's margins, and the chain resized for matching that narrowed the
-samples' spread, are in docs/bias.md, section Mismatch.
+samples' spread, are in Bias cell, section Mismatch.
 
-At 500 mismatch samples (`docs/mc.md`; the rf bench of 5eb39d1 on its
+At 500 mismatch samples (Mismatch at tt 27 C; the rf bench of 5eb39d1 on its
 extraction, `signoff sim signoff/lna.toml rf --corner tt_27 --samples 500`,
 2026-12-25) every sample meets every row of the rf bench: gain 15.57 dB at
 least (mean 16.24 dB, sigma 0.196 dB), S11 -14.15 dB and NF 4.28 dB at
@@ -418,6 +419,15 @@ worst, supply current 2.37 mA at most (sigma 0.0926 mA, 4.5 %). Before
 the chain was sized for matching (0577b63), 14 of 500 missed the gain row.
 The wake bench was not run at 500 samples on this tree
 (iroprim:mc:wake_500).
+
+At 30 samples at each of the 15 corners (the loop of `make mc-corners`
+on 365cc0e, 2026-12-25; Bias cell, section Mismatch, and Wake, section
+Results after extraction) every sample wakes within 500 ns (434 ns at
+worst, sf -20 C), but the rf rows miss at four corners: gain and NF at
+sf 85 C (7 and 12 of 30 samples; 14.72 dB and 5.15 dB at worst), NF at
+ss 85 C (3; 5.02 dB), S11 at sf -20 C (3; -9.77 dB) and the supply
+current at fs 85 C (8; 3.20 mA). The corners' margins are too thin for the
+spread under mismatch (iroprim:mc:every_corner, iroprim:margin:extraction).
 
 The stretch row iip3 is met at every corner: -0.60 dBm at worst (ss -20 C),
 against at least -10 dBm (`docs/iip3.md`). The other stretch rows miss: NF 4.94 dB against 3.5 dB, S11 -4.14 dB and gain
@@ -430,7 +440,7 @@ taller column. The chain's mirrors, resized for matching, took it on from
 ### Bench times
 
 Every bench runs the extraction with its parallel fingers merged into one
-device each (`iroprim.parallel`; `docs/wake.md`, The bench): lna's 572
+device each (`iroprim.parallel`; Wake, section The bench): lna's 572
 transistors run as 83 devices, with `m` and the kit's `mult` set to each
 set's count, so the currents and the mismatch sigma stay those of the
 fingers. ngspice spends most of each run setting up and evaluating the
@@ -450,7 +460,7 @@ The every-finger times are sign-off's own runs of c8fcf89 with eight
 runs side by side, which slowed each; one wake deck alone beside one other
 took 159 s. On the machine of the earlier sessions the same wake deck had
 taken about 67 s, so this machine runs the kit's models about twice as
-slowly. The figures of the two netlists agree (`docs/wake.md`).
+slowly. The figures of the two netlists agree (Wake, section The bench).
 
 The faults check's two finger faults each rerun the rf bench at 15
 corners on a rebuilt block. The precharge fault reruns the wake bench at
@@ -459,11 +469,17 @@ signoff/lna.toml`:
 
 | check | c8fcf89, every finger, 8 cores, other runs alongside | 2 cores, `.ci/run` on a clean clone |
 |---|---|---|
-| spec (rf, ac, wake and iip3 benches) | 1916 s | not yet measured |
-| faults | 902 s | not yet measured |
-| the whole `.ci/run` | | not yet measured |
+| spec (rf, ac, wake and iip3 benches) | 1916 s | 2038 s |
+| faults | 902 s | 260 s |
+| the whole `.ci/run` | | 59 min 31 s |
 
-The 2-core column waits for a clean-clone run of this tree.
+The 2-core column is `.ci/run` on a clean clone of 365cc0e with an
+empty HOME, pinned to two cores (`taskset -c 0,1`), 2026-12-25, while a
+mismatch run of the wake bench used the other six cores. It passed
+within its hour by 29 s: the tests took 8 min, `make` about 10 min, and
+sign-off's spec check 34 min, most of it the wake bench's 45 runs.
+Against the architecture's CI budget (section 8) the spec step takes
+34 min where 14 min were planned.
 
 ## Hand-over views
 
@@ -532,7 +548,7 @@ because ngspice keeps the first definition of a subcircuit.
 
 | path | holds |
 |---|---|
-| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, symbols, netlists and layouts); `bench.py` (the rf, ac, wake and iip3 benches as sign-off commands); `opcheck.py` (each deck's operating point, found and checked before it runs); `mismatch.py` (the mismatch study); `measure.py` (the wake and two-tone measures); `sim.py` (a bench in plain ngspice); `mc.py` (the mismatch report); `lef.py` (the LEF abstract); `datasheet.py` |
+| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, symbols, netlists and layouts); `bench.py` (the rf, ac, wake and iip3 benches as sign-off commands); `opcheck.py` (each deck's operating point, found and checked before it runs); `parallel.py` (the extraction's parallel fingers merged for the benches); `mismatch.py` (the mismatch study); `measure.py` (the wake and two-tone measures); `sim.py` (a bench in plain ngspice); `mc.py` (the mismatch report); `lef.py` (the LEF abstract); `datasheet.py` |
 | `design/` | the adopted sizes, written by the sizing study |
 | `xschem/`, `netlist/` | schematics, role symbols and the core's netlist |
 | `benches/` | ngspice decks: the primitives' bench and the block's rf, ac, wake and iip3 benches that `signoff` runs, and the core and bias study benches |

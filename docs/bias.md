@@ -357,9 +357,11 @@ would take MD's place. The 3 % target is not reached; the best figures are
 4.57 % on the schematic and 4.49 % at 500 samples after extraction
 (iroprim:mismatch:idd_sigma).
 
-**Margins.** After extraction, from `signoff run signoff/lna.toml`
-(2026-12-24, on c8fcf89, the run of the README's table), each row's margin to its limit
-at each corner:
+**Margins.** After extraction, from `signoff run signoff/lna.toml` on
+c8fcf89 (2026-12-24) and again in `.ci/run` on a clean clone of 365cc0e
+(2026-12-25, the run of the README's table; the same figures but sf -20 C's
+wake, 298 ns then and 294 ns now), each row's margin to its limit at each
+corner:
 
 | corner | gain (margin) | S11 (margin) | NF (margin) | supply current (margin) | wake (margin) |
 |---|---|---|---|---|---|
@@ -373,7 +375,7 @@ at each corner:
 | ff -20 C | 16.44 dB (1.44) | -17.78 dB (7.78) | 3.20 dB (1.80) | 2.02 mA (0.98) | 172 ns (328) |
 | ff 85 C | 15.43 dB (0.43) | -19.07 dB (9.07) | 4.52 dB (0.48) | 2.67 mA (0.33) | 136 ns (364) |
 | sf 27 C | 15.65 dB (0.65) | -11.88 dB (1.88) | 4.25 dB (0.75) | 1.64 mA (1.36) | 222 ns (278) |
-| sf -20 C | 16.05 dB (1.05) | -10.83 dB (0.83) | 3.57 dB (1.43) | 1.39 mA (1.61) | 298 ns (202) |
+| sf -20 C | 16.05 dB (1.05) | -10.83 dB (0.83) | 3.57 dB (1.43) | 1.39 mA (1.61) | 294 ns (206) |
 | sf 85 C | 15.20 dB (0.20) | -13.76 dB (3.76) | 4.94 dB (0.06) | 1.87 mA (1.13) | 192 ns (308) |
 | fs 27 C | 16.67 dB (1.67) | -19.29 dB (9.29) | 3.79 dB (1.21) | 2.63 mA (0.37) | 202 ns (298) |
 | fs -20 C | 17.21 dB (2.21) | -20.21 dB (10.21) | 3.14 dB (1.86) | 2.28 mA (0.72) | 154 ns (346) |
@@ -387,6 +389,41 @@ NF at sf 85 C wants more current, and the supply current at fs 85 C wants
 less. The mismatch fix narrowed the tt 27 C spread (the 30 samples' supply
 current now reads 1.92 to 2.27 mA, against 1.58 to 2.66 mA on 6279902) but
 not the corners'.
+
+**30 samples at each corner.** The rf bench at 30 mismatch samples at
+each of the 15 corners on the extraction (`signoff sim signoff/lna.toml rf
+--corner CORNER --samples 30` with sign-off's fixed seeds, the loop of
+`make mc-corners` with `MC_BENCHES=rf`; the tree committed as 365cc0e,
+2026-12-25), the worst sample of each row:
+
+| corner | least gain | worst S11 | worst NF | greatest supply current | greatest power-down current | samples that miss a row |
+|---|---|---|---|---|---|---|
+| tt 27 C | 15.80 dB | -14.79 dB | 4.18 dB | 2.28 mA | 0.00441 uA | none |
+| tt -20 C | 16.18 dB | -13.35 dB | 3.52 dB | 2.00 mA | 0.00063 uA | none |
+| tt 85 C | 15.36 dB | -17.42 dB | 4.86 dB | 2.54 mA | 0.156 uA | none |
+| ss 27 C | 15.77 dB | -11.84 dB | 4.35 dB | 2.05 mA | 0.00092 uA | none |
+| ss -20 C | 16.13 dB | -10.74 dB | 3.67 dB | 1.80 mA | 0.000581 uA | none |
+| ss 85 C | 15.41 dB | -13.92 dB | 5.02 dB | 2.31 mA | 0.0221 uA | 3 NF |
+| ff 27 C | 15.61 dB | -18.37 dB | 3.99 dB | 2.60 mA | 0.0539 uA | none |
+| ff -20 C | 16.00 dB | -16.57 dB | 3.37 dB | 2.27 mA | 0.0021 uA | none |
+| ff 85 C | 15.10 dB | -18.40 dB | 4.68 dB | 2.88 mA | 1.05 uA | none |
+| sf 27 C | 15.10 dB | -10.86 dB | 4.46 dB | 1.82 mA | 0.0017 uA | none |
+| sf -20 C | 15.37 dB | -9.77 dB | 3.80 dB | 1.58 mA | 0.000626 uA | 3 S11 |
+| sf 85 C | 14.72 dB | -12.64 dB | 5.15 dB | 2.05 mA | 0.0453 uA | 7 gain, 12 NF |
+| fs 27 C | 16.32 dB | -18.41 dB | 3.95 dB | 2.88 mA | 0.0241 uA | none |
+| fs -20 C | 16.79 dB | -19.10 dB | 3.30 dB | 2.55 mA | 0.00113 uA | none |
+| fs 85 C | 15.80 dB | -17.06 dB | 4.63 dB | 3.20 mA | 0.549 uA | 8 supply current |
+
+Four corners miss the architecture's target that every binding row hold
+at 30 samples at every corner (iroprim:mc:every_corner): the hot sf and ss
+corners on NF and gain, where the margins above are thinnest; sf -20 C on
+S11; and fs 85 C on the supply current, which the 3.5 % of current added
+for sf 85 C's NF pushed to 2.96 mA at the corner and 3.20 mA at its worst
+sample. The issue that set these targets had 10 of 30 samples miss gain
+(14.19 dB at worst) and 10 miss NF (5.34 dB) at sf 85 C before the chain
+was resized; now 7 miss gain (14.72 dB) and 12 miss NF (5.15 dB). The
+wake bench's 30 samples at each corner are in Wake, section Results
+after extraction.
 
 **Where extraction costs at sf 85 C.** A throw-away probe (not project
 code; 2026-12-24, on the extraction of the chain before RREF was
@@ -459,7 +496,10 @@ and of the wake come from the extracted block (Wake).
   n-wells of MP and MD is simulated with the kit's MOS models only. Those
   models leave out the vertical PNP that a forward-biased p+ to n-well
   junction forms with the substrate.
-- Mismatch at other corners than tt 27 C. The study and its Monte Carlo
-  ran at tt 27 C on the schematic only (section Mismatch).
-- Extraction. Every figure here but the margins of section Mismatch is
-  from the schematic netlists.
+- The mismatch study at other corners than tt 27 C. The study and its
+  Monte Carlo ran at tt 27 C on the schematic only; the extracted block's
+  rf bench ran at 30 samples at each corner (section Mismatch), the study's
+  shares were not.
+- Extraction. Every figure here but those of section Mismatch after
+  extraction (the 500 samples, the margins, the 30 samples at each corner
+  and the 1.14 V probe) is from the schematic netlists.

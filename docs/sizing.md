@@ -56,7 +56,7 @@ pulls the reference current out of it. Two reference laws are compared
 
 R is set so that the stage draws the candidate's current at tt 27 C, and RF
 so that Re(Zin) is 50 ohm there at 0.5 GHz. The bias cell's own branches
-beside the diode are counted as the drawn cell has them (docs/bias.md,
+beside the diode are counted as the drawn cell has them (Bias cell, section Devices;
 `iroprim.sizing.BIAS_BRANCHES`): P0, P2, P3 and M3 at M1's current, P1 and
 P4 at three times it, 10/12 of the diode's current in all. The study
 counted 5/12 until the chain was sized for matching (five branches, without
@@ -180,25 +180,32 @@ The NF stretch row (3.5 dB) is met only at three -20 C corners.
 
 ## After extraction
 
-`signoff run signoff/lna.toml` (spec check, 2026-12-24) ran the rf and ac
-benches on Magic's extraction of the whole block `lna`, bias cell included,
-at the 15 corners and 30 mismatch samples at tt 27 C. Worst figures:
+`signoff run signoff/lna.toml` (spec check, in `.ci/run` on a clean clone
+of 365cc0e, 2026-12-25; the corners read the same on c8fcf89) ran
+the rf and ac benches on Magic's extraction of the whole block `lna`, bias
+cell included, at the 15 corners and 30 mismatch samples at tt 27 C. The
+bias cell's chain was sized for matching and its reference resistor made
+3.5 % shorter than the law's (Bias cell, section Mismatch), so every
+current runs about 3.5 % over the study's. Worst figures:
 
 | row | after extraction | corner | study's prediction there | limit |
 |---|---|---|---|---|
-| gain | 15.09 dB | sf 85 C | 15.60 dB | at least 15 dB |
-| S11 | -10.19 dB | sf -20 C | -11.33 dB | at most -10 dB |
+| gain | 15.20 dB | sf 85 C | 15.60 dB | at least 15 dB |
+| S11 | -10.83 dB | sf -20 C | -11.33 dB | at most -10 dB |
 | NF | 4.94 dB | sf 85 C | 4.79 dB | at most 5 dB |
-| supply current | 2.77 mA | fs 85 C | 2.81 mA | at most 3 mA |
-| power-down current | 0.13 uA | ff 85 C | | at most 5 uA |
-| gain, 30 samples | 15.18 dB least | | | at least 15 dB |
-| S11, 30 samples | -13.35 dB worst | | | at most -10 dB |
-| NF, 30 samples | 4.40 dB worst | | | at most 5 dB |
-| supply current, 30 samples | 2.74 mA most | | | at most 3 mA |
+| supply current | 2.96 mA | fs 85 C | 2.84 mA | at most 3 mA |
+| power-down current | 1.03 uA | ff 85 C | | at most 5 uA |
+| gain, 30 samples | 15.80 dB least | | | at least 15 dB |
+| S11, 30 samples | -14.79 dB worst | | | at most -10 dB |
+| NF, 30 samples | 4.18 dB worst | | | at most 5 dB |
+| supply current, 30 samples | 2.28 mA most | | | at most 3 mA |
 
-Extraction took 0.5 to 0.9 dB of gain at every corner and 1.1 to 1.4 dB of
-S11 at the ss and sf corners, against the study's 0.5 and 1 dB allowances;
-the margins left are 0.09 dB of gain and 0.19 dB of S11.
+Extraction took 0.40 dB of gain and 0.50 dB of S11 from the study's
+predictions at their worst corners, inside the study's 0.5 and 1 dB
+allowances, and added 0.15 dB of NF at sf 85 C, under its 0.2 dB. The
+margins left, 0.20 dB of gain and 0.06 dB of NF at sf 85 C and 0.04 mA of
+supply current at fs 85 C, miss the architecture's targets of section 1.5
+(Bias cell, section Mismatch, Margins; iroprim:margin:extraction).
 
 ## Against the transistor-level bench
 
@@ -232,13 +239,14 @@ Rin within 15 %, gain within 1.5 dB and NF within 1 dB.
 
 ## What this leaves open
 
-- The margins after extraction are thin: 0.09 dB of gain at sf 85 C and
-  0.19 dB of S11 at sf -20 C. The output node's wiring, most of it the
-  devices' own drain and source combs, sets both.
+- The margins after extraction are thin: 0.20 dB of gain and 0.06 dB of
+  NF at sf 85 C, 0.83 dB of S11 at sf -20 C and 0.04 mA of supply current
+  at fs 85 C. The output node's wiring, most of it the devices' own drain
+  and source combs, sets the gain (Bias cell, section Mismatch).
 - The study assumes vnp 0.4 V below vdd; the bias cell holds it 0.56 to
-  0.78 V below (docs/bias.md). The rows after extraction run on the real
+  0.78 V below (Bias cell, section Study). The rows after extraction run on the real
   generator, the study does not.
 - The reference resistor's spread (sheet and tc) sets the supply current's
-  spread, 1.26 to 2.77 mA over the corners after extraction. A resistor with
+  spread, 1.39 to 2.96 mA over the corners after extraction. A resistor with
   the opposite tc would let the stage run hotter at the slow corners. The
   kit's res_xhigh_po is the only resistor this study used.

@@ -176,42 +176,73 @@ read 132 ns (2026-12-24), and the test holds.
 
 ## Results after extraction
 
-`signoff run signoff/lna.toml`, 2026-12-24, on the tree as committed with
-this page (15 corners; 30 mismatch samples at tt 27 C):
+`signoff run signoff/lna.toml` in `.ci/run` on a clean clone of 365cc0e
+(2026-12-25; 15 corners, 30 mismatch samples at tt 27 C; the extraction's
+fingers merged, section The bench):
 
 | corner | .ac gain (dB) | final gain (dB) | t_wake, sleep (ns) | t_wake, short sleep (ns) | one-shot (ns) | x at its end (V) | gp at its end (V) | vpw at its end (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | 17.85 | 17.77 | 216 | 216 | 124 | 0.687 | 0.303 | 0.415 |
-| tt_m20 | 18.32 | 18.24 | 254 | 254 | 147 | 0.689 | 0.213 | 0.432 |
-| tt_85 | 17.20 | 17.13 | 186 | 186 | 106 | 0.656 | 0.378 | 0.396 |
-| ss_27 | 18.43 | 18.32 | 304 | 304 | 178 | 0.719 | 0.278 | 0.426 |
-| ss_m20 | 18.90 | 18.79 | 370 | 370 | 217 | 0.716 | 0.195 | 0.444 |
-| ss_85 | 17.82 | 17.72 | 252 | 252 | 146 | 0.689 | 0.340 | 0.406 |
-| ff_27 | 17.04 | 17.00 | 106 | 110 | 86 | 0.652 | 0.338 | 0.405 |
-| ff_m20 | 17.50 | 17.45 | 172 | 172 | 98 | 0.662 | 0.239 | 0.421 |
-| ff_85 | 16.38 | 16.34 | 136 | 136 | 76 | 0.620 | 0.424 | 0.386 |
-| sf_27 | 17.62 | 17.51 | 222 | 234 | 125 | 0.625 | 0.254 | 0.385 |
-| sf_m20 | 18.03 | 17.93 | 364 | 364 | 150 | 0.637 | 0.168 | 0.402 |
-| sf_85 | 16.97 | 16.89 | 192 | 192 | 106 | 0.585 | 0.346 | 0.365 |
-| fs_27 | 17.88 | 17.82 | 200 | 200 | 118 | 0.739 | 0.356 | 0.446 |
-| fs_m20 | 18.39 | 18.33 | 160 | 160 | 139 | 0.741 | 0.265 | 0.462 |
-| fs_85 | 17.20 | 17.16 | 174 | 104 | 102 | 0.716 | 0.421 | 0.428 |
+| tt_27 | 17.93 | 17.85 | 216 | 216 | 124 | 0.691 | 0.319 | 0.414 |
+| tt_m20 | 18.53 | 18.45 | 254 | 254 | 147 | 0.690 | 0.214 | 0.432 |
+| tt_85 | 17.26 | 17.20 | 186 | 130 | 106 | 0.659 | 0.399 | 0.395 |
+| ss_27 | 18.55 | 18.44 | 304 | 304 | 178 | 0.723 | 0.294 | 0.426 |
+| ss_m20 | 19.18 | 19.07 | 370 | 370 | 217 | 0.716 | 0.195 | 0.444 |
+| ss_85 | 17.92 | 17.82 | 252 | 252 | 146 | 0.694 | 0.359 | 0.406 |
+| ff_27 | 17.10 | 17.06 | 106 | 108 | 86 | 0.654 | 0.355 | 0.404 |
+| ff_m20 | 17.65 | 17.60 | 172 | 172 | 98 | 0.662 | 0.241 | 0.421 |
+| ff_85 | 16.42 | 16.38 | 136 | 136 | 76 | 0.621 | 0.448 | 0.386 |
+| sf_27 | 17.72 | 17.63 | 222 | 222 | 125 | 0.630 | 0.268 | 0.384 |
+| sf_m20 | 18.28 | 18.19 | 294 | 266 | 151 | 0.636 | 0.169 | 0.402 |
+| sf_85 | 17.07 | 16.99 | 192 | 192 | 106 | 0.591 | 0.366 | 0.365 |
+| fs_27 | 17.93 | 17.88 | 202 | 202 | 118 | 0.741 | 0.372 | 0.446 |
+| fs_m20 | 18.56 | 18.50 | 154 | 154 | 139 | 0.741 | 0.266 | 0.462 |
+| fs_85 | 17.23 | 17.20 | 174 | 176 | 102 | 0.718 | 0.443 | 0.427 |
 
 - **The worst corner.** ss -20 C wakes in 370 ns (the row's limit is
   500 ns). The one-shot there is the longest, 217 ns.
-- **The fastest corner.** ff 27 C wakes in 106 ns.
+- **The fastest corner.** ff 27 C wakes in 108 ns (106 ns after the settled sleep).
 - **The short sleep.** At every corner it wakes as fast as the long
-  sleep, or within 12 ns of it. Each short sleep re-armed the one-shot to
-  its full length.
-- **The mismatch samples.** The 30 samples at tt 27 C wake in 142 to
-  232 ns (samples 21 and 17). Every sample's final gain lies within
-  0.09 dB of its `.ac` gain, and the one-shot runs 118 to 129 ns.
+  sleep, or within 2 ns of it, or faster (tt 85 C and sf -20 C). Each
+  short sleep re-armed the one-shot to its full length.
+- **The mismatch samples.** The 30 samples at tt 27 C wake in 150 to
+  222 ns (samples 9 and 21). Every sample's final gain lies within
+  0.08 dB of its `.ac` gain, and the one-shot runs 119 to 130 ns.
 
-The other rows of the same run, worst over the corners: S11 -10.27 dB
-(sf -20 C), gain 15.07 dB (sf 85 C), NF 4.97 dB (sf 85 C), supply current
-2.75 mA (fs 85 C), and powered down 1.06 uA (ff 85 C). The fast start's
-off devices raised the last from 0.13 uA.
+The other rows of the same run, worst over the corners: S11 -10.83 dB
+(sf -20 C), gain 15.20 dB (sf 85 C), NF 4.94 dB (sf 85 C), supply current
+2.96 mA (fs 85 C), and powered down 1.03 uA (ff 85 C).
 
+**30 samples at each corner.** The wake bench at 30 mismatch samples at
+each of the 15 corners on the extraction (`signoff sim signoff/lna.toml wake
+--corner CORNER --samples 30` with sign-off's fixed seeds, the loop of
+`make mc-corners` with `MC_BENCHES=wake`; the tree committed as 365cc0e,
+2026-12-25):
+
+| corner | t_wake, corner | t_wake over 30 samples | worst sample | one-shot over the samples | greatest final gain's distance from the `.ac` gain |
+|---|---|---|---|---|---|
+| tt 27 C | 216 ns | 150 to 222 ns | 21 | 119 to 130 ns | 0.08 dB |
+| tt -20 C | 254 ns | 174 to 260 ns | 2 | 140 to 156 ns | 0.09 dB |
+| tt 85 C | 186 ns | 126 to 192 ns | 21 | 102 to 110 ns | 0.07 dB |
+| ss 27 C | 304 ns | 210 to 314 ns | 21 | 170 to 187 ns | 0.12 dB |
+| ss -20 C | 370 ns | 258 to 392 ns | 18 | 206 to 229 ns | 0.12 dB |
+| ss 85 C | 252 ns | 176 to 258 ns | 6 | 141 to 152 ns | 0.10 dB |
+| ff 27 C | 108 ns | 104 to 156 ns | 6 | 83 to 90 ns | 0.05 dB |
+| ff -20 C | 172 ns | 114 to 178 ns | 21 | 94 to 104 ns | 0.05 dB |
+| ff 85 C | 136 ns | 88 to 138 ns | 2 | 73 to 79 ns | 0.04 dB |
+| sf 27 C | 222 ns | 186 to 340 ns | 18 | 119 to 131 ns | 0.10 dB |
+| sf -20 C | 294 ns | 206 to 434 ns | 18 (remeasured: 8) | 142 to 159 ns | 0.10 dB |
+| sf 85 C | 192 ns | 146 to 196 ns | 6 | 102 to 111 ns | 0.09 dB |
+| fs 27 C | 202 ns | 122 to 206 ns | 13 | 113 to 123 ns | 0.06 dB |
+| fs -20 C | 154 ns | 140 to 242 ns | 13 | 133 to 147 ns | 0.06 dB |
+| fs 85 C | 176 ns | 106 to 180 ns | 6 | 98 to 106 ns | 0.05 dB |
+
+Every sample at every corner wakes within 500 ns; the slowest is sample 18
+at sf -20 C, 434 ns, 66 ns inside the limit. Every sample's final gain lies
+within 0.12 dB of its `.ac` gain. One run, sample 8 at sf -20 C, first gave
+no figure: ngspice wrote the transient's last point twice, 30 nV apart, and
+the measure refused a time that does not increase. The measure now keeps
+such a repeat once (`tests/test_measure.py`); run again on that run's own
+waveform it reads 386 ns.
 ## The precharge fault
 
 The fault to plant is the precharge switch removed (the specification,
