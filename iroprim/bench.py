@@ -10,11 +10,11 @@ runs each of the bench's decks on the extracted netlist and prints their
 figures.  Each deck runs twice (iroprim.opcheck): its operating point
 first, checked against the root windows, then the deck with every node set
 at that point.  The extraction's parallel fingers run as one device each
-(iroprim.parallel), which cut a wake run from about 160 s to 35 s and an
-rf run from about 80 s to 11 s with the same figures (README, section
-Bench times).  The wake and iip3 benches'
-figures come from iroprim.measure on what their decks wrote: sign-off
-takes no post beside a command, so the command runs the measure itself.
+(iroprim.parallel), which cut a wake run from about 160 s to 35 to 47 s
+and an rf run from about 88 s to 10 s with the same figures (README,
+section Bench times).  The wake and iip3 benches' figures come from
+iroprim.measure on what their decks wrote: sign-off takes no post beside a
+command, so the command runs the measure itself.
 Any ngspice error, any missing figure, or a missing input exits non-zero.
 """
 

@@ -6,8 +6,9 @@ device of its own: lna's 572 transistors are 83 devices drawn in parallel
 the kit's model once per instance, so a bench on the extraction spends most
 of its time there.  ``merged`` writes each set of transistors that share
 model, gate, bulk, width and length and join the same two nets with drain
-and source (in either order), inside one subcircuit, as one instance with ``m`` and ``mult`` equal
-to their count, the way LVS combines parallel devices:
+and source (in either order), inside one subcircuit, as one instance with
+``m`` and ``mult`` equal to their count, the way LVS combines parallel
+devices:
 
 - ``m`` is ngspice's multiplier of a subcircuit instance: it scales every
   current and charge of the device by the count;
@@ -30,6 +31,8 @@ from __future__ import annotations
 
 import re
 from collections import OrderedDict
+
+from .checks.extracted_ports import logical_lines
 
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 JUNCTIONS = ("ad", "as", "pd", "ps")
@@ -56,15 +59,12 @@ def number(text: str) -> float:
 
 
 def _joined(text: str) -> list[str]:
-    """Lines with SPICE's '+' continuations joined to the line before."""
-    lines: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+"):
-            if not lines:
-                raise ParallelError("the netlist starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    """Lines with SPICE's '+' continuations joined to the line before
+    (iroprim.checks.extracted_ports.logical_lines); a netlist that starts
+    with a continuation fails."""
+    lines = [line for _, line in logical_lines(text)]
+    if lines and lines[0].startswith("+"):
+        raise ParallelError("the netlist starts with a continuation line")
     return lines
 
 

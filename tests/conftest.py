@@ -28,3 +28,17 @@ def fixtures() -> Path:
 @pytest.fixture(scope="session")
 def root() -> Path:
     return ROOT
+
+
+@pytest.fixture(scope="session")
+def kit_header(kit, root):
+    """Sign-off's header at tt 27 C with the res_xhigh_po correction ahead
+    of the kit's models, and the kit's mismatch switched on (1) or off (0):
+    header(switch) -> text, for decks that place the kit's devices."""
+    from iroprim import bench, corners
+
+    def header(switch: int) -> str:
+        typical = corners.by_name(corners.load(root=root), "tt_27")
+        text = bench.corrected(corners.header(typical, kit), kit)
+        return text.replace(".param MC_MM_SWITCH=0", f".param MC_MM_SWITCH={switch}")
+    return header

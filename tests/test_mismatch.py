@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from iroprim import bench, corners, mismatch, ngspice
+from iroprim import mismatch, ngspice
 from iroprim.mismatch import Effect, MismatchError
 
 
@@ -216,12 +216,6 @@ op
 """
 
 
-def kit_header(kit, switch):
-    corner = corners.by_name(corners.load(), "tt_27")
-    header = bench.corrected(corners.header(corner, kit), kit)
-    return header.replace(".param MC_MM_SWITCH=0", f".param MC_MM_SWITCH={switch}")
-
-
 def currents(text, count):
     found = ngspice.figures(text)
     return [found[f"i{index}"] for index in range(count)]
@@ -231,8 +225,8 @@ def currents(text, count):
     ("sky130_fd_pr__nfet_01v8_lvt", (2.5, 0.5), 0.5, 1),
     ("sky130_fd_pr__pfet_01v8", (2.5, 0.36), -0.75, -1),
 ])
-def test_a_gate_shift_of_sigma_spreads_the_current_as_the_kits_mismatch(kit, tmp_path, device,
-                                                                        size, vgs, sign):
+def test_a_gate_shift_of_sigma_spreads_the_current_as_the_kits_mismatch(kit, kit_header, tmp_path,
+                                                                        device, size, vgs, sign):
     # A second estimate of the shift: COPIES devices in one deck, each with
     # the kit's own draw, against one device moved by the study's sigma
     width, length = size
@@ -243,21 +237,22 @@ def test_a_gate_shift_of_sigma_spreads_the_current_as_the_kits_mismatch(kit, tmp
                        for i in range(COPIES))
     copies += f"\nvg g 0 {vgs}"
     prints = "\n".join(f"let i{i} = abs(i(v{i}))\nprint i{i}" for i in range(COPIES))
-    text = ngspice.run(kit_header(kit, 1) + KIT_DECK.format(count=COPIES, copies=copies,
+    text = ngspice.run(kit_header(1) + KIT_DECK.format(count=COPIES, copies=copies,
                                                              prints=prints), tmp_path / "kit")
     spread = statistics.stdev(currents(text, COPIES)) / statistics.fmean(currents(text, COPIES))
     shifted = "\n".join([f"v0 d0 0 {sign * 0.6}", f"x0 d0 g 0 0 {device} w={width} l={length}",
                          f"v1 d1 0 {sign * 0.6}", f"x1 d1 h1 0 0 {device} w={width} l={length}",
                          f"vshift h1 g {sigma:.9g}", f"vg g 0 {vgs}"])
     prints = "let i0 = abs(i(v0))\nprint i0\nlet i1 = abs(i(v1))\nprint i1"
-    text = ngspice.run(kit_header(kit, 0) + KIT_DECK.format(count=2, copies=shifted,
+    text = ngspice.run(kit_header(0) + KIT_DECK.format(count=2, copies=shifted,
                                                              prints=prints), tmp_path / "shift")
     nominal, moved = currents(text, 2)
     one_sigma = abs(moved - nominal) / nominal
     assert one_sigma == pytest.approx(spread, rel=0.25)
 
 
-def test_a_body_shift_of_sigma_spreads_the_resistance_as_the_kits_mismatch(kit, tmp_path):
+def test_a_body_shift_of_sigma_spreads_the_resistance_as_the_kits_mismatch(kit, kit_header,
+                                                                            tmp_path):
     width, length = 0.69, 13.4
     constants = mismatch.matching_constants(
         (kit.root / kit.name / "libs.tech/combined/continuous/models_global.spice").read_text())
@@ -265,7 +260,7 @@ def test_a_body_shift_of_sigma_spreads_the_resistance_as_the_kits_mismatch(kit, 
     device = "sky130_fd_pr__res_xhigh_po_0p69"
     copies = "\n".join(f"v{i} r{i} 0 0.1\nx{i} r{i} 0 0 {device} l={length}" for i in range(COPIES))
     prints = "\n".join(f"let i{i} = abs(i(v{i}))\nprint i{i}" for i in range(COPIES))
-    text = ngspice.run(kit_header(kit, 1) + KIT_DECK.format(count=COPIES, copies=copies,
+    text = ngspice.run(kit_header(1) + KIT_DECK.format(count=COPIES, copies=copies,
                                                              prints=prints), tmp_path / "kit")
     spread = statistics.stdev(currents(text, COPIES)) / statistics.fmean(currents(text, COPIES))
     body = length - mismatch.RESISTOR_LENGTH_LOSS
@@ -273,7 +268,7 @@ def test_a_body_shift_of_sigma_spreads_the_resistance_as_the_kits_mismatch(kit, 
     shifted = (f"v0 r0 0 0.1\nx0 r0 0 0 {device} l={length}\n"
                f"v1 r1 0 0.1\nx1 r1 0 0 {device} l={moved_length:.9g}")
     prints = "let i0 = abs(i(v0))\nprint i0\nlet i1 = abs(i(v1))\nprint i1"
-    text = ngspice.run(kit_header(kit, 0) + KIT_DECK.format(count=2, copies=shifted,
+    text = ngspice.run(kit_header(0) + KIT_DECK.format(count=2, copies=shifted,
                                                              prints=prints), tmp_path / "shift")
     nominal, moved = currents(text, 2)
     assert abs(moved - nominal) / nominal == pytest.approx(spread, rel=0.25)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from iroprim import bench, corners, ngspice, parallel
+from iroprim import ngspice, parallel
 from iroprim.parallel import ParallelError
 
 CASE = Path(__file__).parent / "cases" / "parallel_fingers.spice"
@@ -129,10 +129,7 @@ op
 """
 
 
-def kit_deck(kit, switch, body, prints):
-    corner = corners.by_name(corners.load(), "tt_27")
-    header = bench.corrected(corners.header(corner, kit), kit)
-    header = header.replace(".param MC_MM_SWITCH=0", f".param MC_MM_SWITCH={switch}")
+def kit_deck(header, body, prints):
     return header + KIT_DECK.format(body=body, prints=prints)
 
 
@@ -141,13 +138,13 @@ def currents(text, count):
     return [found[f"i{i}"] for i in range(count)]
 
 
-def test_merged_fingers_draw_the_same_current_as_the_fingers(kit, tmp_path):
+def test_merged_fingers_draw_the_same_current_as_the_fingers(kit_header, tmp_path):
     fingers = "\n".join(f"x{i} d0 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 "
                         f"ad=0.2 as=0.2 pd=1.6 ps=1.6" for i in range(4))
     merged = parallel.merged(fingers.replace("d0", "d1").replace("x", "xb"))
     assert parallel.counts(fingers) == (4, 1)
     body = f"v0 d0 0 1.2\nv1 d1 0 1.2\n{fingers}\n{merged}"
-    text = ngspice.run(kit_deck(kit, 0, body, "let i0 = abs(i(v0))\nprint i0\n"
+    text = ngspice.run(kit_deck(kit_header(0), body, "let i0 = abs(i(v0))\nprint i0\n"
                                               "let i1 = abs(i(v1))\nprint i1"), tmp_path)
     four, one = currents(text, 2)
     assert one == pytest.approx(four, rel=1e-9)
@@ -156,14 +153,14 @@ def test_merged_fingers_draw_the_same_current_as_the_fingers(kit, tmp_path):
 COPIES = 200
 
 
-def test_a_merged_device_spreads_as_its_fingers_average(kit, tmp_path):
+def test_a_merged_device_spreads_as_its_fingers_average(kit_header, tmp_path):
     # the kit's mismatch divides by sqrt(mult): COPIES devices of m=4 mult=4,
     # each with its own draw, spread half as much as COPIES single fingers
     def spread(extra, folder):
         body = "\n".join(f"v{i} d{i} 0 1.2\nx{i} d{i} g 0 0 sky130_fd_pr__nfet_01v8_lvt "
                          f"w=1 l=0.15{extra}" for i in range(COPIES))
         prints = "\n".join(f"let i{i} = abs(i(v{i}))\nprint i{i}" for i in range(COPIES))
-        values = currents(ngspice.run(kit_deck(kit, 1, body, prints), folder), COPIES)
+        values = currents(ngspice.run(kit_deck(kit_header(1), body, prints), folder), COPIES)
         return statistics.stdev(values) / statistics.fmean(values)
 
     single = spread("", tmp_path / "single")
