@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= 2
 
-.PHONY: all build lef netlists sizes study bias-study table check-rings mismatch test signoff cace cace-typical crossings sim mc mc-corners veriloga datasheet clean
+.PHONY: all build lef netlists sizes study bias-study table check-rings mismatch test signoff cace cace-typical crossings sim mc mc-corners veriloga datasheet pictures clean
 
 all: build lef netlists sizes study bias-study check-rings table
 
@@ -29,6 +29,11 @@ netlists: $(PY)
 	$(PY) -m iroprim.blocks.lna_core --sizes design/sizes.json --out build --scratch
 	$(PY) -m iroprim.blocks.lna_bias --out build --scratch
 	$(PY) -m iroprim.blocks.lna --out build --scratch
+
+# A PNG of each block's committed schematic into docs/, exported by xschem
+# (its SVG, rasterised by ImageMagick; iroprim.blocks.pictures)
+pictures: $(PY)
+	$(PY) -m iroprim.blocks.pictures --out docs
 
 # The sizing study into build/; copy build/sizes.* to design/ to adopt
 sizes: $(PY)

@@ -7,12 +7,12 @@ Vfbb fbb_en 0 dc {fbbv} pwl(0 0 10u {fbbv})
 Vsrc src 0 dc 0 ac 1
 Rsrc src rfin 50 temp=-10.15 m=1
 CL rfout 0 200f m=1
+xbias vdd 0 pd fbb_en vbp gp vpw vnp lna_bias
+xcore vdd 0 rfin rfout vbp gp x vpw vnp lna_core
 **** begin user architecture code
 
 * logic levels of pd and fbb_en: 0 V or vdd
 .param pdv=0 fbbv=vdd
-xbias vdd 0 pd fbb_en vbp gp vpw vnp lna_bias
-xcore vdd 0 rfin rfout vbp gp x vpw vnp lna_core
 
 
 * Without CC the trapezoidal rule took the ramp to gp = -14 V in one step,
@@ -72,7 +72,7 @@ let vnp_v = v(vnp)
 let gp_v = v(gp)
 let out_v = v(rfout)
 * the sink's current, drawn through the mirror diode MD alone
-let sink_ua = (@m.xbias.xmd.xm1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmd.xm2.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let sink_ua = @m.xbias.xmd.msky130_fd_pr__pfet_01v8[id] * 1e6
 echo "idd_ma = $&idd_ma"
 echo "sink_ua = $&sink_ua"
 echo "vpw_v = $&vpw_v"

@@ -14,12 +14,12 @@ XMD vbp vbp vdd vnp sky130_fd_pr__pfet_01v8 L={diode_l} W={diode_w*diode_nf} nf=
 Vsrc src 0 dc 0 ac 1
 Rsrc src rfin 50 temp=-10.15 m=1
 CL rfout 0 200f m=1
+xcore vdd 0 rfin rfout vbp gp x vpw vnp lna_core
 **** begin user architecture code
 
 * vpw and vnp come from bench sources until the body-bias generator is built
 * Rsrc's temp=-10.15 puts its noise at 290 K: ngspice 45 takes a resistor's noise
 * temperature as its temp in C plus TNOM in K (300.15), its resistance at temp itself
-xcore vdd 0 rfin rfout vbp gp x vpw vnp lna_core
 
 
 .control
@@ -33,7 +33,7 @@ let vbp_v = v(vbp)
 let out_v = v(rfout)
 let x_v = v(x)
 let sink_margin_v = v(vbp) - abs(@m.xmsk.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let mp_margin_v = v(vdd) - v(rfout) - abs(@m.xcore.xmp.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+let mp_margin_v = v(vdd) - v(rfout) - abs(@m.xcore.xmp.msky130_fd_pr__pfet_01v8[vdsat])
 echo "idd_ma = $&idd_ma"
 echo "gp_v = $&gp_v"
 echo "vbp_v = $&vbp_v"

@@ -8,11 +8,11 @@ Vtone1 tone 0 dc 0 sin(0 20m 0.70e9)
 Vtone2 src tone dc 0 sin(0 20m 0.71e9)
 Rsrc src rfin 50 m=1
 CL rfout 0 200f m=1
+xdut vdd 0 rfin rfout pd fbb_en lna
 **** begin user architecture code
 
 * The iip3 command (iroprim.bench) runs this deck, then iroprim.measure on
 * iip3_wave.txt: the tones and third-order products over the coherent window
-xdut vdd 0 rfin rfout pd fbb_en lna
 
 
 * The operating point by source stepping, the supplies ramped as at power-up.

@@ -7,11 +7,11 @@ Vfbb fbb_en 0 {vdd}
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 portnum 2 z0 1e6
 CL rfout 0 200f m=1
+xdut vdd 0 rfin rfout pd fbb_en lna
 **** begin user architecture code
 
 * The rf command (iroprim.bench) runs this deck, then rf_noise.spice and rf_pd.spice.
 * Vp1, port 1, holds rfin at 0 V DC through its 50 ohm, as a DC-grounded antenna feed does
-xdut vdd 0 rfin rfout pd fbb_en lna
 
 
 * The operating point by source stepping, the supplies ramped as at power-up.

@@ -7,11 +7,11 @@ Vfbb fbb_en 0 {vdd}
 Vsrc src 0 dc 0 ac 1
 Rsrc src rfin 50 temp=-10.15 m=1
 CL rfout 0 200f m=1
+xdut vdd 0 rfin rfout pd fbb_en lna
 **** begin user architecture code
 
 * Rsrc: ngspice 45 takes a resistor's noise temperature as its temp in C plus TNOM
 * in K (300.15), so temp=-10.15 puts the source's noise at 290 K
-xdut vdd 0 rfin rfout pd fbb_en lna
 
 
 * The operating point by source stepping, the supplies ramped as at power-up.

@@ -7,10 +7,8 @@ Vfbb fbb_en 0 {vdd}
 Vsrc src 0 dc 0
 Rsrc src rfin 50 m=1
 CL rfout 0 200f m=1
-**** begin user architecture code
-
 xdut vdd 0 rfin rfout pd fbb_en lna
-
+**** begin user architecture code
 
 * The operating point by source stepping, the supplies ramped as at power-up.
 * Gmin stepping settled two of signoff's mismatch samples at tt_27 in states

@@ -7,11 +7,11 @@ Vfbb fbb_en 0 {vdd}
 Vsrc src 0 dc 0 ac 1 sin(0 6.3246m 0.5e9)
 Rsrc src rfin 50 m=1
 CL rfout 0 200f m=1
+xdut vdd 0 rfin rfout pd fbb_en lna
 **** begin user architecture code
 
 * The wake command (iroprim.bench) runs this deck, then iroprim.measure on
 * wake_wave.txt: the gain envelope per RF period and t_wake in each window
-xdut vdd 0 rfin rfout pd fbb_en lna
 
 
 * The operating point by source stepping, the supplies ramped as at power-up.

@@ -62,11 +62,14 @@ def _flat_m2(fields: list[str]) -> bool:
     return gate == "xbias_b" and {drain, source} == {"xbias_pg", "vss"}
 
 
+M2_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+
+
 def broken(text: str) -> str:
     """``text`` with the subcircuit ``lna_loop``: ``lna`` with M2's gate
     taken to port loop_x and node b to port loop_y.  Either Magic's flat
-    extraction of lna or the schematic netlists (lna, lna_bias and its
-    role cells) are read; anything else raises."""
+    extraction of lna or the schematic netlists (lna, then lna_bias with
+    its kit devices, M2 the instance XM2) are read; anything else raises."""
     lines = [line for _, line in logical_lines(text)]
     starts = [index for index, line in enumerate(lines)
               if _fields(line)[:2] and _fields(line)[0].lower() == ".subckt"]
@@ -115,15 +118,15 @@ def _broken_hierarchy(lines: list[str], names: dict[str, int]) -> list[str]:
     found = []
     for index in _body(lines, bias):
         fields = _fields(lines[index])
-        if fields and fields[0].lower() == "xm2" and fields[-1] == "lna_bias_m2":
-            if len(fields) != 8 or fields[2] != "b":
-                raise LoopError(f"M2's instance is not d g s b nw sub with its gate on b: "
-                                f"{lines[index]!r}")
+        if fields and fields[0].lower() == "xm2":
+            if len(fields) < 6 or fields[5] != M2_MODEL or fields[2] != "b":
+                raise LoopError(f"M2's instance is not an {M2_MODEL} d g s b with its gate "
+                                f"on b: {lines[index]!r}")
             fields[2] = PORTS[0]
             lines[index] = " ".join(fields)
             found.append(index)
     if len(found) != 1:
-        raise LoopError(f"lna_bias holds {len(found)} instances xm2 of lna_bias_m2, not one")
+        raise LoopError(f"lna_bias holds {len(found)} instances XM2, not one")
     lines[bias] = _renamed(lines[bias], "lna_bias_loop", (PORTS[0], "b"))
     top = names[CELL]
     placed = []

@@ -9,8 +9,11 @@ kit's own mismatch switched off (MC_MM_SWITCH=0), and take half the
 difference as the device's one-sigma effect.  A threshold shift is a
 source in series with the device's gate; a body shift is a longer or
 shorter body.  Fingers of one device share their nets, so all of a
-device's n fingers move together by sigma/sqrt(n), which gives the same
-variance as n independent draws.  A group's share is the sum of its
+device's n fingers (a symbol's multiplier m, or n lines of one role on the
+same nets and size) move together by sigma/sqrt(n), which gives the same
+variance as n independent draws.  A device's role is its instance name up
+to the first underscore (XPMIR_DOUT1 is the role pmir of the schematic,
+iroprim.blocks.kitdevices), and its group that role in its cell.  A group's share is the sum of its
 devices' squared effects over the sum of all.  The sum is held against
 the variance of a full Monte Carlo run at the same corner (sign-off's
 samples on the schematic), the second estimate.  Each run's operating point
@@ -34,6 +37,7 @@ from pathlib import Path
 
 from . import bench, corners, mc, ngspice, opcheck
 from . import kit as k
+from .checks.extracted_ports import logical_lines
 
 DECK = Path("benches/mismatch.spice")
 NETLIST = Path("netlist/lna.spice")
@@ -53,6 +57,7 @@ RESISTOR = re.compile(r"^sky130_fd_pr__res_xhigh_po_\w+$")
 # The body's effective length is l less this (models_resistors.spice, leff)
 RESISTOR_LENGTH_LOSS = 0.0592
 
+# Each group by its roles, named <cell>_<role>
 GROUPS = (
     ("M1", ("lna_bias_m1",)),
     ("RREF", ("lna_bias_rref",)),
@@ -69,11 +74,12 @@ GROUPS = (
     ("M3", ("lna_bias_m3",)),
 )
 OTHERS = "the rest of the bias cell"
-# Readable names of the matched rows' devices, by drain port
-DEVICE_NAMES = {("lna_bias_pmir", "dref"): "P0", ("lna_bias_pmir", "dout1"): "P1",
-                ("lna_bias_pmir", "dout2"): "P2", ("lna_bias_pmir", "dout3"): "P3",
-                ("lna_bias_pmir", "dout4"): "P4", ("lna_bias_nmir", "dref"): "ND",
-                ("lna_bias_nmir", "dout"): "the sink"}
+# Readable names of the matched rows' devices, by drain net (the bias
+# cell's nets table, iroprim.blocks.lna_bias.NETS)
+DEVICE_NAMES = {("lna_bias_pmir", "pg"): "P0", ("lna_bias_pmir", "a"): "P1",
+                ("lna_bias_pmir", "b"): "P2", ("lna_bias_pmir", "vpw"): "P3",
+                ("lna_bias_pmir", "nd"): "P4", ("lna_bias_nmir", "nd"): "ND",
+                ("lna_bias_nmir", "vbp"): "the sink"}
 
 
 class MismatchError(ValueError):
@@ -82,7 +88,8 @@ class MismatchError(ValueError):
 
 @dataclass
 class Device:
-    """Instances of one subcircuit that move together under a shift."""
+    """Instances of one role that move together under a shift; ``cell`` is
+    <cell>_<role>."""
     cell: str
     kind: str  # "mos" or "resistor"
     model: str
@@ -91,6 +98,7 @@ class Device:
     lines: list[int] = field(default_factory=list)  # indices into the netlist's lines
     drain: str = ""
     gate: str = ""
+    units: int = 0  # instances, each line's multiplier counted
 
     @property
     def name(self) -> str:
@@ -101,7 +109,7 @@ class Device:
 
     @property
     def count(self) -> int:
-        return len(self.lines)
+        return self.units
 
 
 @dataclass(frozen=True)
@@ -141,9 +149,34 @@ def parameter(tokens: list[str], name: str) -> float:
     raise MismatchError(f"no {name}= in {' '.join(tokens)!r}")
 
 
+def multiplier(tokens: list[str]) -> int:
+    """A line's instance count: its m and mult, which must agree, or 1."""
+    found = {}
+    for token in tokens:
+        key, _, value = token.partition("=")
+        if key.lower() in ("m", "mult"):
+            try:
+                found[key.lower()] = float(value)
+            except ValueError:
+                raise MismatchError(f"{key}={value!r} is not a number") from None
+    counts = set(found.values()) or {1.0}
+    if len(counts) > 1:
+        raise MismatchError(f"m and mult disagree in {' '.join(tokens)!r}")
+    count = counts.pop()
+    if count < 1 or count != int(count):
+        raise MismatchError(f"a multiplier of {count:g} in {' '.join(tokens)!r}")
+    return int(count)
+
+
+def role(cell: str, instance: str) -> str:
+    """<cell>_<role> of an instance: its name without the X, up to the first underscore."""
+    return f"{cell}_{instance[1:].split('_')[0].lower()}"
+
+
 def devices(lines: list[str]) -> list[Device]:
     """The kit's MOS and res_xhigh_po instances of every subcircuit, grouped
-    into devices: MOS fingers by nets and size, resistor units by size."""
+    into devices by role: MOS fingers by nets and size, resistor units by
+    size.  The lines must be joined (no continuation)."""
     for index, line in enumerate(lines):
         if line.startswith("+"):
             raise MismatchError(f"line {index + 1}: continuation lines are not read")
@@ -173,20 +206,21 @@ def devices(lines: list[str]) -> list[Device]:
             drain, gate, source, body = nets
             if drain == source:
                 continue
-            key = (cell, model, drain, gate, source, body, parameter(tokens, "w"),
-                   parameter(tokens, "l"))
+            key = (role(cell, tokens[0]), model, drain, gate, source, body,
+                   parameter(tokens, "w"), parameter(tokens, "l"))
             kind = "mos"
         elif RESISTOR.match(model):
             width = float(re.search(r"_(\d+p\d+)$", model).group(1).replace("p", "."))
-            key = (cell, model, width, parameter(tokens, "l"))
+            key = (role(cell, tokens[0]), model, width, parameter(tokens, "l"))
             drain = gate = ""
             kind = "resistor"
         else:
             continue
         if key not in found:
             width = key[-2]
-            found[key] = Device(cell, kind, model, width, key[-1], drain=drain, gate=gate)
+            found[key] = Device(key[0], kind, model, width, key[-1], drain=drain, gate=gate)
         found[key].lines.append(index)
+        found[key].units += multiplier(tokens)
     if cell is not None:
         raise MismatchError(f"{cell} has no .ends")
     if not found:
@@ -310,7 +344,8 @@ def run_study(netlist: Path, corner_name: str, out: Path, jobs: int, root: Path 
     kit = k.load()
     corner = corners.by_name(corners.load(root=root), corner_name)
     header = bench.corrected(corners.header(corner, kit), kit)
-    lines = Path(netlist).read_text().splitlines()
+    # xschem writes long lines on continuations; devices() reads joined ones
+    lines = [line for _, line in logical_lines(Path(netlist).read_text())]
     found = devices(lines)
     if named_only:
         found = [device for device in found if group_of(device.cell) != OTHERS]

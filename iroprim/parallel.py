@@ -21,10 +21,13 @@ A finger written with drain and source swapped against the set's first is
 turned round (ad with as, pd with ps) before the areas and perimeters are
 averaged; the count times the mean keeps each set's total junction area
 and perimeter.  Every other line (parasitic capacitors, resistors, MiM
-capacitors, single transistors) is kept as it stands.  A line this reader
-cannot take apart, a transistor that already carries a multiplier, or a
-netlist with no transistor raises ParallelError: a bench never runs on a
-netlist that was half read.
+capacitors, single transistors) is kept as it stands.  A transistor of the
+schematic, as the kit's xschem symbol writes it, carries its count as both
+``m`` and ``mult``; it counts as that many fingers, its junctions each
+finger's.  A line this reader cannot take apart, a transistor with only
+one of the two multipliers or two that disagree, or a netlist with no
+transistor raises ParallelError: a bench never runs on a netlist that was
+half read.
 """
 
 from __future__ import annotations
@@ -70,7 +73,8 @@ def _joined(text: str) -> list[str]:
 
 def _transistor(line: str):
     """(name, [d, g, s, b], model, {param: text}) of an X line whose model is
-    one of the kit's transistors, or None for any other line."""
+    one of the kit's transistors, or None for any other line; the params
+    without m and mult, whose count multiplicity() reads."""
     fields = line.split()
     if not fields or fields[0][0] not in "xX":
         return None
@@ -90,9 +94,12 @@ def _transistor(line: str):
     for name in ("w", "l"):
         if name not in params:
             raise ParallelError(f"a transistor without {name}: {line!r}")
-    for name in MULTIPLIERS:
-        if name in params:
-            raise ParallelError(f"a transistor that already carries {name}: {line!r}")
+    given = [name for name in MULTIPLIERS if name in params]
+    if given and given != list(MULTIPLIERS):
+        raise ParallelError(f"a transistor that carries {given[0]} without "
+                            f"{[name for name in MULTIPLIERS if name not in given][0]}: {line!r}")
+    if given and params["m"] != params["mult"]:
+        raise ParallelError(f"a transistor whose m and mult disagree: {line!r}")
     for name in JUNCTIONS:
         if name in params:
             try:
@@ -106,6 +113,16 @@ def _transistor(line: str):
 # (0.29 w at a contacted end, half that where two fingers share one)
 OWN_LENGTH_UM = 0.3
 OWN_SLACK_UM2 = 0.05
+
+
+def multiplicity(params: dict[str, str], line: str = "") -> int:
+    """A transistor's count of fingers: its m (equal to its mult), or 1."""
+    if "m" not in params:
+        return 1
+    count = number(params["m"])
+    if count < 1 or count != int(count):
+        raise ParallelError(f"a multiplier of {count:g}: {line!r}")
+    return int(count)
 
 
 def _terminals(nets) -> tuple[tuple[str, str, str], tuple[str, str, str]]:
@@ -190,6 +207,8 @@ def merged(text: str) -> str:
             continue
         count += 1
         name, (drain, gate, source, bulk), model, params = found
+        fingers = multiplicity(params, line)
+        params = {key: value for key, value in params.items() if key not in MULTIPLIERS}
         others = tuple(sorted((key, value) for key, value in params.items() if key not in JUNCTIONS))
         key = (scope, model, frozenset((drain, source)), gate, bulk, others)
         if key not in groups:
@@ -203,7 +222,7 @@ def merged(text: str) -> str:
         turned = drain != group["nets"][0] and drain != source
         junctions = {(SWAPPED[j] if turned else j): number(params[j])
                      for j in JUNCTIONS if j in params}
-        group["members"].append(junctions)
+        group["members"].append((fingers, junctions))
     if count == 0:
         raise ParallelError("the netlist holds no transistor of the kit")
     out = []
@@ -213,15 +232,16 @@ def merged(text: str) -> str:
             continue
         group = groups[slot]
         members = group["members"]
+        total = sum(fingers for fingers, _ in members)
         fields = [group["name"], *group["nets"], group["model"]]
         for key, value in group["params"].items():
             if key in JUNCTIONS:
-                values = [member[key] for member in members]
-                fields.append(f"{key}={sum(values) / len(values):.6g}")
-            else:
+                weighted = sum(fingers * junctions[key] for fingers, junctions in members)
+                fields.append(f"{key}={weighted / total:.6g}")
+            elif key not in MULTIPLIERS:
                 fields.append(f"{key}={value}")
-        if len(members) > 1:
-            fields += [f"m={len(members)}", f"mult={len(members)}"]
+        if total > 1:
+            fields += [f"m={total}", f"mult={total}"]
         out.append(" ".join(fields))
     return "\n".join(out) + "\n"
 

@@ -9,10 +9,9 @@ import pytest
 
 from iroprim import corners, devices, magic, sizing
 from iroprim import kit as k
-from iroprim.blocks import lna_core
+from iroprim.blocks import kitdevices, lna_core
 from iroprim.blocks.lna_core_layout import LnaCoreLayout
 from iroprim.checks.extent import gds_extent
-from iroprim.checks.netlist import flatten, read_subcircuits
 
 # Magic's sky130A extraction rules for metal 3 over substrate (sky130A.tech,
 # defaultareacap and defaultperimeter of allm3), aF/um2 and aF/um
@@ -64,14 +63,11 @@ def to_ground(caps: dict[frozenset, float], net: str, others: tuple[str, ...]) -
 GROUNDS = ("VSUBS", "vss", "vdd", "vpw", "vnp", "0")
 
 
-def test_layout_netlist_matches_the_schematic_device_for_device(layout, root):
-    drawn = flatten(read_subcircuits(layout.spice()), "lna_core")
-    schematic = flatten(read_subcircuits((root / "netlist" / "lna_core.spice").read_text()), "lna_core")
-
-    def key(devices):
-        return sorted((d.model, d.nets, tuple(sorted(d.params.items()))) for d in devices)
-
-    assert key(drawn) == key(schematic)
+def test_layout_netlist_matches_the_schematic_device_for_device(layout, root, kit):
+    drawn = kitdevices.counted(layout.spice(), "lna_core", kit)
+    schematic = kitdevices.counted((root / "netlist" / "lna_core.spice").read_text(), "lna_core", kit)
+    assert sum(drawn.values()) > 0
+    assert drawn == schematic
 
 
 def test_pins_are_labelled_on_metal_inside_the_cell(layout):

@@ -37,6 +37,18 @@ def test_committed_testbench_is_the_typed_out_one(typing, root, tmp_path, name):
     assert path.read_text() == (root / "xschem" / lna.BENCHES[name].schematic).read_text()
 
 
+@pytest.mark.parametrize("schematic, typed", [("tb_core_study.sch", "bench"),
+                                               ("tb_bias_study.sch", "bias_bench")])
+def test_committed_study_bench_is_the_typed_out_one(typing, root, tmp_path, schematic, typed):
+    path = tmp_path / schematic
+    getattr(typing, typed)().write(path)
+    text = path.read_text()
+    assert text == (root / "xschem" / schematic).read_text()
+    # the study benches place the blocks by their own symbols
+    assert "C {lna_core.sym}" in text
+    assert ("C {lna_bias.sym}" in text) == (schematic == "tb_bias_study.sch")
+
+
 @pytest.mark.parametrize("name", sorted(lna.BENCHES))
 def test_committed_deck_is_a_fresh_netlisting(built, root, name):
     assert built[name].read_bytes() == (root / "benches" / f"{name}.spice").read_bytes()
@@ -70,13 +82,38 @@ SYMBOL_PIN = re.compile(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=(\w+)\}$", re.M)
 SCHEMATIC_PIN = re.compile(r"^C \{(ipin|opin|iopin)\.sym\} .*lab=(\w+)\}$", re.M)
 
 
-def test_block_symbol_is_the_committed_one(built, root):
-    assert (root / "xschem" / "lna.sym").read_text() == built["symbol"].read_text()
+def test_block_symbol_and_schematic_are_the_committed_ones(built, root):
+    assert (root / "xschem" / "lna.sym").read_text() == built["drawn lna.sym"].read_text()
+    assert (root / "xschem" / "lna.sch").read_text() == built["drawn lna.sch"].read_text()
+    assert (root / "netlist" / "lna.spice").read_text() == built["netlist"].read_text()
 
 
-def test_block_symbol_has_the_pins_in_order_and_the_schematics_directions(built, root):
-    pins = SYMBOL_PIN.findall(built["symbol"].read_text())
+def test_block_symbol_has_the_pins_in_order_and_the_schematics_directions(built):
+    text = built["drawn lna.sym"].read_text()
+    pins = SYMBOL_PIN.findall(text)
     assert [pin for pin, _ in pins] == list(lna.PINS)
     kinds = {"ipin": "in", "opin": "out", "iopin": "inout"}
-    drawn = {lab: kinds[kind] for kind, lab in SCHEMATIC_PIN.findall((root / "xschem" / "lna.sch").read_text())}
+    drawn = {lab: kinds[kind] for kind, lab in SCHEMATIC_PIN.findall(built["drawn lna.sch"].read_text())}
     assert dict(pins) == drawn
+    # a primitive: a bench netlists the instance line alone
+    assert "K {type=primitive" in text
+
+
+def test_block_netlist_places_the_parts_and_defines_them_after(built, kit):
+    from iroprim.blocks import kitdevices
+    from iroprim.checks.netlist import read_subcircuits
+    cells = read_subcircuits(built["netlist"].read_text())
+    assert list(cells) == ["lna", "lna_core", "lna_bias"]
+    lines = {words[0]: words[1:] for _, words in cells["lna"].instances}
+    assert lines["xcore"] == ["vdd", "vss", "rfin", "rfout", "vbp", "gp", "x", "vpw", "vnp", "lna_core"]
+    assert lines["xbias"] == ["vdd", "vss", "pd", "fbb_en", "vbp", "gp", "vpw", "vnp", "lna_bias"]
+    decap = kitdevices.counted(built["netlist"].read_text(), "lna", kit)
+    caps = {key: count for key, count in decap.items() if key[1] == ("vdd", "vss")}
+    assert caps == {("sky130_fd_pr__cap_mim_m3_1", ("vdd", "vss"), (("l", 30.0), ("w", 30.0))):
+                    lna.DECAP["columns"] * lna.DECAP["rows"]}
+
+
+@pytest.mark.parametrize("name", sorted(set(lna.BENCHES) - {"loop"}))
+def test_bench_places_the_block_symbol(root, name):
+    text = (root / "xschem" / lna.BENCHES[name].schematic).read_text()
+    assert re.search(r"^C \{lna\.sym\} \S+ \S+ 0 0 \{name=xdut\}$", text, re.M)

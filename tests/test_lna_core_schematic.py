@@ -1,5 +1,6 @@
-"""The core's schematic as xschem netlists it, its role symbols, and the
-study bench run at tt_27 in plain ngspice."""
+"""The core's schematic drawn with the kit's device symbols, its netlist as
+xschem writes it, the core's symbol, and the study bench run at tt_27 in
+plain ngspice."""
 
 import copy
 import json
@@ -9,22 +10,31 @@ import re
 import pytest
 
 from iroprim import corners, ngspice, resmodel
-from iroprim.blocks import lna_core
+from iroprim.blocks import kitdevices, lna_core, schematic
 from iroprim.cell import SizeError
-from iroprim.checks.netlist import flatten, read_subcircuits
+from iroprim.checks.netlist import read_subcircuits
 
 SIZES = "sizes_first.json"
 BOLTZMANN = 1.380649e-23
 
-# The architecture, section 1.1: each role's pins to the core's nets
-ROLE_NETS = {
-    "xmn": ("lna_core_mn", ["rfout", "x", "vss", "vpw", "vdd", "vss"]),
-    "xmp": ("lna_core_mp", ["rfout", "gp", "vdd", "vnp", "vss"]),
-    "xrf": ("lna_core_rf", ["rfout", "x", "vss"]),
-    "xrb": ("lna_core_rb", ["vbp", "gp", "vss"]),
-    "xcin": ("lna_core_cin", ["rfin", "x"]),
-    "xccp": ("lna_core_ccp", ["x", "gp"]),
-}
+PFET, NFET = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def expected_instances(cells):
+    """The architecture, section 1.1: each device on the core's nets, with
+    its count; RF's units in parallel, RB's two in series through rb_n1."""
+    rf = cells["rf"]
+    found = {"XMP": (PFET, ("rfout", "gp", "vdd", "vnp"), cells["mp"].fingers),
+             "XMN": (NFET, ("rfout", "x", "vss", "vpw"), cells["mn"].fingers),
+             "XCIN": (MIM, ("rfin", "x"), cells["cin"].units),
+             "XCCP": (MIM, ("x", "gp"), cells["ccp"].units)}
+    for index in range(rf.units):
+        found[f"XRF_{index + 1}"] = (rf.device, ("rfout", "x", "vss"), 1)
+    rb = cells["rb"]
+    found["XRB_1"] = (rb.device, ("vbp", "rb_n1", "vss"), 1)
+    found["XRB_2"] = (rb.device, ("rb_n1", "gp", "vss"), 1)
+    return found
 
 FIGURES = ("idd_ma", "gp_v", "vbp_v", "out_v", "x_v", "sink_margin_v", "mp_margin_v",
            "av_min_db", "av_mid_db", "s11_max_db", "rin_mid_ohm", "nf_max_db", "nf_mid_db")
@@ -78,36 +88,53 @@ def test_core_pins_in_order(subcircuits):
     assert subcircuits["lna_core"].ports == list(lna_core.PINS)
 
 
-def test_every_role_instance_connects_its_nets(subcircuits):
-    found = {words[0]: (words[-1], words[1:-1]) for _, words in subcircuits["lna_core"].instances}
-    assert found == ROLE_NETS
+def test_every_kit_device_sits_on_the_core_nets_with_its_count(subcircuits, cells):
+    assert cells["rb"].units == 2 and cells["rb"].connection == "series"
+    found = {}
+    for _, words in subcircuits["lna_core"].instances:
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words if "=" not in word]
+        count = params.get("mult", params.get("MF", "1"))
+        assert params.get("m", "1") == count, words
+        found[plain[0]] = (plain[-1], tuple(plain[1:-1]), int(count))
+    assert found == expected_instances(cells)
 
 
-def test_flattened_devices_sit_on_the_core_nets(subcircuits, cells):
-    devices = flatten(subcircuits, "lna_core")
-    by_role = {}
-    for device in devices:
-        by_role.setdefault(device.path.split("/")[0], []).append(device)
-    mn, mp = by_role["xmn"], by_role["xmp"]
-    assert len(mn) == cells["mn"].fingers
-    assert {(d.model, d.nets) for d in mn} == {
-        ("sky130_fd_pr__nfet_01v8_lvt", ("rfout", "x", "vss", "vpw"))}
-    assert len(mp) == cells["mp"].fingers
-    assert {(d.model, d.nets) for d in mp} == {("sky130_fd_pr__pfet_01v8", ("rfout", "gp", "vdd", "vnp"))}
-    assert {d.nets for d in by_role["xrf"]} == {("rfout", "x", "vss")}
-    assert len(by_role["xrf"]) == cells["rf"].units
-    assert [d.nets for d in by_role["xrb"]] == [("vbp", "xrb/n1", "vss"), ("xrb/n1", "gp", "vss")]
-    assert {d.nets for d in by_role["xcin"]} == {("rfin", "x")}
-    assert len(by_role["xcin"]) == cells["cin"].units
-    assert {d.nets for d in by_role["xccp"]} == {("x", "gp")}
-    assert len(by_role["xccp"]) == cells["ccp"].units
+def test_netlist_defines_the_core_alone(subcircuits):
+    assert list(subcircuits) == ["lna_core"]
 
 
-def test_role_subcircuits_are_the_library_text(netlist, subcircuits, cells):
-    for role, cell in cells.items():
-        assert cell.spice() in netlist, role
-        assert subcircuits[cell.name].ports == cell.pins()
-    assert lna_core.subcircuits(cells).count(".subckt") == len(lna_core.ROLES)
+def test_netlist_is_the_role_cells_circuit(netlist, cells, kit):
+    """The schematic's netlist and the role cells' subcircuits placed on
+    the same nets (the layout's tables) are one circuit, device for device,
+    every multiplier spread out."""
+    drawn = kitdevices.counted(netlist, "lna_core", kit)
+    tables = kitdevices.counted(lna_core.role_netlist(cells), "lna_core", kit)
+    assert drawn == tables
+    assert sum(drawn.values()) == sum(len(cell.devices()) for cell in cells.values())
+
+
+def test_transistors_carry_the_kits_own_nrd_and_nrs(subcircuits):
+    """nrd and nrs as the kit's models default them, 0.14/w, which the
+    role cells' lines and Magic's extraction leave out; written 0 they
+    moved the bias cell's vbp by 1.3 mV."""
+    for _, words in subcircuits["lna_core"].instances:
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if "W" in params and "nrd" in params:
+            assert float(params["nrd"]) == pytest.approx(0.14 / float(params["W"]), rel=1e-9)
+            assert float(params["nrs"]) == pytest.approx(0.14 / float(params["W"]), rel=1e-9)
+
+
+def test_schematic_places_the_kits_symbols_only(builds):
+    text = builds[0]["drawn lna_core.sch"].read_text()
+    symbols = set(re.findall(r"^C \{([^}]*)\}", text, re.M))
+    devices = {name for name in symbols if "/" in name}
+    assert devices == {"sky130_fd_pr/nfet_01v8_lvt.sym", "sky130_fd_pr/pfet_01v8.sym",
+                       "sky130_fd_pr/cap_mim_m3_1.sym", "sky130_fd_pr/res_xhigh_po_2p85.sym",
+                       "sky130_fd_pr/res_xhigh_po_0p69.sym"}
+    assert symbols - devices == {"lab_pin.sym", "ipin.sym", "opin.sym", "iopin.sym"}
+    assert "lna_core: current-reused stage with shunt feedback" in text
+    assert "generated by python -m iroprim.blocks.lna_core --sizes tests/cases/sizes_first.json" in text
 
 
 def test_netlist_names_its_command_and_no_folder(builds, netlist):
@@ -127,20 +154,20 @@ def test_two_builds_in_two_folders_give_the_same_files(builds):
     assert first["bench"].read_bytes() == second["bench"].read_bytes()
 
 
-# Symbols
+# Symbol
 
-def test_role_symbols_carry_pins_in_order_and_their_command(cells):
-    for cell in cells.values():
-        text = lna_core.role_symbol(cell, "generated by python -m iroprim.blocks.lna_core")
-        pins = re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=inout\}$", text, re.M)
-        assert pins == cell.pins()
-        assert f'format="@name @pinlist {cell.name}"' in text
-        assert "T {generated by python -m iroprim.blocks.lna_core}" in text
+def test_core_symbol_is_a_primitive_with_the_pins_in_order(builds):
+    text = builds[0]["drawn lna_core.sym"].read_text()
+    pins = re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=(\w+)\}$", text, re.M)
+    assert [pin for pin, _ in pins] == list(lna_core.PINS)
+    assert {pin: way for pin, way in pins if way != "inout"} == lna_core.PIN_DIRECTIONS
+    assert "K {type=primitive" in text
+    assert 'format="@name @pinlist lna_core"' in text
 
 
-def test_symbol_escapes_quotes_and_braces():
-    text = lna_core.symbol("cell", ["a", "b"], '.subckt cell a b\nR1 a b {r} "x"\n.ends\n', "note")
-    assert 'spice_sym_def=".subckt cell a b\nR1 a b \\{r\\} \\\\"x\\\\"\n.ends"' in text
+def test_block_symbol_of_another_kind_raises():
+    with pytest.raises(ValueError, match="primitive or a subcircuit"):
+        schematic.symbol("cell", ["a"], "note", kind="nokind")
 
 
 # Sizes
@@ -222,17 +249,17 @@ def test_study_params_without_the_sink_raises(sizes):
 # xschem
 
 def test_missing_symbol_fails_the_netlist(tmp_path, kit):
-    schematic = tmp_path / "broken.sch"
-    schematic.write_text("v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-                         "C {no_such_cell.sym} 0 0 0 0 {name=x1}\n")
-    with pytest.raises(lna_core.XschemError):
-        lna_core.run_xschem(schematic, tmp_path / "out", "broken.spice", kit, True, tmp_path / "home")
+    broken = tmp_path / "broken.sch"
+    broken.write_text("v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+                      "C {no_such_cell.sym} 0 0 0 0 {name=x1}\n")
+    with pytest.raises(schematic.XschemError):
+        schematic.run_xschem(broken, tmp_path / "out", "broken.spice", kit, True, tmp_path / "home")
 
 
 def test_missing_schematic_fails(tmp_path, kit):
-    with pytest.raises(lna_core.XschemError, match="no schematic"):
-        lna_core.run_xschem(tmp_path / "none.sch", tmp_path / "out", "none.spice", kit, True,
-                            tmp_path / "home")
+    with pytest.raises(schematic.XschemError, match="no schematic"):
+        schematic.run_xschem(tmp_path / "none.sch", tmp_path / "out", "none.spice", kit, True,
+                             tmp_path / "home")
 
 
 def test_sizes_file_without_a_role_fails_the_command(tmp_path, cases, root, capsys):

@@ -6,6 +6,7 @@ import subprocess
 import pytest
 
 from iroprim import bench, loopgain, ngspice, parallel
+from iroprim.checks.extracted_ports import logical_lines
 
 
 def two_poles(dc: float, first_hz: float, second_hz: float, sense: float = 1.0):
@@ -180,20 +181,37 @@ def test_flat_break_refuses(text, words):
         loopgain.broken(text)
 
 
+def m2_line(text):
+    """M2's instance in the schematic's lna_bias, its continuation joined."""
+    lines = [line for _, line in logical_lines(text)]
+    found = [line for line in lines if line.split()[:1] == ["XM2"]]
+    assert len(found) == 1
+    return found[0]
+
+
 def test_schematic_break(root):
-    text = loopgain.broken((root / "netlist" / "lna.spice").read_text())
+    original = (root / "netlist" / "lna.spice").read_text()
+    text = loopgain.broken(original)
     assert ".subckt lna_loop vdd vss rfin rfout pd fbb_en loop_x loop_y" in text
     assert ".subckt lna_bias_loop vdd vss pd fbb_en vbp gp vpw vnp loop_x b" in text
-    assert "xm2 pg loop_x vss vss vdd vss lna_bias_m2" in text
+    assert m2_line(original).startswith("XM2 pg b vss vss sky130_fd_pr__nfet_01v8_lvt ")
+    assert m2_line(text) == m2_line(original).replace("XM2 pg b vss", "XM2 pg loop_x vss", 1)
     assert "xbias vdd vss pd fbb_en vbp gp vpw vnp loop_x loop_y lna_bias_loop" in text
 
 
 def test_schematic_break_refuses_a_second_m2(root):
-    text = (root / "netlist" / "lna.spice").read_text()
-    twice = text.replace("xm2 pg b vss vss vdd vss lna_bias_m2",
-                         "xm2 pg b vss vss vdd vss lna_bias_m2\nxm2 pg b vss vss vdd vss lna_bias_m2")
+    text = "\n".join(line for _, line in logical_lines((root / "netlist" / "lna.spice").read_text()))
+    line = m2_line(text)
+    twice = text.replace(line, f"{line}\n{line}")
     with pytest.raises(loopgain.LoopError, match="not one"):
         loopgain.broken(twice)
+
+
+def test_schematic_break_refuses_m2_off_b(root):
+    text = "\n".join(line for _, line in logical_lines((root / "netlist" / "lna.spice").read_text()))
+    line = m2_line(text)
+    with pytest.raises(loopgain.LoopError, match="gate on b"):
+        loopgain.broken(text.replace(line, line.replace("XM2 pg b ", "XM2 pg a ", 1)))
 
 
 # The bench against a second method: the loop opened for AC by a 1 GH

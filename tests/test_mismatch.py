@@ -21,17 +21,37 @@ def effect(device, group, current, gain=0.0):
 
 # Devices of a netlist
 
-def test_fingers_group_by_nets_and_size(cases):
+def test_fingers_group_by_role_nets_and_size(cases):
     found = {(device.cell, device.drain): device for device in mismatch.devices(case_lines(cases))
              if device.kind == "mos"}
-    assert found[("top_mir", "dref")].count == 2
-    assert found[("top_mir", "dout")].count == 4
-    assert found[("top_m1", "d")].count == 2
+    assert found[("top_mir", "a")].count == 2
+    assert found[("top_mir", "out")].count == 4
+    assert found[("top_m1", "a")].count == 2
+    assert found[("top_m1", "a")].name == "m1:a"
 
 
 def test_shorted_dummy_is_left_out(cases):
     m1 = [device for device in mismatch.devices(case_lines(cases)) if device.cell == "top_m1"]
     assert len(m1) == 1 and m1[0].count == 2
+
+
+@pytest.mark.parametrize("tail, message", [("m=2 mult=3", "disagree"), ("m=0", "multiplier"),
+                                           ("m=1.5 mult=1.5", "multiplier"), ("m=two", "not a number")])
+def test_garbled_multiplier_fails(tail, message):
+    text = f".subckt a x\nXM1 x y 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 {tail}\n.ends\n"
+    with pytest.raises(MismatchError, match=message):
+        mismatch.devices(text.splitlines())
+
+
+def test_bias_cell_roles_are_named(root):
+    """The matched rows of the committed schematic read as the design names them."""
+    from iroprim.checks.extracted_ports import logical_lines
+    text = (root / "netlist" / "lna.spice").read_text()
+    names = {device.name for device in mismatch.devices([line for _, line in logical_lines(text)])}
+    assert {"P0", "P1", "P2", "P3", "P4", "ND", "the sink"} <= names
+    groups = {mismatch.group_of(device.cell) for device in
+              mismatch.devices([line for _, line in logical_lines(text)])}
+    assert groups == {group for group, _ in mismatch.GROUPS} | {mismatch.OTHERS}
 
 
 def test_resistor_units_form_one_device(cases):
@@ -75,24 +95,25 @@ def test_no_matching_constant_fails():
 
 
 def test_sigma_is_one_fingers_over_root_count(cases):
-    device = next(d for d in mismatch.devices(case_lines(cases)) if d.drain == "dout")
+    device = next(d for d in mismatch.devices(case_lines(cases)) if d.drain == "out")
     one = 5.856e-3 / math.sqrt(2.5 * 0.36)
     assert mismatch.sigma(device, CONSTANTS) == pytest.approx(one / 2)
 
 
 def test_sigma_of_a_device_the_kit_does_not_match_fails(cases):
-    device = next(d for d in mismatch.devices(case_lines(cases)) if d.drain == "dout")
+    device = next(d for d in mismatch.devices(case_lines(cases)) if d.drain == "out")
     with pytest.raises(MismatchError, match="gives no"):
         mismatch.sigma(device, {"sw_mm_cmim": 4.7e-3})
 
 
 def test_gate_shift_moves_only_that_devices_fingers(cases):
     lines = case_lines(cases)
-    device = next(d for d in mismatch.devices(lines) if d.drain == "dout")
+    device = next(d for d in mismatch.devices(lines) if d.drain == "out")
     text = mismatch.shifted(lines, device, 2e-3)
-    assert text.count("dout g__shifted s b") == 4
-    assert text.count("dref g s b") == 2
-    assert re.search(r"^Vshift g__shifted g dc 0\.002$", text, re.M)
+    assert text.count("XMIR_DOUT out a__shifted vdd vdd") == 1
+    assert text.count("XMIR_DREF a a vdd vdd") == 1
+    assert text.count("a__shifted") == 2
+    assert re.search(r"^Vshift a__shifted a dc 0\.002$", text, re.M)
 
 
 def test_resistor_shift_lengthens_the_body(cases):

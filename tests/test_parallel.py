@@ -95,7 +95,10 @@ def test_continuation_lines_are_joined():
     ("X0 d g s sky130_fd_pr__nfet_01v8 w=1 l=0.15", "3 terminals, not 4"),
     ("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=", "cannot take apart"),
     ("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.1x", "is not a number"),
-    ("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2", "already carries m"),
+    ("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2", "carries m without mult"),
+    ("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=2", "carries mult without m"),
+    ("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=2 m=3", "m and mult disagree"),
+    ("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1.5 m=1.5", "multiplier of 1.5"),
     ("X0 d g s b sky130_fd_pr__nfet_01v8 l=0.15", "without w"),
     ("+ w=1", "starts with a continuation"),
     ("C0 a b 1f", "no transistor"),
@@ -104,6 +107,24 @@ def test_continuation_lines_are_joined():
 def test_a_garbled_or_empty_netlist_raises(line, message):
     with pytest.raises(ParallelError, match=message):
         parallel.merged(line + "\n")
+
+
+def test_a_schematic_symbols_multiplier_counts_its_fingers():
+    """The kit's xschem symbol writes a device's count as m and mult; it
+    joins a lone finger on the same nets as that many fingers, each with
+    its own junctions, so the mean is weighted by the counts."""
+    text = "XA d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1 as=1 pd=1 ps=1 mult=3 m=3\n" \
+           "XB d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=5 as=5 pd=1 ps=1\n"
+    merged = instances(parallel.merged(text))
+    assert list(merged) == ["XA"]
+    found = params(merged["XA"])
+    assert (found["m"], found["mult"]) == ("4", "4")
+    assert float(found["ad"]) == pytest.approx((3 * 1 + 5) / 4)
+
+
+def test_a_lone_symbol_keeps_its_multiplier():
+    text = "XA d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=40 m=40\n"
+    assert params(instances(parallel.merged(text))["XA"])["m"] == "40"
 
 
 def test_junctions_on_some_fingers_only_raise():

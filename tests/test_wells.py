@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from iroprim import bench, ngspice, opcheck, parallel, wells
+from iroprim.checks.extracted_ports import logical_lines
 from iroprim.wells import NPN, PNP, WellsError
 
 CASES = Path(__file__).parent / "cases"
@@ -94,9 +95,12 @@ def test_merged_extraction_and_schematic_both_read(root):
     schematic = parallel.merged((root / "netlist" / "lna.spice").read_text())
     areas = wells.summary(schematic)
     # MP and MD: drain and source, 0.75 um2 a finger; PBB and CLN: 0.3625
-    # um2, each end; CLG as MD; MN, NBB and CLW: 0.825, 0.725 and 0.725
-    pnp = 2 * (80 * 0.75 + 2 * 0.75 + 2 * 0.3625 + 24 * 0.3625 + 2 * 0.75)
-    npn = 2 * (40 * 0.825 + 2 * 0.725 + 16 * 0.725)
+    # um2 at the source alone, their drains being on their body's net vnp
+    # (the schematic names the nets as the extraction does, so a diffusion
+    # at zero bias is no emitter); CLG as MD; MN, NBB and CLW: 0.825, 0.725
+    # and 0.725, at the one end off the body
+    pnp = 2 * (80 * 0.75 + 2 * 0.75 + 2 * 0.75) + 2 * 0.3625 + 24 * 0.3625
+    npn = 2 * 40 * 0.825 + 2 * 0.725 + 16 * 0.725
     assert areas["pnp"] == pytest.approx(pnp) and areas["npn"] == pytest.approx(npn)
 
 
@@ -209,11 +213,12 @@ def collector_per_unit(card, veb: float, vcb: float, celsius: float) -> float:
     return forward / (q1 * (1 + math.sqrt(1 + 4 * forward / card["ikf"])) / 2)
 
 
-def source_area(netlist: str, role: str) -> float:
-    """Sum of the source areas of role's transistors in the schematic."""
-    body = re.search(rf"^\.subckt\s+{role}\s.*?^\.ends", netlist, re.M | re.S)
-    assert body, role
-    return sum(float(value) for value in re.findall(r"\bas=([\d.]+)", body.group(0)))
+def source_area(netlist: str, instance: str) -> float:
+    """Source area of the schematic's ``instance``, over all of its m."""
+    lines = [line for _, line in logical_lines(netlist) if line.split()[:1] == [instance]]
+    assert len(lines) == 1, instance
+    params = dict(word.split("=", 1) for word in lines[0].split() if "=" in word)
+    return float(params["as"]) * float(params.get("m", "1"))
 
 
 @pytest.fixture(scope="module")
@@ -241,7 +246,7 @@ def test_pnp_current_against_the_model_card(typical_op, kit, root):
     card = pnp_card(kit)
     netlist = (root / "netlist" / "lna.spice").read_text()
     # only the diffusions on vdd are forward-biased: MP's, MD's and PBB's sources
-    area = sum(source_area(netlist, role) for role in ("lna_core_mp", "lna_bias_md", "lna_bias_pbb"))
+    area = sum(source_area(netlist, instance) for instance in ("XMP", "XMD", "XPBB"))
     estimate = area / 0.4624 * collector_per_unit(card, vdd - vnp, -vnp, 27.0)
     simulated = -collector_total(values, "pnp")     # Vc carries the PNP's current as negative
     assert area == pytest.approx(80 * 0.75 + 2 * 0.75 + 2 * 0.3625)

@@ -23,7 +23,13 @@ C {lab_pin.sym} -120 -70 0 0 {name=l10 sig_type=std_logic lab=rfin}
 C {capa.sym} 200 -100 0 0 {name=CL value=200f m=1}
 C {lab_pin.sym} 200 -130 0 0 {name=l11 sig_type=std_logic lab=rfout}
 C {lab_pin.sym} 200 -70 0 0 {name=l12 sig_type=std_logic lab=0}
-C {code_shown.sym} -120 160 0 0 {name=dut only_toplevel=false value="xdut vdd 0 rfin rfout pd fbb_en lna"}
+C {lna.sym} 460 120 0 0 {name=xdut}
+C {lab_pin.sym} 400 100 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 120 0 0 {name=l14 sig_type=std_logic lab=0}
+C {lab_pin.sym} 400 140 0 0 {name=l15 sig_type=std_logic lab=rfin}
+C {lab_pin.sym} 520 100 0 1 {name=l16 sig_type=std_logic lab=rfout}
+C {lab_pin.sym} 520 120 0 1 {name=l17 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 520 140 0 1 {name=l18 sig_type=std_logic lab=fbb_en}
 C {code.sym} 320 -300 0 0 {name=bench only_toplevel=false value="* The operating point by source stepping, the supplies ramped as at power-up.
 * Gmin stepping settled two of signoff's mismatch samples at tt_27 in states
 * no circuit reaches (sample 6: gp at -66 V; sample 25: node a of the bias

@@ -24,10 +24,27 @@ C {lab_pin.sym} -120 -70 0 0 {name=l10 sig_type=std_logic lab=rfin}
 C {capa.sym} 80 -100 0 0 {name=CL value=200f m=1}
 C {lab_pin.sym} 80 -130 0 0 {name=l11 sig_type=std_logic lab=rfout}
 C {lab_pin.sym} 80 -70 0 0 {name=l12 sig_type=std_logic lab=0}
+C {lna_bias.sym} 280 120 0 0 {name=xbias}
+C {lab_pin.sym} 220 90 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 110 0 0 {name=l14 sig_type=std_logic lab=0}
+C {lab_pin.sym} 220 130 0 0 {name=l15 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 220 150 0 0 {name=l16 sig_type=std_logic lab=fbb_en}
+C {lab_pin.sym} 340 90 0 1 {name=l17 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 340 110 0 1 {name=l18 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 340 130 0 1 {name=l19 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 340 150 0 1 {name=l20 sig_type=std_logic lab=vnp}
+C {lna_core.sym} 280 320 0 0 {name=xcore}
+C {lab_pin.sym} 220 280 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 300 0 0 {name=l22 sig_type=std_logic lab=0}
+C {lab_pin.sym} 220 320 0 0 {name=l23 sig_type=std_logic lab=rfin}
+C {lab_pin.sym} 220 340 0 0 {name=l24 sig_type=std_logic lab=rfout}
+C {lab_pin.sym} 220 360 0 0 {name=l25 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 340 290 0 1 {name=l26 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 340 310 0 1 {name=l27 sig_type=std_logic lab=x}
+C {lab_pin.sym} 340 330 0 1 {name=l28 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 340 350 0 1 {name=l29 sig_type=std_logic lab=vnp}
 C {code_shown.sym} -120 160 0 0 {name=cells only_toplevel=false value="* logic levels of pd and fbb_en: 0 V or vdd
-.param pdv=0 fbbv=vdd
-xbias vdd 0 pd fbb_en vbp gp vpw vnp lna_bias
-xcore vdd 0 rfin rfout vbp gp x vpw vnp lna_core"}
+.param pdv=0 fbbv=vdd"}
 C {code.sym} 200 -300 0 0 {name=study only_toplevel=false value="* Without CC the trapezoidal rule took the ramp to gp = -14 V in one step,
 * and ngspice said nothing.  With CC both rules print the same figures at
 * tt_27 and sf_m20; Gear's stays, as it damps such a step rather than rings.
@@ -85,7 +102,7 @@ let vnp_v = v(vnp)
 let gp_v = v(gp)
 let out_v = v(rfout)
 * the sink's current, drawn through the mirror diode MD alone
-let sink_ua = (@m.xbias.xmd.xm1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmd.xm2.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let sink_ua = @m.xbias.xmd.msky130_fd_pr__pfet_01v8[id] * 1e6
 echo \\"idd_ma = $&idd_ma\\"
 echo \\"sink_ua = $&sink_ua\\"
 echo \\"vpw_v = $&vpw_v\\"

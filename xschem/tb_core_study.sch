@@ -29,9 +29,9 @@ C {lab_pin.sym} -440 80 0 0 {name=l14 sig_type=std_logic lab=nsd}
 C {lab_pin.sym} -400 110 0 1 {name=l15 sig_type=std_logic lab=0}
 C {lab_pin.sym} -400 80 0 1 {name=l16 sig_type=std_logic lab=0}
 C {sky130_fd_pr/pfet_01v8.sym} -420 -100 0 0 {name=MD L=\{diode_l\} W=\{diode_w*diode_nf\} nf=\{diode_nf\} mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -400 -130 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -400 -70 0 1 {name=l17 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -440 -100 0 0 {name=l18 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -400 -70 0 1 {name=l19 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -400 -130 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -400 -100 0 1 {name=l20 sig_type=std_logic lab=vnp}
 C {vsource.sym} -120 40 0 0 {name=Vsrc value="dc 0 ac 1"}
 C {lab_pin.sym} -120 10 0 0 {name=l21 sig_type=std_logic lab=src}
@@ -43,10 +43,19 @@ T {Rsrc: noise at 290 K, see the note in type_schematics.py} -80 -150 0 0 0.2 0.
 C {capa.sym} 80 -100 0 0 {name=CL value=200f m=1}
 C {lab_pin.sym} 80 -130 0 0 {name=l25 sig_type=std_logic lab=rfout}
 C {lab_pin.sym} 80 -70 0 0 {name=l26 sig_type=std_logic lab=0}
+C {lna_core.sym} 280 120 0 0 {name=xcore}
+C {lab_pin.sym} 220 80 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 100 0 0 {name=l28 sig_type=std_logic lab=0}
+C {lab_pin.sym} 220 120 0 0 {name=l29 sig_type=std_logic lab=rfin}
+C {lab_pin.sym} 220 140 0 0 {name=l30 sig_type=std_logic lab=rfout}
+C {lab_pin.sym} 220 160 0 0 {name=l31 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 340 90 0 1 {name=l32 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 340 110 0 1 {name=l33 sig_type=std_logic lab=x}
+C {lab_pin.sym} 340 130 0 1 {name=l34 sig_type=std_logic lab=vpw}
+C {lab_pin.sym} 340 150 0 1 {name=l35 sig_type=std_logic lab=vnp}
 C {code_shown.sym} -120 160 0 0 {name=core only_toplevel=false value="* vpw and vnp come from bench sources until the body-bias generator is built
 * Rsrc's temp=-10.15 puts its noise at 290 K: ngspice 45 takes a resistor's noise
-* temperature as its temp in C plus TNOM in K (300.15), its resistance at temp itself
-xcore vdd 0 rfin rfout vbp gp x vpw vnp lna_core"}
+* temperature as its temp in C plus TNOM in K (300.15), its resistance at temp itself"}
 C {code.sym} 200 -300 0 0 {name=study only_toplevel=false value=".control
 set num_threads=1
 
@@ -58,7 +67,7 @@ let vbp_v = v(vbp)
 let out_v = v(rfout)
 let x_v = v(x)
 let sink_margin_v = v(vbp) - abs(@m.xmsk.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let mp_margin_v = v(vdd) - v(rfout) - abs(@m.xcore.xmp.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+let mp_margin_v = v(vdd) - v(rfout) - abs(@m.xcore.xmp.msky130_fd_pr__pfet_01v8[vdsat])
 echo \\"idd_ma = $&idd_ma\\"
 echo \\"gp_v = $&gp_v\\"
 echo \\"vbp_v = $&vbp_v\\"

@@ -1,5 +1,6 @@
-"""Types out the core's, the bias cell's and the block's schematics, the study
-benches and the block's rf and ac benches, net labels on every pin.
+"""Types out the study benches and the block's benches, net labels on every
+pin; each places its block by the block's own symbol.  The blocks'
+schematics themselves are drawn by their builds (iroprim.blocks.drawings).
 
     .venv/bin/python xschem/type_schematics.py
 """
@@ -15,89 +16,19 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from iroprim.blocks import lna, lna_bias, lna_core, schematic  # noqa: E402
+from iroprim.blocks.drawings import Drawing  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 NOTE = "typed out by xschem/type_schematics.py"
 
-# The core: each role's pins to the core's nets
-CORE = {
-    "mn": ((0, 160), {"d": "rfout", "g": "x", "s": "vss", "b": "vpw", "nw": "vdd", "sub": "vss"}),
-    "mp": ((0, -160), {"d": "rfout", "g": "gp", "s": "vdd", "b": "vnp", "sub": "vss"}),
-    "rf": ((300, 0), {"a": "rfout", "b": "x", "sub": "vss"}),
-    "rb": ((-300, -240), {"a": "vbp", "b": "gp", "sub": "vss"}),
-    "cin": ((-300, 160), {"top": "rfin", "bottom": "x"}),
-    "ccp": ((-300, -40), {"top": "x", "bottom": "gp"}),
-}
-PIN_KINDS = {"rfin": "ipin", "vbp": "ipin", "vpw": "ipin", "vnp": "ipin", "rfout": "opin"}
-
-# Pins of the kit's and the devices library's symbols, relative to the origin
-MOS_PINS = {"nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-            "pfet": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)}}
-TWO_PINS = {"vsource.sym": ("p", "m"), "isource.sym": ("p", "m"),
-            "res.sym": ("P", "M"), "capa.sym": ("p", "m")}
 
 
-def block(text: str) -> str:
-    return text.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
-
-
-def prop(**values) -> str:
-    """A property block; values with spaces, quotes or newlines are quoted."""
-    parts = []
-    for key, value in values.items():
-        value = str(value)
-        if any(c in value for c in ' "\n=\\'):
-            value = '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-        parts.append(f"{key}={value}")
-    return "{" + block(" ".join(parts)) + "}"
-
-
-class Drawing:
-    def __init__(self):
-        self.lines: list[str] = []
-        self.labels = 0
-
-    def place(self, symbol: str, x: int, y: int, **values):
-        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {prop(**values)}")
-
-    def label(self, x: int, y: int, net: str, right: bool = False):
-        self.labels += 1
-        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {int(right)} "
-                          f"{prop(name=f'l{self.labels}', sig_type='std_logic', lab=net)}")
-
-    def text(self, x: int, y: int, words: str, size: float = 0.3):
-        self.lines.append(f"T {{{block(words)}}} {x} {y} 0 0 {size} {size} {{}}")
-
-    def two_pin(self, symbol: str, x: int, y: int, top: str, bottom: str, **values):
-        self.place(symbol, x, y, **values)
-        self.label(x, y - 30, top)
-        self.label(x, y + 30, bottom)
-
-    def mos(self, kind: str, x: int, y: int, nets: dict, **values):
-        self.place(f"sky130_fd_pr/{kind}_01v8{'_lvt' if kind == 'nfet' else ''}.sym", x, y, **values)
-        for pin, (dx, dy) in MOS_PINS[kind].items():
-            self.label(x + dx, y + dy, nets[pin], right=dx > 0)
-
-    def write(self, path: Path):
-        path.write_text(HEADER + "\n".join(self.lines) + "\n")
-
-
-def core(cells) -> Drawing:
-    drawing = Drawing()
-    drawing.text(-640, -420, f"lna_core: current-reused stage with shunt feedback ({NOTE})")
-    for role in lna_core.ROLES:
-        (x, y), nets = CORE[role]
-        cell = cells[role]
-        if set(nets) != set(cell.pins()):
-            raise SystemExit(f"{role}: the table's pins {sorted(nets)} are not {cell.pins()}")
-        drawing.place(f"{cell.name}.sym", x, y, name=f"x{role}")
-        for pin, dx, dy in lna_core.pin_places(cell.pins()):
-            drawing.label(x + dx, y + dy, nets[pin], right=dx > 0)
-    for index, pin in enumerate(lna_core.PINS):
-        kind = PIN_KINDS.get(pin, "iopin")
-        drawing.place(f"{kind}.sym", -640, -340 + index * 40, name=f"p{index + 1}", lab=pin)
-    return drawing
+def block_symbol(drawing: Drawing, cell: str, pins, nets, x: int, y: int, name: str):
+    """A block's own symbol at (x, y), a label of its net on each pin."""
+    drawing.place(f"{cell}.sym", x, y, name=name)
+    by_pin = dict(zip(pins, nets))
+    for pin, dx, dy in schematic.pin_places(list(pins)):
+        drawing.label(x + dx, y + dy, by_pin[pin], right=dx > 0)
 
 
 CONTROL = r""".control
@@ -111,7 +42,7 @@ let vbp_v = v(vbp)
 let out_v = v(rfout)
 let x_v = v(x)
 let sink_margin_v = v(vbp) - abs(@m.xmsk.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let mp_margin_v = v(vdd) - v(rfout) - abs(@m.xcore.xmp.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+let mp_margin_v = v(vdd) - v(rfout) - abs(@m.xcore.xmp.msky130_fd_pr__pfet_01v8[vdsat])
 echo "idd_ma = $&idd_ma"
 echo "gp_v = $&gp_v"
 echo "vbp_v = $&vbp_v"
@@ -144,10 +75,10 @@ echo "nf_max_db = $&nf_max_db"
 echo "nf_mid_db = $&nf_mid_db"
 .endc"""
 
-CORE_LINE = """* vpw and vnp come from bench sources until the body-bias generator is built
+CORE_NOTES = """* vpw and vnp come from bench sources until the body-bias generator is built
 * Rsrc's temp=-10.15 puts its noise at 290 K: ngspice 45 takes a resistor's noise
-* temperature as its temp in C plus TNOM in K (300.15), its resistance at temp itself
-xcore vdd 0 rfin rfout vbp gp x vpw vnp lna_core"""
+* temperature as its temp in C plus TNOM in K (300.15), its resistance at temp itself"""
+CORE_NETS = ("vdd", "0", "rfin", "rfout", "vbp", "gp", "x", "vpw", "vnp")
 
 # ngspice 45 takes a resistor's noise temperature as its temp in C plus TNOM
 # in K (temp=16.85 read 317 K), while its resistance follows temp itself, so
@@ -183,54 +114,9 @@ def bench() -> Drawing:
     drawing.text(-80, -150, "Rsrc: noise at 290 K, see the note in type_schematics.py", 0.2)
     drawing.two_pin("capa.sym", 80, -100, "rfout", "0", name="CL", value="200f", m=1)
 
-    drawing.place("code_shown.sym", -120, 160, name="core", only_toplevel="false", value=CORE_LINE)
+    block_symbol(drawing, lna_core.CELL, lna_core.PINS, CORE_NETS, 280, 120, "xcore")
+    drawing.place("code_shown.sym", -120, 160, name="core", only_toplevel="false", value=CORE_NOTES)
     drawing.place("code.sym", 200, -300, name="study", only_toplevel="false", value=CONTROL)
-    return drawing
-
-
-# The bias cell: each role's place; its nets are lna_bias.NETS
-BIAS = {
-    "pmir": (-480, -300), "swp": (-160, -300), "swf": (160, -300), "invp": (480, -300),
-    "md": (-480, -100), "pbb": (-160, -100), "su2": (160, -100), "rref": (480, -100),
-    "nmir": (-480, 100), "m2": (-160, 100), "m3": (160, 100), "su13": (480, 100),
-    "nbb": (-480, 300), "swn": (-160, 300), "swf2": (160, 300), "invn": (480, 300),
-    "cc": (800, -100), "rz": (1120, -100), "cvpw": (800, 100), "cvnp": (800, 300), "m1": (800, -300),
-    # the fast start: the one-shot and its rails, then the sources and clamps
-    "osr": (-480, 500), "osc": (-160, 500), "osrst": (160, 500), "norn": (480, 500),
-    "norp1": (800, 500),
-    "norp2": (-480, 700), "bufn": (-160, 700), "bufp": (160, 700), "rbn": (480, 700),
-    "rbp": (800, 700),
-    "rpn": (-480, 900), "rpp": (-160, 900), "injb": (480, 900),
-    "injw": (800, 900),
-    "rjb": (-160, 1100), "rjw": (160, 1100), "snkn": (480, 1100),
-    "snkg": (800, 1100),
-    "clb": (-160, 1300), "clw": (160, 1300), "cln": (480, 1300),
-    "clg": (800, 1300),
-    "osr2": (-480, 1500), "osc2": (-160, 1500), "osrst2": (160, 1500), "bufn2": (480, 1500),
-    "bufp2": (800, 1500), "rln": (-480, 1700), "rlp": (-160, 1700), "snkgf": (160, 1700),
-}
-BIAS_PIN_KINDS = {"pd": "ipin", "fbb_en": "ipin", "vbp": "opin", "gp": "opin", "vpw": "opin",
-                  "vnp": "opin"}
-
-
-def bias_cell(cells) -> Drawing:
-    drawing = Drawing()
-    drawing.text(-840, -460, f"lna_bias: threshold reference, mirrors, body bias, power-down, fast start ({NOTE})")
-    if set(BIAS) != set(cells) or set(lna_bias.NETS) != set(cells):
-        raise SystemExit(f"the drawing's roles {sorted(BIAS)} are not {sorted(cells)}")
-    for role, cell in cells.items():
-        x, y = BIAS[role]
-        nets = lna_bias.NETS[role]
-        pins = cell.pins()
-        if len(nets) != len(pins):
-            raise SystemExit(f"{role}: {len(nets)} nets for pins {pins}")
-        drawing.place(f"{cell.name}.sym", x, y, name=f"x{role}")
-        by_pin = dict(zip(pins, nets))
-        for pin, dx, dy in schematic.pin_places(pins):
-            drawing.label(x + dx, y + dy, by_pin[pin], right=dx > 0)
-    for index, pin in enumerate(lna_bias.PINS):
-        kind = BIAS_PIN_KINDS.get(pin, "iopin")
-        drawing.place(f"{kind}.sym", -840, -380 + index * 40, name=f"p{index + 1}", lab=pin)
     return drawing
 
 
@@ -291,7 +177,7 @@ let vnp_v = v(vnp)
 let gp_v = v(gp)
 let out_v = v(rfout)
 * the sink's current, drawn through the mirror diode MD alone
-let sink_ua = (@m.xbias.xmd.xm1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmd.xm2.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let sink_ua = @m.xbias.xmd.msky130_fd_pr__pfet_01v8[id] * 1e6
 echo "idd_ma = $&idd_ma"
 echo "sink_ua = $&sink_ua"
 echo "vpw_v = $&vpw_v"
@@ -323,12 +209,8 @@ echo "plot_pd = $curplot"
 .endc"""
 
 
-def bias_cells_line() -> str:
-    return "\n".join([
-        "* logic levels of pd and fbb_en: 0 V or vdd",
-        ".param pdv=0 fbbv=vdd",
-        f"xbias vdd 0 {' '.join(lna_bias.PINS[2:])} {lna_bias.CELL}",
-        f"xcore vdd 0 rfin rfout vbp gp x vpw vnp {lna_core.CELL}"])
+BIAS_LEVELS = """* logic levels of pd and fbb_en: 0 V or vdd
+.param pdv=0 fbbv=vdd"""
 
 
 def bias_bench() -> Drawing:
@@ -349,33 +231,12 @@ def bias_bench() -> Drawing:
                     value=f"50 temp={SOURCE_TEMP}", m=1)
     drawing.two_pin("capa.sym", 80, -100, "rfout", "0", name="CL", value="200f", m=1)
 
+    block_symbol(drawing, lna_bias.CELL, lna_bias.PINS, ("vdd", "0") + lna_bias.PINS[2:],
+                 280, 120, "xbias")
+    block_symbol(drawing, lna_core.CELL, lna_core.PINS, CORE_NETS, 280, 320, "xcore")
     drawing.place("code_shown.sym", -120, 160, name="cells", only_toplevel="false",
-                  value=bias_cells_line())
+                  value=BIAS_LEVELS)
     drawing.place("code.sym", 200, -300, name="study", only_toplevel="false", value=BIAS_CONTROL)
-    return drawing
-
-
-BLOCK = {"core": (-200, 0), "bias": (200, 0), "decap": (0, 240)}
-# the block symbol's directions (iroprim.blocks.lna), which xschem holds the schematic to
-BLOCK_PIN_KINDS = {pin: {"in": "ipin", "out": "opin"}[way] for pin, way in lna.PIN_DIRECTIONS.items()}
-
-
-def block_cell(cells) -> Drawing:
-    drawing = Drawing()
-    drawing.text(-560, -300, f"lna: the core, its bias cell and the supply decoupling ({NOTE})")
-    for role, cell in cells.items():
-        x, y = BLOCK[role]
-        nets = lna.NETS[role]
-        pins = cell.pins()
-        if len(nets) != len(pins):
-            raise SystemExit(f"{role}: {len(nets)} nets for pins {pins}")
-        drawing.place(f"{schematic.symbol_file(cell)}.sym", x, y, name=f"x{role}")
-        by_pin = dict(zip(pins, nets))
-        for pin, dx, dy in schematic.pin_places(pins):
-            drawing.label(x + dx, y + dy, by_pin[pin], right=dx > 0)
-    for index, pin in enumerate(lna.PINS):
-        kind = BLOCK_PIN_KINDS.get(pin, "iopin")
-        drawing.place(f"{kind}.sym", -560, -220 + index * 40, name=f"p{index + 1}", lab=pin)
     return drawing
 
 
@@ -383,7 +244,7 @@ def block_cell(cells) -> Drawing:
 # runs each deck under sign-off's header and the extracted lna, so a deck
 # carries only sources, the block's line and its control section.
 
-LNA_LINE = f"xdut vdd 0 {' '.join(lna.PINS[2:])} {lna.CELL}"
+LNA_NETS = ("vdd", "0") + lna.PINS[2:]
 
 GMIN_OPTION = """* The operating point by source stepping, the supplies ramped as at power-up.
 * Gmin stepping settled two of signoff's mismatch samples at tt_27 in states
@@ -478,8 +339,10 @@ echo "s11_max_db = $&s11_max_db"
 
 
 def lna_bench(name: str, words: str, pd: str, port, dut_notes: tuple[str, ...],
-              control: str, supply: str = "{vdd}", dut: str = LNA_LINE) -> Drawing:
-    """lna between its supplies and a 200 fF load; ``port`` draws what drives rfin."""
+              control: str, supply: str = "{vdd}", dut: str | None = None) -> Drawing:
+    """lna between its supplies and a 200 fF load; ``port`` draws what drives rfin.
+    lna is its symbol, or the SPICE line ``dut`` where the bench places a
+    variant of the block that has no symbol (the loop bench's lna_loop)."""
     drawing = Drawing()
     drawing.text(-760, -460, f"{name}: {words} ({NOTE})")
 
@@ -491,8 +354,14 @@ def lna_bench(name: str, words: str, pd: str, port, dut_notes: tuple[str, ...],
     port(drawing)
     drawing.two_pin("capa.sym", 200, -100, "rfout", "0", name="CL", value="200f", m=1)
 
-    drawing.place("code_shown.sym", -120, 160, name="dut", only_toplevel="false",
-                  value="\n".join(dut_notes + (dut,)))
+    if dut is None:
+        block_symbol(drawing, lna.CELL, lna.PINS, LNA_NETS, 460, 120, "xdut")
+        notes = dut_notes
+    else:
+        notes = dut_notes + (dut,)
+    if notes:
+        drawing.place("code_shown.sym", -120, 160, name="dut", only_toplevel="false",
+                      value="\n".join(notes))
     drawing.place("code.sym", 320, -300, name="bench", only_toplevel="false", value=control)
     return drawing
 
@@ -686,16 +555,9 @@ LNA_BENCHES = {"rf": rf_bench, "rf_noise": rf_noise_bench, "rf_pd": rf_pd_bench,
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="xschem/type_schematics.py")
-    parser.add_argument("--sizes", default=HERE.parent / "tests" / "cases" / "sizes_first.json",
-                        type=Path, help="any sizes file: only the roles' pin lists are read")
-    args = parser.parse_args(argv)
-    cells = lna_core.role_cells(lna_core.load_sizes(args.sizes))
-    core(cells).write(HERE / lna_core.SCHEMATIC)
+    argparse.ArgumentParser(prog="xschem/type_schematics.py").parse_args(argv)
     bench().write(HERE / lna_core.BENCH)
-    bias_cell(lna_bias.role_cells()).write(HERE / lna_bias.SCHEMATIC)
     bias_bench().write(HERE / lna_bias.BENCH)
-    block_cell(lna.role_cells(HERE.parent)).write(HERE / lna.SCHEMATIC)
     for name, drawing in LNA_BENCHES.items():
         drawing().write(HERE / lna.BENCHES[name].schematic)
     return 0

@@ -1,5 +1,6 @@
-"""The LNA core's role cells from the sizes file, their xschem symbols, and the
-core's netlist and study bench as xschem writes them.
+"""The LNA core's role cells from the sizes file, its schematic drawn with the
+kit's device symbols from them, and the core's netlist and study bench as
+xschem writes them.
 
     python -m iroprim.blocks.lna_core --sizes design/sizes.json --out build [--scratch]
 """
@@ -16,9 +17,9 @@ from ..cell import Primitive, fmt
 from ..primitives.mim_array import MimArray
 from ..primitives.resistor_array import ResistorArray
 from ..primitives.rf_transistor import RFTransistor
-from . import schematic
-from .schematic import (Netlist, XschemError, clean, escape, label, pin_places, rcfile,  # noqa: F401
-                        role_symbol, run_xschem, symbol, write_symbols)
+from . import kitdevices, schematic
+from .drawings import Drawing, Group, groups
+from .schematic import Netlist, XschemError, label
 
 PINS = ("vdd", "vss", "rfin", "rfout", "vbp", "gp", "x", "vpw", "vnp")
 ROLES = ("mn", "mp", "rf", "rb", "cin", "ccp")
@@ -40,8 +41,29 @@ COUNTS = ("fingers", "units", "columns", "rows")
 BENCH_DEVICES = ("sink", "diode")
 
 SCHEMATIC = "lna_core.sch"
+SYMBOL = "lna_core.sym"
 BENCH = "tb_core_study.sch"
 BENCH_NETLIST = "core_study.spice"
+
+# Each role's pins on the core's nets
+NETS = {
+    "mn": {"d": "rfout", "g": "x", "s": "vss", "b": "vpw", "nw": "vdd", "sub": "vss"},
+    "mp": {"d": "rfout", "g": "gp", "s": "vdd", "b": "vnp", "sub": "vss"},
+    "rf": {"a": "rfout", "b": "x", "sub": "vss"},
+    "rb": {"a": "vbp", "b": "gp", "sub": "vss"},
+    "cin": {"top": "rfin", "bottom": "x"},
+    "ccp": {"top": "x", "bottom": "gp"},
+}
+# Inputs and the output; the rest are inout
+PIN_DIRECTIONS = {"rfin": "in", "vbp": "in", "vpw": "in", "vnp": "in", "rfout": "out"}
+PIN_KINDS = {pin: {"in": "ipin", "out": "opin"}[way] for pin, way in PIN_DIRECTIONS.items()}
+# The schematic by function (the architecture, section 1.1)
+GROUPS = (
+    Group("The stage: MP over MN, one current, gm = gmn + gmp", ("mp", "mn"), 1, 0),
+    Group("Input: CIN from rfin to x, CCP from x to MP's gate gp", ("cin", "ccp"), 2, 1),
+    Group("Shunt feedback: RF from rfout to x", ("rf",), 4, 1),
+    Group("MP's gate bias: RB from the mirror's vbp to gp", ("rb",), 2, 1),
+)
 
 
 class SizesError(ValueError):
@@ -131,6 +153,40 @@ def subcircuits(cells: dict[str, Primitive]) -> str:
     return "".join(cells[role].spice() for role in ROLES)
 
 
+def devices(cells: dict[str, Primitive]) -> dict[str, list[kitdevices.Device]]:
+    """Each role's kit symbols on the core's nets."""
+    found = {}
+    for role in ROLES:
+        cell = cells[role]
+        if set(NETS[role]) != set(cell.pins()):
+            raise SizesError(f"{role}: the table's pins {sorted(NETS[role])} are not {cell.pins()}")
+        found[role] = kitdevices.cell_devices(role, cell, [NETS[role][pin] for pin in cell.pins()])
+    return found
+
+
+def role_netlist(cells: dict[str, Primitive]) -> str:
+    """The core as role subcircuits placed on its nets: the same circuit as
+    the schematic's, written the library's way (a test holds the two equal)."""
+    lines = [f".subckt {CELL} {' '.join(PINS)}"]
+    lines += [f"x{role} {' '.join(NETS[role][pin] for pin in cells[role].pins())} {cells[role].name}"
+              for role in ROLES]
+    return subcircuits(cells) + "\n".join(lines + [".ends"]) + "\n"
+
+
+def drawing(cells: dict[str, Primitive], note: str) -> str:
+    """The core's schematic: the kit's symbols by function, title and pins."""
+    sheet = Drawing(frame=True)
+    sheet.text(-200, -460, f"{CELL}: current-reused stage with shunt feedback", 0.5)
+    sheet.text(-200, -400, f"drawn from the role cells' tables, {note}", 0.25, layer=8)
+    sheet.pins(-200, -280, PINS, PIN_KINDS)
+    groups(sheet, GROUPS, devices(cells))
+    return sheet.write_text()
+
+
+def symbol_text(note: str) -> str:
+    return schematic.symbol(CELL, list(PINS), f"the core lna_core; {note}", PIN_DIRECTIONS)
+
+
 def study_params(sizes: dict, corner: str) -> str:
     """The .param lines that the study bench reads, at ``corner``."""
     lines = []
@@ -167,7 +223,8 @@ def build(sizes_path: Path, out: Path, root: Path, adopt: bool, kit=None) -> dic
                 ("* LNA core study bench: operating point, gain, match and noise of lna_core",
                  f"* netlisted from xschem/{BENCH} by {COMMAND}")),
     ]
-    return schematic.build(cells, CELL, netlists, note, out, root, adopt, kit)
+    drawn = {SCHEMATIC: drawing(cells, note), SYMBOL: symbol_text(note)}
+    return schematic.build(drawn, netlists, out, root, adopt, kit)
 
 
 def main(argv=None) -> int:

@@ -1,5 +1,6 @@
-"""xschem symbols of a block's role cells, and the block's netlists as xschem
-writes them from its schematics in xschem/."""
+"""A block's xschem symbol, and the block's netlists as xschem writes them
+from its schematics: the ones its build draws (iroprim.blocks.drawings)
+and the committed benches in xschem/."""
 
 from __future__ import annotations
 
@@ -9,7 +10,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..cell import Primitive
+from . import kitdevices
 
 XSCHEM_TIMEOUT_S = 60
 
@@ -24,12 +25,6 @@ class XschemError(RuntimeError):
 
 
 # Symbols
-
-def escape(text: str) -> str:
-    """A double-quoted attribute value inside an xschem property block."""
-    quoted = text.replace("\\", "\\\\").replace('"', '\\"')
-    return quoted.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
-
 
 def escape_text(text: str) -> str:
     """Text of a T line, inside its braces."""
@@ -49,25 +44,26 @@ def pin_places(pins: list[str]) -> list[tuple[str, int, int]]:
     return places
 
 
-def symbol(name: str, pins: list[str], spice: str | None, note: str,
-           directions: dict[str, str] | None = None) -> str:
-    """xschem symbol text: a box, ``pins`` on its sides, emitting ``name`` as the subcircuit.
+def symbol(name: str, pins: list[str], note: str, directions: dict[str, str] | None = None,
+           kind: str = "primitive") -> str:
+    """xschem symbol text of the block ``name``: a box, ``pins`` on its sides.
 
-    With ``spice`` the symbol carries that subcircuit (spice_sym_def), so a
-    netlist of any schematic that places it defines it too.  ``directions``
-    gives a pin in or out (inout otherwise); a symbol that stands beside its
-    own schematic must match that schematic's ipin and opin, or xschem
-    refuses to netlist it (exit 10, no message).
+    A block's symbol is a primitive (the xschem manual, symbol property
+    syntax): a schematic that places it netlists its instance line alone,
+    and the block's netlist (netlist/<name>.spice, or the extraction) defines
+    it, so a bench runs one deck on either; xschem still descends into the
+    block's schematic to show it.  ``directions`` gives a pin in or out
+    (inout otherwise); the symbol must match its own schematic's ipin and
+    opin, or xschem refuses to netlist that schematic (exit 10, no message).
     """
+    if kind not in ("primitive", "subcircuit"):
+        raise ValueError(f"a block symbol is a primitive or a subcircuit, not {kind!r}")
     directions = directions or {}
     rows = (len(pins) + 1) // 2
     half_height = rows * PIN_PITCH // 2 + 10
     body = BODY_HALF_WIDTH
-    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {type=subcircuit",
-             f'format="@name @pinlist {name}"', 'template="name=x1"']
-    if spice is not None:
-        lines.append(f'spice_sym_def="{escape(spice.rstrip(chr(10)))}"')
-    lines += ["}", "V {}", "S {}", "E {}"]
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", f"K {{type={kind}",
+             f'format="@name @pinlist {name}"', 'template="name=x1"', "}", "V {}", "S {}", "E {}"]
     lines += [f"L 4 {-body} {-half_height} {body} {-half_height} {{}}",
               f"L 4 {-body} {half_height} {body} {half_height} {{}}",
               f"L 4 {-body} {-half_height} {-body} {half_height} {{}}",
@@ -89,33 +85,14 @@ def symbol(name: str, pins: list[str], spice: str | None, note: str,
     return "\n".join(lines) + "\n"
 
 
-def role_symbol(cell: Primitive, note: str) -> str:
-    return symbol(cell.name, list(cell.pins()), cell.spice(), note)
-
-
-def symbol_file(cell) -> str:
-    """A block placed whole needs a symbol apart from its own schematic's,
-    which xschem reads for the block's pin order."""
-    return getattr(cell, "symbol_name", cell.name)
-
-
-def write_symbols(cells: dict[str, Primitive], folder: Path, note: str) -> list[Path]:
-    """Each cell's symbol as ``<name>.sym`` in ``folder``, in the dict's order,
-    or as ``<symbol_name>.sym`` where the cell gives one."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for cell in cells.values():
-        path = folder / f"{symbol_file(cell)}.sym"
-        path.write_text(role_symbol(cell, note))
-        written.append(path)
-    return written
-
-
 # Netlisting
 
-def rcfile(kit) -> Path:
-    return kit.root / kit.name / "libs.tech" / "xschem" / "xschemrc"
+# The project's xschemrc: the kit's, with its TCP listener turned off
+PROJECT_RC = Path(__file__).resolve().parents[2] / "xschem" / "xschemrc"
+
+
+def rcfile() -> Path:
+    return PROJECT_RC
 
 
 def run_xschem(schematic: Path, out_dir: Path, name: str, kit, subckt: bool,
@@ -128,9 +105,12 @@ def run_xschem(schematic: Path, out_dir: Path, name: str, kit, subckt: bool,
     exe = shutil.which(xschem)
     if exe is None:
         raise XschemError(f"xschem not found on PATH ({xschem})")
-    rc = rcfile(kit)
+    rc = rcfile()
     if not rc.is_file():
-        raise XschemError(f"the kit has no xschemrc at {rc}")
+        raise XschemError(f"the project has no xschemrc at {rc}")
+    kit_rc = kit.root / kit.name / "libs.tech" / "xschem" / "xschemrc"
+    if not kit_rc.is_file():
+        raise XschemError(f"the kit has no xschemrc at {kit_rc}")
     schematic = Path(schematic).resolve()
     if not schematic.is_file():
         raise XschemError(f"no schematic {schematic}")
@@ -191,40 +171,50 @@ class Netlist:
     name: str
     subckt: bool
     first_lines: tuple[str, ...]
+    appended: str = ""  # text after xschem's netlist: the cells a primitive symbol names
 
 
-def build(cells: dict[str, Primitive], prefix: str, netlists: list[Netlist], note: str,
-          out: Path, root: Path, adopt: bool, kit) -> dict[str, Path]:
-    """Role symbols and the netlists of ``netlists``; returns what was written.
+def build(drawn: dict[str, str], netlists: list[Netlist], out: Path, root: Path, adopt: bool,
+          kit, inputs: tuple[str, ...] = ()) -> dict[str, Path]:
+    """The drawn files and the netlists of ``netlists``; returns what was written.
 
-    xschem reads a copy of the schematics beside the freshly written symbols
-    under ``out/xschem``.  Blocks share that folder, so only this block's
-    files (symbols named ``<prefix>_*.sym``, its schematics) are replaced.
-    With ``adopt`` the symbols and netlists are also written to the
+    ``drawn`` maps a file name (a schematic or symbol the block's build
+    draws) to its text.  xschem reads it, with a copy of every other
+    schematic of ``netlists`` and of the committed files ``inputs`` from
+    the project's xschem/, under ``out/xschem``; blocks share that folder.
+    With ``adopt`` the drawn files and netlists are also written to the
     project's xschem/, netlist/ and benches/.
     """
     root, out = Path(root), Path(out)
     sources = root / "xschem"
     stage = out / "xschem"
     stage.mkdir(parents=True, exist_ok=True)
-    for old in stage.glob(f"{prefix}_*.sym"):
-        old.unlink()
-    write_symbols(cells, stage, note)
-    for netlist in netlists:
-        if not (sources / netlist.schematic).is_file():
-            raise XschemError(f"no schematic {sources / netlist.schematic}")
-        shutil.copyfile(sources / netlist.schematic, stage / netlist.schematic)
+    written: dict[str, Path] = {}
+    for name, text in drawn.items():
+        (stage / name).write_text(text)
+        written[f"drawn {name}"] = stage / name
+    copied = [netlist.schematic for netlist in netlists if netlist.schematic not in drawn]
+    for name in copied + list(inputs):
+        if not (sources / name).is_file():
+            raise XschemError(f"no {'schematic' if name.endswith('.sch') else 'file'} "
+                              f"{sources / name}")
+        shutil.copyfile(sources / name, stage / name)
     home = stage / "home"
 
-    written = {}
     for netlist in netlists:
         text = run_xschem(stage / netlist.schematic, out / netlist.folder, netlist.name, kit,
                           netlist.subckt, home)
         written[netlist.key] = out / netlist.folder / netlist.name
-        written[netlist.key].write_text(clean(text, list(netlist.first_lines)))
+        try:
+            text = kitdevices.resistor_multipliers_dropped(clean(text, list(netlist.first_lines)))
+        except kitdevices.KitDeviceError as exc:
+            raise XschemError(f"{netlist.schematic}: {exc}") from exc
+        written[netlist.key].write_text(text + netlist.appended)
 
     if adopt:
-        write_symbols(cells, sources, note)
+        for name, text in drawn.items():
+            (sources / name).write_text(text)
+            written[f"adopted drawn {name}"] = sources / name
         for netlist in netlists:
             target = root / netlist.folder / netlist.name
             target.parent.mkdir(parents=True, exist_ok=True)

@@ -34,8 +34,9 @@ empty HOME, then the tests and both sign-off configurations.
 | command | does |
 |---|---|
 | `make build` | `build/gds/CELL.gds` (Magic) and `build/spice/CELL.spice` (the class's subcircuit, written apart from the layout) for every primitive cell |
-| `make netlists` | the role symbols and xschem netlists of `lna_core`, `lna_bias` and `lna` into `build/`, from the committed `design/sizes.json` |
-| `make sizes` | the sizing study into `build/sizes.json`, `build/sizes.spice` and `build/sizing.md`; it prints the 15-corner table. Copy `build/sizes.*` to `design/` to adopt them, then run `python -m iroprim.blocks.lna_core --sizes design/sizes.json --out build`, `python -m iroprim.blocks.lna_bias --out build` and `python -m iroprim.blocks.lna --out build` to remake the committed netlists and symbols |
+| `make netlists` | the schematics (drawn with the kit's device symbols), block symbols and xschem netlists of `lna_core`, `lna_bias` and `lna` into `build/`, from the committed `design/sizes.json` |
+| `make pictures` | a PNG of each block's committed schematic into `docs/` (`schematic_lna_core.png`, `schematic_lna_bias.png`, `schematic_lna.png`), exported by xschem as SVG and rasterised by ImageMagick (`python -m iroprim.blocks.pictures`) |
+| `make sizes` | the sizing study into `build/sizes.json`, `build/sizes.spice` and `build/sizing.md`; it prints the 15-corner table. Copy `build/sizes.*` to `design/` to adopt them, then run `python -m iroprim.blocks.lna_core --sizes design/sizes.json --out build`, `python -m iroprim.blocks.lna_bias --out build` and `python -m iroprim.blocks.lna --out build` to remake the committed schematics, netlists and symbols |
 | `make study` | the core study bench at every corner on the schematic, beside the study's predictions (`build/core_study.txt`) |
 | `make bias-study` | the bias cell's study bench at every corner on the schematics (`build/bias_study.txt`) |
 | `make check-rings` | the ring check on the GDS of lna_core, lna_bias and lna |
@@ -52,9 +53,9 @@ empty HOME, then the tests and both sign-off configurations.
 | `make mc-corners` | the rf and wake benches (`MC_BENCHES`) at 30 mismatch samples at each of the 15 corners on the extracted block, each corner's rows into `build/mc_corners/CORNER.txt`; outside CI |
 | `make mismatch` | each device group's share of the supply current's and the gain's variance at tt 27 C on the schematic (`python -m iroprim.mismatch`, into `build/mismatch/shares.md`), held against sign-off's Monte Carlo of 100 samples there (docs/bias.md, section Mismatch) |
 
-Sign-off's `rebuilt` check holds `design/`, `netlist/lna_core.spice`,
-`benches/core_study.spice` and the role symbols to what the build makes, so
-a change of sizes that is not adopted fails CI.
+Sign-off's `rebuilt` check holds `design/`, the blocks' schematics, symbols
+and netlists, and the benches' decks to what the build makes, so a change
+of sizes that is not adopted fails CI.
 
 ## Tools the project needs
 
@@ -245,10 +246,10 @@ the adopted 80 leak 0.020 uA.
 the stage's gain, match and noise in its docstring, and compares bias laws,
 MP's length and body bias over the 15 corners. `docs/sizing.md` gives the
 comparison, the chosen sizes, the predicted table and the study bench's
-figures. `xschem/lna_core.sch` draws the core from role symbols
-(`lna_core_mn`, `lna_core_rf`, ...) that `iroprim.blocks.lna_core` writes from
-the library's pin lists, and `netlist/lna_core.spice` carries each role's
-subcircuit from the sizes. `xschem/tb_core_study.sch` is the study bench.
+figures. `xschem/lna_core.sch` draws the core with the kit's device
+symbols (see Schematics below), `netlist/lna_core.spice` is its netlist,
+and `xschem/tb_core_study.sch` is the study bench, which places the core
+by its symbol `xschem/lna_core.sym`.
 
 | pin of lna_core | meaning |
 |---|---|
@@ -326,12 +327,59 @@ its xschem netlist and pex pass (`signoff run signoff/lna.toml`,
 | vpw | MN's p-well bias |
 | vnp | MP's n-well bias |
 
+## Schematics
+
+Each block's schematic is drawn with the kit's own xschem device symbols
+(`sky130_fd_pr/nfet_01v8_lvt.sym`, `pfet_01v8.sym`, `res_xhigh_po_*.sym`,
+`cap_mim_m3_1.sym`), placed by function under headings (the stage; the
+reference and its mirrors; the body-bias generators; the power-down and
+the logic; the fast start), each pin wired to a label of its net, with the
+block's title and pin list. The block's build draws it from the same
+tables as the layout (`iroprim.blocks.kitdevices` reads each role cell's
+devices; `iroprim.blocks.drawings` places them), writes it beside its
+netlist and netlists it with xschem; the file says so in its title. A
+transistor symbol carries W (one finger's), L, nf=1 and its count as mult,
+which the kit's symbol writes as `mult` and `m`; a MiM symbol carries its
+units as MF; each res_xhigh_po unit is a symbol of its own, a string with
+its inner nodes (`rb_n1`). Two details keep the netlist the circuit the
+role cells describe, device for device (`tests/test_lna_core_schematic.py`,
+`tests/test_bias_cell.py`, which spread every multiplier out and compare):
+
+- the kit's symbol always writes nrd and nrs; the schematic gives them the
+  kit's own default, 0.14/w, which the role cells' lines and Magic's
+  extraction leave to the model (written 0 they moved vbp by 1.3 mV);
+- a resistor's `m=1` is taken off its line: ngspice 45 stops on any `m`
+  of an instance whose subcircuit is defined twice, and every bench
+  defines res_xhigh_po twice (`iroprim.resmodel`'s wrappers ahead of the
+  kit's); its terminals stay in the role cell's order, since the kit's
+  res_xhigh_po is not symmetric.
+
+Netgen combines the multipliers as it combines the layout's parallel
+fingers: LVS of lna_core, lna_bias and lna passes with the sizes compared
+(a mult of 39 for MN's 40 fingers fails it, W=195 against W=200). The
+blocks' symbols (`lna_core.sym`, `lna_bias.sym`, `lna.sym`) are primitives:
+a schematic that places one netlists its instance line alone, and the
+block's netlist or its extraction defines it, so each bench runs one deck
+on either. The pictures `docs/schematic_lna_core.png`,
+`docs/schematic_lna_bias.png` and `docs/schematic_lna.png` come from
+`make pictures`.
+
+xschem reads the project's `xschem/xschemrc`, which sources the kit's and
+turns its TCP listener off (the kit's sets `bespice_listen_port 2022`, on
+which xschem opens a server at start-up, netlisting too);
+`tests/test_xschemrc.py` runs a netlisting with a probe that lists xschem's
+open channels and finds no socket. CACE 2.13.0 still names the kit's
+xschemrc itself when it netlists its templates (pending row
+`iroprim:xschem:listener`).
+
 ## The block lna and its benches
 
 `lna` (`iroprim.blocks.lna`, laid out by `iroprim.blocks.lna_layout`) places
 the core, the bias cell to its right and 5.5 pF of supply decoupling under
-the core's devices. `xschem/lna.sch` draws it from part symbols; its
-netlist is `netlist/lna.spice`. `xschem/lna.sym`, written by
+the core's devices. `xschem/lna.sch` places the core and the bias cell by
+their symbols and draws the decoupling as the kit's MiM symbol; its
+netlist is `netlist/lna.spice`, with the core's and the bias cell's
+netlists after the block's own subcircuit. `xschem/lna.sym`, written by
 `python -m iroprim.blocks.lna` with the pins below in order, is the symbol
 a design places; sign-off's `rebuilt` check holds it to a fresh one.
 
@@ -351,8 +399,9 @@ res_xhigh_po correction ahead of the kit's subcircuits in sign-off's header
 and runs the decks in `benches/`. Each deck is netlisted by
 `python -m iroprim.blocks.lna` from an xschem testbench (`xschem/tb_rf.sch`,
 `tb_rf_noise.sch`, `tb_rf_pd.sch`, `tb_ac.sch`, `tb_wake.sch`, `tb_iip3.sch`, `tb_loop.sch`, typed out by
-`xschem/type_schematics.py`), and sign-off's `rebuilt` check holds the
-committed decks to a fresh netlisting:
+`xschem/type_schematics.py`; each places `lna.sym`, but for the loop bench,
+which places the block with its loop broken as a SPICE line), and
+sign-off's `rebuilt` check holds the committed decks to a fresh netlisting:
 
 | bench | decks | figures |
 |---|---|---|
@@ -578,9 +627,9 @@ because ngspice keeps the first definition of a subcircuit.
 
 | path | holds |
 |---|---|
-| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, symbols, netlists and layouts); `bench.py` (the rf, ac, wake, iip3 and loop benches as sign-off commands); `loopgain.py` (the reference loop broken and Tian's loop gain); `opcheck.py` (each deck's operating point, found and checked before it runs); `parallel.py` (the extraction's lumped junctions moved and its parallel fingers merged for the benches); `wells.py` (the wells' vertical bipolar collector currents, added to every bench); `mismatch.py` (the mismatch study); `measure.py` (the wake and two-tone measures); `sim.py` (a bench in plain ngspice); `mc.py` (the mismatch report); `lef.py` (the LEF abstract); `datasheet.py` |
+| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, schematics drawn with the kit's symbols, symbols, netlists, pictures and layouts); `bench.py` (the rf, ac, wake, iip3 and loop benches as sign-off commands); `loopgain.py` (the reference loop broken and Tian's loop gain); `opcheck.py` (each deck's operating point, found and checked before it runs); `parallel.py` (the extraction's lumped junctions moved and its parallel fingers merged for the benches); `wells.py` (the wells' vertical bipolar collector currents, added to every bench); `mismatch.py` (the mismatch study); `measure.py` (the wake and two-tone measures); `sim.py` (a bench in plain ngspice); `mc.py` (the mismatch report); `lef.py` (the LEF abstract); `datasheet.py` |
 | `design/` | the adopted sizes, written by the sizing study |
-| `xschem/`, `netlist/` | schematics, role symbols and the core's netlist |
+| `xschem/`, `netlist/` | the blocks' schematics and symbols, the testbenches, the project's xschemrc, and the blocks' netlists |
 | `benches/` | ngspice decks: the primitives' bench and the block's rf, ac, wake, iip3 and loop benches that `signoff` runs, and the core and bias study benches |
 | `signoff/` | `primitives.toml`, `lna.toml`, the locked limits, `pending`; `crossings.toml`, the block at the crossings of the kit's ranges (`docs/crossings.md`) |
 | `lef/`, `veriloga/` | the LEF abstract of lna; its Verilog-A model and the fit that set its parameters |

@@ -143,10 +143,13 @@ leaks through MP and MN in series and through the off devices of the cell.
 | cln, clg | clamps of vnp (copy of PBB, own n-well) on pre2 and gp (copy of MD, body vnp) on pre2l | pfet 24 fingers of 2.5 x 1 um; 2 of 5 x 0.18 um | vnp, gp |
 
 Every nfet_01v8_lvt sits in deep n-well. `iroprim.blocks.lna_bias` holds the
-roles and their nets. xschem/type_schematics.py types out
-xschem/lna_bias.sch from the same table, and
-`python -m iroprim.blocks.lna_bias` writes the role symbols and netlists it
-to netlist/lna_bias.spice, the schematic that LVS holds the layout to.
+roles and their nets. `python -m iroprim.blocks.lna_bias` draws
+xschem/lna_bias.sch from the same tables with the kit's device symbols, by
+function (the README, Schematics; its picture is
+docs/schematic_lna_bias.png), and netlists it to netlist/lna_bias.spice,
+the schematic that LVS holds the layout to. A role's devices are one
+symbol each set on the same nets, named after the role and the role pin
+its first terminal is on (PMIR_DREF, PMIR_DOUT1, ...).
 
 ## Study
 

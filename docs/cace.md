@@ -113,7 +113,7 @@ check of the project's own in its place, held by a test:
 | A parameter passes when a limit fails with a worst value of exactly 0.0. | `met` judges 0.0 like any other figure. | `test_a_figure_of_exactly_zero_is_judged` |
 | It stops reading a parameter's simulations at the first one whose script fails. | The report reads every simulation itself, keeps why each run gave no figure, and fails any row not measured at every corner. | `test_collect_keeps_why_a_run_gave_no_figure`, `test_report_fails_a_stretch_row_not_measured` |
 | It ignores xschem's exit code when it netlists a template. | A template that did not netlist leaves a run with no figure, which fails as above; `prepare` refuses templates that differ from what the generator types out. | `test_report_fails_a_stretch_row_not_measured`, `test_prepare_refuses_a_datasheet_edited_by_hand` |
-| It netlists each template with the kit's xschemrc, which opens TCP port 2022 each time xschem starts. | Nothing yet: CACE names the kit's xschemrc itself. The project's own xschemrc without the listener is open work (pending row `iroprim:xschem:listener`). | none |
+| It netlists each template with the kit's xschemrc, which opens TCP port 2022 each time xschem starts. | Nothing for CACE's own netlisting: CACE names the kit's xschemrc itself (pending row `iroprim:xschem:listener`). The project's netlisting and pictures read `xschem/xschemrc`, the kit's with the listener off; CACE's picture export reads that file too, as it looks beside the schematic first. | `tests/test_xschemrc.py` (the project's netlisting opens no socket) |
 
 ## In CI
 
