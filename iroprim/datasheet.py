@@ -32,6 +32,9 @@ PIN_MEANINGS = {
     "fbb_en": "1 = forward body bias on (the signed-off mode)",
 }
 VIEWS = (("symbol", "xschem/lna.sym"), ("schematic", "xschem/lna.sch"),
+         ("the core's and the bias cell's schematics", "xschem/lna_core.sch, xschem/lna_bias.sch"),
+         ("pictures of the three schematics (make pictures)",
+          "docs/schematic_lna.png, docs/schematic_lna_core.png, docs/schematic_lna_bias.png"),
          ("netlist", "netlist/lna.spice"), ("LEF abstract", "lef/lna.lef"),
          ("Verilog-A model", "veriloga/lna.va"), ("CACE datasheet", "cace/lna.yaml"))
 SPEC_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"

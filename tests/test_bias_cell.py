@@ -99,14 +99,6 @@ def test_two_builds_in_two_folders_give_the_same_files(builds):
     assert first["bench"].read_bytes() == second["bench"].read_bytes()
 
 
-def test_cell_symbol_is_a_primitive_with_the_pins_in_order(builds):
-    text = builds[0]["drawn lna_bias.sym"].read_text()
-    pins = re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=(\w+)\}$", text, re.M)
-    assert [pin for pin, _ in pins] == list(lna_bias.PINS)
-    assert {pin: way for pin, way in pins if way != "inout"} == lna_bias.PIN_DIRECTIONS
-    assert "K {type=primitive" in text
-
-
 def test_schematic_groups_every_role_once(kit):
     placed = [role for group in lna_bias.GROUPS for role in group.roles]
     assert sorted(placed) == sorted(lna_bias.role_cells(kit))

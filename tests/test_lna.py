@@ -8,7 +8,7 @@ import re
 import pytest
 
 from iroprim import bench
-from iroprim.blocks import lna
+from iroprim.blocks import lna, lna_bias, lna_core
 
 
 @pytest.fixture(scope="module")
@@ -80,6 +80,17 @@ def test_assembled_deck_puts_the_header_and_netlist_after_the_title(built):
 
 SYMBOL_PIN = re.compile(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=(\w+)\}$", re.M)
 SCHEMATIC_PIN = re.compile(r"^C \{(ipin|opin|iopin)\.sym\} .*lab=(\w+)\}$", re.M)
+
+
+@pytest.mark.parametrize("block", [lna_core, lna_bias, lna], ids=lambda block: block.CELL)
+def test_each_blocks_symbol_is_a_primitive_with_its_pins_in_order(root, block):
+    """The committed symbols, which sign-off's rebuilt check holds to the builds'."""
+    text = (root / "xschem" / f"{block.CELL}.sym").read_text()
+    pins = SYMBOL_PIN.findall(text)
+    assert [pin for pin, _ in pins] == list(block.PINS)
+    assert {pin: way for pin, way in pins if way != "inout"} == block.PIN_DIRECTIONS
+    assert "K {type=primitive" in text
+    assert f'format="@name @pinlist {block.CELL}"' in text
 
 
 def test_block_symbol_and_schematic_are_the_committed_ones(built, root):

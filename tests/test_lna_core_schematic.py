@@ -156,15 +156,6 @@ def test_two_builds_in_two_folders_give_the_same_files(builds):
 
 # Symbol
 
-def test_core_symbol_is_a_primitive_with_the_pins_in_order(builds):
-    text = builds[0]["drawn lna_core.sym"].read_text()
-    pins = re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=(\w+)\}$", text, re.M)
-    assert [pin for pin, _ in pins] == list(lna_core.PINS)
-    assert {pin: way for pin, way in pins if way != "inout"} == lna_core.PIN_DIRECTIONS
-    assert "K {type=primitive" in text
-    assert 'format="@name @pinlist lna_core"' in text
-
-
 def test_block_symbol_of_another_kind_raises():
     with pytest.raises(ValueError, match="primitive or a subcircuit"):
         schematic.symbol("cell", ["a"], "note", kind="nokind")

@@ -189,3 +189,15 @@ def groups(drawing: Drawing, table: tuple[Group, ...], devices: dict[str, list[D
         rows = -(-len(symbols) // group.columns)
         tops[group.place] = y0 + HEADING_GAP + rows * PITCH_Y + GROUP_GAP - 60
     return max(tops.values())
+
+
+def block_sheet(title: str, note: str, pins, kinds: dict[str, str], table: tuple[Group, ...],
+                devices: dict[str, list[Device]]) -> str:
+    """A block's schematic: its title, the note that names its generator,
+    its pin list, and its devices in ``table``'s groups."""
+    sheet = Drawing(frame=True)
+    sheet.text(-200, -460, title, 0.5)
+    sheet.text(-200, -400, f"drawn from the role cells' tables, {note}", 0.25, layer=8)
+    sheet.pins(-200, -280, pins, kinds)
+    groups(sheet, table, devices)
+    return sheet.write_text()

@@ -47,7 +47,7 @@ from ..primitives.mim_array import MimArray
 from ..primitives.resistor_array import ResistorArray
 from ..primitives.rf_transistor import RFTransistor
 from . import kitdevices, lna_core, schematic
-from .drawings import Drawing, Group, groups
+from .drawings import Group, block_sheet
 from .lna_core import SizesError, load_sizes
 from .schematic import Netlist, XschemError
 
@@ -331,13 +331,8 @@ def devices(cells: dict[str, Primitive]) -> dict[str, list[kitdevices.Device]]:
 
 def drawing(cells: dict[str, Primitive], note: str) -> str:
     """The bias cell's schematic: the kit's symbols by function, title and pins."""
-    sheet = Drawing(frame=True)
-    sheet.text(-200, -460, f"{CELL}: threshold reference, mirrors, body bias, power-down, "
-                           "fast start", 0.5)
-    sheet.text(-200, -400, f"drawn from the role cells' tables, {note}", 0.25, layer=8)
-    sheet.pins(-200, -280, PINS, PIN_KINDS)
-    groups(sheet, GROUPS, devices(cells))
-    return sheet.write_text()
+    return block_sheet(f"{CELL}: threshold reference, mirrors, body bias, power-down, fast start",
+                       note, PINS, PIN_KINDS, GROUPS, devices(cells))
 
 
 def symbol_text(note: str) -> str:

@@ -18,7 +18,7 @@ from ..primitives.mim_array import MimArray
 from ..primitives.resistor_array import ResistorArray
 from ..primitives.rf_transistor import RFTransistor
 from . import kitdevices, schematic
-from .drawings import Drawing, Group, groups
+from .drawings import Group, block_sheet
 from .schematic import Netlist, XschemError, label
 
 PINS = ("vdd", "vss", "rfin", "rfout", "vbp", "gp", "x", "vpw", "vnp")
@@ -175,12 +175,8 @@ def role_netlist(cells: dict[str, Primitive]) -> str:
 
 def drawing(cells: dict[str, Primitive], note: str) -> str:
     """The core's schematic: the kit's symbols by function, title and pins."""
-    sheet = Drawing(frame=True)
-    sheet.text(-200, -460, f"{CELL}: current-reused stage with shunt feedback", 0.5)
-    sheet.text(-200, -400, f"drawn from the role cells' tables, {note}", 0.25, layer=8)
-    sheet.pins(-200, -280, PINS, PIN_KINDS)
-    groups(sheet, GROUPS, devices(cells))
-    return sheet.write_text()
+    return block_sheet(f"{CELL}: current-reused stage with shunt feedback", note, PINS, PIN_KINDS,
+                       GROUPS, devices(cells))
 
 
 def symbol_text(note: str) -> str:
