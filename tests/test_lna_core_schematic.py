@@ -154,13 +154,6 @@ def test_two_builds_in_two_folders_give_the_same_files(builds):
     assert first["bench"].read_bytes() == second["bench"].read_bytes()
 
 
-# Symbol
-
-def test_block_symbol_of_another_kind_raises():
-    with pytest.raises(ValueError, match="primitive or a subcircuit"):
-        schematic.symbol("cell", ["a"], "note", kind="nokind")
-
-
 # Sizes
 
 @pytest.mark.parametrize("group,role", [("devices", "mn"), ("devices", "mp"), ("passives", "rf"),

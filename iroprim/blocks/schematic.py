@@ -44,8 +44,7 @@ def pin_places(pins: list[str]) -> list[tuple[str, int, int]]:
     return places
 
 
-def symbol(name: str, pins: list[str], note: str, directions: dict[str, str] | None = None,
-           kind: str = "primitive") -> str:
+def symbol(name: str, pins: list[str], note: str, directions: dict[str, str] | None = None) -> str:
     """xschem symbol text of the block ``name``: a box, ``pins`` on its sides.
 
     A block's symbol is a primitive (the xschem manual, symbol property
@@ -56,13 +55,11 @@ def symbol(name: str, pins: list[str], note: str, directions: dict[str, str] | N
     (inout otherwise); the symbol must match its own schematic's ipin and
     opin, or xschem refuses to netlist that schematic (exit 10, no message).
     """
-    if kind not in ("primitive", "subcircuit"):
-        raise ValueError(f"a block symbol is a primitive or a subcircuit, not {kind!r}")
     directions = directions or {}
     rows = (len(pins) + 1) // 2
     half_height = rows * PIN_PITCH // 2 + 10
     body = BODY_HALF_WIDTH
-    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", f"K {{type={kind}",
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {type=primitive",
              f'format="@name @pinlist {name}"', 'template="name=x1"', "}", "V {}", "S {}", "E {}"]
     lines += [f"L 4 {-body} {-half_height} {body} {-half_height} {{}}",
               f"L 4 {-body} {half_height} {body} {half_height} {{}}",
