@@ -12,6 +12,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .kitdevices import Device
+from .schematic import escape_text as block
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
@@ -28,10 +29,6 @@ PIN_ENDS = {
 LEADS = {"D": None, "S": None, "G": (-20, 0), "B": (150, 0), "c0": None, "c1": None}
 RESISTOR_BODY_LEAD = (-20, 0)
 LEAD_UP_DOWN = 20
-
-
-def block(text: str) -> str:
-    return text.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
 
 
 def prop(**values) -> str:
