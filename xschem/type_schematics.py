@@ -15,21 +15,11 @@ from pathlib import Path
 # the project (a fault's) must type out its own tables
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from iroprim.blocks import lna, lna_bias, lna_core, schematic  # noqa: E402
+from iroprim.blocks import lna, lna_bias, lna_core  # noqa: E402
 from iroprim.blocks.drawings import Drawing  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 NOTE = "typed out by xschem/type_schematics.py"
-
-
-
-def block_symbol(drawing: Drawing, cell: str, pins, nets, x: int, y: int, name: str):
-    """A block's own symbol at (x, y), a label of its net on each pin."""
-    drawing.place(f"{cell}.sym", x, y, name=name)
-    by_pin = dict(zip(pins, nets))
-    for pin, dx, dy in schematic.pin_places(list(pins)):
-        drawing.label(x + dx, y + dy, by_pin[pin], right=dx > 0)
-
 
 CONTROL = r""".control
 set num_threads=1
@@ -114,7 +104,7 @@ def bench() -> Drawing:
     drawing.text(-80, -150, "Rsrc: noise at 290 K, see the note in type_schematics.py", 0.2)
     drawing.two_pin("capa.sym", 80, -100, "rfout", "0", name="CL", value="200f", m=1)
 
-    block_symbol(drawing, lna_core.CELL, lna_core.PINS, CORE_NETS, 280, 120, "xcore")
+    drawing.block(lna_core.CELL, lna_core.PINS, CORE_NETS, 280, 120, "xcore")
     drawing.place("code_shown.sym", -120, 160, name="core", only_toplevel="false", value=CORE_NOTES)
     drawing.place("code.sym", 200, -300, name="study", only_toplevel="false", value=CONTROL)
     return drawing
@@ -231,9 +221,9 @@ def bias_bench() -> Drawing:
                     value=f"50 temp={SOURCE_TEMP}", m=1)
     drawing.two_pin("capa.sym", 80, -100, "rfout", "0", name="CL", value="200f", m=1)
 
-    block_symbol(drawing, lna_bias.CELL, lna_bias.PINS, ("vdd", "0") + lna_bias.PINS[2:],
+    drawing.block(lna_bias.CELL, lna_bias.PINS, ("vdd", "0") + lna_bias.PINS[2:],
                  280, 120, "xbias")
-    block_symbol(drawing, lna_core.CELL, lna_core.PINS, CORE_NETS, 280, 320, "xcore")
+    drawing.block(lna_core.CELL, lna_core.PINS, CORE_NETS, 280, 320, "xcore")
     drawing.place("code_shown.sym", -120, 160, name="cells", only_toplevel="false",
                   value=BIAS_LEVELS)
     drawing.place("code.sym", 200, -300, name="study", only_toplevel="false", value=BIAS_CONTROL)
@@ -355,7 +345,7 @@ def lna_bench(name: str, words: str, pd: str, port, dut_notes: tuple[str, ...],
     drawing.two_pin("capa.sym", 200, -100, "rfout", "0", name="CL", value="200f", m=1)
 
     if dut is None:
-        block_symbol(drawing, lna.CELL, lna.PINS, LNA_NETS, 460, 120, "xdut")
+        drawing.block(lna.CELL, lna.PINS, LNA_NETS, 460, 120, "xdut")
         notes = dut_notes
     else:
         notes = dut_notes + (dut,)

@@ -13,6 +13,7 @@ from dataclasses import dataclass
 
 from .kitdevices import Device
 from .schematic import escape_text as block
+from .schematic import pin_places
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
@@ -97,6 +98,14 @@ class Drawing:
         self.place(symbol, x, y, **values)
         for pin, (dx, dy) in PIN_ENDS[symbol].items():
             self.label(x + dx, y + dy, nets[pin], right=dx > 0)
+
+    def block(self, cell: str, pins, nets, x: int, y: int, name: str):
+        """A block's own symbol ``<cell>.sym`` at (x, y), a label of its net on
+        each pin (iroprim.blocks.schematic draws the symbol's pins there)."""
+        self.place(f"{cell}.sym", x, y, name=name)
+        by_pin = dict(zip(pins, nets))
+        for pin, dx, dy in pin_places(list(pins)):
+            self.label(x + dx, y + dy, by_pin[pin], right=dx > 0)
 
     def device(self, device: Device, x: int, y: int):
         """A kit symbol at (x, y), each pin wired out to a label of its net.

@@ -88,10 +88,7 @@ def drawing(kit=None) -> str:
     for role, (cell, pins, (x, y)) in PARTS.items():
         sheet.text(x - 60, y - 120, {"core": "the core (lna_core.sch)",
                                      "bias": "the bias cell (lna_bias.sch)"}[role], 0.35, layer=8)
-        sheet.place(f"{cell}.sym", x, y, name=f"x{role}")
-        by_pin = dict(zip(pins, NETS[role]))
-        for pin, dx, dy in schematic.pin_places(list(pins)):
-            sheet.label(x + dx, y + dy, by_pin[pin], right=dx > 0)
+        sheet.block(cell, pins, NETS[role], x, y, f"x{role}")
     cells = decap(kit)
     sheet.text(240, 120, "Supply decoupling", 0.35, layer=8)
     for device in kitdevices.cell_devices("decap", cells, NETS["decap"]):
