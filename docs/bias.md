@@ -287,6 +287,23 @@ before and after. The two estimates agree: the summed variance is 1.3 %
 500 extracted samples of Mismatch at tt 27 C (0.21 mA, 0.486 dB) stand
 beside the summed 0.234 mA and 0.424 dB on the schematic.
 
+**The schematic drawn with the kit's symbols.** With the schematic drawn
+from the kit's device symbols (README, Schematics), `make mismatch` on
+e9ff575 (2026-12-25) reads the same shares and the same summed sigma,
+0.0961 mA and 0.168 dB, device for device, but sign-off's 100-sample Monte
+Carlo on the new netlist reads 0.0787 mA and 0.137 dB: the summed variance
+is +49 % and +50 % of it, past the 25 %, and the study fails. The two
+netlists are one circuit (`tests/test_lna_core_schematic.py`,
+`tests/test_bias_cell.py` spread every multiplier out and compare); what
+changed is the order of the instances, so which random draw each device
+takes. At 300 samples (`signoff sim signoff/lna.toml rf --corner tt_27
+--schematic --samples 300`, 2026-12-25) the new netlist reads 0.0870 mA and
+0.149 dB, and the role netlist of 7df6091 0.0919 mA and 0.161 dB; their
+difference is within the spread of such an estimate (about 4 % of a sigma
+at 300 samples, 7 % at 100). Against the 300 samples the summed variance is
++22 % (current, within 25 %) and +27 % (gain, past it). The miss stands as
+`iroprim:mismatch:study_agreement`.
+
 **After extraction, 500 samples.** `signoff sim signoff/lna.toml rf
 --corner tt_27 --samples 500` on 5eb39d1 (the chain as built, the
 extraction's fingers merged; Mismatch at tt 27 C, 2026-12-25):
