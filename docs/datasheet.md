@@ -105,6 +105,7 @@ Every row of `signoff/pending` when this sheet was written. No release is cut wh
 | iroprim:margin:extraction | the architecture's section 1.5 asks, after extraction at every corner, 0.5 dB of gain, 1 dB of S11, 0.4 dB of NF and 0.2 mA of supply current to spare; signoff run signoff/lna.toml on c8fcf89 (2026-12-24) leaves less: gain 0.43 dB at ff 85 C and 0.20 dB at sf 85 C, S11 0.83 dB at sf -20 C, NF 0.32 dB at tt 85 C, 0.17 dB at ss 85 C and 0.06 dB at sf 85 C, supply current 0.04 mA at fs 85 C (Bias cell, section Mismatch, Margins); one attempt (3.5 % more current in the chain) where three are asked, and the levers a probe found at sf 85 C (rfout's capacitance, CIN's bottom plate on x) not taken |
 | iroprim:margin:low_supply | at vdd 1.14 V on the extraction (signoff sim signoff/lna.toml rf --corner sf_85 --at vdd=1.14 --samples 0, c8fcf89-dirty, 2026-12-24) sf 85 C reads 14.98 dB of gain and 5.01 dB of NF, past the rows' 15 dB and 5 dB; ff 85 C at 1.14 V meets every row (15.22 dB, 4.59 dB); the crossings at 1.14 V are in Crossings (rf bench, iroprim:crossings:gain_ff_highrc_85_lowvdd); the other 13 corners and the wake bench at 1.14 V were not run |
 | iroprim:mismatch:idd_sigma | the architecture's section 1.5 asks a supply current sigma of at most 3 % at 500 samples at tt 27 C after extraction; the chain sized for matching reads 4.49 % (0.0926 mA of 2.062 mA; signoff sim signoff/lna.toml rf --corner tt_27 --samples 500 on 5eb39d1, Mismatch at tt 27 C) and 4.57 % by the study on the schematic (make mismatch), from 11 % before; MD, the core mirror's diode, now holds 45 % of the variance and at MP's length only its area cuts it, which doubles its current (Bias cell, section Mismatch: attempts K2 to K8, the MD floor, a servo weighed and not built) |
+| iroprim:mismatch:study_agreement | make mismatch on e9ff575 (2026-12-25), the schematic drawn with the kit's symbols, reads the same summed sigma as before, 0.0961 mA and 0.168 dB, but sign-off's 100-sample Monte Carlo on it reads 0.0787 mA and 0.137 dB, so the summed variance is +49 % and +50 % of the Monte Carlo's, past the study's 25 %; the netlists are one circuit device for device (tests/test_lna_core_schematic.py, tests/test_bias_cell.py), and only the order of the instances, so of the random draws, changed: at 300 samples the same Monte Carlo reads 0.0870 mA and 0.149 dB (+22 % and +27 %) on this schematic and 0.0919 mA and 0.161 dB (+9 %, +9 %) on the role netlist of 7df6091, whose difference is within the draws' spread (Bias cell, section Mismatch); the study still agrees within 25 % at 300 samples for the current and misses for the gain |
 | iroprim:mc:wake_500 | the wake bench was not run at 500 mismatch samples on the chain sized for matching (Mismatch at tt 27 C holds the rf bench's 500 only); 500 wake runs take about 65 minutes on 6 cores of this machine |
 | iroprim:mc:every_corner | the architecture's section 1.5 asks every binding row met by 30 mismatch samples at each of the 15 corners after extraction; the rf bench there (signoff sim signoff/lna.toml rf --corner CORNER --samples 30, the tree committed as 365cc0e, Bias cell, section Mismatch, Margins) misses at four: sf 85 C (7 samples under 15 dB of gain, 14.72 dB at worst; 12 over 5 dB of NF, 5.15 dB), ss 85 C (3 over 5 dB of NF, 5.02 dB), sf -20 C (3 over -10 dB of S11, -9.77 dB) and fs 85 C (8 over 3 mA of supply current, 3.20 mA); the corners' margins after extraction are too thin for the spread under mismatch (iroprim:margin:extraction); the wake bench's 30 samples at each corner all wake within 500 ns (434 ns at worst, sf -20 C; Wake, section Results after extraction) |
 | iroprim:crossings:gain_ff_highrc_85_lowvdd | at the crossing of ff transistors with high passives at 85 C and 1.14 V the rf bench reads 14.99 dB of gain without mismatch, and 20 of 30 mismatch samples fall under the row's 15 dB, 14.56 dB at worst (signoff sim signoff/crossings.toml rf --corner ff_highrc_85_lowvdd --samples 30 -j 3 on cb49c8d, 2026-12-25; Crossings, section The rf bench at the crossings); every other row is met at the eight crossings, the wake bench's too (make crossings, 14.985 dB there on the tree with OSRST at 16 fingers; Crossings, section Every row at every crossing); the circuit is not changed for it yet |
