@@ -73,8 +73,9 @@ def _joined(text: str) -> list[str]:
 
 def _transistor(line: str):
     """(name, [d, g, s, b], model, {param: text}) of an X line whose model is
-    one of the kit's transistors, or None for any other line; the params
-    without m and mult, whose count multiplicity() reads."""
+    one of the kit's transistors, or None for any other line; its m and
+    mult, where it carries both, are among the params (multiplicity()
+    reads the count)."""
     fields = line.split()
     if not fields or fields[0][0] not in "xX":
         return None
@@ -238,7 +239,7 @@ def merged(text: str) -> str:
             if key in JUNCTIONS:
                 weighted = sum(fingers * junctions[key] for fingers, junctions in members)
                 fields.append(f"{key}={weighted / total:.6g}")
-            elif key not in MULTIPLIERS:
+            else:
                 fields.append(f"{key}={value}")
         if total > 1:
             fields += [f"m={total}", f"mult={total}"]
