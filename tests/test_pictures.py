@@ -59,6 +59,13 @@ def test_a_missing_tool_fails(tmp_path, kit, root):
                         magick="no-such-magick")
 
 
+def test_a_missing_project_rc_fails(tmp_path, kit, root, monkeypatch):
+    from iroprim.blocks import schematic
+    monkeypatch.setattr(schematic, "PROJECT_RC", tmp_path / "none" / "xschemrc")
+    with pytest.raises(PictureError, match="no xschemrc"):
+        pictures.export(root / "xschem" / "lna.sch", tmp_path / "lna.png", kit)
+
+
 def test_a_missing_schematic_fails(tmp_path, kit):
     with pytest.raises(PictureError, match="no schematic"):
         pictures.export(tmp_path / "none.sch", tmp_path / "none.png", kit)

@@ -99,6 +99,8 @@ def export(schematic: Path, png: Path, kit, xschem: str = "xschem", magick: str 
     for tool in (xschem, magick):
         if shutil.which(tool) is None:
             raise PictureError(f"{tool} not found on PATH")
+    if not rcfile().is_file():
+        raise PictureError(f"the project has no xschemrc at {rcfile()}")
     with tempfile.TemporaryDirectory(prefix="iroprim-picture-") as scratch:
         scratch = Path(scratch)
         home = scratch / "home"
