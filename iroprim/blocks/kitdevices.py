@@ -84,9 +84,14 @@ def square_defaults(kit, model: str) -> dict[str, float]:
     kit's xschem symbol writes nrd and nrs always, so the schematic writes
     these values; writing 0 instead moved the bias cell's vbp by 1.3 mV.
     A model the file lacks, or a default of another form, raises."""
-    path = kit.root / kit.name / FET_MODELS
+    return dict(_square_defaults(str(kit.root / kit.name / FET_MODELS), model))
+
+
+@lru_cache(maxsize=None)
+def _square_defaults(where: str, model: str) -> tuple[tuple[str, float], ...]:
+    path = Path(where)
     try:
-        text = _fet_models(str(path))
+        text = _fet_models(where)
     except OSError as exc:
         raise KitDeviceError(f"cannot read the kit's transistor models {path}: {exc}") from exc
     start = re.search(rf"^\.subckt\s+{re.escape(model)}\s", text, flags=re.M)
@@ -103,7 +108,7 @@ def square_defaults(kit, model: str) -> dict[str, float]:
         if not value:
             raise KitDeviceError(f"{model}: no default {key} of the form {{a/w}} in {path}")
         found[key] = float(value.group(1))
-    return found
+    return tuple(found.items())
 
 
 @dataclass
