@@ -13,10 +13,11 @@ device's n fingers (a symbol's multiplier m, or n lines of one role on the
 same nets and size) move together by sigma/sqrt(n), which gives the same
 variance as n independent draws.  A device's role is its instance name up
 to the first underscore (XPMIR_DOUT1 is the role pmir of the schematic,
-iroprim.blocks.kitdevices), and its group that role in its cell.  A group's share is the sum of its
-devices' squared effects over the sum of all.  The sum is held against
-the variance of a full Monte Carlo run at the same corner (sign-off's
-samples on the schematic), the second estimate.  Each run's operating point
+iroprim.blocks.kitdevices), and its group that role in its cell.  A
+group's share is the sum of its devices' squared effects over the sum of
+all.  The sum is held against the variance of a full Monte Carlo run at
+the same corner (sign-off's samples on the schematic), the second
+estimate.  Each run's operating point
 is checked first (iroprim.bench.simulate, iroprim.opcheck), and each shifted
 run starts from the nominal's.
 
@@ -35,7 +36,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bench, corners, mc, ngspice, opcheck
+from . import bench, corners, mc, ngspice, opcheck, parallel
 from . import kit as k
 from .checks.extracted_ports import logical_lines
 
@@ -150,22 +151,17 @@ def parameter(tokens: list[str], name: str) -> float:
 
 
 def multiplier(tokens: list[str]) -> int:
-    """A line's instance count: its m and mult, which must agree, or 1."""
-    found = {}
-    for token in tokens:
-        key, _, value = token.partition("=")
-        if key.lower() in ("m", "mult"):
-            try:
-                found[key.lower()] = float(value)
-            except ValueError:
-                raise MismatchError(f"{key}={value!r} is not a number") from None
-    counts = set(found.values()) or {1.0}
-    if len(counts) > 1:
-        raise MismatchError(f"m and mult disagree in {' '.join(tokens)!r}")
-    count = counts.pop()
-    if count < 1 or count != int(count):
-        raise MismatchError(f"a multiplier of {count:g} in {' '.join(tokens)!r}")
-    return int(count)
+    """A line's instance count: its multipliers, which must agree, or 1
+    (iroprim.parallel.count_of)."""
+    params = {}
+    for token in tokens[1:]:
+        key, sign, value = token.partition("=")
+        if sign:
+            params[key.lower()] = value
+    try:
+        return parallel.count_of(params, " ".join(tokens))
+    except parallel.ParallelError as exc:
+        raise MismatchError(str(exc)) from None
 
 
 def role(cell: str, instance: str) -> str:

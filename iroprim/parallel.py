@@ -74,8 +74,8 @@ def _joined(text: str) -> list[str]:
 def _transistor(line: str):
     """(name, [d, g, s, b], model, {param: text}) of an X line whose model is
     one of the kit's transistors, or None for any other line; its m and
-    mult, where it carries both, are among the params (multiplicity()
-    reads the count)."""
+    mult, where it carries both, are among the params (count_of() reads
+    the count)."""
     fields = line.split()
     if not fields or fields[0][0] not in "xX":
         return None
@@ -116,13 +116,25 @@ OWN_LENGTH_UM = 0.3
 OWN_SLACK_UM2 = 0.05
 
 
-def multiplicity(params: dict[str, str], line: str = "") -> int:
-    """A transistor's count of fingers: its m (equal to its mult), or 1."""
-    if "m" not in params:
-        return 1
-    count = number(params["m"])
+COUNTS = ("m", "mult", "mf")
+
+
+def count_of(params: dict[str, str], where: str = "") -> int:
+    """An instance's count from its multipliers (m, mult and the MiM's mf,
+    keys in lower case): every one it gives must be the same positive whole
+    number; with none it is 1.  Otherwise ParallelError, naming ``where``."""
+    values = set()
+    for key in COUNTS:
+        if key in params:
+            try:
+                values.add(number(params[key]))
+            except ParallelError:
+                raise ParallelError(f"{key}={params[key]} is not a number: {where}") from None
+    if len(values) > 1:
+        raise ParallelError(f"multipliers that disagree, {sorted(values)}: {where}")
+    count = values.pop() if values else 1.0
     if count < 1 or count != int(count):
-        raise ParallelError(f"a multiplier of {count:g}: {line!r}")
+        raise ParallelError(f"a multiplier of {count:g}: {where}")
     return int(count)
 
 
@@ -208,7 +220,7 @@ def merged(text: str) -> str:
             continue
         count += 1
         name, (drain, gate, source, bulk), model, params = found
-        fingers = multiplicity(params, line)
+        fingers = count_of(params, repr(line))
         params = {key: value for key, value in params.items() if key not in MULTIPLIERS}
         others = tuple(sorted((key, value) for key, value in params.items() if key not in JUNCTIONS))
         key = (scope, model, frozenset((drain, source)), gate, bulk, others)

@@ -138,6 +138,15 @@ def test_inner_nets_of_a_role_are_named_as_the_schematic_names_them(kit):
     assert kitdevices.counted(roles, "c", kit) == kitdevices.counted(drawn, "c", kit)
 
 
+def test_a_net_two_levels_down_keeps_its_path(kit):
+    """Only a role's own inner nets are renamed; deeper ones stay apart."""
+    nested = (f".subckt top a b vss\nxcore a b vss c\n.ends\n"
+              f".subckt c a b vss\nxrb a b vss c_rb\n.ends\n"
+              f".subckt c_rb a b sub\nXR1 a n1 sub {RES} l=1.54\n.ends\n")
+    (key,) = kitdevices.counted(nested, "top", kit)
+    assert key[1] == ("a", "xcore/xrb/n1", "vss")
+
+
 @pytest.mark.parametrize("tail, message", [("m=2 mult=3", "disagree"), ("m=3 mult=2", "disagree"),
                                            ("m=0", "multiplier of 0"), ("m=1.5", "multiplier of 1.5")])
 def test_a_garbled_multiplier_fails(kit, tail, message):

@@ -128,11 +128,12 @@ class Drawing:
             self.wire(x + px, y + py, x + fx, y + fy)
             self.label(x + fx, y + fy, net, right=fx >= 0)
 
-    def pins(self, x: int, y: int, pins, kinds: dict[str, str]):
-        """The block's pins in a column: ipin, opin or iopin by ``kinds``."""
+    def pins(self, x: int, y: int, pins, directions: dict[str, str]):
+        """The block's pins in a column: ipin, opin or iopin as ``directions``
+        gives each in, out or neither (the block symbol's own table)."""
         self.text(x - 20, y - 60, "pins", 0.3)
         for index, pin in enumerate(pins):
-            kind = kinds.get(pin, "iopin")
+            kind = {"in": "ipin", "out": "opin"}.get(directions.get(pin, ""), "iopin")
             self.place(f"{kind}.sym", x, y + index * 40, name=f"p{index + 1}", lab=pin)
 
     def write_text(self) -> str:
@@ -168,10 +169,10 @@ LEFT = 300
 TOP = -300
 
 
-def groups(drawing: Drawing, table: tuple[Group, ...], devices: dict[str, list[Device]]) -> int:
+def groups(drawing: Drawing, table: tuple[Group, ...], devices: dict[str, list[Device]]):
     """Each group's devices in rows under its heading, the groups of one
     place stacked down the page and the places side by side; every role of
-    ``devices`` must stand in exactly one group.  Returns the lowest y drawn."""
+    ``devices`` must stand in exactly one group."""
     placed = [role for group in table for role in group.roles]
     if sorted(placed) != sorted(devices) or len(set(placed)) != len(placed):
         raise ValueError(f"the drawing's groups hold the roles {sorted(placed)}, "
@@ -194,16 +195,15 @@ def groups(drawing: Drawing, table: tuple[Group, ...], devices: dict[str, list[D
             drawing.device(device, x0 + 60 + column * PITCH_X, y0 + HEADING_GAP + row * PITCH_Y)
         rows = -(-len(symbols) // group.columns)
         tops[group.place] = y0 + HEADING_GAP + rows * PITCH_Y + GROUP_GAP - 60
-    return max(tops.values())
 
 
-def block_sheet(title: str, note: str, pins, kinds: dict[str, str], table: tuple[Group, ...],
+def block_sheet(title: str, note: str, pins, directions: dict[str, str], table: tuple[Group, ...],
                 devices: dict[str, list[Device]]) -> str:
     """A block's schematic: its title, the note that names its generator,
     its pin list, and its devices in ``table``'s groups."""
     sheet = Drawing(frame=True)
     sheet.text(-200, -460, title, 0.5)
     sheet.text(-200, -400, f"drawn from the role cells' tables, {note}", 0.25, layer=8)
-    sheet.pins(-200, -280, pins, kinds)
+    sheet.pins(-200, -280, pins, directions)
     groups(sheet, table, devices)
     return sheet.write_text()

@@ -26,7 +26,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from ..checks.netlist import NetlistError, flatten, read_subcircuits
-from ..parallel import ParallelError, number
+from ..parallel import COUNTS, ParallelError, count_of, number
 
 PREFIX = "sky130_fd_pr__"
 
@@ -67,7 +67,6 @@ SYMBOLS = {
 DEFAULTS = {"nf": 1.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "sa": 0.0, "sb": 0.0,
             "sd": 0.0}
 SQUARES = ("nrd", "nrs")
-MULTIPLIERS = ("m", "mult", "mf")
 # The transistor models that benches and sign-off read (iroprim.corners)
 FET_MODELS = Path("libs.tech") / "combined" / "continuous" / "models_fet.spice"
 
@@ -168,7 +167,7 @@ def parse(line: str) -> tuple[str, list[str], str, dict[str, str]]:
     if len(nets) != len(SYMBOLS[fields[where]].pins):
         raise KitDeviceError(f"{len(nets)} nets for {fields[where]}: {line!r}")
     for key in params:
-        if key in MULTIPLIERS:
+        if key in COUNTS:
             raise KitDeviceError(f"a role's device that already carries {key}: {line!r}")
     return fields[0], nets, fields[where], params
 
@@ -271,12 +270,12 @@ def counted(text: str, cell: str, kit) -> Counter:
         if device.model not in SYMBOLS:
             raise KitDeviceError(f"{device.path}: {device.model} is not a model of the kit's symbols")
         params = {key.lower(): value for key, value in device.params.items()}
-        counts = {_value(params.pop(key)) for key in MULTIPLIERS if key in params}
-        if len(counts) > 1:
-            raise KitDeviceError(f"{device.path}: multipliers that disagree, {sorted(counts)}")
-        count = counts.pop() if counts else 1.0
-        if count < 1 or count != int(count):
-            raise KitDeviceError(f"{device.path}: a multiplier of {count:g}")
+        try:
+            count = count_of(params, device.path)
+        except ParallelError as exc:
+            raise KitDeviceError(str(exc)) from exc
+        for key in COUNTS:
+            params.pop(key, None)
         if SYMBOLS[device.model].count_key == "mult":
             width = _value(params.get("w", "nan"))
             for key, over_w in square_defaults(kit, device.model).items():
@@ -284,13 +283,14 @@ def counted(text: str, cell: str, kit) -> Counter:
         sizes = tuple(sorted((key, round(_value(value), 9)) for key, value in params.items()
                              if DEFAULTS.get(key) != _value(value)))
         nets = tuple(_named(net) for net in device.nets)
-        found[(device.model, nets, sizes)] += int(count)
+        found[(device.model, nets, sizes)] += count
     return found
 
 
 def _named(net: str) -> str:
-    if "/" not in net:
+    """``x<role>/<net>`` as ``<role>_<net>``; a net at the top, or deeper
+    than one level, as it stands."""
+    instance, slash, local = net.partition("/")
+    if not slash or "/" in local or instance[:1] not in "xX":
         return net
-    path, _, local = net.rpartition("/")
-    instance = path.split("/")[-1]
-    return f"{instance[1:].lower()}_{local}" if instance[:1] in "xX" else net
+    return f"{instance[1:].lower()}_{local}"

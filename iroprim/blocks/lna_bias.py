@@ -295,7 +295,6 @@ NETS = {
 # Inputs and outputs; the supplies are inout
 PIN_DIRECTIONS = {"pd": "in", "fbb_en": "in", "vbp": "out", "gp": "out", "vpw": "out",
                   "vnp": "out"}
-PIN_KINDS = {pin: {"in": "ipin", "out": "opin"}[way] for pin, way in PIN_DIRECTIONS.items()}
 # The schematic by function (the architecture, section 1.3): the first
 # column the reference, its mirrors and the body bias, the second the
 # power-down and the logic, the third the fast start
@@ -332,7 +331,7 @@ def devices(cells: dict[str, Primitive]) -> dict[str, list[kitdevices.Device]]:
 def drawing(cells: dict[str, Primitive], note: str) -> str:
     """The bias cell's schematic: the kit's symbols by function, title and pins."""
     return block_sheet(f"{CELL}: threshold reference, mirrors, body bias, power-down, fast start",
-                       note, PINS, PIN_KINDS, GROUPS, devices(cells))
+                       note, PINS, PIN_DIRECTIONS, GROUPS, devices(cells))
 
 
 def symbol_text(note: str) -> str:

@@ -56,7 +56,6 @@ NETS = {
 }
 # Inputs and the output; the rest are inout
 PIN_DIRECTIONS = {"rfin": "in", "vbp": "in", "vpw": "in", "vnp": "in", "rfout": "out"}
-PIN_KINDS = {pin: {"in": "ipin", "out": "opin"}[way] for pin, way in PIN_DIRECTIONS.items()}
 # The schematic by function (the architecture, section 1.1)
 GROUPS = (
     Group("The stage: MP over MN, one current, gm = gmn + gmp", ("mp", "mn"), 1, 0),
@@ -175,8 +174,8 @@ def role_netlist(cells: dict[str, Primitive]) -> str:
 
 def drawing(cells: dict[str, Primitive], note: str) -> str:
     """The core's schematic: the kit's symbols by function, title and pins."""
-    return block_sheet(f"{CELL}: current-reused stage with shunt feedback", note, PINS, PIN_KINDS,
-                       GROUPS, devices(cells))
+    return block_sheet(f"{CELL}: current-reused stage with shunt feedback", note, PINS,
+                       PIN_DIRECTIONS, GROUPS, devices(cells))
 
 
 def symbol_text(note: str) -> str:
