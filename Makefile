@@ -1,9 +1,13 @@
 # iroprim: `make` builds every layout and netlist, runs the sizing study and
 # prints the typical figures; `make test` runs the tests.  Both make the venv first.
 
-PYTHON ?= python3.11
+# The distribution's own Python, by its path, so that a PATH which finds
+# another interpreter first can't change the venv.  CACE imports tkinter on
+# start, which Debian installs with python3-tk for this interpreter only.
+PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
+READY := $(VENV)/ready
 JOBS ?= 2
 
 .PHONY: all build lef netlists sizes study bias-study table check-rings mismatch test signoff cace cace-typical crossings sim mc mc-corners veriloga datasheet pictures clean
@@ -16,36 +20,42 @@ $(PY): pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test,cace]'
 	touch $(PY)
 
-build: $(PY)
+# Everything that CACE's command imports on start, tkinter among it
+$(READY): $(PY)
+	@$(PY) -c 'import tkinter, cace.__main__' || { \
+	    echo "make: $(PY) can't import what CACE imports (tkinter comes with python3-tk for $(PYTHON))" >&2; exit 1; }
+	touch $(READY)
+
+build: $(READY)
 	$(PY) -m iroprim.build --out build --jobs $(JOBS)
 
 # The block's LEF abstract, by Magic from the GDS just built, into
 # build/lef; copy it to lef/ to adopt (sign-off holds the two equal)
 lef: build
-	$(PY) -m iroprim.lef --out build lna
+	$(PY) -m iroprim.views.lef --out build lna
 
 # The core's schematic netlist and role symbols from the committed design/sizes.json
-netlists: $(PY)
+netlists: $(READY)
 	$(PY) -m iroprim.blocks.lna_core --sizes design/sizes.json --out build --scratch
 	$(PY) -m iroprim.blocks.lna_bias --out build --scratch
 	$(PY) -m iroprim.blocks.lna --out build --scratch
 
 # A PNG of each block's committed schematic into docs/, exported by xschem
 # (its SVG, rasterised by ImageMagick; iroprim.blocks.pictures)
-pictures: $(PY)
+pictures: $(READY)
 	$(PY) -m iroprim.blocks.pictures --out docs
 
 # The sizing study into build/; copy build/sizes.* to design/ to adopt
-sizes: $(PY)
-	$(PY) -m iroprim.sizing --out build --jobs $(JOBS)
+sizes: $(READY)
+	$(PY) -m iroprim.studies.sizing --out build --jobs $(JOBS)
 
 # The core study bench at every corner on the schematic, beside the study's predictions
 study: netlists
-	$(PY) -m iroprim.sizing --bench design/sizes.json --out build --jobs $(JOBS)
+	$(PY) -m iroprim.studies.sizing --bench design/sizes.json --out build --jobs $(JOBS)
 
 # The ring check on the blocks' layouts (the architecture, section 6); it
 # reads what `make build` wrote and builds nothing itself
-check-rings: $(PY)
+check-rings: $(READY)
 	$(PY) -m iroprim.checks.rings build/gds/lna_core.gds
 	$(PY) -m iroprim.checks.rings build/gds/lna_bias.gds
 	$(PY) -m iroprim.checks.rings build/gds/lna.gds
@@ -56,19 +66,19 @@ bias-study: netlists
 
 # Where the spread under mismatch comes from: each device group's share of
 # the supply current's and the gain's variance at tt 27 C on the schematic
-# (python -m iroprim.mismatch), held against sign-off's own Monte Carlo on
+# (python -m iroprim.studies.mismatch), held against sign-off's own Monte Carlo on
 # the schematic at the same corner, the second estimate
 MISMATCH_SAMPLES := 100
 mismatch: netlists
 	signoff sim signoff/lna.toml rf --corner tt_27 --schematic --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch/mc
-	$(PY) -m iroprim.mismatch --jobs $(JOBS) --out build/mismatch \
+	$(PY) -m iroprim.studies.mismatch --jobs $(JOBS) --out build/mismatch \
 	    --values build/mismatch/mc/spec/values.csv --samples $(MISMATCH_SAMPLES)
 
 # The primitives' own bench at the typical corner, on the extracted cells
 table: build
 	signoff sim signoff/primitives.toml devices --corner tt_27
 
-test: $(PY)
+test: $(READY)
 	$(PY) -m pytest -q
 
 signoff: build lef netlists sizes
@@ -77,8 +87,14 @@ signoff: build lef netlists sizes
 	signoff run signoff/lna.toml
 
 # docs/datasheet.md from the last `make signoff`, docs/mc.md and the CACE report
-datasheet: $(PY)
-	$(PY) -m iroprim.datasheet --run build/signoff/lna --tree build/signoff-lna-tree.txt --out docs
+datasheet: $(READY)
+	$(PY) -m iroprim.views.datasheet --run build/signoff/lna --tree build/signoff-lna-tree.txt --out docs
+
+# CACE runs one parameter at a time (CACE_FLAGS).  Its threads swap
+# sys.stdout around each user script without a lock, so two parameters that
+# finish together can leave stdout on a dead redirect, and its logger then
+# recurses into itself and never returns (seen with Python 3.13).
+CACE_FLAGS := --source rcx --jobs $(JOBS) --max-runs 1 --parallel-parameters 1 --no-progress-bar
 
 # The CACE datasheet cace/lna.yaml at every corner on sign-off's extraction of
 # lna, into build/cace and cace/reports/lna.md.  The report is written even
@@ -89,7 +105,7 @@ cace: build
 	$(PY) -m pip install --quiet -e '.[cace]'
 	signoff sim signoff/lna.toml rf ac wake iip3 --corner tt_27 --samples 0 -j $(JOBS) --out build/cace/signoff
 	$(PY) cace/characterise.py prepare
-	$(VENV)/bin/cace cace/lna.yaml --source rcx --jobs $(JOBS) --max-runs 1 --no-progress-bar; \
+	$(VENV)/bin/cace cace/lna.yaml $(CACE_FLAGS); \
 	status=$$?; $(PY) cace/characterise.py report --command 'make cace JOBS=$(JOBS)' && exit $$status
 
 # The typical datasheet cace/lna_typical.yaml on the extraction and figures
@@ -99,9 +115,9 @@ cace: build
 SIGNOFF_RUN ?= build/signoff/lna
 cace-typical: export PDK_ROOT ?= /opt/pdk
 cace-typical: export PDK ?= sky130A
-cace-typical: $(PY)
+cace-typical: $(READY)
 	$(PY) cace/characterise.py prepare --extracted $(SIGNOFF_RUN)/netlists/lna.spice
-	$(VENV)/bin/cace cace/lna_typical.yaml --source rcx --jobs $(JOBS) --max-runs 1 --no-progress-bar; \
+	$(VENV)/bin/cace cace/lna_typical.yaml $(CACE_FLAGS); \
 	status=$$?; $(PY) cace/characterise.py report --typical --signoff $(SIGNOFF_RUN)/spec/values.csv \
 	    --command 'make cace-typical JOBS=$(JOBS)' && exit $$status
 
@@ -113,18 +129,18 @@ CROSSING_CORNERS := ss_lowrc_m20,ff_highrc_85_lowvdd,sf_lowrc_m20,sf_lowrc_85,fs
 SLEEP_CORNERS := ff_85,ss_m20
 SLEEPS_NS := 2,3,5,10,20,30,60
 # signoff sim exits non-zero where a row is missed, which is what the table
-# is for; a run that gave no figure fails iroprim.crossings instead
+# is for; a run that gave no figure fails iroprim.studies.crossings instead
 crossings: build
 	-signoff sim signoff/crossings.toml rf wake --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings/runs
 	-signoff sim signoff/lna.toml wake --corner $(SLEEP_CORNERS) --samples 0 --at short_sleep_ns=$(SLEEPS_NS) -j $(JOBS) --out build/crossings/sleeps
-	$(PY) -m iroprim.crossings --runs build/crossings/runs --sleeps build/crossings/sleeps --out docs/crossings_table.md
+	$(PY) -m iroprim.studies.crossings --runs build/crossings/runs --sleeps build/crossings/sleeps --out docs/crossings_table.md
 
 # One bench in plain ngspice at one corner, on the schematic or on NETLIST
 BENCH ?= rf
 CORNER ?= tt_27
 NETLIST ?= netlist/lna.spice
-sim: $(PY)
-	$(PY) -m iroprim.sim $(BENCH) $(CORNER) --netlist $(NETLIST)
+sim: $(READY)
+	$(PY) -m iroprim.sim.plain $(BENCH) $(CORNER) --netlist $(NETLIST)
 
 # Mismatch at tt 27 C on the extracted block: the rf and wake benches by
 # sign-off's sim with its fixed seeds, then histograms and yields into docs/.
@@ -134,7 +150,7 @@ MC_TT_BENCHES ?= rf wake
 mc: build
 	git describe --always --dirty > build/mc_tree.txt
 	signoff sim signoff/lna.toml $(MC_TT_BENCHES) --corner tt_27 --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc; \
-	status=$$?; $(PY) -m iroprim.mc build/mc/spec/values.csv --samples $(MC_SAMPLES) \
+	status=$$?; $(PY) -m iroprim.studies.mc build/mc/spec/values.csv --samples $(MC_SAMPLES) \
 	    --benches $(MC_TT_BENCHES) --tree build/mc_tree.txt --out docs && exit $$status
 
 # Mismatch at each of the 15 corners on the extracted block, 30 samples a

@@ -11,7 +11,7 @@ CL rfout 0 200f m=1
 xdut vdd 0 rfin rfout pd fbb_en lna
 **** begin user architecture code
 
-* The iip3 command (iroprim.bench) runs this deck, then iroprim.measure on
+* The iip3 command (iroprim.sim.bench) runs this deck, then iroprim.sim.measure on
 * iip3_wave.txt: the tones and third-order products over the coherent window
 
 

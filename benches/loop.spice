@@ -11,7 +11,7 @@ Iloop 0 loop_x dc 0 ac 0
 CL rfout 0 200f m=1
 **** begin user architecture code
 
-* The loop command (iroprim.bench) runs this deck, then iroprim.loopgain on
+* The loop command (iroprim.sim.bench) runs this deck, then iroprim.sim.loopgain on
 * loop_voltage.txt and loop_current.txt: the loop gain, its crossover and phase margin
 xdut vdd 0 rfin rfout pd fbb_en loop_x loop_y lna_loop
 

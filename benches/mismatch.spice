@@ -1,5 +1,5 @@
 * mismatch study bench of lna: supply current and gain from node voltages (hand-written)
-* iroprim.mismatch runs it on netlist/lna.spice, once a device with its threshold or resistance shifted
+* iroprim.studies.mismatch runs it on netlist/lna.spice, once a device with its threshold or resistance shifted
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vfbb fbb_en 0 {vdd}

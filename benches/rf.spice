@@ -10,7 +10,7 @@ CL rfout 0 200f m=1
 xdut vdd 0 rfin rfout pd fbb_en lna
 **** begin user architecture code
 
-* The rf command (iroprim.bench) runs this deck, then rf_noise.spice and rf_pd.spice.
+* The rf command (iroprim.sim.bench) runs this deck, then rf_noise.spice and rf_pd.spice.
 * Vp1, port 1, holds rfin at 0 V DC through its 50 ohm, as a DC-grounded antenna feed does
 
 

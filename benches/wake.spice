@@ -10,7 +10,7 @@ CL rfout 0 200f m=1
 xdut vdd 0 rfin rfout pd fbb_en lna
 **** begin user architecture code
 
-* The wake command (iroprim.bench) runs this deck, then iroprim.measure on
+* The wake command (iroprim.sim.bench) runs this deck, then iroprim.sim.measure on
 * wake_wave.txt: the gain envelope per RF period and t_wake in each window
 
 
@@ -45,7 +45,7 @@ echo "tone_hz = 5e8"
 echo "window_ns = 1000"
 echo "short_window_ns = 850"
 tran 0.25n 1882n
-* The one-shot's output inside the bias cell; iroprim.bench names it as
+* The one-shot's output inside the bias cell; iroprim.sim.bench names it as
 * Magic's flat extraction does
 let pre = v(xdut.xbias.pre)
 set wr_singlescale

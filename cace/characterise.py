@@ -15,9 +15,9 @@ from importlib import metadata
 from itertools import product
 from pathlib import Path
 
-from iroprim import bench, corners, measure, ngspice, parallel, resmodel, wells
-from iroprim import values as values_csv
 from iroprim import kit as k
+from iroprim.sim import bench, corners, measure, ngspice, parallel, resmodel, wells
+from iroprim.sim import values as values_csv
 
 GENERATOR = "cace/characterise.py"
 LIMITS = Path("signoff/lna.limits.toml")
@@ -372,12 +372,12 @@ def models(corner, kit) -> str:
 
 
 def deck(path: Path, netlist: str) -> str:
-    """The deck as iroprim.bench runs it, less the header and netlist that
+    """The deck as iroprim.sim.bench runs it, less the header and netlist that
     the template includes itself."""
     text = bench.deck(path, "", netlist)
     title, _, rest = text.partition("\n")
     if not rest.startswith(netlist):
-        raise CaceError(f"{path}: iroprim.bench.deck no longer puts the netlist after the title")
+        raise CaceError(f"{path}: iroprim.sim.bench.deck no longer puts the netlist after the title")
     return f"{title}\n{rest[len(netlist):]}"
 
 
@@ -395,7 +395,7 @@ def check_ports(netlist: str) -> None:
 
 def prepare(root: Path, kit, extracted: Path = EXTRACTED) -> list[Path]:
     """Model headers, decks and the extracted netlist where the templates
-    include them; the netlist as iroprim.bench runs it, its lumped junctions
+    include them; the netlist as iroprim.sim.bench runs it, its lumped junctions
     moved, its fingers merged and the wells' collector currents added."""
     out_of_date = stale(root)
     if out_of_date:
@@ -430,7 +430,7 @@ def prepare(root: Path, kit, extracted: Path = EXTRACTED) -> list[Path]:
     if path.is_symlink() or path.exists():
         path.unlink()
     path.write_text(f"* {CELL} from {extracted.relative_to(root) if extracted.is_relative_to(root) else extracted}, "
-                    f"as iroprim.bench runs it; written by {GENERATOR}\n" + netlist)
+                    f"as iroprim.sim.bench runs it; written by {GENERATOR}\n" + netlist)
     written.append(path)
     return written
 
@@ -438,8 +438,8 @@ def prepare(root: Path, kit, extracted: Path = EXTRACTED) -> list[Path]:
 # Figures of one simulation (CACE's script hook)
 
 def simulation_figures(folder: Path, entry: Parameter) -> dict[str, float]:
-    """What one run printed, and for wake and iip3 what iroprim.measure reads
-    from it, as iroprim.bench gives them."""
+    """What one run printed, and for wake and iip3 what iroprim.sim.measure reads
+    from it, as iroprim.sim.bench gives them."""
     stdout = folder / "ngspice_stdout.out"
     if not stdout.is_file():
         raise CaceError(f"ngspice left no output in {folder}")

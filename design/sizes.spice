@@ -1,4 +1,4 @@
-* LNA sizes, written by python -m iroprim.sizing (make sizes); do not edit
+* LNA sizes, written by python -m iroprim.studies.sizing (make sizes); do not edit
 .param mn_w=5 mn_l=0.15 mn_nf=40
 .param mp_w=5 mp_l=0.18 mp_nf=80
 .param diode_w=5 diode_l=0.18 diode_nf=2

@@ -35,7 +35,7 @@ def kit_header(kit, root):
     """Sign-off's header at tt 27 C with the res_xhigh_po correction ahead
     of the kit's models, and the kit's mismatch switched on (1) or off (0):
     header(switch) -> text, for decks that place the kit's devices."""
-    from iroprim import bench, corners
+    from iroprim.sim import bench, corners
 
     def header(switch: int) -> str:
         typical = corners.by_name(corners.load(root=root), "tt_27")

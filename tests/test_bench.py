@@ -1,4 +1,4 @@
-"""iroprim.bench: the header correction, its refusals, and the rf and ac
+"""iroprim.sim.bench: the header correction, its refusals, and the rf and ac
 benches held together point by point on the block's schematic at tt 27 C;
 the rf bench's noise figure and supply currents against a second
 simulation (the sizing's model, the bias cell's study bench)."""
@@ -10,8 +10,8 @@ import re
 
 import pytest
 
-from iroprim import bench, corners, measure, ngspice
 from iroprim.blocks import lna_bias
+from iroprim.sim import bench, corners, measure, ngspice
 
 ROWS = 61  # 0.4 to 1.0 GHz in 10 MHz steps
 

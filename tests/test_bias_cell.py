@@ -7,9 +7,9 @@ import re
 
 import pytest
 
-from iroprim import corners, ngspice
 from iroprim.blocks import kitdevices, lna_bias
 from iroprim.checks.netlist import read_subcircuits
+from iroprim.sim import corners, ngspice
 
 FIGURES_CASE = "bias_figures_tt_27.txt"
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from iroprim import corners, measure
+from iroprim.sim import corners, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 _spec = importlib.util.spec_from_file_location("lna_characterise", ROOT / "cace" / "characterise.py")
@@ -521,3 +521,38 @@ def test_prepare_refuses_a_datasheet_edited_by_hand(tmp_path, kit):
     sheet.write_text(sheet.read_text().replace("value: 15\n", "value: 14\n", 1))
     with pytest.raises(CaceError, match="cace/lna.yaml differ"):
         characterise.prepare(root, kit)
+
+
+# How the Makefile runs CACE
+
+def cace_commands(*targets):
+    done = subprocess.run(["make", "-n", "-o", ".venv/ready", "-o", "build", *targets],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return [line for line in done.stdout.splitlines() if "bin/cace " in line]
+
+
+def parallel_parameters(command):
+    found = re.findall(r"--parallel-parameters[ =](\S+)", command)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} --parallel-parameters in: {command}")
+    return int(found[0])
+
+
+def test_cace_runs_one_parameter_at_a_time():
+    commands = cace_commands("cace", "cace-typical")
+    assert len(commands) == 2
+    assert [parallel_parameters(command) for command in commands] == [1, 1]
+
+
+@pytest.mark.parametrize("command", [
+    ".venv/bin/cace cace/lna.yaml --jobs 2",
+    ".venv/bin/cace cace/lna.yaml --parallel-parameters 1 --parallel-parameters 2",
+])
+def test_a_command_without_one_setting_of_parallel_parameters_raises(command):
+    with pytest.raises(ValueError, match="--parallel-parameters"):
+        parallel_parameters(command)
+
+
+def test_two_parameters_at_once_is_read_as_two():
+    assert parallel_parameters(".venv/bin/cace x.yaml --parallel-parameters 2") == 2

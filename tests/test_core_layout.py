@@ -7,11 +7,13 @@ import re
 
 import pytest
 
-from iroprim import corners, devices, magic, sizing
 from iroprim import kit as k
+from iroprim import magic
 from iroprim.blocks import kitdevices, lna_core
 from iroprim.blocks.lna_core_layout import LnaCoreLayout
 from iroprim.checks.extent import gds_extent
+from iroprim.sim import corners
+from iroprim.studies import devices, sizing
 
 # Magic's sky130A extraction rules for metal 3 over substrate (sky130A.tech,
 # defaultareacap and defaultperimeter of allm3), aF/um2 and aF/um
@@ -149,7 +151,7 @@ def test_inner_fingers_carry_the_schematics_junctions(layout, extracted, role, m
 
 
 def test_sizing_wiring_allowance_against_the_extraction(layout, extracted, sizes):
-    # iroprim.sizing counts the core's wiring from this extraction: rfout per
+    # iroprim.studies.sizing counts the core's wiring from this extraction: rfout per
     # finger of MN and MP, x as CIN's bottom plate; a factor of 2 must show
     _, text = extracted
     caps = caps_between(text)

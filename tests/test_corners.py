@@ -1,9 +1,9 @@
-"""iroprim.corners: the locked corners and the header for each."""
+"""iroprim.sim.corners: the locked corners and the header for each."""
 
 import pytest
 
-from iroprim import corners
 from iroprim.kit import Kit
+from iroprim.sim import corners
 
 
 def test_fifteen_corners_typical_first(root):

@@ -1,10 +1,10 @@
-"""iroprim.crossings: the crossings' rows and the sleeps' table from what
+"""iroprim.studies.crossings: the crossings' rows and the sleeps' table from what
 signoff sim left."""
 
 import pytest
 
-from iroprim import crossings
-from iroprim.crossings import CrossingsError
+from iroprim.studies import crossings
+from iroprim.studies.crossings import CrossingsError
 
 LIMITS = {"spec": [
     {"name": "gain", "figure": "rf.av_min_db", "min": 15, "unit": "dB"},
@@ -114,10 +114,10 @@ def test_a_sleep_just_past_the_row_is_a_miss(tmp_path, short, missed):
 
 def test_a_run_with_no_figure_is_a_miss(tmp_path):
     folder = sleep_runs(tmp_path, {("ss_m20", "5.0"): (0, 0), ("ss_m20", "30.0"): (370, 260)},
-                        logs={("ss_m20", "5.0"): "iroprim.bench: pre never falls\n"})
+                        logs={("ss_m20", "5.0"): "iroprim.sim.bench: pre never falls\n"})
     lines, misses = crossings.sleeps(folder, 500)
     assert "| ss_m20 | no figure | 260 ns (370) |" in lines
-    assert misses == ["ss_m20, a 5 ns sleep: no figure (iroprim.bench: pre never falls)"]
+    assert misses == ["ss_m20, a 5 ns sleep: no figure (iroprim.sim.bench: pre never falls)"]
 
 
 def test_a_sleep_without_its_run_fails(tmp_path):

@@ -1,11 +1,13 @@
-"""iroprim.devices: the tables from ngspice, and their reader's refusals."""
+"""iroprim.studies.devices: the tables from ngspice, and their reader's refusals."""
 
 import json
 
 import pytest
 
-from iroprim import corners, devices, kit as k
-from iroprim.ngspice import SimulationError, figures
+from iroprim import kit as k
+from iroprim.sim import corners
+from iroprim.sim.ngspice import SimulationError, figures
+from iroprim.studies import devices
 
 SPEC = devices.DeviceSpec("mn_probe", k.NFET_LVT, 0.15, 0.0)
 

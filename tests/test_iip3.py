@@ -5,8 +5,8 @@ import math
 
 import pytest
 
-from iroprim import measure, ngspice
-from iroprim.measure import MeasureError
+from iroprim.sim import measure, ngspice
+from iroprim.sim.measure import MeasureError
 
 NS = 1e-9
 TONES = (0.70e9, 0.71e9)

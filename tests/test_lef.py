@@ -1,13 +1,13 @@
-"""iroprim.lef: the block's LEF abstract from Magic, and its pin check."""
+"""iroprim.views.lef: the block's LEF abstract from Magic, and its pin check."""
 
 import pytest
 
-from iroprim import lef
 from iroprim import magic as magic_run
 from iroprim.blocks import lna
 from iroprim.cell import Box, Tcl
-from iroprim.lef import LefError
 from iroprim.magic import MagicError
+from iroprim.views import lef
+from iroprim.views.lef import LefError
 
 BLOCK = lef.BLOCKS["lna"]
 
@@ -43,7 +43,7 @@ def stand_in(kit, tmp_path_factory):
 def test_header_is_a_comment_naming_the_generator():
     line = lef.header("lna")
     assert line.startswith("# ") and line.endswith("\n") and line.count("\n") == 1
-    assert "python -m iroprim.lef" in line
+    assert "python -m iroprim.views.lef" in line
 
 
 def test_committed_abstract_starts_with_the_header(root):

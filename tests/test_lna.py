@@ -1,14 +1,14 @@
 """The block's rf and ac benches as xschem netlists them: the committed decks
 are the netlists of their testbenches, each with its title first, as
-iroprim.bench reads it."""
+iroprim.sim.bench reads it."""
 
 import importlib.util
 import re
 
 import pytest
 
-from iroprim import bench
 from iroprim.blocks import lna, lna_bias, lna_core
+from iroprim.sim import bench
 
 
 @pytest.fixture(scope="module")
@@ -63,7 +63,7 @@ def test_deck_opens_with_its_title_and_ends_once(built, name):
     assert lines[-1] == ".end" and lines.count(".end") == 1
     for line in lines:
         assert not re.match(r"\s*\.(include|lib|subckt|ends)\b", line, re.I), line
-    # the loop bench places the block with its loop broken (iroprim.loopgain)
+    # the loop bench places the block with its loop broken (iroprim.sim.loopgain)
     cell = "lna_loop" if name == "loop" else "lna"
     ports = "loop_x loop_y " if name == "loop" else ""
     assert f"xdut vdd 0 rfin rfout pd fbb_en {ports}{cell}" in lines

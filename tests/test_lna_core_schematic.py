@@ -9,10 +9,10 @@ import re
 
 import pytest
 
-from iroprim import corners, ngspice, resmodel
 from iroprim.blocks import kitdevices, lna_core, schematic
 from iroprim.cell import SizeError
 from iroprim.checks.netlist import read_subcircuits
+from iroprim.sim import corners, ngspice, resmodel
 
 SIZES = "sizes_first.json"
 BOLTZMANN = 1.380649e-23

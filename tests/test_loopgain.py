@@ -5,8 +5,8 @@ import subprocess
 
 import pytest
 
-from iroprim import bench, loopgain, ngspice, parallel
 from iroprim.checks.extracted_ports import logical_lines
+from iroprim.sim import bench, loopgain, ngspice, parallel
 
 
 def two_poles(dc: float, first_hz: float, second_hz: float, sense: float = 1.0):

@@ -5,8 +5,8 @@ import math
 
 import pytest
 
-from iroprim import measure
-from iroprim.measure import MeasureError
+from iroprim.sim import measure
+from iroprim.sim.measure import MeasureError
 
 NS = 1e-9
 TONE_HZ = 5e8
@@ -201,7 +201,7 @@ def test_main_exits_1_on_a_garbled_file(tmp_path, capsys):
     (run / "wake_wave.txt").write_text(HEADER + " 0 1.2 0\n 1e-9 oops 0\n")
     assert measure.main(["wake", str(tmp_path)]) == 1
     error = capsys.readouterr().err
-    assert error.startswith("iroprim.measure: ") and "line 3" in error
+    assert error.startswith("iroprim.sim.measure: ") and "line 3" in error
 
 
 def test_main_exits_2_without_folder(monkeypatch, capsys):

@@ -1,4 +1,4 @@
-"""iroprim.mismatch: devices, shifts, shares and the second estimate."""
+"""iroprim.studies.mismatch: devices, shifts, shares and the second estimate."""
 
 import math
 import re
@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from iroprim import mismatch, ngspice
-from iroprim.mismatch import Effect, MismatchError
+from iroprim.sim import ngspice
+from iroprim.studies import mismatch
+from iroprim.studies.mismatch import Effect, MismatchError
 
 
 def case_lines(cases):

@@ -1,4 +1,4 @@
-"""The operating-point check of every bench deck (iroprim.opcheck): its
+"""The operating-point check of every bench deck (iroprim.sim.opcheck): its
 windows just inside and just past each edge, a missing or garbled op.raw,
 and the two decks it writes."""
 
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from iroprim import opcheck
+from iroprim.sim import opcheck
 
 CASES = Path(__file__).parent / "cases"
 RAW = CASES / "op_awake.raw"
@@ -235,7 +235,7 @@ MISMATCH_DECK = HEADER + DECK
 
 
 def run_bench(monkeypatch, tmp_path, fake, text):
-    from iroprim import bench
+    from iroprim.sim import bench
     monkeypatch.setattr(bench.ngspice, "run", fake)
     return bench.simulate(text, tmp_path / "rf_0")
 
@@ -251,7 +251,7 @@ def test_a_deck_on_its_root_runs_one_op_first(monkeypatch, tmp_path):
 
 def test_off_its_root_the_mismatch_is_stepped_in(monkeypatch, tmp_path):
     # off the root only from the deck's own guesses with the whole mismatch
-    fake = FakeSpice(lambda text: "mismatch_factor=1" in text and "iroprim.opcheck" not in text)
+    fake = FakeSpice(lambda text: "mismatch_factor=1" in text and "iroprim.sim.opcheck" not in text)
     run_bench(monkeypatch, tmp_path, fake, MISMATCH_DECK)
     assert fake.folders == ["rf_0_op", "rf_0_opf", "rf_0_op0", "rf_0_op1", "rf_0"]
     assert ".option srcsteps=200\n" in fake.decks[1]
@@ -295,7 +295,7 @@ BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 
 def test_the_verdict_line_is_no_figure(values):
-    from iroprim import ngspice
+    from iroprim.sim import ngspice
     line = "op rf_0: " + opcheck.check(values, opcheck.AWAKE).line()
     assert "awake, 6 nodes of the block within -0.1 and 1.3 V, supply current 2.02 mA" in line
     assert "vdd - vnp 0.685 V (0.2 to 1 V), vpw 0.41 V (0.1 to 0.8 V)" in line
@@ -465,7 +465,7 @@ def test_each_transient_needs_its_own_initial_solution(tmp_path, values, analyse
 
 
 def test_the_bench_says_each_verdict(monkeypatch, tmp_path):
-    from iroprim import bench
+    from iroprim.sim import bench
     fake, said = FakeSpice(lambda text: "srcsteps" not in text), []
     monkeypatch.setattr(bench.ngspice, "run", fake)
     bench.simulate(DECK, tmp_path / "rf_0", say=said.append)

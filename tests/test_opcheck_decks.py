@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from iroprim import bench, ngspice, opcheck, parallel
+from iroprim.sim import bench, ngspice, opcheck, parallel
 
 
 @pytest.fixture(scope="module")

@@ -1,4 +1,4 @@
-"""iroprim.parallel: parallel fingers of an extraction merged into one
+"""iroprim.sim.parallel: parallel fingers of an extraction merged into one
 device each, with the same currents and the same mismatch sigma."""
 
 import re
@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from iroprim import ngspice, parallel
-from iroprim.parallel import ParallelError
+from iroprim.sim import ngspice, parallel
+from iroprim.sim.parallel import ParallelError
 
 CASE = Path(__file__).parent / "cases" / "parallel_fingers.spice"
 

@@ -3,8 +3,8 @@
 
 import pytest
 
-from iroprim import corners, resmodel
-from iroprim.ngspice import figures, run
+from iroprim.sim import corners, resmodel
+from iroprim.sim.ngspice import figures, run
 
 BOLTZMANN = 1.380649e-23
 PROBE = """

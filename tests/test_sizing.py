@@ -1,4 +1,4 @@
-"""iroprim.sizing: the stage's closed forms against its nodal solution, the
+"""iroprim.studies.sizing: the stage's closed forms against its nodal solution, the
 study's conditions just either side of each bound, worst-corner picks in
 both orders, and the kit facts it reads."""
 
@@ -7,9 +7,10 @@ from dataclasses import replace
 
 import pytest
 
-from iroprim import corners, sizing
+from iroprim.sim import corners
 
 
+from iroprim.studies import sizing
 def result(name, **figures):
     base = dict(corner=name, iref_ua=20, idd_ma=2.0, stage_ma=1.9, out_v=0.55, gp_v=0.3,
                 sink_margin_v=0.2, mp_margin_v=0.4, rf_ohm=500, av_min_db=17, av_mid_db=17,
@@ -178,7 +179,8 @@ def test_frequency_grid_is_ten_megahertz_steps():
 @pytest.fixture(scope="module")
 def typical_point(kit, root, tmp_path_factory):
     import json
-    from iroprim import devices, ngspice
+    from iroprim.studies import devices
+    from iroprim.sim import ngspice
     limits = corners.load(root=root)
     typical = corners.by_name(limits, "tt_27")
     document = json.loads((root / "design" / "sizes.json").read_text())

@@ -1,9 +1,9 @@
-"""iroprim.values: sign-off's values.csv by row and where."""
+"""iroprim.sim.values: sign-off's values.csv by row and where."""
 
 import pytest
 
-from iroprim import values
-from iroprim.values import ValuesError
+from iroprim.sim import values
+from iroprim.sim.values import ValuesError
 
 HEADER = "row,where,value,unit,netlist\n"
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from iroprim import measure, ngspice
+from iroprim.sim import measure, ngspice
 
 GAIN_TOLERANCE_DB = 0.5
 NF_TOLERANCE_DB = 0.5

@@ -1,4 +1,4 @@
-"""iroprim.wells: the wells' bipolar collector currents added to a netlist,
+"""iroprim.sim.wells: the wells' bipolar collector currents added to a netlist,
 their sizes and nets, the refusals, and the PNP's current in the rf bench
 against a hand estimate from the kit's model card."""
 
@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from iroprim import bench, ngspice, opcheck, parallel, wells
 from iroprim.checks.extracted_ports import logical_lines
-from iroprim.wells import NPN, PNP, WellsError
+from iroprim.sim import bench, ngspice, opcheck, parallel, wells
+from iroprim.sim.wells import NPN, PNP, WellsError
 
 CASES = Path(__file__).parent / "cases"
 FLAT = CASES / "wells_flat.spice"

@@ -17,8 +17,9 @@ import math
 import sys
 from pathlib import Path
 
-from iroprim import linalg, measure, ngspice
+from iroprim.studies import linalg
 
+from iroprim.sim import measure, ngspice
 SOURCE_RESISTANCE = 50.0
 LOAD_CAPACITANCE = 200e-15
 BOLTZMANN = 1.380649e-23

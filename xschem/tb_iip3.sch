@@ -33,7 +33,7 @@ C {lab_pin.sym} 400 140 0 0 {name=l17 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 520 100 0 1 {name=l18 sig_type=std_logic lab=rfout}
 C {lab_pin.sym} 520 120 0 1 {name=l19 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 520 140 0 1 {name=l20 sig_type=std_logic lab=fbb_en}
-C {code_shown.sym} -120 160 0 0 {name=dut only_toplevel=false value="* The iip3 command (iroprim.bench) runs this deck, then iroprim.measure on
+C {code_shown.sym} -120 160 0 0 {name=dut only_toplevel=false value="* The iip3 command (iroprim.sim.bench) runs this deck, then iroprim.sim.measure on
 * iip3_wave.txt: the tones and third-order products over the coherent window"}
 C {code.sym} 320 -300 0 0 {name=bench only_toplevel=false value="* The operating point by source stepping, the supplies ramped as at power-up.
 * Gmin stepping settled two of signoff's mismatch samples at tt_27 in states

@@ -29,7 +29,7 @@ C {lab_pin.sym} 200 70 0 0 {name=l14 sig_type=std_logic lab=loop_x}
 C {capa.sym} 200 -100 0 0 {name=CL value=200f m=1}
 C {lab_pin.sym} 200 -130 0 0 {name=l15 sig_type=std_logic lab=rfout}
 C {lab_pin.sym} 200 -70 0 0 {name=l16 sig_type=std_logic lab=0}
-C {code_shown.sym} -120 160 0 0 {name=dut only_toplevel=false value="* The loop command (iroprim.bench) runs this deck, then iroprim.loopgain on
+C {code_shown.sym} -120 160 0 0 {name=dut only_toplevel=false value="* The loop command (iroprim.sim.bench) runs this deck, then iroprim.sim.loopgain on
 * loop_voltage.txt and loop_current.txt: the loop gain, its crossover and phase margin
 xdut vdd 0 rfin rfout pd fbb_en loop_x loop_y lna_loop"}
 C {code.sym} 320 -300 0 0 {name=bench only_toplevel=false value="* The operating point by source stepping, the supplies ramped as at power-up.

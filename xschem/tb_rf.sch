@@ -30,7 +30,7 @@ C {lab_pin.sym} 400 140 0 0 {name=l15 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 520 100 0 1 {name=l16 sig_type=std_logic lab=rfout}
 C {lab_pin.sym} 520 120 0 1 {name=l17 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 520 140 0 1 {name=l18 sig_type=std_logic lab=fbb_en}
-C {code_shown.sym} -120 160 0 0 {name=dut only_toplevel=false value="* The rf command (iroprim.bench) runs this deck, then rf_noise.spice and rf_pd.spice.
+C {code_shown.sym} -120 160 0 0 {name=dut only_toplevel=false value="* The rf command (iroprim.sim.bench) runs this deck, then rf_noise.spice and rf_pd.spice.
 * Vp1, port 1, holds rfin at 0 V DC through its 50 ohm, as a DC-grounded antenna feed does"}
 C {code.sym} 320 -300 0 0 {name=bench only_toplevel=false value="* The operating point by source stepping, the supplies ramped as at power-up.
 * Gmin stepping settled two of signoff's mismatch samples at tt_27 in states

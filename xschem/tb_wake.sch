@@ -30,7 +30,7 @@ C {lab_pin.sym} 400 140 0 0 {name=l15 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 520 100 0 1 {name=l16 sig_type=std_logic lab=rfout}
 C {lab_pin.sym} 520 120 0 1 {name=l17 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 520 140 0 1 {name=l18 sig_type=std_logic lab=fbb_en}
-C {code_shown.sym} -120 160 0 0 {name=dut only_toplevel=false value="* The wake command (iroprim.bench) runs this deck, then iroprim.measure on
+C {code_shown.sym} -120 160 0 0 {name=dut only_toplevel=false value="* The wake command (iroprim.sim.bench) runs this deck, then iroprim.sim.measure on
 * wake_wave.txt: the gain envelope per RF period and t_wake in each window"}
 C {code.sym} 320 -300 0 0 {name=bench only_toplevel=false value="* The operating point by source stepping, the supplies ramped as at power-up.
 * Gmin stepping settled two of signoff's mismatch samples at tt_27 in states
@@ -63,7 +63,7 @@ echo \\"tone_hz = 5e8\\"
 echo \\"window_ns = 1000\\"
 echo \\"short_window_ns = 850\\"
 tran 0.25n 1882n
-* The one-shot's output inside the bias cell; iroprim.bench names it as
+* The one-shot's output inside the bias cell; iroprim.sim.bench names it as
 * Magic's flat extraction does
 let pre = v(xdut.xbias.pre)
 set wr_singlescale

@@ -230,7 +230,7 @@ def bias_bench() -> Drawing:
     return drawing
 
 
-# The block's rf and ac benches (the architecture, section 5): iroprim.bench
+# The block's rf and ac benches (the architecture, section 5): iroprim.sim.bench
 # runs each deck under sign-off's header and the extracted lna, so a deck
 # carries only sources, the block's line and its control section.
 
@@ -377,7 +377,7 @@ def rf_bench() -> Drawing:
     return lna_bench(
         "tb_rf", "lna's S-parameters, 50 ohm into rfin and 1 Mohm with 200 fF on rfout", "0",
         two_ports,
-        ("* The rf command (iroprim.bench) runs this deck, then rf_noise.spice and rf_pd.spice.",
+        ("* The rf command (iroprim.sim.bench) runs this deck, then rf_noise.spice and rf_pd.spice.",
          "* Vp1, port 1, holds rfin at 0 V DC through its 50 ohm, as a DC-grounded antenna feed does"),
         RF_CONTROL)
 
@@ -445,7 +445,7 @@ echo "tone_hz = 5e8"
 echo "window_ns = 1000"
 echo "short_window_ns = 850"
 tran 0.25n 1882n
-* The one-shot's output inside the bias cell; iroprim.bench names it as
+* The one-shot's output inside the bias cell; iroprim.sim.bench names it as
 * Magic's flat extraction does
 let pre = v(xdut.xbias.pre)
 set wr_singlescale
@@ -460,7 +460,7 @@ def wake_bench() -> Drawing:
         drawing.two_pin("res.sym", -120, -100, "src", "rfin", name="Rsrc", value="50", m=1)
     return lna_bench(
         "tb_wake", "lna waking from power-down with a -40 dBm tone at 0.5 GHz", WAKE_PD, tone,
-        ("* The wake command (iroprim.bench) runs this deck, then iroprim.measure on",
+        ("* The wake command (iroprim.sim.bench) runs this deck, then iroprim.sim.measure on",
          "* wake_wave.txt: the gain envelope per RF period and t_wake in each window"),
         WAKE_CONTROL)
 
@@ -502,14 +502,14 @@ def iip3_bench() -> Drawing:
         drawing.two_pin("res.sym", -120, -100, "src", "rfin", name="Rsrc", value="50", m=1)
     return lna_bench(
         "tb_iip3", "lna's two-tone products at 0.70 and 0.71 GHz, -30 dBm a tone", "0", tones,
-        ("* The iip3 command (iroprim.bench) runs this deck, then iroprim.measure on",
+        ("* The iip3 command (iroprim.sim.bench) runs this deck, then iroprim.sim.measure on",
          "* iip3_wave.txt: the tones and third-order products over the coherent window"),
         IIP3_CONTROL)
 
 
 # The loop bench (the architecture, section 6; the design review, R3-4 and
-# R3-8).  iroprim.bench gives it lna_loop, the block with M2's gate on port
-# loop_x and node b on loop_y (iroprim.loopgain), so that Vloop breaks the
+# R3-8).  iroprim.sim.bench gives it lna_loop, the block with M2's gate on port
+# loop_x and node b on loop_y (iroprim.sim.loopgain), so that Vloop breaks the
 # reference loop for AC alone; Tian's method drives Vloop in one run and
 # Iloop in the other.  20 points a decade from 1 kHz to 10 GHz.
 LOOP_LINE = "xdut vdd 0 rfin rfout pd fbb_en loop_x loop_y lna_loop"
@@ -535,7 +535,7 @@ def loop_bench() -> Drawing:
         drawing.two_pin("isource.sym", 200, 40, "0", "loop_x", name="Iloop", value="dc 0 ac 0")
     return lna_bench(
         "tb_loop", "the bias cell's reference loop broken at M2's gate, Tian's probe", "0", probe,
-        ("* The loop command (iroprim.bench) runs this deck, then iroprim.loopgain on",
+        ("* The loop command (iroprim.sim.bench) runs this deck, then iroprim.sim.loopgain on",
          "* loop_voltage.txt and loop_current.txt: the loop gain, its crossover and phase margin"),
         LOOP_CONTROL, dut=LOOP_LINE)
 

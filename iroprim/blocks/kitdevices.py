@@ -26,7 +26,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from ..checks.netlist import NetlistError, flatten, read_subcircuits
-from ..parallel import COUNTS, ParallelError, count_of, number
+from ..sim.parallel import COUNTS, ParallelError, count_of, number
 
 PREFIX = "sky130_fd_pr__"
 
@@ -67,7 +67,7 @@ SYMBOLS = {
 DEFAULTS = {"nf": 1.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "sa": 0.0, "sb": 0.0,
             "sd": 0.0}
 SQUARES = ("nrd", "nrs")
-# The transistor models that benches and sign-off read (iroprim.corners)
+# The transistor models that benches and sign-off read (iroprim.sim.corners)
 FET_MODELS = Path("libs.tech") / "combined" / "continuous" / "models_fet.spice"
 
 
@@ -223,7 +223,7 @@ def resistor_multipliers_dropped(text: str) -> str:
     stops on any ``m`` of an instance whose subcircuit is defined twice
     ("Too few parameters for subcircuit type ..." of the cell around it),
     and every bench defines the res_xhigh_po subcircuits twice: its own
-    wrappers (iroprim.resmodel) ahead of the kit's, which ngspice then
+    wrappers (iroprim.sim.resmodel) ahead of the kit's, which ngspice then
     ignores.  Each resistor is a symbol of its own, so its ``m`` is 1, a
     multiplier that changes nothing; a resistor line with another ``m``
     raises KitDeviceError rather than lose it."""

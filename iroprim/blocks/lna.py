@@ -37,7 +37,7 @@ class Bench:
 
 
 # The benches (the architecture, section 5), each netlisted into
-# benches/<name>.spice.  iroprim.bench puts sign-off's header and the
+# benches/<name>.spice.  iroprim.sim.bench puts sign-off's header and the
 # extracted netlist right after a deck's first line, so the title comes first.
 BENCHES = {
     "rf": Bench("tb_rf.sch", "* rf bench of lna: S-parameters at 50 ohm into rfin and 1 Mohm "

@@ -37,15 +37,15 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import corners as corner_files
 from .. import kit as k
-from .. import ngspice, resmodel
 from ..cell import Primitive
 from ..checks.netlist import NetlistError, read_subcircuits
 from ..primitives.matched import CommonCentroidMirror, InterdigitatedPair
 from ..primitives.mim_array import MimArray
 from ..primitives.resistor_array import ResistorArray
 from ..primitives.rf_transistor import RFTransistor
+from ..sim import corners as corner_files
+from ..sim import ngspice, resmodel
 from . import kitdevices, lna_core, schematic
 from .drawings import Group, block_sheet
 from .lna_core import SizesError, load_sizes

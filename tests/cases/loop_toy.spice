@@ -1,4 +1,4 @@
-* loop_toy: two transconductors in a ring with a known loop gain, for iroprim.loopgain
+* loop_toy: two transconductors in a ring with a known loop gain, for iroprim.sim.loopgain
 * G1 senses loop_x and drives n1 (R1 C1), G2 drives loop_y (R2 C2), and R3 loads loop_x,
 * so the loop gain is 1m R1 1m (R2 || R3) over poles at n1 and loop_y: 50 at DC
 G1 0 n1 loop_x 0 -1m

@@ -1,4 +1,4 @@
-* a small block for iroprim.mismatch, written as the kit's xschem symbols
+* a small block for iroprim.studies.mismatch, written as the kit's xschem symbols
 * netlist: a mirror (its reference and output each one symbol with its
 * multiplier), a lone device of two lines with a shorted dummy, a resistor
 * string of two units

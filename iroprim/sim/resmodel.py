@@ -21,7 +21,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit as k
+from .. import kit as k
 
 BASE = "sky130_fd_pr__res_xhigh_po"
 NAMES = ("leff", "weff", "rhead0", "rbody0")
@@ -154,7 +154,7 @@ def wrappers(kit=None, temp: float | None = None) -> str:
     the deck's own .temp, where it has one."""
     model = load_body_model(kit)
     lines = ["* res_xhigh_po with its body's thermal noise and tc restored",
-             "* (iroprim.resmodel; the kit's own definitions after this are ignored)"]
+             "* (iroprim.sim.resmodel; the kit's own definitions after this are ignored)"]
     return "\n".join(lines) + "\n" + "".join(wrapper(width, model, temp)
                                             for width in k.RES_XHIGH_WIDTHS)
 

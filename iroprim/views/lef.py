@@ -1,6 +1,6 @@
 """The LEF abstract of a block, from Magic on the block's built GDS.
 
-    python -m iroprim.lef [--out build] [CELL ...]
+    python -m iroprim.views.lef [--out build] [CELL ...]
 
 reads OUT/gds/CELL.gds, sets each pin's direction and use on its port,
 has Magic write the abstract, and writes OUT/lef/CELL.lef under a header
@@ -15,12 +15,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit as k
-from . import magic as magic_run
-from .blocks import lna
-from .magic import MagicError
+from .. import kit as k
+from .. import magic as magic_run
+from ..blocks import lna
+from ..magic import MagicError
 
-COMMAND = "python -m iroprim.lef"
+COMMAND = "python -m iroprim.views.lef"
 # Magic's abstract: pins on the port labels, each metal layer under one
 # obstruction with the pins cut out
 LEF_WRITE = "lef write {cell} -hide"

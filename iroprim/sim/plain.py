@@ -1,6 +1,6 @@
 """One bench of the block in plain ngspice, without sign-off.
 
-    python -m iroprim.sim BENCH CORNER [--netlist netlist/lna.spice] [--out build/sim]
+    python -m iroprim.sim.plain BENCH CORNER [--netlist netlist/lna.spice] [--out build/sim]
 
 The header for the kit's models, the corner's temperature and supply comes
 from iroprim.corners, as sign-off composes its own; iroprim.bench then puts
@@ -14,8 +14,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from .. import kit as k
 from . import bench, corners, loopgain, measure, ngspice, resmodel, wells
-from . import kit as k
 
 SCHEMATIC = Path("netlist/lna.spice")
 
@@ -36,7 +36,7 @@ def run(bench_name: str, corner_name: str, netlist: Path = SCHEMATIC, out: Path 
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m iroprim.sim")
+    parser = argparse.ArgumentParser(prog="python -m iroprim.sim.plain")
     parser.add_argument("bench", help=", ".join(bench.DECKS))
     parser.add_argument("corner", help="a corner of signoff/lna.limits.toml, such as tt_27")
     parser.add_argument("--netlist", type=Path, default=SCHEMATIC,
@@ -48,7 +48,7 @@ def main(argv=None) -> int:
     except (bench.BenchError, corners.CornerError, k.KitError, ngspice.SimulationError,
             loopgain.LoopError, resmodel.ModelError, measure.MeasureError, wells.WellsError,
             OSError) as exc:
-        print(f"iroprim.sim: {exc}", file=sys.stderr)
+        print(f"iroprim.sim.plain: {exc}", file=sys.stderr)
         return 1
     print(f"* {args.bench} at {args.corner} on {args.netlist}, plain ngspice")
     for figure, value in figures.items():

@@ -1,6 +1,6 @@
 """Sizing of the LNA core from operating points and the stage's equations.
 
-    python -m iroprim.sizing [--out build] [--jobs N]     (make sizes)
+    python -m iroprim.studies.sizing [--out build] [--jobs N]     (make sizes)
 
 The stage
 ---------
@@ -86,11 +86,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
-from . import corners as corner_files
-from . import devices
-from . import kit as k
-from . import linalg, ngspice, resmodel
-from .blocks import lna_bias, lna_core
+from .. import kit as k
+from ..blocks import lna_bias, lna_core
+from ..sim import corners as corner_files
+from ..sim import ngspice, resmodel
+from . import devices, linalg
 
 RS = 50.0
 LOAD_F = 200e-15
@@ -414,7 +414,7 @@ def small_signal(candidate: Candidate, tables: dict, op: dict) -> dict:
 
 
 def solve(matrix: list[list[complex]], rhs: list[complex]) -> list[complex]:
-    """The network's node voltages (iroprim.linalg.solve)."""
+    """The network's node voltages (iroprim.studies.linalg.solve)."""
     try:
         return linalg.solve(matrix, rhs)
     except linalg.SingularError as exc:
@@ -838,7 +838,7 @@ def sizes_spice(document: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-GENERATOR = "python -m iroprim.sizing (make sizes)"
+GENERATOR = "python -m iroprim.studies.sizing (make sizes)"
 STUDY_BENCH = Path("benches/core_study.spice")
 CORE_NETLIST = Path("netlist/lna_core.spice")
 BENCH_FIGURES = ("idd_ma", "gp_v", "sink_margin_v", "mp_margin_v", "av_min_db", "av_mid_db",
@@ -885,7 +885,7 @@ def bench_table(found: dict[str, dict], document: dict) -> str:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m iroprim.sizing")
+    parser = argparse.ArgumentParser(prog="python -m iroprim.studies.sizing")
     parser.add_argument("--out", default="build", type=Path)
     parser.add_argument("--jobs", default=2, type=int)
     parser.add_argument("--bench", type=Path, metavar="SIZES",
@@ -899,7 +899,7 @@ def main(argv=None) -> int:
         table = bench_table(found, document)
         (args.out / "core_study.txt").write_text(
             f"# study bench on {CORE_NETLIST}, bench/prediction, written by "
-            f"python -m iroprim.sizing --bench {args.bench}\n" + table)
+            f"python -m iroprim.studies.sizing --bench {args.bench}\n" + table)
         print(table)
         return 0
     if corners[0].name != "tt_27":

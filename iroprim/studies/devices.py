@@ -21,9 +21,9 @@ import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import corners as corner_files
-from . import kit as k
-from .ngspice import SimulationError, figures, run
+from .. import kit as k
+from ..sim import corners as corner_files
+from ..sim.ngspice import SimulationError, figures, run
 
 FINGER_W = 5.0
 FREQ = 5e8  # where the y-parameters and noise are read

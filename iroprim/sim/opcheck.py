@@ -47,7 +47,7 @@ vdd. So where the first op fails the check with the kit's mismatch on, the
 op is found again by stepping the mismatch in, as a continuation: the op
 at mismatch_factor 0 (the corner without mismatch), then at each of STEPS,
 each started from the last one's checked nodes
-(iroprim.bench.operating_point). A run that fails the check there too
+(iroprim.sim.bench.operating_point). A run that fails the check there too
 fails. The kit's draws come from the run's fixed seed and scale with
 mismatch_factor, so each step is the same sample at a fraction of its
 shifts. One step, straight to the whole sample, found the physical root in
@@ -271,7 +271,7 @@ def with_nodesets(text: str, values: dict[str, float]) -> str:
     if not ends:
         raise OpError("the deck has no .end line")
     at = ends[-1].start()
-    return body[:at] + "* every node at the checked operating point (iroprim.opcheck)\n" \
+    return body[:at] + "* every node at the checked operating point (iroprim.sim.opcheck)\n" \
         + "\n".join(lines) + "\n" + body[at:]
 
 

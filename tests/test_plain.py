@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from iroprim import bench, corners, sim
+from iroprim.sim import bench, corners, plain
 
 # sign-off prints five significant figures
 TOLERANCE = {"av_min_db": 0.01, "s11_max_db": 0.01, "av_min_db_wide": 0.01,
@@ -39,28 +39,28 @@ def test_the_signoff_line_reader():
 
 
 def test_rf_in_plain_ngspice_against_signoff(root, tmp_path):
-    plain = sim.run("rf", "tt_27", root / sim.SCHEMATIC, tmp_path / "plain", root)
+    fallback = plain.run("rf", "tt_27", root / plain.SCHEMATIC, tmp_path / "plain", root)
     done = subprocess.run(["signoff", "sim", "signoff/lna.toml", "rf", "--corner", "tt_27",
                            "--schematic", "--samples", "0", "--out", str(tmp_path / "signoff")],
                           cwd=root, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
     reference = signoff_line(done.stdout, "rf", "tt_27")
-    assert set(reference) == set(plain)
+    assert set(reference) == set(fallback)
     for figure, value in reference.items():
         if figure in TOLERANCE:
-            assert plain[figure] == pytest.approx(value, abs=TOLERANCE[figure]), figure
+            assert fallback[figure] == pytest.approx(value, abs=TOLERANCE[figure]), figure
         else:
-            assert plain[figure] == pytest.approx(value, rel=RELATIVE[figure]), figure
+            assert fallback[figure] == pytest.approx(value, rel=RELATIVE[figure]), figure
 
 
 def test_an_unknown_bench_or_corner_is_refused(root, tmp_path):
     with pytest.raises(bench.BenchError, match="no bench"):
-        sim.run("dc", "tt_27", root / sim.SCHEMATIC, tmp_path, root)
+        plain.run("dc", "tt_27", root / plain.SCHEMATIC, tmp_path, root)
     with pytest.raises(corners.CornerError, match="no corner"):
-        sim.run("rf", "nokit_27", root / sim.SCHEMATIC, tmp_path, root)
+        plain.run("rf", "nokit_27", root / plain.SCHEMATIC, tmp_path, root)
 
 
 def test_a_missing_netlist_fails_on_the_command_line(tmp_path, capsys):
-    assert sim.main(["ac", "tt_27", "--netlist", str(tmp_path / "none.spice"),
+    assert plain.main(["ac", "tt_27", "--netlist", str(tmp_path / "none.spice"),
                      "--out", str(tmp_path)]) == 1
     assert "no " in capsys.readouterr().err

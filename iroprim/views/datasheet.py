@@ -1,6 +1,6 @@
 """The block's datasheet from the last sign-off run, make mc and make cace.
 
-    python -m iroprim.datasheet [--run build/signoff/lna] [--tree build/signoff-lna-tree.txt] [--out docs]
+    python -m iroprim.views.datasheet [--run build/signoff/lna] [--tree build/signoff-lna-tree.txt] [--out docs]
 
 writes docs/datasheet.md and its plots under docs/datasheet/.
 """
@@ -13,10 +13,10 @@ import re
 import sys
 from pathlib import Path
 
-from . import corners, measure
-from .blocks import lna
+from ..blocks import lna
+from ..sim import corners, measure
 
-GENERATOR = "python -m iroprim.datasheet"
+GENERATOR = "python -m iroprim.views.datasheet"
 RUN = Path("build/signoff/lna")
 TREE = Path("build/signoff-lna-tree.txt")
 PENDING = Path("signoff/pending")
@@ -40,7 +40,7 @@ VIEWS = (("symbol", "xschem/lna.sym"), ("schematic", "xschem/lna.sch"),
 SPEC_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 
 
-# iroprim.mc names its run as "The block's rf bench ran ..." or "The block's
+# iroprim.studies.mc names its run as "The block's rf bench ran ..." or "The block's
 # rf and wake benches ran ...", after the benches it was given
 RUN_LINE = re.compile(r"^The block's \w+(?: and \w+)* bench(?:es)? ran ")
 

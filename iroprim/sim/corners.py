@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kit import Kit
+from ..kit import Kit
 
 LIMITS = Path("signoff/lna.limits.toml")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")

@@ -5,7 +5,7 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass, field
 
-from .checks.extracted_ports import logical_lines
+from ..checks.extracted_ports import logical_lines
 from .parallel import ParallelError, number
 
 PFET = re.compile(r"^sky130_fd_pr__pfet_\w+$", re.I)
@@ -69,7 +69,7 @@ def wrappers() -> str:
                 f"Gc {into} fc 0 {1 / COPY_OHMS:g}"]
 
     return "\n".join([
-        "* vertical bipolar collector currents of the wells (iroprim.wells)",
+        "* vertical bipolar collector currents of the wells (iroprim.sim.wells)",
         "* replica of the kit's PNP at the well's voltages; its collector current is",
         "* copied from the emitter's net to the substrate",
         f".subckt {PNP.wrapper} e b c scale=1",

@@ -12,9 +12,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from iroprim import linalg, ngspice
+from ..studies import linalg
+from . import ngspice
 
-COMMAND = "iroprim.measure"
+COMMAND = "iroprim.sim.measure"
 RUN = "wake_0"
 WAVE = "wake_wave.txt"
 IIP3_RUN = "iip3_0"

@@ -29,7 +29,7 @@ import math
 import re
 from pathlib import Path
 
-from .checks.extracted_ports import logical_lines
+from ..checks.extracted_ports import logical_lines
 
 CELL = "lna"
 LOOP_CELL = "lna_loop"

@@ -1,6 +1,6 @@
 """Mismatch histograms and yields of the block from sign-off's values.
 
-    python -m iroprim.mc build/mc/spec/values.csv --samples 500 --tree build/mc_tree.txt --out docs
+    python -m iroprim.studies.mc build/mc/spec/values.csv --samples 500 --tree build/mc_tree.txt --out docs
 
 reads every mismatch row of the limits file (those with samples) from the
 values that `signoff sim ... --samples N` left, and writes docs/mc.md and
@@ -18,11 +18,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import values as values_csv
+from ..sim import values as values_csv
 
 LIMITS = Path("signoff/lna.limits.toml")
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
-GENERATOR = "python -m iroprim.mc"
+GENERATOR = "python -m iroprim.studies.mc"
 
 
 class MonteCarloError(ValueError):

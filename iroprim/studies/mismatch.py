@@ -18,10 +18,10 @@ group's share is the sum of its devices' squared effects over the sum of
 all.  The sum is held against the variance of a full Monte Carlo run at
 the same corner (sign-off's samples on the schematic), the second
 estimate.  Each run's operating point
-is checked first (iroprim.bench.simulate, iroprim.opcheck), and each shifted
+is checked first (iroprim.sim.bench.simulate, iroprim.sim.opcheck), and each shifted
 run starts from the nominal's.
 
-    python -m iroprim.mismatch [--corner tt_27] [--jobs N] [--out build/mismatch]
+    python -m iroprim.studies.mismatch [--corner tt_27] [--jobs N] [--out build/mismatch]
                                [--values build/mismatch/mc/spec/values.csv --samples 100]
 """
 
@@ -36,9 +36,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bench, corners, mc, ngspice, opcheck, parallel
-from . import kit as k
-from .checks.extracted_ports import logical_lines
+from .. import kit as k
+from ..checks.extracted_ports import logical_lines
+from ..sim import bench, corners, ngspice, opcheck, parallel
+from . import mc
 
 DECK = Path("benches/mismatch.spice")
 NETLIST = Path("netlist/lna.spice")
@@ -152,7 +153,7 @@ def parameter(tokens: list[str], name: str) -> float:
 
 def multiplier(tokens: list[str]) -> int:
     """A line's instance count: its multipliers, which must agree, or 1
-    (iroprim.parallel.count_of)."""
+    (iroprim.sim.parallel.count_of)."""
     params = {}
     for token in tokens[1:]:
         key, sign, value = token.partition("=")
@@ -429,7 +430,7 @@ def table(nominal: dict[str, float], effects: list[Effect],
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m iroprim.mismatch")
+    parser = argparse.ArgumentParser(prog="python -m iroprim.studies.mismatch")
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--corner", default="tt_27")
     parser.add_argument("--jobs", type=int, default=2)
@@ -448,14 +449,14 @@ def main(argv=None) -> int:
         text = table(nominal, effects, monte_carlo)
     except (MismatchError, bench.BenchError, corners.CornerError, k.KitError,
             ngspice.SimulationError, opcheck.OpError, OSError) as exc:
-        print(f"iroprim.mismatch: {exc}", file=sys.stderr)
+        print(f"iroprim.studies.mismatch: {exc}", file=sys.stderr)
         return 1
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "shares.md").write_text(text)
     print(text)
     if monte_carlo is not None and not all(
             agrees(summed_sigma(effects, figure), monte_carlo[figure]) for figure in FIGURES):
-        print("iroprim.mismatch: the summed shares and the Monte Carlo run disagree",
+        print("iroprim.studies.mismatch: the summed shares and the Monte Carlo run disagree",
               file=sys.stderr)
         return 1
     return 0

@@ -1,22 +1,22 @@
 """The block's benches as sign-off's command benches.
 
-    python -m iroprim.bench rf|ac|wake|iip3
+    python -m iroprim.sim.bench rf|ac|wake|iip3
 
 Sign-off's own spice includes come after the kit's models, where ngspice
 ignores a second definition of a subcircuit, so the res_xhigh_po wrappers
-of iroprim.resmodel could not reach a plain deck.  This command puts them
+of iroprim.sim.resmodel could not reach a plain deck.  This command puts them
 into sign-off's header for the run, ahead of the kit's subcircuits, then
 runs each of the bench's decks on the extracted netlist and prints their
-figures.  Each deck runs twice (iroprim.opcheck): its operating point
+figures.  Each deck runs twice (iroprim.sim.opcheck): its operating point
 first, checked against the root windows, then the deck with every node set
 at that point, each analysis's own operating point read back and held to
 it.  The extraction's parallel fingers run as one device each
-(iroprim.parallel), which cut a wake run from about 160 s to 35 to 47 s
+(iroprim.sim.parallel), which cut a wake run from about 160 s to 35 to 47 s
 and an rf run from about 88 s to 10 s with the same figures (README,
 section Bench times).  The wake and iip3 benches' figures come from
-iroprim.measure on what their decks wrote: sign-off takes no post beside a
+iroprim.sim.measure on what their decks wrote: sign-off takes no post beside a
 command, so the command runs the measure itself.  Every bench also carries
-the wells' vertical bipolar collector currents (iroprim.wells), added to the
+the wells' vertical bipolar collector currents (iroprim.sim.wells), added to the
 merged netlist, so the supply current the rf bench prints counts what the
 forward-biased wells pass to the substrate.
 
@@ -36,7 +36,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit as k
+from .. import kit as k
 from . import loopgain, measure, ngspice, opcheck, parallel, resmodel, wells
 
 DECKS = {
@@ -54,7 +54,7 @@ FIGURES = {
     "iip3": (),
     "loop": (),
 }
-# Each deck's operating point is awake but rf_pd's (iroprim.opcheck); the
+# Each deck's operating point is awake but rf_pd's (iroprim.sim.opcheck); the
 # wake deck's op and .ac are awake and its transient starts asleep from .ic
 STATES = {"benches/rf_pd.spice": opcheck.ASLEEP}
 TRANSIENT_STATES = {"benches/wake.spice": opcheck.ASLEEP}
@@ -152,7 +152,7 @@ def checked_root(text: str, folder: Path, state: opcheck.State) -> Root:
     ``folder``_op; off its root, the op with finer source steps, in
     ``folder``_opf; off its root still with the kit's mismatch on, that op
     again with the mismatch stepped in from none, in ``folder``_op0 and on
-    (iroprim.opcheck)."""
+    (iroprim.sim.opcheck)."""
     folder = Path(folder)
     first = folder.with_name(folder.name + "_op")
     ngspice.run(opcheck.op_deck(text), first)
@@ -203,7 +203,7 @@ def simulate(text: str, folder: Path, state: opcheck.State = opcheck.AWAKE,
     """ngspice's output on deck ``text`` in ``folder``, its analyses started
     at the checked operating point set at every node, with the source steps
     that found it; each analysis's own operating point read back and held to
-    that point (iroprim.opcheck).  ``say`` takes each verdict's line."""
+    that point (iroprim.sim.opcheck).  ``say`` takes each verdict's line."""
     folder = Path(folder)
     root = checked_root(text, folder, state)
     if say:
@@ -261,14 +261,14 @@ def run(bench: str, environ=os.environ, root: Path = Path("."), say=say_now) -> 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print(f"usage: python -m iroprim.bench {'|'.join(DECKS)}", file=sys.stderr)
+        print(f"usage: python -m iroprim.sim.bench {'|'.join(DECKS)}", file=sys.stderr)
         return 2
     try:
         figures = run(argv[0])
     except (BenchError, ngspice.SimulationError, opcheck.OpError, resmodel.ModelError,
             measure.MeasureError, parallel.ParallelError, loopgain.LoopError, wells.WellsError,
             OSError) as exc:
-        print(f"iroprim.bench: {exc}", file=sys.stderr)
+        print(f"iroprim.sim.bench: {exc}", file=sys.stderr)
         return 1
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")

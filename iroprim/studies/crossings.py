@@ -1,7 +1,7 @@
 """The crossings' table: every row of the rf and wake benches at each
 crossing, and t_wake against the short sleep's length.
 
-    python -m iroprim.crossings --runs build/crossings/runs \
+    python -m iroprim.studies.crossings --runs build/crossings/runs \
         --sleeps build/crossings/sleeps --out docs/crossings_table.md
 
 reads what `make crossings` left from signoff sim: each run folder's
@@ -18,9 +18,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import values as values_csv
+from ..sim import values as values_csv
 
-COMMAND = "python -m iroprim.crossings"
+COMMAND = "python -m iroprim.studies.crossings"
 LIMITS = Path("signoff/lna.limits.toml")
 CROSSINGS = Path("signoff/crossings.toml")
 BENCHES = ("rf", "wake")

@@ -35,7 +35,7 @@ from __future__ import annotations
 import re
 from collections import OrderedDict
 
-from .checks.extracted_ports import logical_lines
+from ..checks.extracted_ports import logical_lines
 
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 JUNCTIONS = ("ad", "as", "pd", "ps")

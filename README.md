@@ -27,8 +27,15 @@ On a fresh machine with the tools below:
     make          # venv, every layout and netlist from source, the sizing study, the typical-corner table
     make test     # the tests
 
-`make` creates `.venv` with Python 3.11 and the project installed and then
-runs the steps below. CI runs `.ci/run`, which does all of this with an
+`make` creates `.venv` from the distribution's own Python (`/usr/bin/python3`,
+3.13 on Debian 13) with the project installed, and then runs the steps below.
+The interpreter is named by its path, so whatever else a user's PATH finds
+first can't change the venv. CACE 2.13.0 imports matplotlib's Tk backend on
+start, whatever MPLBACKEND says, and only the distribution's Tk package
+(`python3-tk`) gives this interpreter tkinter. `make` stops at once, with a
+message, where the venv can't import what CACE imports
+(`tests/test_environment.py` holds the same). Another interpreter with
+tkinter can be given as `make PYTHON=...`. CI runs `.ci/run`, which does all of this with an
 empty HOME, then the tests and both sign-off configurations.
 
 | command | does |
@@ -47,11 +54,11 @@ empty HOME, then the tests and both sign-off configurations.
 | `make veriloga` | the Verilog-A model `veriloga/lna.va` compiled by openvaf into `build/veriloga/lna.osdi` |
 | `make datasheet` | `docs/datasheet.md` and its plots from the last `make signoff`, `docs/mc.md` and the CACE report |
 | `make cace` | the CACE datasheet `cace/lna.yaml` on sign-off's extraction of lna at the 15 corners, about 18 minutes on 2 cores; the report is `cace/reports/lna.md` (`docs/cace.md`) |
-| `make crossings` | the rf and wake benches once at each crossing of `signoff/crossings.toml`, and the wake bench with short sleeps of 2 to 60 ns at ff 85 and ss -20 C, on the extraction; `python -m iroprim.crossings` writes `docs/crossings_table.md` (`docs/crossings.md`); outside CI, about 5 minutes on 7 cores |
+| `make crossings` | the rf and wake benches once at each crossing of `signoff/crossings.toml`, and the wake bench with short sleeps of 2 to 60 ns at ff 85 and ss -20 C, on the extraction; `python -m iroprim.studies.crossings` writes `docs/crossings_table.md` (`docs/crossings.md`); outside CI, about 5 minutes on 7 cores |
 | `make cace-typical` | the typical datasheet `cace/lna_typical.yaml` (tt, 27 C) on the extraction and figures of the last `make signoff` (`SIGNOFF_RUN`), each figure held to sign-off's; CI runs it, about 40 s on 2 cores (`docs/cace.md`, In CI) |
-| `make mc` | the rf and wake benches (`MC_TT_BENCHES`) at 500 mismatch samples at tt 27 C on the extracted block, by `signoff sim` with its fixed seeds; `python -m iroprim.mc` writes the histograms and yields of the benches run into `docs/mc.md` |
+| `make mc` | the rf and wake benches (`MC_TT_BENCHES`) at 500 mismatch samples at tt 27 C on the extracted block, by `signoff sim` with its fixed seeds; `python -m iroprim.studies.mc` writes the histograms and yields of the benches run into `docs/mc.md` |
 | `make mc-corners` | the rf and wake benches (`MC_BENCHES`) at 30 mismatch samples at each of the 15 corners on the extracted block, each corner's rows into `build/mc_corners/CORNER.txt`; outside CI |
-| `make mismatch` | each device group's share of the supply current's and the gain's variance at tt 27 C on the schematic (`python -m iroprim.mismatch`, into `build/mismatch/shares.md`), held against sign-off's Monte Carlo of 100 samples there (docs/bias.md, section Mismatch) |
+| `make mismatch` | each device group's share of the supply current's and the gain's variance at tt 27 C on the schematic (`python -m iroprim.studies.mismatch`, into `build/mismatch/shares.md`), held against sign-off's Monte Carlo of 100 samples there (docs/bias.md, section Mismatch) |
 
 Sign-off's `rebuilt` check holds `design/`, the blocks' schematics, symbols
 and netlists, and the benches' decks to what the build makes, so a change
@@ -64,7 +71,7 @@ of sizes that is not adopted fails CI.
 | `signoff` | the project's sign-off: the kit's DRC and LVS, extraction, benches at every corner, the specification's rows |
 | Magic 8.3 with the sky130A kit under `$PDK_ROOT` | the device generators and every layout |
 | netgen, ngspice 45, KLayout | called by `signoff` |
-| Python 3.11, make | the library and the build |
+| the distribution's Python 3 with `python3-venv` and `python3-tk`, make | the library and the build; `.ci/run` installs the Debian packages |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, one row for each item
@@ -242,7 +249,7 @@ the adopted 80 leak 0.020 uA.
 
 ## Sizing and the core's schematic
 
-`iroprim.sizing` characterises single kit devices at every corner, derives
+`iroprim.studies.sizing` characterises single kit devices at every corner, derives
 the stage's gain, match and noise in its docstring, and compares bias laws,
 MP's length and body bias over the 15 corners. `docs/sizing.md` gives the
 comparison, the chosen sizes, the predicted table and the study bench's
@@ -350,7 +357,7 @@ role cells describe, device for device (`tests/test_lna_core_schematic.py`,
   extraction leave to the model (written 0 they moved vbp by 1.3 mV);
 - a resistor's `m=1` is taken off its line: ngspice 45 stops on any `m`
   of an instance whose subcircuit is defined twice, and every bench
-  defines res_xhigh_po twice (`iroprim.resmodel`'s wrappers ahead of the
+  defines res_xhigh_po twice (`iroprim.sim.resmodel`'s wrappers ahead of the
   kit's); its terminals stay in the role cell's order, since the kit's
   res_xhigh_po is not symmetric.
 
@@ -393,8 +400,8 @@ a design places; sign-off's `rebuilt` check holds it to a fresh one.
 
 Sign-off runs five benches of the project's on Magic's extraction of `lna`
 at the 15 corners, and rf and wake also at 30 mismatch samples at tt 27 C.
-Each is a command, `python -m iroprim.bench rf|ac|wake|iip3|loop`
-(`iroprim/bench.py`), which puts the
+Each is a command, `python -m iroprim.sim.bench rf|ac|wake|iip3|loop`
+(`iroprim/sim/bench.py`), which puts the
 res_xhigh_po correction ahead of the kit's subcircuits in sign-off's header
 and runs the decks in `benches/`. Each deck is netlisted by
 `python -m iroprim.blocks.lna` from an xschem testbench (`xschem/tb_rf.sch`,
@@ -407,14 +414,14 @@ sign-off's `rebuilt` check holds the committed decks to a fresh netlisting:
 |---|---|---|
 | rf | `rf.spice` (S-parameters, 50 ohm port on rfin, 1 Mohm port and 200 fF on rfout), `rf_noise.spice` (.noise, source at 290 K), `rf_pd.spice` (pd high) | gain and S11 over 0.4-1.0 and 0.4-2.4 GHz, NF, supply current awake and powered down |
 | ac | `ac.spice` (node voltages from a 50 ohm source) | gain and S11, the second bench |
-| wake | `wake.spice` (.ac at 0.5 GHz awake; transient from a settled sleep, then a 5 ns sleep, -40 dBm tone), then `iroprim.measure` on its waveform | t_wake, the worse of the two windows (`docs/wake.md`) |
-| iip3 | `iip3.spice` (transient, two tones at 0.70 and 0.71 GHz, -30 dBm each), then `iroprim.measure` on the coherent 200 ns window | iip3, the worse of the two third-order products (`docs/iip3.md`) |
-| loop | `loop.spice` on the block with the reference loop broken at M2's gate (`iroprim.loopgain`): two .ac runs of Tian's probe, then `iroprim.loopgain` | the loop's phase margin, crossover and DC gain (Bias cell, section Loop gain); the project's own row `loop_pm`, at least 45 degrees |
+| wake | `wake.spice` (.ac at 0.5 GHz awake; transient from a settled sleep, then a 5 ns sleep, -40 dBm tone), then `iroprim.sim.measure` on its waveform | t_wake, the worse of the two windows (`docs/wake.md`) |
+| iip3 | `iip3.spice` (transient, two tones at 0.70 and 0.71 GHz, -30 dBm each), then `iroprim.sim.measure` on the coherent 200 ns window | iip3, the worse of the two third-order products (`docs/iip3.md`) |
+| loop | `loop.spice` on the block with the reference loop broken at M2's gate (`iroprim.sim.loopgain`): two .ac runs of Tian's probe, then `iroprim.sim.loopgain` | the loop's phase margin, crossover and DC gain (Bias cell, section Loop gain); the project's own row `loop_pm`, at least 45 degrees |
 
-`make sim` runs the same decks without sign-off: `iroprim.sim` writes the
-corner's header as sign-off composes its own, and `iroprim.bench` runs the
+`make sim` runs the same decks without sign-off: `iroprim.sim.plain` writes the
+corner's header as sign-off composes its own, and `iroprim.sim.bench` runs the
 bench on it. At tt 27 C on the schematic the rf bench's figures equal
-sign-off's to its five printed digits (`tests/test_sim.py`, which runs both).
+sign-off's to its five printed digits (`tests/test_plain.py`, which runs both).
 
 Every deck finds its operating point by source stepping: gmin stepping left
 two mismatch samples in states no circuit reaches (gp at -66 V, 8.6 mA).
@@ -427,8 +434,8 @@ The guesses alone did not hold: with an intermediate sizing of the bias chain (B
 mismatch samples at tt 27 C on the schematic found roots with nodes at
 -80 V and the wells past vdd, and one extracted sample's noise analysis
 redid its operating point onto a root at -10 mA while the deck's own `op`
-had found the physical one. So `iroprim.bench` runs each deck in passes
-(`iroprim/opcheck.py`): the deck's `op` alone; where that is off its
+had found the physical one. So `iroprim.sim.bench` runs each deck in passes
+(`iroprim/sim/opcheck.py`): the deck's `op` alone; where that is off its
 root, the `op` again with 200 source steps, and where that is off too and
 the kit's mismatch is on, the mismatch stepped in from none, each pass
 started from the last one's nodes; then the deck itself with every node
@@ -511,13 +518,13 @@ taller column. The chain's mirrors, resized for matching, took it on from
 ### Bench times
 
 Every bench runs the extraction with its parallel fingers merged into one
-device each (`iroprim.parallel`; Wake, section The bench): lna's 572
+device each (`iroprim.sim.parallel`; Wake, section The bench): lna's 572
 transistors run as 83 devices, with `m` and the kit's `mult` set to each
 set's count, so the currents and the mismatch sigma stay those of the
 fingers. ngspice spends most of each run setting up and evaluating the
 kit's model once per instance. One run of each bench on sign-off's
 extraction at tt 27 C, one ngspice thread, the kit's model load included,
-by `python -m iroprim.bench` on this machine (2026-12-24, 8 cores, other
+by `python -m iroprim.sim.bench` on this machine (2026-12-24, 8 cores, other
 runs alongside):
 
 | bench | one run, every finger (c8fcf89) | one run, merged (5eb39d1) | runs in a sign-off | `minutes` (time-out of one run) |
@@ -562,7 +569,7 @@ by one. The spec step, 34 min on the clean clone of 365cc0e, fell to
 
 ## Hand-over views
 
-`make lef` runs `python -m iroprim.lef --out build lna`. Magic reads
+`make lef` runs `python -m iroprim.views.lef --out build lna`. Magic reads
 `build/gds/lna.gds` with the kit's magicrc, sets each pin's direction and use
 on its port (vdd USE POWER, vss USE GROUND, rfin and rfout ANALOG, pd and
 fbb_en SIGNAL; directions as on the symbol), and writes the abstract with
@@ -618,7 +625,7 @@ test bug:
 | one guard-ring spacing cut to 0.1 um | TapRing | drc of tap_ring_4x4 | caught (difftap.3) |
 
 Every res_xhigh_po in the study bench carries the correcting element of
-`iroprim.resmodel`. ngspice 45 gives the kit's res_xhigh_po body neither
+`iroprim.sim.resmodel`. ngspice 45 gives the kit's res_xhigh_po body neither
 thermal noise nor the model's tc1 and tc2. The element restores both. A deck
 includes it after the kit's parameter files and before its subcircuits,
 because ngspice keeps the first definition of a subcircuit.
@@ -627,7 +634,7 @@ because ngspice keeps the first definition of a subcircuit.
 
 | path | holds |
 |---|---|
-| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `primitives/`, `checks/` (the project's own layout checks: ring ports, placement and extent read back from Magic), `library.py` (the signed-off cells), `build.py`; `corners.py`, `ngspice.py`, `devices.py`, `resmodel.py` and `sizing.py` (the sizing study); `blocks/` (the core, the bias cell and the block `lna`: roles, schematics drawn with the kit's symbols, symbols, netlists, pictures and layouts); `bench.py` (the rf, ac, wake, iip3 and loop benches as sign-off commands); `loopgain.py` (the reference loop broken and Tian's loop gain); `opcheck.py` (each deck's operating point, found and checked before it runs); `parallel.py` (the extraction's lumped junctions moved and its parallel fingers merged for the benches); `wells.py` (the wells' vertical bipolar collector currents, added to every bench); `mismatch.py` (the mismatch study); `measure.py` (the wake and two-tone measures); `sim.py` (a bench in plain ngspice); `mc.py` (the mismatch report); `lef.py` (the LEF abstract); `datasheet.py` |
+| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `library.py` (the signed-off cells), `build.py`; `primitives/`; `blocks/` (the core, the bias cell and the block `lna`: roles, schematics drawn with the kit's symbols, symbols, netlists, pictures and layouts); `checks/` (the project's own layout checks: rings, ring ports, placement and extent read back from Magic); `sim/` (running the decks: `ngspice.py`, `corners.py`, `resmodel.py` and `wells.py` for the resistors' and the wells' corrections, `parallel.py` for the extraction's merged fingers and lumped junctions, `opcheck.py` for each deck's operating point, `values.py` for sign-off's values.csv, `bench.py` for the rf, ac, wake, iip3 and loop benches as sign-off commands, `measure.py` for the wake and two-tone measures, `loopgain.py` for the reference loop, `plain.py` for a bench in plain ngspice); `studies/` (`sizing.py`, `devices.py` for the single devices' tables, `linalg.py` for their small solver, `mismatch.py`, `mc.py` for the mismatch report, `crossings.py`); `views/` (`lef.py` for the LEF abstract, `datasheet.py`) |
 | `design/` | the adopted sizes, written by the sizing study |
 | `xschem/`, `netlist/` | the blocks' schematics and symbols, the testbenches, the project's xschemrc, and the blocks' netlists |
 | `benches/` | ngspice decks: the primitives' bench and the block's rf, ac, wake, iip3 and loop benches that `signoff` runs, and the core and bias study benches |

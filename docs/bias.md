@@ -241,7 +241,7 @@ extraction, and margins after extraction at every corner of 0.5 dB of
 gain, 1 dB of S11, 0.4 dB of NF and 0.2 mA of supply current. These are
 the design's targets; the specification's limits do not change.
 
-**Method.** `python -m iroprim.mismatch` (`make mismatch`) shifts one
+**Method.** `python -m iroprim.studies.mismatch` (`make mismatch`) shifts one
 device at a time on the schematic at tt 27 C, with the kit's own mismatch
 switched off (MC_MM_SWITCH=0). A MOS device's threshold moves by the kit's
 sigma for its size, A/sqrt(W L) a finger over the square root of its finger
@@ -252,7 +252,7 @@ and half the difference is its one-sigma effect on the supply current and
 on the gain (least over 0.4 to 1.0 GHz, from node voltages,
 benches/mismatch.spice). A group's share is the sum of its devices'
 squared effects over the sum of all. Each run's operating point is checked
-first (iroprim.opcheck), and each shifted run starts from the nominal's
+first (iroprim.sim.opcheck), and each shifted run starts from the nominal's
 checked root. The summed variance is then held against sign-off's own Monte
 Carlo on the schematic at the same corner (`signoff sim signoff/lna.toml rf
 --corner tt_27 --schematic --samples 100`), the second estimate; the two
@@ -262,7 +262,7 @@ of its own samples, the shares in both orders, a share just past the
 table's 10 % threshold, and missing or garbled inputs.
 
 **Before and after.** Before is the cell as signed off on 6279902, by
-the study alone (`python -m iroprim.mismatch --netlist` on that commit's
+the study alone (`python -m iroprim.studies.mismatch --netlist` on that commit's
 netlist/lna.spice, 2026-12-24). After is the chain as it stands (`make
 mismatch`, 2026-12-24; its study part rerun once each shifted run started
 from the nominal's root, since one shifted run had landed on a root with
@@ -350,7 +350,7 @@ resized chain read 5.019 dB of NF at sf 85 C after extraction, over the
 (below, Margins).
 
 **Attempts.** Each candidate chain went through the study on the
-schematic at tt 27 C (`python -m iroprim.mismatch --netlist` on the
+schematic at tt 27 C (`python -m iroprim.studies.mismatch --netlist` on the
 candidate's netlist, 2026-12-24) and, where it got that far, through the
 bias study and the throw-away loop probe above (five corners). The
 candidates' netlists were kept in build/ and are not committed; the table
@@ -493,9 +493,9 @@ low supply; the probe on 2f8501c before the chain was resized read
 
 ## Loop gain
 
-The loop bench (`python -m iroprim.bench loop`, the `loop` row in
+The loop bench (`python -m iroprim.sim.bench loop`, the `loop` row in
 signoff/lna.toml) measures the reference loop on the extracted block at
-every corner. `iroprim.loopgain` rewrites the extraction with M2's gate
+every corner. `iroprim.sim.loopgain` rewrites the extraction with M2's gate
 on a port of its own, so the testbench (xschem/tb_loop.sch) can break the
 loop there with a zero-volt source and inject a current beside it. The
 operating point is the block's own, because neither source carries DC.
@@ -570,7 +570,7 @@ The layout generators tie every deep n-well of the block to vdd. The kit's
 MOS models carry the junction's current into the well but not the
 collector current, so every bench adds it (the design review, R3-3).
 
-**The correcting element.** `iroprim.wells` runs on the netlist after the
+**The correcting element.** `iroprim.sim.wells` runs on the netlist after the
 fingers are merged. For every pfet whose body is not vdd, and every nfet
 whose body is not vss, each drain or source on a net other than the body
 gets one element, in the transistor's own subcircuit. The element is a
@@ -708,7 +708,7 @@ What the tables show:
   at fs 85 C. At fs 85 C the schematic's supply current reads 2.992 mA
   with the element and 2.971 mA without it (`signoff sim signoff/lna.toml
   rf --corner fs_85 --samples 0 --schematic`, and the same netlist through
-  `iroprim.bench` with the element taken out, a throw-away run).
+  `iroprim.sim.bench` with the element taken out, a throw-away run).
 - The wake, iip3 and ac benches run with the element. At tt 27 C they read
   216 ns, 0.535 dBm and 16.256 dB. The wake bench reads 136 ns at ff 85 C
   and 192 ns at sf 85 C, as before. At fs 85 C it reads 104 ns against

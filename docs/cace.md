@@ -54,17 +54,17 @@ this order:
 
 | include | what it holds |
 |---|---|
-| `build/cace/models/PROCESS.spice` | the kit's models for the process, composed by `iroprim.corners` as sign-off composes its own, with `iroprim.resmodel`'s res_xhigh_po correction ahead of the kit's subcircuits (`iroprim.bench.corrected`) |
+| `build/cace/models/PROCESS.spice` | the kit's models for the process, composed by `iroprim.sim.corners` as sign-off composes its own, with `iroprim.sim.resmodel`'s res_xhigh_po correction ahead of the kit's subcircuits (`iroprim.sim.bench.corrected`) |
 | `.temp`, `.param vdd` | CACE's conditions `temperature` and `vdd` |
 | CACE's `DUT_path` | `build/cace/netlist/rcx/lna.spice`, a link to sign-off's extraction |
-| `build/cace/benches/PARAMETER.spice` | the committed deck, its probes of the bias cell named as in the flat extraction by `iroprim.bench.deck` |
+| `build/cace/benches/PARAMETER.spice` | the committed deck, its probes of the bias cell named as in the flat extraction by `iroprim.sim.bench.deck` |
 
 `make cace` writes these with `python cace/characterise.py prepare`. CACE
 then netlists the template with xschem and runs ngspice in the simulation's
 folder. After each simulation, `cace/scripts/figures.py` reads ngspice's log
-with `iroprim.ngspice`, which fails a run on any ngspice error, and for wake
-and iip3 runs `iroprim.measure` on the waveform that the deck wrote, as
-`iroprim.bench` does under sign-off. It hands CACE each row's figure in SI
+with `iroprim.sim.ngspice`, which fails a run on any ngspice error, and for wake
+and iip3 runs `iroprim.sim.measure` on the waveform that the deck wrote, as
+`iroprim.sim.bench` does under sign-off. It hands CACE each row's figure in SI
 units, since CACE scales each limit by its unit.
 
 Three details keep the two paths equal. The extracted netlist must be newer
@@ -100,11 +100,11 @@ figure stands in `cace/reports/lna.md`.
 
 At tt_27 every figure equals sign-off's run of the same command on the same
 extraction. The only difference is iip3, 4e-7 dB, because sign-off reads the
-figure as `iroprim.bench` prints it, to six digits.
+figure as `iroprim.sim.bench` prints it, to six digits.
 
 ## What CACE's own summary says
 
-CACE 2.13.0 has five behaviours that this flow works round. Each has a
+CACE 2.13.0 has six behaviours that this flow works round. Each has a
 check of the project's own in its place, held by a test:
 
 | CACE's behaviour | what stands in | test |
@@ -114,6 +114,7 @@ check of the project's own in its place, held by a test:
 | It stops reading a parameter's simulations at the first one whose script fails. | The report reads every simulation itself, keeps why each run gave no figure, and fails any row not measured at every corner. | `test_collect_keeps_why_a_run_gave_no_figure`, `test_report_fails_a_stretch_row_not_measured` |
 | It ignores xschem's exit code when it netlists a template. | A template that did not netlist leaves a run with no figure, which fails as above; `prepare` refuses templates that differ from what the generator types out. | `test_report_fails_a_stretch_row_not_measured`, `test_prepare_refuses_a_datasheet_edited_by_hand` |
 | It netlists each template with the kit's xschemrc, which opens TCP port 2022 each time xschem starts. | Nothing for CACE's own netlisting: CACE names the kit's xschemrc itself (pending row `iroprim:xschem:listener`). The project's netlisting and pictures read `xschem/xschemrc`, the kit's with the listener off; CACE's picture export reads that file too, as it looks beside the schematic first. | `tests/test_xschemrc.py` (the project's netlisting opens no socket) |
+| Each parameter runs in a thread of its own, and each thread points `sys.stdout` at a redirect of its own while the user script runs and puts back what it found there, without a lock. Two parameters that finish together can leave `sys.stdout` on the other's redirect, whose writes go to CACE's logger, which prints to `sys.stdout` again: the logger recurses into itself and CACE never ends. `make cace-typical` hung so on the distribution's Python 3.13 (2026-12-25), with four parameters at once. | Both targets run CACE with `--parallel-parameters 1` (the Makefile's `CACE_FLAGS`), so one parameter runs at a time; each parameter's own simulations still run side by side (`--jobs`). The same typical run then took 35 s with four jobs. | `test_cace_runs_one_parameter_at_a_time` |
 
 ## In CI
 
@@ -123,7 +124,7 @@ sign-off run has just made:
 
     make cace-typical JOBS=2
 
-`prepare` writes the netlist as `iroprim.bench` runs it, with its lumped
+`prepare` writes the netlist as `iroprim.sim.bench` runs it, with its lumped
 junctions moved, its fingers merged and the wells' collector currents
 added, so that CACE and sign-off simulate the same circuit. The report
 (`build/cace/lna_typical.md`, not committed) holds each of CACE's figures

@@ -37,7 +37,7 @@ cores. Each figure below is the worst over the crossing's own run and its
 30 samples, with the sample that holds it in parentheses. The supply
 current is given from least to greatest. A run is off its root when any of
 its three decks needed more than its own op to find a checked operating
-point (iroprim.opcheck).
+point (iroprim.sim.opcheck).
 
 | crossing | least gain | worst S11 | worst NF | supply current | runs off their root |
 |---|---|---|---|---|---|
@@ -157,7 +157,7 @@ lands on such a root, and it names the nodes.
 
 `make crossings` runs the rf and wake benches once at each crossing, without
 mismatch, on sign-off's extraction (`signoff sim signoff/crossings.toml rf
-wake --corner CROSSINGS --samples 0`), and `python -m iroprim.crossings`
+wake --corner CROSSINGS --samples 0`), and `python -m iroprim.studies.crossings`
 writes the table of every row at every crossing into
 `docs/crossings_table.md`, naming the worst crossing of each row and its
 margin. The last run was on the tree of this page's commit with OSRST at
@@ -185,7 +185,7 @@ The same target runs the wake bench at ff 85 C and ss -20 C, the corners
 where the one-shot is shortest (76 ns) and longest (217 ns), with pd high
 for 2, 3, 5, 10, 20, 30 and 60 ns after a settled wake (`signoff sim
 signoff/lna.toml wake --corner ff_85,ss_m20 --at short_sleep_ns=...`). The
-bench sets the sleep from that parameter (`iroprim.bench.with_short_sleep`).
+bench sets the sleep from that parameter (`iroprim.sim.bench.with_short_sleep`).
 
 The first sweep, with OSRST at 2 fingers, found R2-1's failing case. After
 a 5 ns sleep at ss -20 C, dly still sat at 0.48 V when pd fell, over the

@@ -8,7 +8,7 @@ point, and the window from 100 to 300 ns holds whole cycles of every line:
 and 2 f2 - f1 (0.72 GHz). With a coherent window each line falls on a bin of
 its own and no window function is needed.
 
-`iroprim.measure.iip3` takes the output's amplitude in each of the four bins
+`iroprim.sim.measure.iip3` takes the output's amplitude in each of the four bins
 (a single-bin DFT of the linearized samples) and gives, per side,
 
     IIP3 = Pin + (P(tone) - P(product)) / 2
@@ -23,7 +23,7 @@ move it by 1.4 dB and iip3 by 0.7 dB.
 
 The deck is typed out by `xschem/type_schematics.py` into
 `xschem/tb_iip3.sch` and netlisted to `benches/iip3.spice`. Sign-off runs it
-as `python -m iroprim.bench iip3`, which also puts the res_xhigh_po
+as `python -m iroprim.sim.bench iip3`, which also puts the res_xhigh_po
 correction ahead of the kit's models.
 
 ## Choices, from probes on the extracted lna at tt 27 C

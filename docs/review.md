@@ -31,8 +31,8 @@ each failing case.
 | DR-4 | With MP diode-connected and MN's gate AC-coupled, out = vdd - Vsg(MP), so body bias on MN frees nothing. At ss -20 C out fell to 0.13-0.25 V (MP 200-800 um at 2.2 mA), and MN's gm·ro halved from 19.5 to 9.5. | high | The stage is turned round. MP is the mirror-biased source and MN is diode-connected through RF, so out = Vgs(MN) and body bias on MN gives MP its headroom (out 0.55-0.64 V at five corners). | The sizing study prints out and MP's margin over Vdsat at every corner, and a test fails under 0.15 V (item 2) | Met before extraction. The study prints out and MP's margin at every corner (Sizing of the LNA core, section The chosen design), and `tests/test_sizing.py` fails a candidate at 0.149 V and passes one at 0.151 V. |
 | DR-5 | The sizes file was both committed source and build product. The rebuild check compared it with itself, and a planted finger patch on it was undone by the sizing run, so the fault could not fire. | medium | Sizing writes to the build tree. Netlists and layouts read the committed copy, and a rebuilt-view entry holds one to the other. The finger fault rebuilds netlists and layouts only. | The rebuilt check of the sizes (item 2), and the finger faults (item 6) | Met. The sizing writes `build/`, the netlists read the committed `design/`, and `signoff/lna.toml` holds `design/sizes.json`, `design/sizes.spice`, the netlists, the study benches and the symbols to fresh builds. The two finger faults are `[[fault]]` entries on the gain and S11 rows, and both are caught (README, section The ring check). |
 | DR-6 | The first fast start closed switches across resistors, which move little charge, and left the input coupling node alone. With 10 pF on the gate node, wake took 780 ns at tt and 1.09 us at ss -20 C with or without the switch. With 3 pF it took 264 and 374 ns either way, so the precharge fault could never fail for its own reason. | high | Low-impedance replica sources drive gp, the vbp filter, x and vpw to their awake values during a one-shot sized at its shortest corner. The wake bench prints those nodes at the one-shot's end. The fault's entry is written only after every corner shows wake over 500 ns without the switch, and otherwise the miss is listed. | The wake and wake_mc rows, the precharge fault, and a run at every corner without the switch (item 7) | Met. The fast start (one-shot, late one-shot, switched sources into clamps) holds the wake row at every corner and over the 30 samples after extraction. Without INJB, wake misses 500 ns at all 15 corners, and the precharge_removed fault is caught by the wake row at tt 27 C (Wake, section The precharge fault). The architecture, section 1.3, now describes the fast start as built: switched sources into clamps for b, vpw, vnp and gp, with x following gp and vbp as MD's own low-impedance node, so no replica source drives either. |
-| DR-7 | In ngspice 45 the body of res_xhigh_po has no thermal noise and no temperature coefficient. A 73.5 kohm unit gave 1.9 nV/rtHz against 34.9 expected, and NF read 3.46 dB where plain resistors gave 3.85 dB, so the 3.5 dB stretch row read as met. | medium | The rf bench puts a noise-only element across every res_xhigh_po body. The sizing study applies the kit's tc1 and tc2 itself. The temperature gap stays a pending row (see R2-3). | A test holding one treated res_xhigh_po to 4kTR within 5 % (item 6), and the temperature gap as R2-3 | Met. The correcting element of `iroprim.resmodel` rides in the core study bench and, through `iroprim.bench`, in the rf, ac, wake and iip3 benches ahead of the kit's subcircuits. `tests/test_resmodel.py` holds treated 0p69 and 2p85 units to 4kTR within 5 % at -20, 27 and 85 C. |
-| DR-8 | Wake was timed against an envelope that had not settled. At tt with 10 pF on the gate node, a 1 us window ended at 17.3 dB and gave 780 ns, while a 3 us window ended at 17.6 dB and gave 824 ns. | medium | The wake deck runs an .ac at the tone, awake, in the same run. When the final envelope is more than 0.2 dB from it, t_wake is printed as the window length, which fails the row. | Tests of the wake measure with late settling, a final value 0.3 dB off, and a garbled input (item 7) | Met. `iroprim.measure` prints t_wake as the window's length when the final gain is over 0.2 dB from the same run's .ac. `tests/test_measure.py` holds settling at 495 and 505 ns, finals 0.15 and 0.3 dB off, both orders of two windows, and garbled, missing and truncated input. The measure runs inside the bench's command, which carries the resistor correction, as the architecture, section 5, now has it. |
+| DR-7 | In ngspice 45 the body of res_xhigh_po has no thermal noise and no temperature coefficient. A 73.5 kohm unit gave 1.9 nV/rtHz against 34.9 expected, and NF read 3.46 dB where plain resistors gave 3.85 dB, so the 3.5 dB stretch row read as met. | medium | The rf bench puts a noise-only element across every res_xhigh_po body. The sizing study applies the kit's tc1 and tc2 itself. The temperature gap stays a pending row (see R2-3). | A test holding one treated res_xhigh_po to 4kTR within 5 % (item 6), and the temperature gap as R2-3 | Met. The correcting element of `iroprim.sim.resmodel` rides in the core study bench and, through `iroprim.sim.bench`, in the rf, ac, wake and iip3 benches ahead of the kit's subcircuits. `tests/test_resmodel.py` holds treated 0p69 and 2p85 units to 4kTR within 5 % at -20, 27 and 85 C. |
+| DR-8 | Wake was timed against an envelope that had not settled. At tt with 10 pF on the gate node, a 1 us window ended at 17.3 dB and gave 780 ns, while a 3 us window ended at 17.6 dB and gave 824 ns. | medium | The wake deck runs an .ac at the tone, awake, in the same run. When the final envelope is more than 0.2 dB from it, t_wake is printed as the window length, which fails the row. | Tests of the wake measure with late settling, a final value 0.3 dB off, and a garbled input (item 7) | Met. `iroprim.sim.measure` prints t_wake as the window's length when the final gain is over 0.2 dB from the same run's .ac. `tests/test_measure.py` holds settling at 495 and 505 ns, finals 0.15 and 0.3 dB off, both orders of two windows, and garbled, missing and truncated input. The measure runs inside the bench's command, which carries the resistor correction, as the architecture, section 5, now has it. |
 | DR-9 | The spec step was funded for 20 min but needed 35 min (210 runs at up to 20 s on 2 cores), which put CI at 69 min against 60. | medium | Analyses share decks, so the spec step is 120 runs. Each bench's time is measured on the first extracted block and set as its time-out. The CI budget sums to 49 min with 11 min of margin. | Bench times measured on the first extracted block (item 7), and sign-off times in the CI log of a 2-core run | Met. Every bench is timed on the extracted block with its time-out set from it, and the sign-off times of a 2-core `.ci/run` on a clean clone stand against the CI budget (README, section Bench times). The margin left is R3-5. |
 | DR-10 | Every run loads the kit's models in 3-5 s. 150 small-signal runs spent 9.5 of their 20 min on loading alone. | low | One model load per deck for every small-signal analysis, and a time-out per bench (as DR-9). | As DR-9 | As DR-9 |
 | DR-11 | The faults were priced as one-cell rebuilds. Each spec fault in fact re-extracts the block and runs its row at 15 corners, and the spacing fault touched every layout, so the faults took 12-16 min against 12. | medium | Every fault is priced in the plan. The spacing fault targets the TapRing cell alone, and the ring faults rebuild only the core's layout. | Each fault landing with its part (items 4, 6 and 7), and the faults line of the CI timing | Met. The ring faults, the feedback-resistor fault and the spacing fault landed with the core's layout and TapRing. The two finger faults landed with the rf bench, each rebuilding the core and the block from the patched sizes. The precharge fault landed with the fast start and the wake bench. Its run at every corner without the switch is recorded, and CI judges it by the wake row at tt 27 C alone, as the architecture, section 6, now settles. The faults line is in the README, section Bench times. |
@@ -52,7 +52,7 @@ each failing case.
 |---|---|---|---|---|---|
 | R3-1 | The stage current spreads under mismatch nearly as widely as over the corners. 500 samples at tt 27 C give a supply current of 1.906 mA mean and 0.21 mA sigma (11 %) and a gain sigma of 0.486 dB, with 14 samples under 15 dB. Of 30 samples at sf 85 C, 10 miss gain (14.19 dB) and 10 miss NF (5.34 dB). | high | A share table of the mismatch by device group, and design targets of 3 % current sigma, 0.2 dB gain sigma, margins at every corner and 30 samples at every corner (the architecture, section 1.5). | The mismatch study with its second estimate, and `make mc` at 500 samples and at every corner (item 10) | Open, in work. |
 | R3-2 | The block's schematics can't be read as circuits. lna_core.sch and lna_bias.sch open as grids of role boxes, each hiding repeated kit devices in a SPICE subcircuit. | medium | The kit's xschem device symbols, placed by function, and testbenches that place lna.sym (the architecture, section 7). | LVS and every bench unchanged, and a PNG of each schematic in the docs (item 14) | Open, not built yet. |
-| R3-3 | MP's and MD's forward-biased sources are emitters of the kit's vertical PNP, which no MOS model carries. The wells sit 0.56 to 0.78 V below vdd. The kit's pnp_05v5 reads a beta of about 14 at 0.7 V, so the substrate takes up to 14 times the well's terminal current, some tens of uA, unseen by the idd row, and vnp sits about 70 mV lower. The review's first figure at a fixed 0.67 V (about 0.28 mA over MP's 100 um2 of source) overstates it, because the sink bounds the terminal current, not the voltage. | medium | Every bench carries the PNP (and the NPN under MN's source) as a correcting element, the supply current counts it, and the operating-point check bounds vdd - vnp (the architecture, sections 1.3 and 6). | A hand estimate against the bench at tt 27 C, and the idd row with the PNP in (item 11) | Met, with a finding. Every bench carries the kit's PNP and NPN as their collector current (`iroprim.wells`), copied from a replica sized to each diffusion's area, and the supply current counts it. The base current is left to the MOS model's junction diode. `tests/test_wells.py` holds the bench's PNP current at tt 27 C to the kit's model card within 30 % (15.98 against 16.06 uA on the schematic). On the extraction the substrate takes at most 12.4 uA (fs 85 C, supply current 2.972 mA), 0.44 times the well's terminal current at tt 27 C and 2.0 times at fs 85 C, and vnp moves by under 0.2 mV: in the kit's models the MOS junction diode carries the well's current, and the PNP's collector current exceeds it above about 0.53 V, so the factor of 14 and the 70 mV do not appear (Bias cell, section Substrate current of the wells). |
+| R3-3 | MP's and MD's forward-biased sources are emitters of the kit's vertical PNP, which no MOS model carries. The wells sit 0.56 to 0.78 V below vdd. The kit's pnp_05v5 reads a beta of about 14 at 0.7 V, so the substrate takes up to 14 times the well's terminal current, some tens of uA, unseen by the idd row, and vnp sits about 70 mV lower. The review's first figure at a fixed 0.67 V (about 0.28 mA over MP's 100 um2 of source) overstates it, because the sink bounds the terminal current, not the voltage. | medium | Every bench carries the PNP (and the NPN under MN's source) as a correcting element, the supply current counts it, and the operating-point check bounds vdd - vnp (the architecture, sections 1.3 and 6). | A hand estimate against the bench at tt 27 C, and the idd row with the PNP in (item 11) | Met, with a finding. Every bench carries the kit's PNP and NPN as their collector current (`iroprim.sim.wells`), copied from a replica sized to each diffusion's area, and the supply current counts it. The base current is left to the MOS model's junction diode. `tests/test_wells.py` holds the bench's PNP current at tt 27 C to the kit's model card within 30 % (15.98 against 16.06 uA on the schematic). On the extraction the substrate takes at most 12.4 uA (fs 85 C, supply current 2.972 mA), 0.44 times the well's terminal current at tt 27 C and 2.0 times at fs 85 C, and vnp moves by under 0.2 mV: in the kit's models the MOS junction diode carries the well's current, and the PNP's collector current exceeds it above about 0.53 V, so the factor of 14 and the 70 mV do not appear (Bias cell, section Substrate current of the wells). |
 | R3-4 | A bench can land on a non-physical operating point, the reference loop has no bench, and the crossings were never run. Two samples settled at gp -66 V and at node a 2.4 V before source stepping. A probe of the review read one sample at a crossing corner with a gain of -6 dB in the S-parameter deck, while the same sample's noise deck read a normal NF. The loop's 41 to 55 degrees come from a throw-away probe. | high | An operating-point check in every bench and a loop bench at every corner (the architecture, section 6), and `make crossings` (section 5). | Tests of the check on a planted deck, the loop row, and the crossings table (items 11 and 13) | Part met. The loop bench runs at every corner on the extraction with its own row of at least 45 degrees, which RZ now holds (Bias cell, section Loop gain). Every bench checks its operating point and reads back each analysis's own (tests/test_opcheck.py, tests/test_opcheck_decks.py), and the rf bench ran at the eight crossings, where the -6 dB sample proved a non-physical root (Crossings). The crossings' wake table is open. |
 | R3-5 | CI is within 9 minutes of its hour, and the new cases would take it past. A 2-core run took 51 min 2 s, and the wake bench's 45 runs of 67 s are most of a 32-minute spec step. One more 1 us window adds about 9 minutes by the review's estimate. | medium | The wake bench at about 25 s a run, done before any bench grows, with the sleep sweep run outside CI and only the worst sleep in CI (the architecture, section 8). | The CI table from a 2-core clean-clone run (item 12) | Open, not built yet. |
 | R3-6 | The study aims at its figures before extraction, so the rerun would land at the same thin margin after it. A block built to 15.5 dB before extraction reads 15.07 dB at sf 85 C after it, and with a gain sigma of 0.2 dB about 11 of 30 samples there would still fail. Current can't pay, at about 0.045 dB per % of current, because 0.43 dB costs 10 % more current and takes fs 85 C to 3.02 mA. | high | Targets after extraction, with each corner's measured extraction loss added before it, and levers other than current named: a flatter current over the corners, RF, gm/Id, and the capacitance on out and x (the architecture, section 1.5). | The per-corner table after extraction in the closing note of the mismatch work (item 10) | Open, in work. |

@@ -1,7 +1,7 @@
 # Sizing of the LNA core
 
 The core is one current-reused stage with shunt resistive feedback
-(the architecture, section 1.1). `python -m iroprim.sizing` (`make sizes`)
+(the architecture, section 1.1). `python -m iroprim.studies.sizing` (`make sizes`)
 sizes it from ngspice operating points of single kit devices at each of the
 15 corners of the locked limits, and from the stage's equations, which the
 module's docstring derives from the small-signal model. It writes
@@ -12,7 +12,7 @@ holds them to a fresh run (DR-5).
 ## Method
 
 Each device is characterised as one 5 um finger, diode-connected, at 20
-current densities from 0.2 to 40 uA/um (`iroprim.devices`). The finger
+current densities from 0.2 to 40 uA/um (`iroprim.studies.devices`). The finger
 carries an inner finger's drain and source junctions, as Magic extracts the
 RF transistor (half the shared stripe each side: ad 0.825 um2 and pd
 5.33 um for nfet_01v8_lvt at L 0.15, 0.75 um2 and 5.3 um for pfet_01v8 at
@@ -57,7 +57,7 @@ pulls the reference current out of it. Two reference laws are compared
 R is set so that the stage draws the candidate's current at tt 27 C, and RF
 so that Re(Zin) is 50 ohm there at 0.5 GHz. The bias cell's own branches
 beside the diode are counted as the drawn cell has them (Bias cell, section Devices;
-`iroprim.sizing.BIAS_BRANCHES`): P0, P2, P3 and M3 at M1's current, P1 and
+`iroprim.studies.sizing.BIAS_BRANCHES`): P0, P2, P3 and M3 at M1's current, P1 and
 P4 at three times it, 10/12 of the diode's current in all. The study
 counted 5/12 until the chain was sized for matching (five branches, without
 P4, at the chain's old ratios); rerun with 10/12 it chose the same
@@ -215,13 +215,13 @@ The study bench (`xschem/tb_core_study.sch`, netlisted to
 current at the bench's root sets the law's predicted reference current at
 each corner; vpw and vnp come from bench sources. These are the bench's only
 ideal sources. Every res_xhigh_po in the bench carries the correcting element
-of `iroprim.resmodel`: its body's thermal noise restored and its resistance
+of `iroprim.sim.resmodel`: its body's thermal noise restored and its resistance
 brought to the model's tc at the bench's temperature (DR-7, R2-3). The
 source resistor's noise is held at 290 K. ngspice 45 takes a resistor's
 noise temperature as its `temp` in degrees C plus TNOM in kelvin, so the
 bench gives it `temp=-10.15`, and a test holds it there.
 
-`python -m iroprim.sizing --bench design/sizes.json` (`make study`) ran the
+`python -m iroprim.studies.sizing --bench design/sizes.json` (`make study`) ran the
 bench at the 15 corners (2026-12-24, `build/core_study.txt`). The schematic
 has the junctions but no wiring, so its gain lies above the prediction.
 Worst figures over the corners, bench beside prediction:

@@ -112,7 +112,7 @@ to `benches/wake.spice`):
 - **The solver.** ngspice's KLU ran 10 % faster at tt 27 C but 18 times
   slower at ss -20 C, so the deck keeps the default solver.
 - **The netlist.** Every bench runs the extraction with its parallel
-  fingers merged (`iroprim.parallel`): each set of transistors that share
+  fingers merged (`iroprim.sim.parallel`): each set of transistors that share
   model, gate, bulk, width and length and join the same two nets becomes
   one device with `m` and the kit's `mult` set to the count, so lna's 572
   transistors run as 83 devices. The kit's models divide each device's
@@ -125,7 +125,7 @@ to `benches/wake.spice`):
   (one ngspice run beside another) and 47 s merged.
 
 The merged netlist against every finger, at tt 27 C, ss -20 C and fs 85 C,
-each bench run by `python -m iroprim.bench` on sign-off's header and
+each bench run by `python -m iroprim.sim.bench` on sign-off's header and
 extraction of c8fcf89 (2026-12-24); every finger is sign-off's own run of
 that tree:
 
@@ -157,7 +157,7 @@ core (2026-12-25, `signoff sim signoff/lna.toml wake --corner tt_27
   as at 100 ns.
 - The res_xhigh_po correction's tc element is a linear VCCS whose value
   ngspice works out once for the header's `.temp`
-  (`iroprim.resmodel.tc_element`), where it was a behavioural source that
+  (`iroprim.sim.resmodel.tc_element`), where it was a behavioural source that
   re-evaluated its expression at every Newton iteration. On the wake deck
   the behavioural sources took 12 of 37 s; `tests/test_resmodel.py` holds
   the two forms to the same resistance and noise within 1e-6 at -20 and
@@ -198,8 +198,8 @@ short sleep reads shorter at several corners, because it now follows a
 wake of 1 us rather than 1.5 us. At every corner the final gain of both
 windows lies within 0.1 dB of the `.ac` (DR-8 allows 0.2 dB).
 
-`python -m iroprim.bench wake` runs the deck with the res_xhigh_po
-correction (DR-7, R2-3) and then `iroprim.measure` on its waveform.
+`python -m iroprim.sim.bench wake` runs the deck with the res_xhigh_po
+correction (DR-7, R2-3) and then `iroprim.sim.measure` on its waveform.
 Sign-off takes no post beside a command, so the command runs the measure
 itself.
 
@@ -351,7 +351,7 @@ fails `spec:wake`, and the faults check must catch it.
   at tens of volts (the one-shot node at 11.9 V, RB's middle at -15.5 V,
   both found without the guesses). The bench checks the awake op and the
   `.ac`'s own operating point against the awake root, and the transient's
-  initial solution against the asleep windows (iroprim.opcheck). What the
+  initial solution against the asleep windows (iroprim.sim.opcheck). What the
   transient settles to after pd falls is judged only by the measure: an
   `.ac` gain that disagrees with the transient's final gain by 0.2 dB
   prints the failing window length.

@@ -85,7 +85,7 @@ python veriloga/fit.py build/va_reference
 `tests/test_veriloga.py` runs the model in its own decks
 (`tests/cases/veriloga_rf.spice` for .ac and .noise,
 `tests/cases/veriloga_wake.spice` for the transient with the -40 dBm tone at
-0.5 GHz), reads t_wake with `iroprim.measure`, and compares with a fresh
+0.5 GHz), reads t_wake with `iroprim.sim.measure`, and compares with a fresh
 `signoff sim` of the rf and wake benches. It also holds `fit.py`'s network
 to the compiled model, within 0.01 dB of gain and NF at 0.4, 1.0 and
 2.4 GHz. Run 2026-12-25, `pytest tests/test_veriloga.py` (18 passed, 30 s),
