@@ -10,9 +10,9 @@ PY := $(VENV)/bin/python
 READY := $(VENV)/ready
 JOBS ?= 2
 
-.PHONY: all build lef netlists sizes study bias-study table check-rings mismatch test signoff cace cace-typical crossings sim mc mc-corners veriloga datasheet pictures clean
+.PHONY: all build lef netlists sizes sizes-at-wells parasitics model-bench levers study bias-study table check-rings mismatch test signoff cace cace-typical crossings sim mc mc-corners veriloga datasheet pictures clean
 
-all: build lef netlists sizes study bias-study check-rings table
+all: build lef netlists sizes parasitics study bias-study check-rings table
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -45,9 +45,35 @@ netlists: $(READY)
 pictures: $(READY)
 	$(PY) -m iroprim.blocks.pictures --out docs
 
-# The sizing study into build/; copy build/sizes.* to design/ to adopt
-sizes: $(READY)
-	$(PY) -m iroprim.studies.sizing --out build --jobs $(JOBS)
+# The sizing study into build/; copy build/sizes.* to design/ to adopt.  It
+# takes each corner's wells from the bias study of the adopted block
+sizes: bias-study
+	$(PY) -m iroprim.studies.sizing --out build --jobs $(JOBS) --wells build/bias_study.json
+
+# The search at the generators' wells as well, into build/sizes_at_wells/:
+# what the study would choose once the search leaves 0.4 V.  Outside CI
+sizes-at-wells: bias-study
+	$(PY) -m iroprim.studies.sizing --out build/sizes_at_wells --cache build/devices --jobs $(JOBS) \
+	    --wells build/bias_study.json --search-at-wells
+
+# The layout's capacitance model into build/parasitics.json, calibrated on
+# sign-off's extraction of the block as built; copy it to design/ to adopt
+# (sign-off holds the two equal)
+parasitics: build
+	signoff extract signoff/lna.toml lna --to build/parasitics/signoff
+	$(PY) -m iroprim.studies.parasitics calibrate --extraction build/parasitics/signoff/lna.spice \
+	    --out build --jobs $(JOBS)
+
+# The rf bench at sf 85, ff 85 and fs 85 C on the schematic, on the schematic
+# with the model and on the extraction (build/parasitics_bench.md)
+model-bench: build
+	signoff extract signoff/lna.toml lna --to build/parasitics/signoff
+	$(PY) -m iroprim.studies.parasitics bench --extraction build/parasitics/signoff/lna.spice \
+	    --out build --jobs $(JOBS)
+
+# Each lever of the core priced on the schematic with the model (build/levers.md)
+levers: $(READY)
+	$(PY) -m iroprim.studies.levers --out build --jobs $(JOBS)
 
 # The core study bench at every corner on the schematic, beside the study's predictions
 study: netlists

@@ -179,14 +179,13 @@ def test_frequency_grid_is_ten_megahertz_steps():
 @pytest.fixture(scope="module")
 def typical_point(kit, root, tmp_path_factory):
     import json
-    from iroprim.studies import devices
     from iroprim.sim import ngspice
     limits = corners.load(root=root)
     typical = corners.by_name(limits, "tt_27")
     document = json.loads((root / "design" / "sizes.json").read_text())
     candidate = sizing.candidate_from(document)
-    tables = devices.characterise(typical, devices.study_devices(),
-                                  tmp_path_factory.mktemp("tables"), kit)
+    wells = sizing.read_wells(root / "build" / "bias_study.json", [typical])
+    tables = sizing.load_tables([typical], tmp_path_factory.mktemp("tables"), 1, kit, wells)["tt_27"]
     model = sizing.resmodel.load_body_model(kit)
     predicted = sizing.evaluate(candidate, typical, tables, sizing.passives(typical, kit), model)
     text = ngspice.run(sizing.bench_deck(typical, document, kit, root=root),
@@ -227,3 +226,75 @@ def test_committed_prediction_is_this_calculation(typical_point):
 def test_sizes_document_without_bias_raises():
     with pytest.raises(sizing.SizingError, match="lacks"):
         sizing.candidate_from({"devices": {}, "passives": {}})
+
+
+# The wells the bias cell's generators make
+
+def bias_study(tmp_path, corners_found):
+    path = tmp_path / "bias_study.json"
+    path.write_text(__import__("json").dumps({"corners": corners_found}))
+    return path
+
+
+def test_wells_are_read_at_every_corner(tmp_path, root):
+    limits = corners.load(root=root)[:2]
+    path = bias_study(tmp_path, {c.name: {"vpw_v": 0.41, "vnp_v": 0.52} for c in limits})
+    wells = sizing.read_wells(path, limits)
+    assert wells[limits[0].name] == {"vpw": 0.41, "vnp": 0.52, "mp_fbb": 0.68}
+
+
+def test_a_corner_missing_from_the_bias_study_fails(tmp_path, root):
+    limits = corners.load(root=root)[:2]
+    path = bias_study(tmp_path, {limits[0].name: {"vpw_v": 0.41, "vnp_v": 0.52}})
+    with pytest.raises(sizing.SizingError, match=f"no corner {limits[1].name}"):
+        sizing.read_wells(path, limits)
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({"vpw_v": 0.41}, "lacks"),
+    ({"vpw_v": "high", "vnp_v": 0.5}, "lacks"),
+    ({"vpw_v": 0.41, "vnp_v": 1.25}, "not a forward body bias"),
+])
+def test_garbled_wells_fail(tmp_path, root, figures, message):
+    limits = corners.load(root=root)[:1]
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_wells(bias_study(tmp_path, {limits[0].name: figures}), limits)
+
+
+def test_a_missing_or_broken_bias_study_fails(tmp_path, root):
+    limits = corners.load(root=root)[:1]
+    with pytest.raises(sizing.SizingError, match="make bias-study"):
+        sizing.read_wells(tmp_path / "none.json", limits)
+    (tmp_path / "bad.json").write_text("{")
+    with pytest.raises(sizing.SizingError, match="not JSON"):
+        sizing.read_wells(tmp_path / "bad.json", limits)
+
+
+def test_only_the_default_mode_takes_the_wells():
+    wells = {"wells": {"vpw": 0.413, "mp_fbb": 0.686}}
+    default = sizing.Candidate("resistor", 0.18, 0.4, 0.4, 40, 80, 2, 1.8)
+    other = replace(default, mn_fbb=0.0)
+    assert sizing.key_set(default, wells)["mn"] == "mn_l0p15_fbb0p413"
+    assert sizing.key_set(default, wells)["mp"] == "mp_l0p18_fbb0p686"
+    assert sizing.key_set(other, wells) == other.keys
+    assert sizing.key_set(default, {}) == default.keys
+
+
+# Margins of the schematic with the model
+
+def runs(gain_a, gain_b):
+    base = {"s11_max_db": -12.0, "nf_max_db": 4.5, "idd_ma": 2.5}
+    return {"sf_85": {**base, "av_min_db": gain_a}, "ff_85": {**base, "av_min_db": gain_b}}
+
+
+@pytest.mark.parametrize("order", [(15.51, 15.49), (15.49, 15.51)])
+def test_a_gain_just_under_its_margin_is_named_in_either_order(order):
+    found = sizing.margin_misses(runs(*order))
+    corner = "ff_85" if order[1] < order[0] else "sf_85"
+    assert found == [f"gain 15.5 dB at {corner} (under 15.5)"]
+
+
+def test_figures_just_inside_their_margins_pass():
+    assert sizing.margin_misses(runs(15.5, 15.6)) == []
+    past = {"sf_85": {"av_min_db": 16.0, "s11_max_db": -10.99, "nf_max_db": 4.61, "idd_ma": 2.81}}
+    assert len(sizing.margin_misses(past)) == 3

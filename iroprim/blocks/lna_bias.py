@@ -31,6 +31,7 @@ voltage the stage charges CIN itself.
 
 from __future__ import annotations
 
+import json
 import math
 import re
 import sys
@@ -578,7 +579,9 @@ def main(argv=None) -> int:
                                                              adopt=not args.scratch))
 
     report = args.out / "bias_study.txt"
+    figures = args.out / "bias_study.json"
     report.unlink(missing_ok=True)
+    figures.unlink(missing_ok=True)
     try:
         kit = k.load()
         corners = corner_files.load(root=args.root)
@@ -592,6 +595,7 @@ def main(argv=None) -> int:
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(f"# {STUDY_BENCH} at every corner of {corner_files.LIMITS}, written by {command}\n"
                       + text)
+    figures.write_text(json.dumps({"generator": command, "corners": results}, indent=1) + "\n")
     print(text, end="")
     return 0 if all(found["started"] and found["settled"] for found in results.values()) else 1
 

@@ -194,6 +194,14 @@ def study_params(sizes: dict, corner: str) -> str:
     if not isinstance(bias, dict):
         raise SizesError("sizes have no 'bias' object")
     vpw, vnp = number(bias, "bias", "vpw"), number(bias, "bias", "vnp")
+    # the wells that the bias cell's generators make at this corner, where
+    # the study has them
+    wells = bias.get("wells")
+    if wells is not None:
+        if not isinstance(wells, dict) or not isinstance(wells.get(corner), dict):
+            raise SizesError(f"sizes bias.wells give no wells at {corner}")
+        vpw = number(wells[corner], f"bias.wells.{corner}", "vpw")
+        vnp = number(wells[corner], f"bias.wells.{corner}", "vnp")
     currents = bias.get("iref_ua")
     if not isinstance(currents, dict) or corner not in currents:
         raise SizesError(f"sizes bias.iref_ua give no current at {corner}")

@@ -82,6 +82,9 @@ class LnaCoreLayout(Primitive):
         self.roles = lna_core.role_cells(sizes, self.kit)
         self.placed = {role: Placed(cell, *PLACES[role]) for role, cell in self.roles.items()}
         self.labels: dict[str, tuple[str, Box]] = {}
+        # Length of each net's wires, um, as the routes draw them
+        self.tracks: dict[str, float] = {}
+        self.routing: str | None = None
 
     @property
     def name(self) -> str:
@@ -124,6 +127,8 @@ class LnaCoreLayout(Primitive):
              width: float | None = None):
         """A straight wire of ``width`` from (x0, y0) to (x1, y1), square ends."""
         half = (width or WIDTH[layer]) / 2
+        if self.routing is not None:
+            self.tracks[self.routing] = self.tracks.get(self.routing, 0.0) + abs(x1 - x0) + abs(y1 - y0)
         tcl.rect(layer, Box(min(x0, x1) - half, min(y0, y1) - half,
                             max(x0, x1) + half, max(y0, y1) + half))
 
@@ -150,6 +155,7 @@ class LnaCoreLayout(Primitive):
 
     def route_x(self, tcl: Tcl):
         mn, rf, ccp = self.placed["mn"], self.placed["rf"], self.placed["ccp"]
+        self.routing = "x"
         tcl.comment("x: MN's gate, RF's b, CIN's bottom plate, CCP's top plate")
         gate_x, y = centre(mn.pin("g"))
         exit_x = mn.outer.x0 - 2.0
@@ -175,6 +181,7 @@ class LnaCoreLayout(Primitive):
 
     def route_gp(self, tcl: Tcl):
         mp, rb, ccp = self.placed["mp"], self.placed["rb"], self.placed["ccp"]
+        self.routing = "gp"
         tcl.comment("gp: MP's gate, RB's b, CCP's bottom plate")
         gate_x, y = centre(mp.pin("g"))
         column = mp.outer.x0 - 2.0
@@ -190,6 +197,7 @@ class LnaCoreLayout(Primitive):
 
     def route_vbp(self, tcl: Tcl):
         rb = self.placed["rb"]
+        self.routing = "vbp"
         tcl.comment("vbp: RB's a, out below RB")
         ax, ay = centre(rb.pin("a"))
         self.via(tcl, "via1", ax, ay)
@@ -199,6 +207,7 @@ class LnaCoreLayout(Primitive):
 
     def route_rfout(self, tcl: Tcl):
         mn, mp, rf = self.placed["mn"], self.placed["mp"], self.placed["rf"]
+        self.routing = "rfout"
         tcl.comment("rfout: MN's and MP's drains and RF's a, on metal 3")
         column = self.rfout_column()
         mn_drain_y = centre(mn.pin("d"))[1]
@@ -225,6 +234,7 @@ class LnaCoreLayout(Primitive):
 
     def route_vdd(self, tcl: Tcl):
         mn, mp = self.placed["mn"], self.placed["mp"]
+        self.routing = "vdd"
         tcl.comment("vdd: MP's source and MN's deep n-well ring, left of rfout's column")
         column = mn.x
         source_y = centre(mp.pin("s"))[1]
@@ -239,6 +249,7 @@ class LnaCoreLayout(Primitive):
 
     def route_vss(self, tcl: Tcl):
         mn, mp, rf, rb = (self.placed[role] for role in ("mn", "mp", "rf", "rb"))
+        self.routing = "vss"
         tcl.comment("vss: MN's source and every substrate ring, on a metal-2 rail")
         rail_y = mn.outer.y0 - 3.0
         sub_ring = mn.y + self.roles["mn"].rings()[-1].centre.y0
@@ -264,6 +275,7 @@ class LnaCoreLayout(Primitive):
 
     def route_bodies(self, tcl: Tcl):
         mn, mp = self.placed["mn"], self.placed["mp"]
+        self.routing = "vpw"
         tcl.comment("vpw: MN's p-well ring, out above MN")
         pwell = self.roles["mn"].rings()[0].centre
         source = mn.pin("s")
@@ -272,6 +284,7 @@ class LnaCoreLayout(Primitive):
         end = mn.outer.y1 + 2.5
         self.wire(tcl, "m2", x, y, x, end)
         self.label("vpw", "m2", Box(x - 0.2, end - 0.2, x + 0.2, end + 0.2))
+        self.routing = "vnp"
         tcl.comment("vnp: MP's n-well ring, out above MP")
         nwell = self.roles["mp"].rings()[0].centre
         x, y = mp.x - 15.0, mp.y + nwell.y1
@@ -282,6 +295,7 @@ class LnaCoreLayout(Primitive):
 
     def draw(self, tcl: Tcl):
         self.labels = {}
+        self.tracks = {}
         self.draw_cells(tcl)
         self.route_x(tcl)
         self.route_gp(tcl)
@@ -290,12 +304,19 @@ class LnaCoreLayout(Primitive):
         self.route_vdd(tcl)
         self.route_vss(tcl)
         self.route_bodies(tcl)
+        self.routing = None
         self.label("rfin", "m5", self.placed["cin"].pin("top"))
 
     def pin_boxes(self) -> dict[str, tuple[str, Box]]:
         if not self.labels:
             self.draw(Tcl())
         return dict(self.labels)
+
+    def track_lengths(self) -> dict[str, float]:
+        """Each net's wiring between the parts, um of centre line."""
+        if not self.tracks:
+            self.draw(Tcl())
+        return dict(self.tracks)
 
 
 def build(sizes_path, out_dir, kit=None):

@@ -89,8 +89,8 @@ from pathlib import Path
 from .. import kit as k
 from ..blocks import lna_bias, lna_core
 from ..sim import corners as corner_files
-from ..sim import ngspice, resmodel
-from . import devices, linalg
+from ..sim import ngspice, plain, resmodel
+from . import devices, linalg, parasitics
 
 RS = 50.0
 LOAD_F = 200e-15
@@ -321,6 +321,18 @@ class CornerResult:
     closed: dict = field(default_factory=dict)
 
 
+def key_set(candidate: Candidate, tables: dict) -> dict[str, str]:
+    """The tables' keys of the candidate's devices at one corner.  In the
+    block's default mode MN and MP sit at the wells that the bias cell's
+    generators make at that corner (the bias study), not at 0.4 V."""
+    keys = dict(candidate.keys)
+    wells = tables.get("wells")
+    if wells is not None and in_default_mode(candidate):
+        keys["mn"] = devices.spec_key("mn", 0.15, wells["vpw"])
+        keys["mp"] = devices.spec_key("mp", candidate.mp_l, wells["mp_fbb"])
+    return keys
+
+
 def bisect(function, low: float, high: float, what: str, steps: int = 80) -> float:
     f_low, f_high = function(low), function(high)
     if f_low * f_high > 0:
@@ -368,7 +380,7 @@ def law_resistor(candidate: Candidate, facts: Passives, model) -> float:
 
 def operating_point(candidate: Candidate, tables: dict, iref_ua: float, vdd: float) -> dict:
     """Stage current and node voltages, MP mirroring the diode with its gds."""
-    keys = candidate.keys
+    keys = key_set(candidate, tables)
     wd = candidate.diode_fingers * FINGER_W
     wp = candidate.mp_fingers * FINGER_W
     wn = candidate.mn_fingers * FINGER_W
@@ -398,7 +410,7 @@ def operating_point(candidate: Candidate, tables: dict, iref_ua: float, vdd: flo
 
 
 def small_signal(candidate: Candidate, tables: dict, op: dict) -> dict:
-    keys = candidate.keys
+    keys = key_set(candidate, tables)
     wn = candidate.mn_fingers * FINGER_W
     wp = candidate.mp_fingers * FINGER_W
     n = {q: devices.interpolate(tables, keys["mn"], q, op["mn_density"]) for q in devices.QUANTITIES}
@@ -614,6 +626,20 @@ def run_candidate(candidate: Candidate, corners: list, tables_by_corner: dict, f
     return candidate, results, misses(results, mp_leak_ua(candidate, tables_by_corner))
 
 
+def assess(candidate: Candidate, corners: list, tables_by_corner: dict, facts_by_corner: dict,
+           model, wide=False) -> tuple[list[CornerResult], list[str]]:
+    """A calibrated candidate at every corner, as it stands (no new R or RF)."""
+    results = [evaluate(candidate, corner, tables_by_corner[corner.name],
+                        facts_by_corner[corner.name], model, wide=wide) for corner in corners]
+    return results, misses(results, mp_leak_ua(candidate, tables_by_corner))
+
+
+def without_wells(tables_by_corner: dict) -> dict:
+    """The same tables with the default mode at its nominal 0.4 V."""
+    return {name: {key: value for key, value in tables.items() if key != "wells"}
+            for name, tables in tables_by_corner.items()}
+
+
 def score(results: list[CornerResult]) -> float:
     """Least normalised margin over the conditions; higher is better."""
     if not results:
@@ -647,7 +673,7 @@ def study_candidates() -> list[Candidate]:
     devices' widths and current at the typical corner."""
     found = []
     for law in ("constant_gm", "resistor"):
-        for mp_l in (0.15, 0.18, 0.25):
+        for mp_l in MP_LENGTHS:
             for mp_fbb in (0.0, 0.4):
                 for mn_fbb in (0.0, 0.4):
                     for mn_fingers in (30, 40, 60, 80):
@@ -695,10 +721,55 @@ def choose(outcomes: list[Outcome]) -> Outcome:
     return max(outcomes, key=lambda outcome: (-len(outcome.misses), score(outcome.results)))
 
 
-def load_tables(corners: list, cache: Path, jobs: int, kit) -> dict:
-    specs = devices.study_devices()
+MP_LENGTHS = (0.15, 0.18, 0.25)
+
+
+def read_wells(path: Path, corners: list, vdd: float | None = None) -> dict[str, dict[str, float]]:
+    """vpw and vnp (as MP's forward bias below vdd) at each corner, from the
+    bias study's figures; a missing file, corner or figure raises."""
+    path = Path(path)
+    try:
+        found = json.loads(path.read_text())
+    except FileNotFoundError as exc:
+        raise SizingError(f"no bias study {path} (make bias-study)") from exc
+    except json.JSONDecodeError as exc:
+        raise SizingError(f"{path} is not JSON: {exc}") from exc
+    wells = {}
+    for corner in corners:
+        figures = found.get("corners", {}).get(corner.name) if isinstance(found, dict) else None
+        if not isinstance(figures, dict):
+            raise SizingError(f"the bias study {path} has no corner {corner.name}")
+        try:
+            vpw, vnp = float(figures["vpw_v"]), float(figures["vnp_v"])
+        except (KeyError, TypeError, ValueError) as exc:
+            raise SizingError(f"the bias study {path} lacks vpw_v or vnp_v at {corner.name}") from exc
+        supply = corner.vdd if vdd is None else vdd
+        if not (0.0 <= vpw < 0.7 and 0.0 < supply - vnp < 1.0):
+            raise SizingError(f"the bias study's wells at {corner.name} (vpw {vpw:g} V, vnp {vnp:g} V) "
+                              "are not a forward body bias")
+        wells[corner.name] = {"vpw": round(vpw, 3), "vnp": round(vnp, 3), "mp_fbb": round(supply - vnp, 3)}
+    return wells
+
+
+def load_tables(corners: list, cache: Path, jobs: int, kit, wells: dict | None = None) -> dict:
+    """Each corner's device tables; with ``wells``, MN and MP at that
+    corner's wells too."""
+    def one(corner):
+        specs = devices.study_devices()
+        if wells is not None:
+            level = wells[corner.name]
+            specs.append(devices.DeviceSpec(devices.spec_key("mn", 0.15, level["vpw"]),
+                                            k.NFET_LVT, 0.15, level["vpw"]))
+            specs += [devices.DeviceSpec(devices.spec_key("mp", l, level["mp_fbb"]), k.PFET, l,
+                                         level["mp_fbb"]) for l in MP_LENGTHS]
+        specs = list({spec.key: spec for spec in specs}.values())
+        tables = devices.characterise(corner, specs, cache, kit)
+        if wells is not None:
+            tables = {**tables, "wells": wells[corner.name]}
+        return tables
+
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        found = list(pool.map(lambda corner: devices.characterise(corner, specs, cache, kit), corners))
+        found = list(pool.map(one, corners))
     return {corner.name: tables for corner, tables in zip(corners, found)}
 
 
@@ -776,9 +847,10 @@ def corner_table(results: list[CornerResult]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def sizes_document(outcome: Outcome, results: list[CornerResult], generator: str) -> dict:
+def sizes_document(outcome: Outcome, results: list[CornerResult], generator: str,
+                   wells: dict | None = None) -> dict:
     c = outcome.candidate
-    return {
+    document = {
         "generator": generator,
         "law": c.law,
         "devices": {
@@ -800,6 +872,10 @@ def sizes_document(outcome: Outcome, results: list[CornerResult], generator: str
         "predicted": {r.corner: {key: round(value, 4) for key, value in asdict(r).items()
                                  if isinstance(value, float)} for r in results},
     }
+    if wells is not None:
+        document["bias"]["wells"] = {name: {"vpw": level["vpw"], "vnp": level["vnp"]}
+                                     for name, level in wells.items()}
+    return document
 
 
 def candidate_from(document: dict) -> Candidate:
@@ -835,6 +911,53 @@ def sizes_spice(document: dict) -> str:
         c = p[role]
         lines.append(f".param {role}_w={c['w']:g} {role}_l={c['l']:g} {role}_columns={c['columns']} "
                      f"{role}_rows={c['rows']}")
+    return "\n".join(lines) + "\n"
+
+
+# The architecture's margins after extraction (section 1.5) over the limits,
+# which the schematic with the modelled layout capacitance is held to
+MARGIN_TARGETS = (("av_min_db", False, 15.5, "gain", "dB"), ("s11_max_db", True, -11.0, "S11", "dB"),
+                  ("nf_max_db", True, 4.6, "NF", "dB"), ("idd_ma", True, 2.8, "supply current", "mA"))
+MODELLED = tuple(figure for figure, *_ in MARGIN_TARGETS)
+
+
+def modelled_runs(document: dict, corners: list, coefficients: dict, out: Path, jobs: int,
+                  root: Path = Path(".")) -> dict[str, dict[str, float]]:
+    """The rf bench at every corner on the block's schematic with the
+    candidate's core and the modelled layout capacitance; the bias cell is
+    the one built."""
+    netlist = Path(out) / "modelled" / "lna.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(parasitics.modelled_netlist((root / plain.SCHEMATIC).read_text(), coefficients,
+                                                   document, redraw_core=True))
+
+    def one(corner):
+        found = plain.run("rf", corner.name, netlist, netlist.parent, root)
+        ngspice.need(found, *MODELLED)
+        return corner.name, {figure: round(found[figure], 4) for figure in MODELLED}
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return dict(pool.map(one, corners))
+
+
+def margin_misses(runs: dict[str, dict[str, float]]) -> list[str]:
+    """Where the modelled figures fall short of the architecture's margins,
+    the worst corner of each figure."""
+    found = []
+    for figure, highest, target, what, unit in MARGIN_TARGETS:
+        pick = max if highest else min
+        corner = pick(runs, key=lambda name: runs[name][figure])
+        value = runs[corner][figure]
+        if (value > target) if highest else (value < target):
+            found.append(f"{what} {value:.3g} {unit} at {corner} ({'over' if highest else 'under'} {target:g})")
+    return found
+
+
+def modelled_table(runs: dict[str, dict[str, float]]) -> str:
+    lines = [f"{'corner':8s} {'gain dB':>8s} {'S11 dB':>7s} {'NF dB':>6s} {'idd mA':>7s}"]
+    for corner, found in runs.items():
+        lines.append(f"{corner:8s} {found['av_min_db']:8.2f} {found['s11_max_db']:7.2f} "
+                     f"{found['nf_max_db']:6.2f} {found['idd_ma']:7.3f}")
     return "\n".join(lines) + "\n"
 
 
@@ -890,6 +1013,13 @@ def main(argv=None) -> int:
     parser.add_argument("--jobs", default=2, type=int)
     parser.add_argument("--bench", type=Path, metavar="SIZES",
                         help="run the study bench at every corner with these sizes instead")
+    parser.add_argument("--wells", type=Path, default=Path("build/bias_study.json"),
+                        help="the bias study's figures, whose vpw and vnp the default mode takes")
+    parser.add_argument("--cache", type=Path, help="the device tables' cache (OUT/devices)")
+    parser.add_argument("--coefficients", type=Path, default=Path("design/parasitics.json"),
+                        help="the layout's capacitance model that the chosen core is judged with")
+    parser.add_argument("--search-at-wells", action="store_true",
+                        help="search the grid at the generators' wells too, not at 0.4 V")
     args = parser.parse_args(argv)
     kit = k.load()
     corners = corner_files.load()
@@ -905,25 +1035,41 @@ def main(argv=None) -> int:
     if corners[0].name != "tt_27":
         raise SizingError("the limits file must list tt_27 first")
     model = resmodel.load_body_model(kit)
-    tables = load_tables(corners, args.out / "devices", args.jobs, kit)
+    wells = read_wells(args.wells, corners)
+    tables = load_tables(corners, args.cache or args.out / "devices", args.jobs, kit, wells)
     facts = {corner.name: passives(corner, kit) for corner in corners}
-    outcomes = run_study(corners, tables, facts, model, jobs=args.jobs)
+    # The search keeps the default mode at 0.4 V, the level it chose the
+    # built core at; the chosen core is then judged at the generators' wells
+    search = tables if args.search_at_wells else without_wells(tables)
+    outcomes = run_study(corners, search, facts, model, jobs=args.jobs)
     chosen = choose([outcome for outcome in outcomes if in_default_mode(outcome.candidate)])
-    _, results, missed = run_candidate(chosen.candidate, corners, tables, facts, model, wide=True)
-    document = sizes_document(chosen, results, GENERATOR)
+    results, missed = assess(chosen.candidate, corners, tables, facts, model, wide=True)
+    document = sizes_document(chosen, results, GENERATOR, wells)
     document["misses"] = missed
+    try:
+        coefficients = parasitics.load(args.coefficients)
+    except parasitics.ParasiticsError as exc:
+        raise SizingError(str(exc)) from exc
+    runs = modelled_runs(document, corners, coefficients, args.out, args.jobs)
+    document["modelled"] = {"how": "the rf bench on the schematic with the modelled layout "
+                                   f"capacitance ({args.coefficients})", "corners": runs,
+                            "margin_misses": margin_misses(runs)}
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "sizes.json").write_text(json.dumps(document, indent=1) + "\n")
     (args.out / "sizes.spice").write_text(sizes_spice(document))
     table = comparison_table(outcomes)
     (args.out / "sizing.md").write_text(
         f"<!-- written by {GENERATOR} -->\n\n" + table + "\nChosen: " + describe(chosen.candidate)
-        + "\n\n```\n" + corner_table(results) + "```\n")
+        + "\n\n```\n" + corner_table(results) + "```\n\nThe rf bench on the schematic with the "
+        "modelled layout capacitance:\n\n```\n" + modelled_table(runs) + "```\n")
     print(table)
     print("chosen:", describe(chosen.candidate))
     print(f"RF {chosen.candidate.rf}, law R {chosen.candidate.law_r:.0f} ohm at the typical sheet")
     print(corner_table(results))
     print("misses:", "; ".join(missed) or "none")
+    print("\nthe rf bench on the schematic with the modelled layout capacitance:")
+    print(modelled_table(runs))
+    print("short of the margins after extraction:", "; ".join(document["modelled"]["margin_misses"]) or "none")
     return 0
 
 
