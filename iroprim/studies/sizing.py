@@ -801,8 +801,9 @@ def run_study(corners: list, tables: dict, facts: dict, model, candidates=None,
 
 def describe(candidate: Candidate) -> str:
     law = {"constant_gm": "constant-gm", "resistor": "resistor-defined"}[candidate.law]
-    return (f"{law}, MP L {candidate.mp_l:g} um, vnp {candidate.mp_fbb:g} V below vdd, "
-            f"vpw {candidate.mn_fbb:g} V, MN {candidate.mn_fingers} x {FINGER_W:g} um, "
+    mode = (f"vnp {candidate.mp_fbb:g} V below vdd, vpw {candidate.mn_fbb:g} V"
+            + (" (the default mode: judged at the bias cell's wells)" if in_default_mode(candidate) else ""))
+    return (f"{law}, MP L {candidate.mp_l:g} um, {mode}, MN {candidate.mn_fingers} x {FINGER_W:g} um, "
             f"MP {candidate.mp_fingers} x {FINGER_W:g} um, diode {candidate.diode_fingers} fingers, "
             f"{candidate.stage_ma:g} mA at tt_27")
 

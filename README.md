@@ -24,7 +24,7 @@ listed, item by item, in `signoff/pending`.
 
 On a fresh machine with the tools below:
 
-    make          # venv, every layout and netlist from source, the sizing study, the typical-corner table
+    make          # venv, every layout and netlist from source, the sizing study, the capacitance model, the typical-corner table
     make test     # the tests
 
 `make` creates `.venv` from the distribution's own Python (`/usr/bin/python3`,
@@ -43,7 +43,11 @@ empty HOME, then the tests and both sign-off configurations.
 | `make build` | `build/gds/CELL.gds` (Magic) and `build/spice/CELL.spice` (the class's subcircuit, written apart from the layout) for every primitive cell |
 | `make netlists` | the schematics (drawn with the kit's device symbols), block symbols and xschem netlists of `lna_core`, `lna_bias` and `lna` into `build/`, from the committed `design/sizes.json` |
 | `make pictures` | a PNG of each block's committed schematic into `docs/` (`schematic_lna_core.png`, `schematic_lna_bias.png`, `schematic_lna.png`), exported by xschem as SVG and rasterised by ImageMagick (`python -m iroprim.blocks.pictures`) |
-| `make sizes` | the sizing study into `build/sizes.json`, `build/sizes.spice` and `build/sizing.md`; it prints the 15-corner table. Copy `build/sizes.*` to `design/` to adopt them, then run `python -m iroprim.blocks.lna_core --sizes design/sizes.json --out build`, `python -m iroprim.blocks.lna_bias --out build` and `python -m iroprim.blocks.lna --out build` to remake the committed schematics, netlists and symbols |
+| `make sizes` | the sizing study into `build/sizes.json`, `build/sizes.spice` and `build/sizing.md`, after the bias study, whose wells the chosen core is judged at; it prints the 15-corner table, from the equations and from the rf bench on the schematic with the layout's capacitance model (`design/parasitics.json`). Copy `build/sizes.*` to `design/` to adopt them, then run `python -m iroprim.blocks.lna_core --sizes design/sizes.json --out build`, `python -m iroprim.blocks.lna_bias --out build` and `python -m iroprim.blocks.lna --out build` to remake the committed schematics, netlists and symbols |
+| `make sizes-at-wells` | the same study with its search at the generators' wells as well, into `build/sizes_at_wells/`: what it would choose there (`docs/sizing.md`); outside CI |
+| `make parasitics` | the layout's capacitance model, calibrated on `signoff extract signoff/lna.toml lna` and on the core's parts extracted alone, into `build/parasitics.json`; copy it to `design/` to adopt (part of `make`; `docs/sizing.md`, section The layout's capacitance) |
+| `make model-bench` | the rf bench at sf 85, ff 85 and fs 85 C on the schematic, on the schematic with the model and on the extraction (`build/parasitics_bench.md`) |
+| `make levers` | each lever of the core priced on the schematic with the model (`build/levers.md`, `docs/sizing.md`, section Levers) |
 | `make study` | the core study bench at every corner on the schematic, beside the study's predictions (`build/core_study.txt`) |
 | `make bias-study` | the bias cell's study bench at every corner on the schematics (`build/bias_study.txt`) |
 | `make check-rings` | the ring check on the GDS of lna_core, lna_bias and lna |
@@ -634,8 +638,8 @@ because ngspice keeps the first definition of a subcircuit.
 
 | path | holds |
 |---|---|
-| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `library.py` (the signed-off cells), `build.py`; `primitives/`; `blocks/` (the core, the bias cell and the block `lna`: roles, schematics drawn with the kit's symbols, symbols, netlists, pictures and layouts); `checks/` (the project's own layout checks: rings, ring ports, placement and extent read back from Magic); `sim/` (running the decks: `ngspice.py`, `corners.py`, `resmodel.py` and `wells.py` for the resistors' and the wells' corrections, `parallel.py` for the extraction's merged fingers and lumped junctions, `opcheck.py` for each deck's operating point, `values.py` for sign-off's values.csv, `bench.py` for the rf, ac, wake, iip3 and loop benches as sign-off commands, `measure.py` for the wake and two-tone measures, `loopgain.py` for the reference loop, `plain.py` for a bench in plain ngspice); `studies/` (`sizing.py`, `devices.py` for the single devices' tables, `linalg.py` for their small solver, `mismatch.py`, `mc.py` for the mismatch report, `crossings.py`); `views/` (`lef.py` for the LEF abstract, `datasheet.py`) |
-| `design/` | the adopted sizes, written by the sizing study |
+| `iroprim/` | the library: `kit.py` (kit facts and rules), `magic.py`, `cell.py`, `library.py` (the signed-off cells), `build.py`; `primitives/`; `blocks/` (the core, the bias cell and the block `lna`: roles, schematics drawn with the kit's symbols, symbols, netlists, pictures and layouts); `checks/` (the project's own layout checks: rings, ring ports, placement and extent read back from Magic); `sim/` (running the decks: `ngspice.py`, `corners.py`, `resmodel.py` and `wells.py` for the resistors' and the wells' corrections, `parallel.py` for the extraction's merged fingers and lumped junctions, `opcheck.py` for each deck's operating point, `values.py` for sign-off's values.csv, `bench.py` for the rf, ac, wake, iip3 and loop benches as sign-off commands, `measure.py` for the wake and two-tone measures, `loopgain.py` for the reference loop, `plain.py` for a bench in plain ngspice); `studies/` (`sizing.py`, `devices.py` for the single devices' tables, `linalg.py` for their small solver, `parasitics.py` for the layout's capacitance model, `levers.py` for the core's levers priced on it, `mismatch.py`, `mc.py` for the mismatch report, `crossings.py`); `views/` (`lef.py` for the LEF abstract, `datasheet.py`) |
+| `design/` | the adopted sizes, written by the sizing study, and the layout's capacitance model, written by its calibration |
 | `xschem/`, `netlist/` | the blocks' schematics and symbols, the testbenches, the project's xschemrc, and the blocks' netlists |
 | `benches/` | ngspice decks: the primitives' bench and the block's rf, ac, wake, iip3 and loop benches that `signoff` runs, and the core and bias study benches |
 | `signoff/` | `primitives.toml`, `lna.toml`, the locked limits, `pending`; `crossings.toml`, the block at the crossings of the kit's ranges (`docs/crossings.md`) |

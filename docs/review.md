@@ -1,18 +1,19 @@
 # Design review
 
-The plan of the LNA (the architecture) has been reviewed three times. The
+The plan of the LNA (the architecture) has been reviewed four times. The
 first review (DR-1 to DR-12) came before any design work, the second review
 (R2-1 to R2-3) took three cases after the plan was amended, and the third
 review (R3-1 to R3-8) read the amended plan against the first signed-off
-block, measured on its extraction at 2f8501c. No limit of the specification
-was changed.
+block, measured on its extraction at 2f8501c. The fourth review (R4-1 to
+R4-5) read the plan's second pass. No limit of the specification was
+changed.
 
 Each finding has a failing case that was worked through by calculation or
 simulated, a severity, the fix now in the plan or the reason there is none,
 the test or run that keeps it, and its status. A finding stays open until
 that test or run exists and passes in CI. Work items are numbered as in the
-architecture, section Order of work. Items 1 to 9 are built, and items 10
-to 14 answer the third review.
+architecture, section Order of work. Items 1 to 9 are built, items 10
+to 14 answer the third review, and items 15 and 16 are built.
 
 Severity is high when a binding row of the specification (section
 Specification) or a required check would fail, medium when a budget, a check
@@ -58,6 +59,20 @@ each failing case.
 | R3-6 | The study aims at its figures before extraction, so the rerun would land at the same thin margin after it. A block built to 15.5 dB before extraction reads 15.07 dB at sf 85 C after it, and with a gain sigma of 0.2 dB about 11 of 30 samples there would still fail. Current can't pay, at about 0.045 dB per % of current, because 0.43 dB costs 10 % more current and takes fs 85 C to 3.02 mA. | high | Targets after extraction, with each corner's measured extraction loss added before it, and levers other than current named: a flatter current over the corners, RF, gm/Id, and the capacitance on out and x (the architecture, section 1.5). | The per-corner table after extraction in the closing note of the mismatch work (item 10) | Open, in work. |
 | R3-7 | MD alone can spend the whole sigma budget. pfet_01v8's threshold sigma of 7.36 mV um gives the built MD (1.8 um2) about 5.5 mV, 6 to 7 % of the current at gm/Id 12. A larger MD costs gp, current at fs 85 C, or capacitance at x. | medium | MD is sized first, with its current counted at fs 85 C and a margin of at least 2.7 sigma at each corner, and another way of setting MP's current is weighed where the mirror can't hold that (the architecture, section 1.5). | The share table, and 30 samples at every corner (item 10) | Open, in work. |
 | R3-8 | A loop bench finds no crossover on a self-biased positive-feedback reference. A constant-gm pair's loop gain of 0.4 to 0.7 never reaches 0 dB, so a phase-margin bench prints nothing or is misread. | medium | A run with no crossover fails. If the law changes to such a reference, the bench bounds its DC loop gain instead (the architecture, section 6). | The loop bench's tests, one of them with no crossover (item 11) | Met. The loop bench fails a run with no crossover, one whose crossover lies past its grid and one whose DC sense is positive feedback; `tests/test_loopgain.py` holds a loop gain of 0.7 to the first (Bias cell, section Loop gain). |
+
+## Fourth review
+
+The fourth review read the plan's second pass (the architecture, section
+1.6) against the block as signed off. Its findings set the order of items
+16 to 20. Severities are set by the same rule.
+
+| id | failing case | severity | fix, or reason for none | kept by | status |
+|---|---|---|---|---|---|
+| R4-1 | MD alone can't bring the supply current's sigma to 3 %: the other groups of the share table give 0.0712 mA, 3.39 % of 2.102 mA, and each doubling of MD adds about 74 uA at fs 85 C. | medium | MD matched together with P0 to P4, or a replica servo, with the sigma reached stated (item 20). | The mismatch study's sigma with each group removed; 30 samples at fs 85 and sf 85 C | Open, item 20 not built. |
+| R4-2 | A longer reference device neither narrows the spread nor keeps the loop's margin: M1 at L 2 um moved the fs/sf 85 C ratio from 1.58 to 1.57 and the phase margin at fs -20 C from 61.5 to 47.5 degrees on the schematic. | medium | Each candidate law runs the loop bench at fs -20 C, with node a's capacitance kept as a number, before it is drawn (item 19). | The loop row at every corner; the law study printing the fs/sf 85 C ratio | Open, item 19 not built. |
+| R4-3 | Turning CIN gives back almost none of the NF counted on it: CIN is 3.5 to 9 ohm in band, so its bottom plate loads the source alike on rfin or on x. | medium | The turn counts for S11 only, and the study prints CIN's size against NF at sf 85 C and S11 at sf -20 C together. | `make levers` (Sizing of the LNA core, section Levers): turned, 0.016 dB of NF and 0.145 dB of S11; 15 to 25 units, 0.02 dB of NF at most | The study's part met (item 16). The NF row at sf 85 C after the next extraction, and 30 samples there, wait for item 17. |
+| R4-4 | The model's check was too loose, and the layout was to change after the current was set: 30 samples at sf 85 C give a sigma of 0.235 dB of gain and 0.10 dB of NF, so a model 0.3 dB optimistic leaves one sigma. | high | The candidate's figures come from the schematic bench with the modelled capacitance, held to 0.1 dB at sf 85, ff 85 and fs 85 C, with plates over wiring in the model; the floorplan before the law, and the model recalibrated after it. | `tests/test_parasitics.py`: the model within 10 % per net of a fresh extraction of the tree under test, and the schematic with the model within the bounds of that extraction at sf 85 C on every CI run; `make model-bench` at the three corners (Sizing of the LNA core, section The schematic with the model beside the extraction: 0.053 dB of gain, 0.006 dB of NF and 0.112 dB of S11 at most) | The model's part met (item 16). The floorplan and the recalibration after it wait for item 18. |
+| R4-5 | The current item needed one and a half times its three hours in runs alone: 30 samples at 15 corners is 450 rf and 450 wake runs, about 70 minutes on 6 cores, each attempt. | low | The law is chosen without mismatch, and the chain's matching and one 30-sample sweep run on the kept design only (items 19 and 20). | The order of work | Open, items 19 and 20 not built. |
 
 ## Runs of the second review
 

@@ -44,6 +44,38 @@ from the kit's model file (R2-3). At -20 and 85 C a 0p69 unit of 20 um reads
 70.4 and 54.4 kohm, against 63.1 kohm at every temperature in ngspice
 without the correction. MiM values take the corner's camimc and cpmimc.
 
+In the block's default mode (forward body bias on) the chosen core is
+judged at the wells that the bias cell's generators make at each corner,
+read from the bias study of the adopted block (`make bias-study`, which
+writes `build/bias_study.json`). The device tables then carry MN at that
+corner's vpw and MP at its vnp, and a corner missing from the bias study
+stops the study. The search over the grid below still runs the default
+mode at 0.4 V on both wells, the level it chose the built core at (see
+What this leaves open).
+
+| corner | vpw (V) | vnp (V) | vnp below vdd (V) |
+|---|---|---|---|
+| tt 27 C | 0.413 | 0.514 | 0.686 |
+| tt -20 C | 0.434 | 0.422 | 0.778 |
+| tt 85 C | 0.385 | 0.634 | 0.566 |
+| ss 27 C | 0.427 | 0.517 | 0.683 |
+| ss -20 C | 0.448 | 0.424 | 0.776 |
+| ss 85 C | 0.397 | 0.638 | 0.562 |
+| ff 27 C | 0.400 | 0.510 | 0.690 |
+| ff -20 C | 0.422 | 0.419 | 0.781 |
+| ff 85 C | 0.374 | 0.630 | 0.570 |
+| sf 27 C | 0.379 | 0.521 | 0.679 |
+| sf -20 C | 0.402 | 0.426 | 0.774 |
+| sf 85 C | 0.352 | 0.644 | 0.556 |
+| fs 27 C | 0.448 | 0.507 | 0.693 |
+| fs -20 C | 0.468 | 0.418 | 0.782 |
+| fs 85 C | 0.418 | 0.625 | 0.575 |
+
+The wells come from the bias study on 6f077c4 (2026-12-25, the schematics).
+MP's n-well sits 0.56 to 0.78 V below vdd, against the 0.4 V assumed
+before, so the predicted gp rose from 0.36 to 0.49 V at tt 27 C and now
+meets the study bench's 0.489 V there.
+
 The stage current is N times the mirror diode's. The diode is a pfet_01v8 of
 MP's length in MP's n-well (DR-3), and an nfet_01v8_lvt sink of L 0.5 um
 pulls the reference current out of it. Two reference laws are compared
@@ -163,20 +195,24 @@ vdd, vpw 0.4 V, 1.8 mA of stage current at tt 27 C.
 | CIN | cap_mim_m3_1, 5 x 5 units of 30 x 30 um | 45.6 pF |
 | CCP | cap_mim_m3_1, 3 x 2 units of 30 x 27.5 um | 10.0 pF |
 
-Worst predicted figures over the 15 corners, before extraction, wiring
-counted (`make sizes`, 2026-12-24, the rerun with ten branches):
+Worst predicted figures over the 15 corners, from the equations, before
+extraction, wiring counted, at the generators' wells (`make sizes` on
+6f077c4, 2026-12-25), beside the same at 0.4 V (2026-12-24, the rerun
+with ten branches):
 
-| figure | worst | corner | condition |
-|---|---|---|---|
-| supply current | 2.84 mA | fs 85 C | at most 2.8 mA |
-| gain, 0.4-1.0 GHz | 15.60 dB | sf 85 C | at least 15.5 dB |
-| S11, 0.4-1.0 GHz | -11.33 dB | sf -20 C | at most -11 dB |
-| NF, 0.4-1.0 GHz | 4.79 dB | sf 85 C | at most 4.8 dB (stretch 3.5 dB) |
-| gp | 0.232 V | sf -20 C | at least 0.2 V |
-| sink's margin over Vdsat | 0.134 V | sf -20 C | |
-| MP's margin over Vdsat | 0.303 V | fs 85 C | at least 0.15 V |
+| figure | worst at the wells | corner | at 0.4 V | condition |
+|---|---|---|---|---|
+| supply current | 2.92 mA | fs 85 C | 2.84 mA | at most 2.8 mA |
+| gain, 0.4-1.0 GHz | 15.54 dB | sf 85 C | 15.60 dB | at least 15.5 dB |
+| S11, 0.4-1.0 GHz | -10.81 dB | sf -20 C | -11.33 dB | at most -11 dB |
+| NF, 0.4-1.0 GHz | 4.87 dB | sf 85 C | 4.79 dB | at most 4.8 dB (stretch 3.5 dB) |
+| gp | 0.431 V | sf -20 C | 0.232 V | at least 0.2 V |
+| sink's margin over Vdsat | 0.320 V | sf 85 C | 0.134 V (sf -20 C) | |
+| MP's margin over Vdsat | 0.299 V | fs 85 C | 0.303 V | at least 0.15 V |
 
-The NF stretch row (3.5 dB) is met only at three -20 C corners.
+At the real wells the chosen core misses three of the study's conditions
+before extraction: the supply current at fs 85 C, S11 at sf -20 C and NF
+at sf 85 C. The NF stretch row (3.5 dB) is met only at three -20 C corners.
 
 ## After extraction
 
@@ -206,6 +242,150 @@ allowances, and added 0.15 dB of NF at sf 85 C, under its 0.2 dB. The
 margins left, 0.20 dB of gain and 0.06 dB of NF at sf 85 C and 0.04 mA of
 supply current at fs 85 C, miss the architecture's targets of section 1.5
 (Bias cell, section Mismatch, Margins; iroprim:margin:extraction).
+
+## The layout's capacitance
+
+`python -m iroprim.studies.parasitics calibrate` (`make parasitics`) models
+the capacitance that the layout adds on rfout, x, gp, rfin and vbp. Each of
+the core's parts is drawn alone by its primitive and extracted flat, with
+the commands of sign-off's own extraction (C only, no threshold): MN and MP
+at the built size, at half the fingers and at 4 um fingers, CIN and CCP at
+two array sizes, RF and RB as built. Each pin pair then splits into a fixed
+part, a part per finger and a part per um of finger width (MN, MP), or a
+part per unit (CIN, CCP). What the core's extraction adds over its parts is
+the core's wiring, and what sign-off's extraction of `lna` adds over the
+core, the bias cell and the decoupling is the block's wiring. The
+wiring is kept per net pair and scaled by each net's track length
+(`LnaCoreLayout.track_lengths`: rfout 73 um, x 96 um, gp 45 um, vbp 4 um
+in the core). A probe of a MIM unit over a 20 x 2 um strip of metal 1 and
+one of metal 2 prices a plate over wiring: 0.060 fF/um2 from metal 1 and
+0.133 fF/um2 from metal 2 to the bottom plate. No plate of the built block
+stands over wiring, so that term is zero today.
+
+The coefficients are in `design/parasitics.json`, written by the
+generator named in its first key, and sign-off's `rebuilt` check holds it
+to a fresh calibration. The sizing study reads that file. The terms that
+set the RF nets:
+
+| part | pin pair | fixed (fF) | per finger (fF) | per finger and um of width (fF) |
+|---|---|---|---|---|
+| MN | drain to source | -0.02 | 0.020 | 0.277 |
+| MN | drain to gate | -0.03 | 0.083 | 0.015 |
+| MP | drain to source | -0.02 | 0.019 | 0.276 |
+| MP | drain to gate | -0.03 | 0.079 | 0.018 |
+| CIN | bottom plate to substrate | 10.1 | 13.6 a unit | |
+| CIN | top plate to bottom plate, wiring | -23.0 | 90.2 a unit | |
+| CCP | bottom plate to substrate | 5.7 | 13.0 a unit | |
+
+Each net by where the model finds it, fF, on the block as built:
+
+| net | MN | MP | RF | RB | CIN | CCP | core wiring | block wiring | bias cell and decoupling |
+|---|---|---|---|---|---|---|---|---|---|
+| rfout | 65.0 | 130.3 | 3.8 | 0.0 | 0.0 | 0.0 | 10.0 | 0.8 | 0.0 |
+| x | 21.9 | 0.0 | 3.8 | 0.0 | 2582.1 | 497.6 | 9.6 | 0.6 | 0.0 |
+| gp | 0.0 | 42.7 | 0.0 | 0.9 | 0.0 | 564.5 | 5.2 | 20.2 | 34.5 |
+| rfin | 0.0 | 0.0 | 0.0 | 0.0 | 2267.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| vbp | 0.0 | 0.0 | 0.0 | 0.9 | 0.0 | 0.0 | 0.5 | 35.4 | 62.6 |
+
+So 195 of rfout's 210 fF sit inside MN and MP, almost all of it the
+metal-2 drain and source combs side by side (0.28 fF per um of finger
+width in both devices). The output track adds 10 fF. The 2.2 pF from rfin
+to x is Magic's count of CIN's metal-4 straps over its own bottom plate
+(README, Resistor and capacitor arrays).
+
+On the extraction it was calibrated on (sign-off's extraction of 6f077c4's
+layout, which is the block as signed off), the model gives every net to
+0.0 %, because the wiring terms take what the parts leave. Three parts were
+held out of the fits and extracted too: MN at 30 fingers, MP at 60 and CIN
+at 4 x 5 units. Each of their pins lies within 0.5 % of the fit. The tests
+hold the model within 10 % of the calibration per net, of the held-out
+parts, and of a fresh `signoff extract signoff/lna.toml lna` of the tree
+under test (`tests/test_parasitics.py`), so a layout change that the model
+does not follow fails CI until it is recalibrated.
+
+## The schematic with the model beside the extraction
+
+For the chosen core the study's gain, S11, NF and supply current come from
+the block's rf bench on the schematic with the modelled capacitance added
+as capacitors in the block's subcircuit (`make sizes`; the equations stay
+for the search). The only difference from the extraction is then the
+model, with the devices' own junctions as the schematic carries them.
+`python -m iroprim.studies.parasitics bench` (`make model-bench`) runs the
+rf bench in plain ngspice at sf 85, ff 85 and fs 85 C on the bare
+schematic, on the schematic with the model, and on sign-off's extraction
+(6f077c4, 2026-12-25):
+
+| corner | figure | schematic | schematic with the model | extraction | model less extraction | bound |
+|---|---|---|---|---|---|---|
+| sf 85 C | gain (dB) | 16.475 | 15.175 | 15.204 | -0.029 | 0.1 |
+| sf 85 C | NF (dB) | 4.680 | 4.948 | 4.943 | +0.006 | 0.1 |
+| sf 85 C | S11 (dB) | -19.122 | -13.721 | -13.762 | +0.041 | 0.5 |
+| sf 85 C | supply current (mA) | 1.887 | 1.887 | 1.875 | +0.012 | |
+| ff 85 C | gain (dB) | 16.216 | 15.385 | 15.425 | -0.040 | 0.1 |
+| ff 85 C | NF (dB) | 4.286 | 4.520 | 4.518 | +0.002 | 0.1 |
+| ff 85 C | S11 (dB) | -18.728 | -19.093 | -19.067 | -0.026 | 0.5 |
+| ff 85 C | supply current (mA) | 2.700 | 2.700 | 2.680 | +0.019 | |
+| fs 85 C | gain (dB) | 16.945 | 16.054 | 16.107 | -0.053 | 0.1 |
+| fs 85 C | NF (dB) | 4.246 | 4.479 | 4.475 | +0.004 | 0.1 |
+| fs 85 C | S11 (dB) | -17.072 | -17.856 | -17.744 | -0.112 | 0.5 |
+| fs 85 C | supply current (mA) | 2.992 | 2.992 | 2.972 | +0.020 | |
+
+Every figure is inside its bound, a third of the 30-sample sigma at sf
+85 C for gain and NF. The schematic without the model reads up to 1.30 dB
+of gain and 0.27 dB of NF optimistic. What is left of the gap follows the
+supply current: the schematic draws 12 to 20 uA more than the extraction,
+and vnp reads 19 mV apart, because the wells' vertical bipolar replicas
+are sized by each diffusion's area and the schematic's junctions are not
+the extraction's lumped ones. The model is slightly pessimistic on gain,
+by 0.03 to 0.05 dB. `tests/cases/parasitics_bench.json` keeps this run,
+and `tests/test_parasitics.py` holds it to the bounds, with a case just
+past each, and runs sf 85 C again on every CI run.
+
+## Levers
+
+`python -m iroprim.studies.levers` (`make levers`) prices each lever that
+the next resizing can weigh on the schematic with the model. Each lever's
+core is written from the role cells beside the as-built core written the
+same way, with the bias cell as built (6f077c4, 2026-12-25). The first row
+gives the figures, the others the change from it: a positive gain change
+and a negative NF, S11 or supply current change are the better way.
+
+| lever | gain sf 85 C (dB) | NF sf 85 C (dB) | gain ff 85 C (dB) | NF ff 85 C (dB) | S11 sf -20 C (dB) | supply current fs 85 C (mA) |
+|---|---|---|---|---|---|---|
+| as built | 15.175 | 4.948 | 15.385 | 4.520 | -10.537 | 2.992 |
+| MP at 60 fingers, MD at 2 x 3.75 um | +0.113 | +0.151 | -0.075 | +0.175 | -1.217 | -0.113 |
+| MP's fingers 4 um wide, MD at 2 x 4 um | +0.119 | +0.070 | +0.001 | +0.076 | -0.440 | -0.046 |
+| the output track half as long | +0.032 | -0.000 | +0.020 | -0.000 | -0.043 | +0.000 |
+| no output track | +0.064 | -0.001 | +0.041 | -0.001 | -0.086 | +0.000 |
+| gp's wiring half as long | +0.002 | -0.005 | +0.003 | -0.005 | -0.019 | +0.000 |
+| RF's units 10 % longer | +0.227 | -0.109 | +0.272 | -0.124 | +0.857 | +0.000 |
+| RF's units 10 % shorter | -0.276 | +0.131 | -0.327 | +0.149 | -1.088 | +0.000 |
+| CIN at 20 units (5 x 4) | -0.001 | -0.016 | -0.007 | -0.009 | -0.084 | +0.000 |
+| CIN at 15 units (5 x 3) | -0.004 | -0.018 | -0.025 | -0.004 | -0.124 | +0.000 |
+| CIN turned, its bottom plate on rfin | +0.051 | -0.016 | +0.064 | -0.014 | -0.145 | +0.000 |
+
+MN's and MP's drains already sit on the shared inner stripes with the
+sources outside: every RF transistor has an even finger count, so both
+outer stripes are sources. That lever is taken. MD is narrowed with MP so
+that the mirror's ratio of widths, and so the stage current, stays.
+
+What the table says for the next step:
+
+- No lever of the layout alone buys the gain margin at sf 85 C. The output
+  track is worth 0.06 dB at most, gp's wiring nothing. The combs inside
+  MP and MN hold the capacitance, so what the layout can still give is in
+  the RF transistor itself (the space between its drain and source combs)
+  or in less total width of MP.
+- Less MP width gains 0.11 to 0.12 dB at sf 85 C and helps S11 at sf
+  -20 C, but costs NF at sf 85 C (+0.07 to +0.15 dB), since gm falls with
+  it. The 4 um fingers cost half the NF of the 60 fingers for the same gain.
+- RF trades gain and NF against S11 at sf -20 C, about 0.25 dB of gain and
+  0.12 dB of NF for 0.9 to 1.1 dB of S11 per 10 %.
+- CIN's size moves the NF at sf 85 C by 0.02 dB at most between 15 and 25
+  units, and a smaller CIN here improves S11 at sf -20 C slightly, where
+  the worst S11 sits near the band's top. Turning CIN gives 0.05 to
+  0.06 dB of gain and 0.14 dB of S11, and 0.016 dB of NF, as the design
+  review's fourth round found (R4-3).
 
 ## Against the transistor-level bench
 
@@ -243,9 +423,19 @@ Rin within 15 %, gain within 1.5 dB and NF within 1 dB.
   NF at sf 85 C, 0.83 dB of S11 at sf -20 C and 0.04 mA of supply current
   at fs 85 C. The output node's wiring, most of it the devices' own drain
   and source combs, sets the gain (Bias cell, section Mismatch).
-- The study assumes vnp 0.4 V below vdd; the bias cell holds it 0.56 to
-  0.78 V below (Bias cell, section Study). The rows after extraction run on the real
-  generator, the study does not.
+- The search over the grid still runs the default mode at 0.4 V on both
+  wells, while the chosen core is judged at the generators' wells. Searched
+  at the wells too (`make sizes-at-wells`, 6f077c4), the study would choose
+  MN and MP at 60 fingers each and 1.9 mA at tt 27 C, with RF at 2.56 um,
+  which misses its own 2.8 mA at fs 85 C (2.95 mA). The search moves to the
+  wells with the core's resizing, which adopts new sizes anyway
+  (iroprim:bias:vnp_forward_bias).
+- The schematic bench of a candidate keeps the bias cell as built. A
+  candidate whose stage current the built reference and MD do not give is
+  judged at the built cell's current: the proposal above, MP at 60 fingers
+  on the built MD (1:30), reads 13.9 dB of gain at sf 85 C there, where its
+  equations, at its own 1.9 mA, read 15.63 dB. The levers keep the stage
+  current by narrowing MD with MP.
 - The reference resistor's spread (sheet and tc) sets the supply current's
   spread, 1.39 to 2.96 mA over the corners after extraction. A resistor with
   the opposite tc would let the stage run hotter at the slow corners. The
