@@ -186,3 +186,26 @@ def test_the_schematic_with_the_model_meets_the_extracted_block(root, tmp_path, 
     runs = parasitics.bench_runs(committed, sizes, tmp_path / "lna.spice", tmp_path / "runs", 2,
                                  corners=("sf_85",), root=root)
     assert parasitics.bench_misses(runs["sf_85"]["model"], runs["sf_85"]["extraction"]) == []
+
+
+def test_wiring_under_a_plate_couples_to_its_bottom_plate(committed, sizes):
+    built = parasitics.model(committed, sizes)
+    over = parasitics.model(committed, sizes, Layout(plate_over_um2=(("cin", "rfout", "m2", 100.0),)))
+    added = over[("rfout", "x")] - built[("rfout", "x")]
+    assert added == pytest.approx(100.0 * committed["plate_over_f_per_um2"]["m2"])
+    with pytest.raises(ParasiticsError, match="m4"):
+        parasitics.model(committed, sizes, Layout(plate_over_um2=(("cin", "rfout", "m4", 1.0),)))
+
+
+# Magic's sky130A extraction rules for metal 3 over metal 2 (sky130A.tech,
+# the first style's defaultoverlap and defaultsideoverlap of allm3 over
+# allm2), aF/um2 and aF/um
+M3_OVER_M2_AF = 86.19
+M3_SIDE_OVER_M2_AF = 69.85
+
+
+def test_plate_over_metal_2_by_hand(committed):
+    length, width = parasitics.PROBE_STRIP
+    hand = (length * width * M3_OVER_M2_AF + 2 * (length + width) * M3_SIDE_OVER_M2_AF) * 1e-18
+    probe = committed["plate_over_f_per_um2"]["m2"] * length * width
+    assert probe == pytest.approx(hand, rel=0.25)

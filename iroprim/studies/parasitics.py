@@ -269,7 +269,9 @@ class Layout:
 
     track_scale: tuple = ()  # (net, factor) of each net's wiring
     cin_bottom: str = "x"  # the net on CIN's bottom plate
-    plate_over_um2: tuple = ()  # (net, layer, um2) of wiring under a MIM bottom plate
+    # (part, net, layer, um2): wiring of ``net`` under the bottom plate of
+    # the MIM part ``part`` (cin or ccp)
+    plate_over_um2: tuple = ()
 
     def scale(self, net: str) -> float:
         return dict(self.track_scale).get(net, 1.0)
@@ -327,10 +329,11 @@ def model(coefficients: dict, sizes: dict, layout: Layout = Layout()) -> dict[Pa
             add(total, {net_pair: value * layout.scale(owner(net_pair))})
     add(total, {tuple(key.split()): value for key, value in coefficients["bias"].items()})
     plate = coefficients["plate_over_f_per_um2"]
-    bottoms = {"cin": layout.cin_bottom, "ccp": "gp"}
-    for net, layer, area in layout.plate_over_um2:
-        plate_net = bottoms.get(net.split(":")[0], net.split(":")[-1])
-        add(total, {pair(plate_net, net.split(":")[-1] if ":" in net else "vss"): plate[layer] * area})
+    for part, net, layer, area in layout.plate_over_um2:
+        bottom = role_nets(part, layout)["bottom"]
+        if layer not in plate:
+            raise ParasiticsError(f"no plate-over-wiring coefficient for {layer}")
+        add(total, {pair(bottom, net): plate[layer] * area})
     return signal_only(total)
 
 
