@@ -1,11 +1,6 @@
-"""What each lever of the core is worth after extraction, from the
-schematic's rf bench with the modelled layout capacitance.
+"""Each lever of the core priced on the schematic with the modelled layout capacitance.
 
     python -m iroprim.studies.levers [--out build] [--jobs N]     (make levers)
-
-Every lever is run against the core as built, both written from the role
-cells, so that only the lever differs: gain and NF at sf 85 and ff 85 C,
-S11 at sf -20 C and the supply current at fs 85 C.
 """
 
 from __future__ import annotations

@@ -1,19 +1,6 @@
-"""The capacitance that the block's layout adds on its RF nets, as a model
-that the sizing study can weigh, calibrated on Magic's extraction.
+"""The layout's capacitance on the block's RF nets, calibrated on Magic's extraction.
 
-    python -m iroprim.studies.parasitics calibrate --extraction FILE [--out build]   (make parasitics)
-    python -m iroprim.studies.parasitics compare --extraction FILE [--coefficients design/parasitics.json]
-
-Each of the core's parts is extracted alone, flat, with the commands that
-sign-off's extraction runs: MN and MP at their built size, at half the
-fingers and at 4 um fingers, so that a pin pair's capacitance splits into
-a fixed part, a part per finger and a part per um of finger width; CIN and
-CCP at two array sizes, per unit; RF and RB as built.  What the core adds
-over its parts is its wiring, per um of each net's tracks.  What the block
-adds over the core, the bias cell and the decoupling is the block's own
-wiring (the bias nets' exits).  A plate over wiring is priced from a probe:
-a MIM unit over a metal-1 and a metal-2 strip.  Parts at other sizes are
-extracted too and held out of the fit, to check it.
+    python -m iroprim.studies.parasitics calibrate|compare|bench --extraction FILE   (make parasitics, make model-bench)
 """
 
 from __future__ import annotations
@@ -51,7 +38,6 @@ VARIANTS = {
 HELD_OUT = {"mn": {"fingers": 0.75}, "mp": {"fingers": 0.75}, "cin": {"columns": 4, "rows": 5}}
 TRANSISTORS = ("mn", "mp")
 ARRAYS = ("cin", "ccp")
-FIXED = ("rf", "rb")
 PROBE_STRIP = (20.0, 2.0)  # um, each strip under the probe's plate
 HELD_OUT_TOLERANCE = 0.10
 
