@@ -5,15 +5,15 @@ Vdd vdd 0 {vdd}
 
 * MN and MP each diode-connected at the test current, AC current in
 Imn 0 dn dc {itest} ac 1
-XMN dn dn 0 0 vdd 0 rf_nfet_lvt_40x5_l0p15_dnw
+XMN dn dn 0 0 vdd 0 rf_nfet_lvt_50x5_l0p15_dnw
 Imp dp 0 dc {itest} ac 1
-XMP dp dp vdd vdd 0 rf_pfet_80x5_l0p18
+XMP dp dp vdd vdd 0 rf_pfet_80x4p5_l0p18
 
 * Off: gate on its source rail, full supply across, current read in the drain or source
 Vleakn vdd dnoff 0
-XMNoff dnoff 0 0 0 vdd 0 rf_nfet_lvt_40x5_l0p15_dnw
+XMNoff dnoff 0 0 0 vdd 0 rf_nfet_lvt_50x5_l0p15_dnw
 Vleakp vdd spoff 0
-XMPoff 0 vdd spoff spoff 0 rf_pfet_80x5_l0p18
+XMPoff 0 vdd spoff spoff 0 rf_pfet_80x4p5_l0p18
 
 .control
 set num_threads=1

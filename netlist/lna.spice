@@ -11,16 +11,16 @@ XDECAP vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=3 m=3
 .subckt lna_core vdd vss rfin rfout vbp gp x vpw vnp
 
 *.PININFO vdd:B vss:B rfin:I rfout:O vbp:I gp:B x:B vpw:I vnp:I
-XMP rfout gp vdd vnp sky130_fd_pr__pfet_01v8 L=0.18 W=5 nf=1 ad=0.75 as=0.75 pd=5.3 ps=5.3 nrd=0.028 nrs=0.028 sa=0 sb=0 sd=0
-+ mult=80 m=80
+XMP rfout gp vdd vnp sky130_fd_pr__pfet_01v8 L=0.18 W=4.5 nf=1 ad=0.675 as=0.675 pd=4.8 ps=4.8 nrd=0.0311111111111
++ nrs=0.0311111111111 sa=0 sb=0 sd=0 mult=80 m=80
 XMN rfout x vss vpw sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.825 as=0.825 pd=5.33 ps=5.33 nrd=0.028 nrs=0.028 sa=0 sb=0
-+ sd=0 mult=40 m=40
-XCIN rfin x sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=25 m=25
++ sd=0 mult=50 m=50
+XCIN rfin x sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=15 m=15
 XCCP x gp sky130_fd_pr__cap_mim_m3_1 W=30 L=27.5 MF=6 m=6
-XRF_1 rfout x vss sky130_fd_pr__res_xhigh_po_2p85 L=2.54 mult=1
-XRF_2 rfout x vss sky130_fd_pr__res_xhigh_po_2p85 L=2.54 mult=1
-XRF_3 rfout x vss sky130_fd_pr__res_xhigh_po_2p85 L=2.54 mult=1
-XRF_4 rfout x vss sky130_fd_pr__res_xhigh_po_2p85 L=2.54 mult=1
+XRF_1 rfout x vss sky130_fd_pr__res_xhigh_po_2p85 L=2.67 mult=1
+XRF_2 rfout x vss sky130_fd_pr__res_xhigh_po_2p85 L=2.67 mult=1
+XRF_3 rfout x vss sky130_fd_pr__res_xhigh_po_2p85 L=2.67 mult=1
+XRF_4 rfout x vss sky130_fd_pr__res_xhigh_po_2p85 L=2.67 mult=1
 XRB_1 vbp rb_n1 vss sky130_fd_pr__res_xhigh_po_0p69 L=1.54 mult=1
 XRB_2 rb_n1 gp vss sky130_fd_pr__res_xhigh_po_0p69 L=1.54 mult=1
 .ends
@@ -58,8 +58,8 @@ XNMIR_DREF nd nd vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=2.5 nf=1 ad=0 as=0 pd
 + m=6
 XNMIR_DOUT vbp nd vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=2.5 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0.056 nrs=0.056 sa=0 sb=0 sd=0
 + mult=24 m=24
-XMD vbp vbp vdd vnp sky130_fd_pr__pfet_01v8 L=0.18 W=5 nf=1 ad=0.75 as=0.75 pd=5.3 ps=5.3 nrd=0.028 nrs=0.028 sa=0 sb=0 sd=0
-+ mult=2 m=2
+XMD vbp vbp vdd vnp sky130_fd_pr__pfet_01v8 L=0.18 W=4.5 nf=1 ad=0.675 as=0.675 pd=4.8 ps=4.8 nrd=0.0311111111111
++ nrs=0.0311111111111 sa=0 sb=0 sd=0 mult=2 m=2
 XM3 vnp nd vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79 nrd=0.056 nrs=0.056 sa=0 sb=0
 + sd=0 mult=2 m=2
 XNBB vpw vpw vss vpw sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.028 nrs=0.028 sa=0 sb=0 sd=0
@@ -153,6 +153,6 @@ XCLW vpw vpw preb2 vpw sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=0.725 as=0.72
 + sd=0 mult=16 m=16
 XCLN vnp vnp pre2 vnp sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79 nrd=0.056 nrs=0.056 sa=0 sb=0
 + sd=0 mult=24 m=24
-XCLG gp gp pre2l vnp sky130_fd_pr__pfet_01v8 L=0.18 W=5 nf=1 ad=0.75 as=0.75 pd=5.3 ps=5.3 nrd=0.028 nrs=0.028 sa=0 sb=0 sd=0
-+ mult=2 m=2
+XCLG gp gp pre2l vnp sky130_fd_pr__pfet_01v8 L=0.18 W=4.5 nf=1 ad=0.675 as=0.675 pd=4.8 ps=4.8 nrd=0.0311111111111
++ nrs=0.0311111111111 sa=0 sb=0 sd=0 mult=2 m=2
 .ends

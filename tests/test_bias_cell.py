@@ -344,3 +344,26 @@ def test_supply_current_is_the_mirror_of_the_sink_at_tt_27(runs):
 def test_power_down_current_at_ff_85_is_under_the_specification(runs):
     # the specification, Specification: power-down current at most 5 uA
     assert 0 < runs["ff_85"]["ipd_ua"] < 5.0
+
+
+# MD, the core mirror's diode, from the sizes
+
+def test_md_and_gps_clamp_are_drawn_at_the_sizes_mirror_diode(kit, root):
+    import json
+    sizes = json.loads((root / "design" / "sizes.json").read_text())
+    sizes["devices"]["diode"].update(w=4.0, fingers=2)
+    cells = lna_bias.role_cells(kit, sizes)
+    md = cells["md"]
+    assert (float(md.params["w"]), md.params["fingers"]) == (4.0, 2)
+    # gp's clamp is a copy of MD, so it clamps gp at MD's density
+    assert {key: cells["clg"].params[key] for key in ("w", "l", "fingers")} == \
+        {key: md.params[key] for key in ("w", "l", "fingers")}
+
+
+@pytest.mark.parametrize("diode, message", [(None, "devices.diode"), ({"w": 4.0, "l": 0.18}, "fingers"),
+                                            ({"w": 4.0, "l": 0.18, "fingers": 1.5}, "fingers"),
+                                            ({"w": "4", "l": 0.18, "fingers": 2}, "w")])
+def test_a_missing_or_garbled_mirror_diode_fails(diode, message):
+    sizes = {"devices": {} if diode is None else {"diode": diode}}
+    with pytest.raises(lna_bias.SizesError, match=message):
+        lna_bias.mirror_diode(sizes)

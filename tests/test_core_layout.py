@@ -176,3 +176,41 @@ def test_sizes_without_a_role_raise(sizes, kit):
     del damaged["passives"]["rf"]
     with pytest.raises(lna_core.SizesError, match="rf"):
         LnaCoreLayout(damaged, kit)
+
+
+# rfout's and gp's tracks (the core redrawn for its margins)
+
+def with_mn(sizes, fingers):
+    changed = json.loads(json.dumps(sizes))
+    changed["devices"]["mn"]["fingers"] = fingers
+    return changed
+
+
+def test_rfout_rises_at_the_end_of_mns_drain_spine_nearer_rf(layout):
+    mn = layout.placed["mn"]
+    assert layout.rfout_column() == pytest.approx(mn.pin("d").x0 + 1.5, abs=0.05)
+    assert layout.rfout_column() < mn.x - 6.0
+    assert layout.track_lengths()["rfout"] < 60.0
+
+
+@pytest.mark.parametrize("fingers", [12, 30])
+def test_a_narrow_mn_takes_rfout_right_of_vdd(sizes, kit, fingers):
+    narrow = LnaCoreLayout(with_mn(sizes, fingers), kit)
+    mn = narrow.placed["mn"]
+    assert narrow.rfout_column() > mn.x
+    # the deliberate fault of a quarter of MN's fingers still draws
+    assert "rfout" in narrow.pin_boxes()
+
+
+def test_rfout_off_mps_drain_spine_fails(sizes, kit):
+    narrow = json.loads(json.dumps(sizes))
+    narrow["devices"]["mp"]["fingers"] = 4
+    with pytest.raises(ValueError, match="MP's drain spine"):
+        LnaCoreLayout(narrow, kit).rfout_column()
+
+
+def test_gp_reaches_ccps_plate_from_rb_and_from_mp(layout):
+    ccp = layout.placed["ccp"].box(layout.roles["ccp"].sheet)
+    rb_b = layout.placed["rb"].pin("b")
+    assert ccp.x0 < (rb_b.x0 + rb_b.x1) / 2 < ccp.x1
+    assert layout.track_lengths()["gp"] < 40.0

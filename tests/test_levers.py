@@ -42,3 +42,15 @@ def test_the_table_gives_each_lever_against_the_block_as_built():
     assert "| longer RF | +0.250 |" in text
     with pytest.raises(LeverError, match="no run of 'as built'"):
         levers.table({"longer RF": figures(15.25)})
+
+
+def test_md_at_the_schematics_own_width_reads_as_the_schematics_line(root):
+    import json
+    text = (root / "netlist" / "lna.spice").read_text()
+    diode = json.loads((root / "design" / "sizes.json").read_text())["devices"]["diode"]
+
+    def md(netlist):
+        [line] = levers.MD_LINE.findall(netlist)
+        return " ".join(line.replace("\n+", " ").split())
+
+    assert md(levers.with_md_width(text, diode["w"], diode["l"])) == md(text)

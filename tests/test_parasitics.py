@@ -172,8 +172,13 @@ def test_a_bench_without_a_figure_fails():
                                 {"av_min_db": 15.0, "nf_max_db": 4.0, "s11_max_db": -12.0})
 
 
-def test_the_committed_run_holds_its_bounds(root):
-    runs = json.loads((root / "tests" / "cases" / "parasitics_bench.json").read_text())
+# The block of 6f077c4 with its own model; the core resized and redrawn
+# with the model recalibrated on it; and the same redrawn block with the
+# model of 6f077c4, which never saw it (docs/sizing.md)
+@pytest.mark.parametrize("case", ["parasitics_bench.json", "parasitics_bench_redrawn.json",
+                                  "parasitics_bench_redrawn_old_model.json"])
+def test_the_committed_run_holds_its_bounds(root, case):
+    runs = json.loads((root / "tests" / "cases" / case).read_text())
     assert sorted(runs) == sorted(parasitics.BENCH_CORNERS)
     for corner, found in runs.items():
         assert parasitics.bench_misses(found["model"], found["extraction"]) == [], corner

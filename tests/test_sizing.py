@@ -298,3 +298,159 @@ def test_figures_just_inside_their_margins_pass():
     assert sizing.margin_misses(runs(15.5, 15.6)) == []
     past = {"sf_85": {"av_min_db": 16.0, "s11_max_db": -10.99, "nf_max_db": 4.61, "idd_ma": 2.81}}
     assert len(sizing.margin_misses(past)) == 3
+
+
+# The least margin and the search over the layout's levers
+
+def margins(**figures):
+    base = {"av_min_db": 15.5, "s11_max_db": -11.0, "nf_max_db": 4.6, "idd_ma": 2.8}
+    base.update(figures)
+    return base
+
+
+def test_every_margin_met_exactly_scores_one():
+    assert sizing.margin_score({"sf_85": margins()}) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("figure, past", [("av_min_db", 14.99), ("s11_max_db", -9.99),
+                                          ("nf_max_db", 5.01), ("idd_ma", 3.01)])
+def test_a_figure_just_past_its_limit_scores_below_zero(figure, past):
+    assert sizing.margin_score({"sf_85": margins(**{figure: past})}) < 0
+
+
+@pytest.mark.parametrize("order", [(15.25, 15.4), (15.4, 15.25)])
+def test_the_least_margin_is_the_worse_corner_in_either_order(order):
+    runs_ = {"sf_85": margins(av_min_db=order[0]), "ff_85": margins(av_min_db=order[1])}
+    # the gain's share of its 0.5 dB margin at the worse corner, 15.25 dB
+    assert sizing.margin_score(runs_) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("found", [{}, {"sf_85": {"av_min_db": 16.0}},
+                                   {"sf_85": margins(nf_max_db=math.nan)},
+                                   {"sf_85": margins(idd_ma="2.5")}])
+def test_a_missing_or_garbled_figure_fails_the_score(found):
+    with pytest.raises(sizing.SizingError):
+        sizing.margin_score(found)
+
+
+GRID_CHOICE = sizing.Candidate("resistor", 0.18, 0.4, 0.4, 40, 80, 2, 1.8,
+                               rf=sizing.ResistorSpec(2.85, 2.54, 4, "parallel"))
+
+
+def scored(function):
+    """An evaluate for search_levers whose gain at sf_85 is ``function`` of
+    the point, every other figure at its margin target."""
+    def evaluate(points):
+        return [{"sf_85": margins(av_min_db=15.0 + 0.5 * function(point))} for point in points]
+    return evaluate
+
+
+def test_the_search_walks_to_the_best_point_and_stops():
+    start = sizing.lever_start(GRID_CHOICE)
+    assert start == (1, 0, 1, 2)
+    # best at MN 50 fingers and RF x 1.1, each step one better
+    goal = (2, 0, 3, 2)
+    chosen, tried = sizing.search_levers(
+        GRID_CHOICE, scored(lambda p: 1.0 - sum(abs(a - b) for a, b in zip(p, goal)) * 0.1))
+    assert chosen == goal
+    assert tried[0][0] == start
+    assert len({point for point, _, _ in tried}) == len(tried)
+
+
+def test_the_search_keeps_the_start_when_no_step_helps():
+    chosen, tried = sizing.search_levers(GRID_CHOICE, scored(lambda p: 0.5))
+    assert chosen == sizing.lever_start(GRID_CHOICE)
+    assert len(tried) == 1 + len(sizing.neighbours(chosen))
+
+
+@pytest.mark.parametrize("better", [(2, 0, 1, 2), (0, 0, 1, 2)])
+def test_the_search_takes_the_better_neighbour_in_either_order(better):
+    chosen, _ = sizing.search_levers(GRID_CHOICE, scored(lambda p: 0.9 if p == better else 0.5),
+                                     rounds=1)
+    assert chosen == better
+
+
+def test_the_search_stops_after_its_rounds():
+    chosen, _ = sizing.search_levers(GRID_CHOICE, scored(lambda p: 0.1 * p[2]), rounds=1)
+    assert chosen == (1, 0, 2, 2)
+
+
+def test_levers_set_the_candidate_and_the_mirror_diode_follows_mp():
+    levered = sizing.with_levers(GRID_CHOICE, (2, 2, 3, 1))
+    document = sizing.document_of(levered)
+    assert document["devices"]["mn"]["fingers"] == 50
+    assert document["devices"]["mp"]["w"] == document["devices"]["diode"]["w"] == 4.0
+    assert document["passives"]["rf"]["length"] == pytest.approx(2.79)
+    assert document["passives"]["cin"]["rows"] == 4
+    assert levered.ratio == GRID_CHOICE.ratio
+
+
+def test_a_start_off_the_levers_steps_fails():
+    with pytest.raises(sizing.SizingError, match="not one of"):
+        sizing.lever_start(replace(GRID_CHOICE, mn_fingers=45))
+    with pytest.raises(sizing.SizingError, match="indices"):
+        sizing.with_levers(GRID_CHOICE, (1, 0))
+
+
+def test_a_diode_narrower_than_mp_fails_the_sizes(root):
+    import json
+    document = json.loads((root / "design" / "sizes.json").read_text())
+    document["devices"]["diode"]["w"] = document["devices"]["mp"]["w"] - 1.0
+    with pytest.raises(sizing.SizingError, match="mirror diode"):
+        sizing.candidate_from(document)
+
+
+def test_the_candidates_netlist_draws_md_at_the_diodes_width(root):
+    import json
+    document = sizing.document_of(sizing.with_levers(GRID_CHOICE, (1, 2, 1, 2)))
+    coefficients = json.loads((root / "design" / "parasitics.json").read_text())
+    text = sizing.candidate_netlist((root / "netlist" / "lna.spice").read_text(), coefficients, document)
+    [md] = [line for line in text.splitlines() if line.startswith("XMD ")]
+    assert " W=4 " in md
+
+
+def test_the_levers_score_leaves_the_current_out_of_the_margin():
+    runs_ = {"fs_85": margins(idd_ma=2.99, av_min_db=15.25)}
+    assert sizing.margin_score(runs_) == pytest.approx(0.05)
+    assert sizing.lever_score(runs_, {"fs_85": 2.99}) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("cap, finite", [(2.9899, False), (2.99, True)])
+def test_a_point_over_the_current_cap_scores_minus_infinity(cap, finite):
+    score_ = sizing.lever_score({"fs_85": margins(idd_ma=2.99)}, {"fs_85": cap})
+    assert math.isfinite(score_) is finite
+
+
+def test_a_corner_without_a_cap_or_current_fails():
+    with pytest.raises(sizing.SizingError, match="cap"):
+        sizing.lever_score({"fs_85": margins()}, {"sf_85": 3.0})
+    with pytest.raises(sizing.SizingError, match="idd_ma"):
+        sizing.lever_score({"fs_85": {k: v for k, v in margins().items() if k != "idd_ma"}},
+                           {"fs_85": 3.0})
+
+
+def test_the_search_passes_over_a_point_that_draws_more_current():
+    start = sizing.lever_start(GRID_CHOICE)
+    greedy = start[:2] + (start[2] + 1,) + start[3:]
+
+    def evaluate(points):
+        return [{"fs_85": margins(av_min_db=15.4 if point == greedy else 15.2,
+                                  idd_ma=2.9 + sizing.IDD_SLACK_MA + 1e-4 if point == greedy else 2.9)}
+                for point in points]
+
+    chosen, tried = sizing.search_levers(GRID_CHOICE, evaluate)
+    assert chosen == start
+    assert dict((point, score_) for point, _, score_ in tried)[greedy] == -math.inf
+
+
+def test_a_point_within_the_current_slack_stands():
+    start = sizing.lever_start(GRID_CHOICE)
+    step = start[:2] + (start[2] + 1,) + start[3:]
+
+    def evaluate(points):
+        return [{"fs_85": margins(av_min_db=15.4 if point == step else 15.2,
+                                  idd_ma=2.9 + sizing.IDD_SLACK_MA if point == step else 2.9)}
+                for point in points]
+
+    chosen, _ = sizing.search_levers(GRID_CHOICE, evaluate, rounds=1)
+    assert chosen == step

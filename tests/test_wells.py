@@ -2,6 +2,7 @@
 their sizes and nets, the refusals, and the PNP's current in the rf bench
 against a hand estimate from the kit's model card."""
 
+import json
 import math
 import re
 from pathlib import Path
@@ -91,16 +92,25 @@ def test_ports_are_classed_by_every_instance():
     assert ("role_r", "xM1_pnp_s") in found
 
 
+def core_sizes(root):
+    """MN's fingers, and MP's and MD's fingers and finger width, as adopted."""
+    devices = json.loads((root / "design" / "sizes.json").read_text())["devices"]
+    return (devices["mn"]["fingers"], devices["mp"]["fingers"], devices["diode"]["fingers"],
+            devices["mp"]["w"])
+
+
 def test_merged_extraction_and_schematic_both_read(root):
     schematic = parallel.merged((root / "netlist" / "lna.spice").read_text())
     areas = wells.summary(schematic)
-    # MP and MD: drain and source, 0.75 um2 a finger; PBB and CLN: 0.3625
-    # um2 at the source alone, their drains being on their body's net vnp
-    # (the schematic names the nets as the extraction does, so a diffusion
-    # at zero bias is no emitter); CLG as MD; MN, NBB and CLW: 0.825, 0.725
-    # and 0.725, at the one end off the body
-    pnp = 2 * (80 * 0.75 + 2 * 0.75 + 2 * 0.75) + 2 * 0.3625 + 24 * 0.3625
-    npn = 2 * 40 * 0.825 + 2 * 0.725 + 16 * 0.725
+    mn, mp, md, w = core_sizes(root)
+    # MP, MD and CLG (a copy of MD): drain and source, 0.15 um times the
+    # finger's width a finger (0.675 um2 at 4.5 um); PBB and CLN: 0.3625 um2
+    # at the source alone, their drains being on their body's net vnp (the
+    # schematic names the nets as the extraction does, so a diffusion at
+    # zero bias is no emitter); MN, NBB and CLW: 0.825, 0.725 and 0.725, at
+    # the one end off the body
+    pnp = 2 * (mp + 2 * md) * 0.15 * w + 2 * 0.3625 + 24 * 0.3625
+    npn = 2 * mn * 0.825 + 2 * 0.725 + 16 * 0.725
     assert areas["pnp"] == pytest.approx(pnp) and areas["npn"] == pytest.approx(npn)
 
 
@@ -249,7 +259,8 @@ def test_pnp_current_against_the_model_card(typical_op, kit, root):
     area = sum(source_area(netlist, instance) for instance in ("XMP", "XMD", "XPBB"))
     estimate = area / 0.4624 * collector_per_unit(card, vdd - vnp, -vnp, 27.0)
     simulated = -collector_total(values, "pnp")     # Vc carries the PNP's current as negative
-    assert area == pytest.approx(80 * 0.75 + 2 * 0.75 + 2 * 0.3625)
+    _, mp, md, w = core_sizes(root)
+    assert area == pytest.approx((mp + md) * 0.15 * w + 2 * 0.3625)
     assert 0.2 < vdd - vnp < 1.0 and simulated > 1e-8
     assert simulated == pytest.approx(estimate, rel=0.3)
 

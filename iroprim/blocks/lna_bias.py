@@ -49,7 +49,7 @@ from ..sim import corners as corner_files
 from ..sim import ngspice, resmodel
 from . import kitdevices, lna_core, schematic
 from .drawings import Group, block_sheet
-from .lna_core import SizesError, load_sizes
+from .lna_core import SizesError, entry, load_sizes, number
 from .schematic import Netlist, XschemError
 
 CELL = "lna_bias"
@@ -68,6 +68,8 @@ BENCH_NETLIST = "bias_study.spice"
 # law is the same, and P1 and P4, the pair that sets the sink's current by
 # their match, are both wider (docs/bias.md, Mismatch)
 RREF = dict(width=0.69, length=38.8, units=3, connection="parallel")
+# The sizes whose mirror diode MD is drawn at
+SIZES = Path("design/sizes.json")
 ND_FEED = 3
 P1_RATIO = 3
 SINK_RATIO = 4
@@ -91,9 +93,22 @@ INJECT_R = {"b": dict(width=0.69, length=5.8, units=2, connection="parallel"),
             "vpw": dict(width=0.69, length=7.8, units=1, connection="series")}
 
 
-def role_cells(kit=None) -> dict[str, Primitive]:
-    """Each role as a primitive named ``lna_bias_<role>``."""
+def mirror_diode(sizes: dict) -> dict:
+    """MD's finger width, length and fingers: the sizing's mirror diode
+    (devices.diode), whose ratio to MP sets the stage current."""
+    values = entry(sizes, "devices", "diode")
+    found = {key: number(values, "devices.diode", key) for key in ("w", "l", "fingers")}
+    if found["fingers"] != int(found["fingers"]) or found["fingers"] < 1:
+        raise SizesError(f"sizes devices.diode give {found['fingers']} fingers")
+    found["fingers"] = int(found["fingers"])
+    return found
+
+
+def role_cells(kit=None, sizes: dict | None = None) -> dict[str, Primitive]:
+    """Each role as a primitive named ``lna_bias_<role>``; MD takes the
+    mirror diode of ``sizes`` (the committed design/sizes.json by default)."""
     kit = kit or k.load()
+    md = mirror_diode(sizes if sizes is not None else load_sizes(SIZES))
 
     def named(role):
         return f"{CELL}_{role}"
@@ -157,7 +172,7 @@ def role_cells(kit=None) -> dict[str, Primitive]:
         "su13": InterdigitatedPair(n, 0.42, 0.5, units=2, deep_nwell=True, name=named("su13"), kit=kit),
         "pbb": RFTransistor(p, 2.5, 1.0, 2, name=named("pbb"), kit=kit),
         "nbb": RFTransistor(n, 5.0, 1.0, 2, deep_nwell=True, name=named("nbb"), kit=kit),
-        "md": RFTransistor(p, 5.0, 0.18, 2, name=named("md"), kit=kit),
+        "md": RFTransistor(p, md["w"], md["l"], md["fingers"], name=named("md"), kit=kit),
         # pull-ups on pdb: pg, vbp, gp, vnp
         "swp": CommonCentroidMirror(p, 1.0, 0.15, ratios=(1, 1, 1, 1), reference_units=2,
                                     name=named("swp"), kit=kit),
@@ -229,11 +244,15 @@ def role_cells(kit=None) -> dict[str, Primitive]:
         "snkg": RFTransistor(n, 1.0, 2.0, 2, deep_nwell=True, name=named("snkg"), kit=kit),
         "snkgf": RFTransistor(n, 1.0, 2.0, 6, deep_nwell=True, name=named("snkgf"), kit=kit),
         # The clamps, each a copy of its node's device at the source's
-        # current density: M2 for b, NBB for vpw, PBB for vnp, MD for gp
+        # current density: M2 for b, NBB for vpw, PBB for vnp, MD for gp.
+        # CLG takes MD's size from the sizes: at 5 um fingers beside MD's
+        # 4.5 um, gp's clamp sat 11 % off MD's density, and a short sleep at
+        # ss -20 C and 1.14 V took 850 ns to wake, against 266 ns after a
+        # long one (docs/wake.md)
         "clb": RFTransistor(n, 2.5, 0.5, 32, deep_nwell=True, name=named("clb"), kit=kit),
         "clw": RFTransistor(n, 5.0, 1.0, 16, deep_nwell=True, name=named("clw"), kit=kit),
         "cln": RFTransistor(p, 2.5, 1.0, 24, name=named("cln"), kit=kit),
-        "clg": RFTransistor(p, 5.0, 0.18, 2, name=named("clg"), kit=kit),
+        "clg": RFTransistor(p, md["w"], md["l"], md["fingers"], name=named("clg"), kit=kit),
     }
 
 

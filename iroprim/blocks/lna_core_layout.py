@@ -23,6 +23,9 @@ VIAS = {
     "via4": (1.18, 0.12, ("m4", "m5")),
 }
 WIDTH = {"m1": 0.3, "m2": 0.4, "m3": 0.8, "m4": 1.2}
+# rfout's metal-3 column at the near end of MN's drain spine stands this far
+# at least left of vdd's column, so that vdd's bar on MP's source keeps 4 um
+VDD_CLEAR = 6.0
 
 # Where each role's origin sits, um, CIN's centre at the origin
 PLACES = {
@@ -188,12 +191,16 @@ class LnaCoreLayout(Primitive):
         self.via(tcl, "via1", gate_x, y)
         self.wire(tcl, "m2", gate_x, y, column, y)
         self.via(tcl, "via2", column, y)
+        # RB's b rises straight into CCP's bottom plate, which stands over
+        # both, and MP's gate by its own column: the plate joins them
         bx, by = centre(rb.pin("b"))
         self.stack(tcl, bx, by, 1, 3)
         sheet = ccp.box(self.roles["ccp"].sheet)
-        self.wire(tcl, "m3", bx, by, column, by)
-        self.wire(tcl, "m3", column, by, column, sheet.y0 + 1.0)
-        self.label("gp", "m3", Box(column - 0.4, y - 1.0, column + 0.4, y))
+        if not sheet.x0 + 1.0 < bx < sheet.x1 - 1.0:
+            raise ValueError(f"RB's b at x {bx:g} is not under CCP's bottom plate")
+        self.wire(tcl, "m3", bx, by, bx, sheet.y0 + 1.0)
+        self.wire(tcl, "m3", column, y, column, sheet.y0 + 1.0)
+        self.label("gp", "m3", Box(column - 0.4, y, column + 0.4, y + 1.0))
 
     def route_vbp(self, tcl: Tcl):
         rb = self.placed["rb"]
@@ -222,12 +229,16 @@ class LnaCoreLayout(Primitive):
         self.label("rfout", "m3", Box(column - 0.4, mn_drain_y + 2.0, column + 0.4, mn_drain_y + 3.0))
 
     def rfout_column(self) -> float:
-        """x of rfout's metal-3 column: over MN's drain spine, three quarters
-        of its half length right of MN's centre, so it lands on MP's too
-        (MP is the wider device)"""
+        """x of rfout's metal-3 column: over the left end of MN's drain
+        spine, the end nearer RF, so that the track from RF's a is short,
+        where that end stands clear of vdd's column at MN's centre; else,
+        for a narrow MN, three quarters of the spine's half length right of
+        the centre.  It lands on MP's drain spine too (MP is the wider device)"""
         mn, mp = self.placed["mn"], self.placed["mp"]
         drain = mn.pin("d")
-        column = round(mn.x + 0.75 * (drain.x1 - drain.x0) / 2, 1)
+        column = round(drain.x0 + 1.5, 1)
+        if column > mn.x - VDD_CLEAR:
+            column = round(mn.x + 0.75 * (drain.x1 - drain.x0) / 2, 1)
         if not (mp.pin("d").x0 + 1.0 < column < mp.pin("d").x1 - 1.0):
             raise ValueError(f"rfout's column at x {column:g} misses MP's drain spine")
         return column
@@ -235,11 +246,15 @@ class LnaCoreLayout(Primitive):
     def route_vdd(self, tcl: Tcl):
         mn, mp = self.placed["mn"], self.placed["mp"]
         self.routing = "vdd"
-        tcl.comment("vdd: MP's source and MN's deep n-well ring, left of rfout's column")
+        tcl.comment("vdd: MP's source and MN's deep n-well ring, beside rfout's column")
         column = mn.x
         source_y = centre(mp.pin("s"))[1]
         ring_y = mn.y + self.roles["mn"].rings()[1].centre.y1
-        left, right = column - 10.0, min(column + 10.0, round(self.rfout_column() - 2.0, 1))
+        rfout = self.rfout_column()
+        if rfout < column:
+            left, right = max(column - 10.0, round(rfout + 2.0, 1)), column + 10.0
+        else:
+            left, right = column - 10.0, min(column + 10.0, round(rfout - 2.0, 1))
         for x in (left, column, right):
             self.via(tcl, "via2", x, source_y)
         self.wire(tcl, "m3", left, source_y, right, source_y)

@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit as k
-from ..blocks import lna_core
+from ..blocks import kitdevices, lna_core
 from ..sim import bench, corners, loopgain, measure, ngspice, plain, resmodel, wells
 from . import parasitics
 
@@ -71,16 +71,27 @@ def sizes_for(sizes: dict, lever: Lever) -> dict:
     return changed
 
 
-MD_LINE = re.compile(r"^(XMD\s.*?\bW=)(\S+)(\s+nf=1\s+)ad=\S+ as=\S+ pd=\S+ ps=\S+", re.M)
+MD_LINE = re.compile(r"^XMD\s[^\n]*(?:\n\+[^\n]*)*", re.M)
 
 
-def with_md_width(netlist: str, width: float, length: float) -> str:
-    """The bias cell's MD at fingers of ``width``, its junctions to match."""
-    junction = k.MosGeometry(k.PFET, width, length, 3).junction()
-    text, count = MD_LINE.subn(lambda m: f"{m[1]}{width:g}{m[3]}{junction}", netlist)
-    if count != 1:
-        raise LeverError(f"the netlist has {count} lines of MD")
-    return text
+def with_md_width(netlist: str, width: float, length: float, kit=None) -> str:
+    """The bias cell's MD at fingers of ``width``, its junctions and the
+    kit's default nrd and nrs to match, as the schematic writes them."""
+    found = MD_LINE.findall(netlist)
+    if len(found) != 1:
+        raise LeverError(f"the netlist has {len(found)} lines of MD")
+    kit = kit or k.load()
+    values = dict(part.split("=", 1) for part in
+                  k.MosGeometry(k.PFET, width, length, 3).junction().split())
+    values["W"] = f"{width:g}"
+    values.update({key: f"{square / width:.12g}"
+                   for key, square in kitdevices.square_defaults(kit, k.PFET).items()})
+    line = " ".join(found[0].replace("\n+", " ").split())
+    for key, value in values.items():
+        line, count = re.subn(rf"(\s{key}=)\S+", lambda m: m[1] + value, line)
+        if count != 1:
+            raise LeverError(f"MD's line gives {key} {count} times")
+    return MD_LINE.sub(lambda _: line, netlist)
 
 
 def lever_netlist(schematic: str, coefficients: dict, sizes: dict, lever: Lever) -> str:

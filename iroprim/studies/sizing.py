@@ -90,7 +90,7 @@ from .. import kit as k
 from ..blocks import lna_bias, lna_core
 from ..sim import corners as corner_files
 from ..sim import ngspice, plain, resmodel
-from . import devices, linalg, parasitics
+from . import devices, levers, linalg, parasitics
 
 RS = 50.0
 LOAD_F = 200e-15
@@ -286,6 +286,9 @@ class Candidate:
     cin: MimSpec = MimSpec(30, 30, 5, 5)
     ccp: MimSpec = MimSpec(30, 27.5, 3, 2)
     law_r: float = 0.0  # the reference's R at tnom-sheet, ohm (set by calibration)
+    # MP's and the mirror diode's finger width, um: the layout's levers narrow
+    # both alike, so the equations see each as its total width
+    mp_w: float = FINGER_W
 
     @property
     def ratio(self) -> float:
@@ -381,8 +384,8 @@ def law_resistor(candidate: Candidate, facts: Passives, model) -> float:
 def operating_point(candidate: Candidate, tables: dict, iref_ua: float, vdd: float) -> dict:
     """Stage current and node voltages, MP mirroring the diode with its gds."""
     keys = key_set(candidate, tables)
-    wd = candidate.diode_fingers * FINGER_W
-    wp = candidate.mp_fingers * FINGER_W
+    wd = candidate.diode_fingers * candidate.mp_w
+    wp = candidate.mp_fingers * candidate.mp_w
     wn = candidate.mn_fingers * FINGER_W
     diode_density = iref_ua / wd
     vsg = devices.interpolate(tables, keys["mp"], "vgs", diode_density)
@@ -412,7 +415,7 @@ def operating_point(candidate: Candidate, tables: dict, iref_ua: float, vdd: flo
 def small_signal(candidate: Candidate, tables: dict, op: dict) -> dict:
     keys = key_set(candidate, tables)
     wn = candidate.mn_fingers * FINGER_W
-    wp = candidate.mp_fingers * FINGER_W
+    wp = candidate.mp_fingers * candidate.mp_w
     n = {q: devices.interpolate(tables, keys["mn"], q, op["mn_density"]) for q in devices.QUANTITIES}
     p = {q: devices.interpolate(tables, keys["mp"], q, op["mp_density"]) for q in devices.QUANTITIES}
     return {
@@ -574,7 +577,7 @@ def mp_leak_ua(candidate: Candidate, tables_by_corner: dict) -> float:
     per_um = tables["off_a_per_um"].get(f"{candidate.mp_l:g}")
     if per_um is None:
         raise SizingError(f"no off leakage for L {candidate.mp_l:g} at {LEAK_CORNER}")
-    return per_um * candidate.mp_fingers * FINGER_W * 1e6
+    return per_um * candidate.mp_fingers * candidate.mp_w * 1e6
 
 
 def calibrate(candidate: Candidate, typical: corner_files.Corner, tables: dict,
@@ -804,7 +807,7 @@ def describe(candidate: Candidate) -> str:
     mode = (f"vnp {candidate.mp_fbb:g} V below vdd, vpw {candidate.mn_fbb:g} V"
             + (" (the default mode: judged at the bias cell's wells)" if in_default_mode(candidate) else ""))
     return (f"{law}, MP L {candidate.mp_l:g} um, {mode}, MN {candidate.mn_fingers} x {FINGER_W:g} um, "
-            f"MP {candidate.mp_fingers} x {FINGER_W:g} um, diode {candidate.diode_fingers} fingers, "
+            f"MP {candidate.mp_fingers} x {candidate.mp_w:g} um, diode {candidate.diode_fingers} fingers, "
             f"{candidate.stage_ma:g} mA at tt_27")
 
 
@@ -856,8 +859,8 @@ def sizes_document(outcome: Outcome, results: list[CornerResult], generator: str
         "law": c.law,
         "devices": {
             "mn": {"device": k.NFET_LVT, "w": FINGER_W, "l": 0.15, "fingers": c.mn_fingers},
-            "mp": {"device": k.PFET, "w": FINGER_W, "l": c.mp_l, "fingers": c.mp_fingers},
-            "diode": {"device": k.PFET, "w": FINGER_W, "l": c.mp_l, "fingers": c.diode_fingers},
+            "mp": {"device": k.PFET, "w": c.mp_w, "l": c.mp_l, "fingers": c.mp_fingers},
+            "diode": {"device": k.PFET, "w": c.mp_w, "l": c.mp_l, "fingers": c.diode_fingers},
             "sink": {"device": k.NFET_LVT, "w": FINGER_W, "l": 0.5, "fingers": c.reference_fingers},
         },
         "passives": {
@@ -884,13 +887,16 @@ def candidate_from(document: dict) -> Candidate:
     try:
         d, p, b = document["devices"], document["passives"], document["bias"]
         reference = b["reference"]
+        if d["diode"]["w"] != d["mp"]["w"]:
+            raise SizingError(f"the mirror diode's fingers ({d['diode']['w']:g} um) are not MP's "
+                              f"({d['mp']['w']:g} um)")
         return Candidate(
             law=reference["law"], mp_l=d["mp"]["l"], mp_fbb=round(1.2 - b["vnp"], 3),
             mn_fbb=b["vpw"], mn_fingers=d["mn"]["fingers"], mp_fingers=d["mp"]["fingers"],
             diode_fingers=d["diode"]["fingers"], stage_ma=document["predicted"]["tt_27"]["stage_ma"],
             reference_fingers=reference["fingers"], beta_ratio=reference["beta_ratio"],
             rf=ResistorSpec(**p["rf"]), rb=ResistorSpec(**p["rb"]), cin=MimSpec(**p["cin"]),
-            ccp=MimSpec(**p["ccp"]), law_r=reference["r_ohm_typical_sheet_tnom"])
+            ccp=MimSpec(**p["ccp"]), law_r=reference["r_ohm_typical_sheet_tnom"], mp_w=d["mp"]["w"])
     except (KeyError, TypeError) as exc:
         raise SizingError(f"the sizes document lacks {exc}") from exc
 
@@ -922,23 +928,226 @@ MARGIN_TARGETS = (("av_min_db", False, 15.5, "gain", "dB"), ("s11_max_db", True,
 MODELLED = tuple(figure for figure, *_ in MARGIN_TARGETS)
 
 
+# The specification's limits on the same figures, which the margins are counted from
+LIMITS = {"av_min_db": 15.0, "s11_max_db": -10.0, "nf_max_db": 5.0, "idd_ma": 3.0}
+
+
+def candidate_netlist(schematic: str, coefficients: dict, document: dict) -> str:
+    """The block's schematic netlist with the candidate's core written from
+    its role cells, the bias cell's MD at the candidate's diode (the mirror's
+    ratio of widths), and the modelled layout capacitance."""
+    text = parasitics.modelled_netlist(schematic, coefficients, document, redraw_core=True)
+    diode = document["devices"]["diode"]
+    return levers.with_md_width(text, diode["w"], diode["l"])
+
+
 def modelled_runs(document: dict, corners: list, coefficients: dict, out: Path, jobs: int,
                   root: Path = Path(".")) -> dict[str, dict[str, float]]:
     """The rf bench at every corner on the block's schematic with the
-    candidate's core and the modelled layout capacitance; the bias cell is
-    the one built."""
+    candidate's core and the modelled layout capacitance; the rest of the
+    bias cell is the one built."""
     netlist = Path(out) / "modelled" / "lna.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(parasitics.modelled_netlist((root / plain.SCHEMATIC).read_text(), coefficients,
-                                                   document, redraw_core=True))
+    netlist.write_text(candidate_netlist((root / plain.SCHEMATIC).read_text(), coefficients, document))
 
     def one(corner):
-        found = plain.run("rf", corner.name, netlist, netlist.parent, root)
+        name = getattr(corner, "name", corner)
+        found = plain.run("rf", name, netlist, netlist.parent, root)
         ngspice.need(found, *MODELLED)
-        return corner.name, {figure: round(found[figure], 4) for figure in MODELLED}
+        return name, {figure: round(found[figure], 4) for figure in MODELLED}
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         return dict(pool.map(one, corners))
+
+
+def margin_score(runs: dict[str, dict[str, float]], figures=MODELLED) -> float:
+    """The least margin over ``figures`` at the corners of ``runs``, each as
+    a share of its target (the architecture, section 1.5): 1 where every
+    margin is met exactly, 0 at a limit, below 0 past it.  A missing or
+    non-finite figure raises."""
+    if not runs:
+        raise SizingError("no runs to score")
+    least = math.inf
+    for figure, highest, target, *_ in MARGIN_TARGETS:
+        if figure not in figures:
+            continue
+        limit = LIMITS[figure]
+        for corner, found in runs.items():
+            value = found.get(figure)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizingError(f"no {figure} at {corner}")
+            spare = (limit - value) if highest else (value - limit)
+            least = min(least, spare / abs(target - limit))
+    return least
+
+
+# The layout's levers (the architecture, section 1.6, step 2).  After the
+# equations' choice, the study moves one lever a step at a time on the
+# schematic with the modelled layout capacitance, at the corners that price
+# the levers (docs/sizing.md, section Levers), and keeps the step that
+# raises the least margin most, until no step raises it or the rounds run
+# out.  MP's fingers narrow with MD's, so the mirror's ratio of widths, and
+# so the stage current, stay.  RF's length is a share of the equations' RF.
+LEVER_CORNERS = ("sf_85", "ff_85", "sf_m20", "fs_85")
+LEVER_STEPS = (
+    ("mn_fingers", (30, 40, 50, 60)),
+    ("mp_w", (5.0, 4.5, 4.0)),
+    ("rf_scale", (0.95, 1.0, 1.05, 1.1, 1.15)),
+    ("cin_rows", (3, 4, 5)),
+)
+LEVER_ROUNDS = 6
+# The levers buy gain, S11 and NF for the current; the current is the law's
+# (the architecture, section 1.6, step 4), so a point may not draw more than
+# the grid's choice at any of LEVER_CORNERS, give or take IDD_SLACK_MA: a
+# twentieth of the current's 0.2 mA margin, since MD's own junctions and
+# MP's drain voltage move the current by some uA with each lever
+LEVER_FIGURES = ("av_min_db", "s11_max_db", "nf_max_db")
+IDD_SLACK_MA = 0.01
+
+
+def lever_score(runs: dict[str, dict[str, float]], idd_cap: dict[str, float]) -> float:
+    """The least margin of gain, S11 and NF over ``runs``; minus infinity
+    where the supply current at a corner is over ``idd_cap`` there.  A
+    corner missing from the cap, or a missing figure, raises."""
+    score_ = margin_score(runs, LEVER_FIGURES)
+    for corner, found in runs.items():
+        if corner not in idd_cap:
+            raise SizingError(f"no current cap at {corner}")
+        value = found.get("idd_ma")
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"no idd_ma at {corner}")
+        if value > idd_cap[corner]:
+            return -math.inf
+    return score_
+
+
+def lever_start(candidate: Candidate) -> tuple:
+    """The point of LEVER_STEPS that ``candidate`` is at (RF at 1.0); a value
+    off the steps raises."""
+    values = {"mn_fingers": candidate.mn_fingers, "mp_w": candidate.mp_w, "rf_scale": 1.0,
+              "cin_rows": candidate.cin.rows}
+    point = []
+    for name, steps in LEVER_STEPS:
+        if values[name] not in steps:
+            raise SizingError(f"{name} {values[name]} is not one of the levers' steps {steps}")
+        point.append(steps.index(values[name]))
+    return tuple(point)
+
+
+def lever_values(point: tuple) -> dict:
+    if len(point) != len(LEVER_STEPS):
+        raise SizingError(f"a point of the levers has {len(LEVER_STEPS)} indices, not {len(point)}")
+    return {name: steps[index] for (name, steps), index in zip(LEVER_STEPS, point)}
+
+
+def with_levers(candidate: Candidate, point: tuple) -> Candidate:
+    """``candidate`` with the levers at ``point`` (indices into LEVER_STEPS)."""
+    values = lever_values(point)
+    return replace(candidate, mn_fingers=values["mn_fingers"], mp_w=values["mp_w"],
+                   rf=replace(candidate.rf, length=round(candidate.rf.length * values["rf_scale"], 2)),
+                   cin=replace(candidate.cin, rows=values["cin_rows"]))
+
+
+def describe_levers(point: tuple) -> str:
+    values = lever_values(point)
+    return (f"MN {values['mn_fingers']} fingers, MP's and MD's fingers {values['mp_w']:g} um wide, "
+            f"RF x {values['rf_scale']:g}, CIN 5 x {values['cin_rows']}")
+
+
+def neighbours(point: tuple) -> list[tuple]:
+    """Every point one step of one lever away, in LEVER_STEPS' order."""
+    found = []
+    for axis, (_, steps) in enumerate(LEVER_STEPS):
+        for move in (-1, 1):
+            index = point[axis] + move
+            if 0 <= index < len(steps):
+                found.append(point[:axis] + (index,) + point[axis + 1:])
+    return found
+
+
+def search_levers(candidate: Candidate, evaluate, rounds: int = LEVER_ROUNDS) -> tuple[tuple, list]:
+    """The point the search stops at, and each point tried with its runs and
+    score (lever_score, the current capped at the start's and IDD_SLACK_MA), in the order
+    tried.  ``evaluate`` takes a list of points and gives their runs; of
+    equal scores the earlier point stays."""
+    start = lever_start(candidate)
+    scores: dict[tuple, float] = {}
+    tried: list[tuple[tuple, dict, float]] = []
+    cap: dict[str, float] = {}
+
+    def run(points):
+        fresh = [point for point in points if point not in scores]
+        if fresh:
+            for point, runs in zip(fresh, evaluate(fresh)):
+                if not cap:
+                    cap.update({corner: found.get("idd_ma", math.nan) + IDD_SLACK_MA
+                                for corner, found in runs.items()})
+                scores[point] = lever_score(runs, cap)
+                tried.append((point, runs, scores[point]))
+
+    run([start])
+    here = start
+    for _ in range(rounds):
+        near = neighbours(here)
+        run(near)
+        best = max(near, key=lambda point: scores[point], default=here)
+        if scores[best] <= scores[here]:
+            break
+        here = best
+    return here, tried
+
+
+def document_of(candidate: Candidate) -> dict:
+    """The sizes of ``candidate``, with no corner's figures."""
+    return sizes_document(Outcome(candidate, [], [], math.nan), [], GENERATOR)
+
+
+def lever_evaluator(candidate: Candidate, coefficients: dict, out: Path, jobs: int,
+                    root: Path = Path(".")):
+    """An ``evaluate`` for search_levers: the rf bench at LEVER_CORNERS on
+    the schematic with each point's core and model."""
+    schematic = (root / plain.SCHEMATIC).read_text()
+    count = [0]
+
+    def evaluate(points):
+        jobs_list = []
+        for point in points:
+            folder = Path(out) / "lever_search" / f"point_{count[0]}"
+            count[0] += 1
+            folder.mkdir(parents=True, exist_ok=True)
+            netlist = folder / "lna.spice"
+            netlist.write_text(candidate_netlist(schematic, coefficients,
+                                                 document_of(with_levers(candidate, point))))
+            jobs_list += [(point, corner, netlist, folder) for corner in LEVER_CORNERS]
+
+        def one(job):
+            point, corner, netlist, folder = job
+            found = plain.run("rf", corner, netlist, folder, root)
+            ngspice.need(found, *MODELLED)
+            return point, corner, {figure: round(found[figure], 4) for figure in MODELLED}
+
+        runs: dict[tuple, dict] = {point: {} for point in points}
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            for point, corner, figures in pool.map(one, jobs_list):
+                runs[point][corner] = figures
+        return [runs[point] for point in points]
+
+    return evaluate
+
+
+def lever_table(tried: list, chosen: tuple) -> str:
+    """Markdown: each point the search tried, in order, at LEVER_CORNERS."""
+    heads = [f"{what} {corner}" for corner, figure, what in
+             (("sf_85", "av_min_db", "gain"), ("sf_85", "nf_max_db", "NF"), ("ff_85", "av_min_db", "gain"),
+              ("sf_m20", "s11_max_db", "S11"), ("fs_85", "idd_ma", "idd"))]
+    rows = ["| levers | " + " | ".join(heads) + " | least margin | |", "|---" * (len(heads) + 3) + "|"]
+    for point, runs, score_ in tried:
+        cells = [runs["sf_85"]["av_min_db"], runs["sf_85"]["nf_max_db"], runs["ff_85"]["av_min_db"],
+                 runs["sf_m20"]["s11_max_db"], runs["fs_85"]["idd_ma"]]
+        least = f"{score_:.3f}" if math.isfinite(score_) else "more current"
+        rows.append(f"| {describe_levers(point)} | " + " | ".join(f"{cell:.3f}" for cell in cells)
+                    + f" | {least} | {'chosen' if point == chosen else ''} |")
+    return "\n".join(rows) + "\n"
 
 
 def margin_misses(runs: dict[str, dict[str, float]]) -> list[str]:
@@ -1044,13 +1253,30 @@ def main(argv=None) -> int:
     search = tables if args.search_at_wells else without_wells(tables)
     outcomes = run_study(corners, search, facts, model, jobs=args.jobs)
     chosen = choose([outcome for outcome in outcomes if in_default_mode(outcome.candidate)])
-    results, missed = assess(chosen.candidate, corners, tables, facts, model, wide=True)
-    document = sizes_document(chosen, results, GENERATOR, wells)
-    document["misses"] = missed
     try:
         coefficients = parasitics.load(args.coefficients)
     except parasitics.ParasiticsError as exc:
         raise SizingError(str(exc)) from exc
+    # The layout's levers, from the grid's choice, on the schematic with the model
+    point, tried = search_levers(chosen.candidate,
+                                 lever_evaluator(chosen.candidate, coefficients, args.out, args.jobs))
+    grid_choice = chosen.candidate
+    chosen = Outcome(with_levers(chosen.candidate, point), chosen.results, chosen.misses, chosen.leak_ua)
+    results, missed = assess(chosen.candidate, corners, tables, facts, model, wide=True)
+    document = sizes_document(chosen, results, GENERATOR, wells)
+    document["misses"] = missed
+    document["levers"] = {
+        "how": "from the grid's choice, one lever a step at a time on the rf bench of the schematic "
+               f"with the modelled layout capacitance at {', '.join(LEVER_CORNERS)}, keeping the "
+               "step that raises the least margin of gain, S11 and NF most (the share of each "
+               "margin target over its limit), with no more current than the grid's choice and "
+               f"{IDD_SLACK_MA:g} mA at any of those corners, at most {LEVER_ROUNDS} rounds",
+        "grid_choice": describe(grid_choice),
+        "chosen": describe_levers(point),
+        "tried": [{"levers": describe_levers(p),
+                   "least_margin": round(score_, 4) if math.isfinite(score_) else "more current",
+                   "corners": runs_}
+                  for p, runs_, score_ in tried]}
     runs = modelled_runs(document, corners, coefficients, args.out, args.jobs)
     document["modelled"] = {"how": "the rf bench on the schematic with the modelled layout "
                                    f"capacitance ({args.coefficients})", "corners": runs,
@@ -1061,9 +1287,12 @@ def main(argv=None) -> int:
     table = comparison_table(outcomes)
     (args.out / "sizing.md").write_text(
         f"<!-- written by {GENERATOR} -->\n\n" + table + "\nChosen: " + describe(chosen.candidate)
+        + "\n\nThe layout's levers from the grid's choice (" + describe(grid_choice) + "), each "
+        "point tried in order:\n\n" + lever_table(tried, point)
         + "\n\n```\n" + corner_table(results) + "```\n\nThe rf bench on the schematic with the "
         "modelled layout capacitance:\n\n```\n" + modelled_table(runs) + "```\n")
     print(table)
+    print(lever_table(tried, point))
     print("chosen:", describe(chosen.candidate))
     print(f"RF {chosen.candidate.rf}, law R {chosen.candidate.law_r:.0f} ohm at the typical sheet")
     print(corner_table(results))

@@ -189,8 +189,9 @@ second reckoning. The resistor is checked against ngspice at tt 27 C
 
 ## Primitive cells
 
-Areas are from `signoff run signoff/primitives.toml` (2026-12-23); every CI
-run prints them again.
+Areas are from `signoff run signoff/primitives.toml` (2026-12-23; the LNA
+core's seven cells 2026-12-25, at the second pass's sizes); every CI run
+prints them again.
 
 | cell | what | area (um2) |
 |---|---|---|
@@ -209,13 +210,13 @@ run prints them again.
 | res_xhigh_0p69_l5_p4 | the same in parallel, 3.76 kohm nominal | 96.69 |
 | mim_2x2_10x10 | 2 x 2 units of 10 x 10 um, 0.83 pF nominal | 568.48 |
 | mim_3x3_8x8_dummies | 3 x 3 units of 8 x 8 um inside a ring of 16 dummies, 1.21 pF nominal | 2531.9 |
-| rf_nfet_lvt_40x5_l0p15_dnw | MN: 40 x 5 um, L 0.15, in deep n-well | 424.67 |
-| rf_pfet_80x5_l0p18 | MP: 80 x 5 um, L 0.18 | 481.90 |
-| res_xhigh_2p85_l2p54_p4 | RF: 4 units of 2.85 x 2.54 um in parallel, 464 ohm by the kit's model at tt 27 C (docs/sizing.md) | 189.17 |
+| rf_nfet_lvt_50x5_l0p15_dnw | MN: 50 x 5 um, L 0.15, in deep n-well | 495.37 |
+| rf_pfet_80x4p5_l0p18 | MP: 80 x 4.5 um, L 0.18 | 459.83 |
+| res_xhigh_2p85_l2p67_p4 | RF: 4 units of 2.85 x 2.67 um in parallel, 487 ohm by the kit's model at tt 27 C (docs/sizing.md) | 191.97 |
 | res_xhigh_0p69_l1p54_s2 | RB: 2 units of 0.69 x 1.54 um in series, 10.0 kohm nominal | 48.72 |
-| mim_5x5_30x30 | CIN: 5 x 5 units of 30 x 30 um, 45.57 pF nominal | 25875 |
+| mim_5x3_30x30 | CIN: 5 x 3 units of 30 x 30 um, 27.3 pF nominal | 15446 |
 | mim_3x2_30x27p5 | CCP: 3 x 2 units of 30 x 27.5 um, 10.03 pF nominal | 5637.3 |
-| mirror_pfet_1to40_2x5_l0p18 | MP with its mirror diode in one n-well: 2 and 80 fingers of 5 um, L 0.18, gates joined | 537.47 |
+| mirror_pfet_1to40_2x4p5_l0p18 | MP with its mirror diode in one n-well: 2 and 80 fingers of 4.5 um, L 0.18, gates joined | 514.93 |
 
 The last seven cells are the LNA core's devices at the adopted sizes, which
 `iroprim.library` reads from `design/sizes.json`. The mirror joins the
@@ -239,17 +240,17 @@ must pass 1/RS = 20 mS, without which the matched stage has no gain, and
 either device switched off across 1.2 V must leak less than the 5 uA that the
 power-down row allows the whole block. Worst figures over the 15 corners, on
 the extracted cells with wire resistance (`signoff run signoff/primitives.toml`,
-2026-12-24, at MN 40 and MP 80 fingers):
+2026-12-25, at MN 50 fingers of 5 um and MP 80 of 4.5 um):
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| stage gm, MN + MP at 2 mA, body bias off | at least 20 mS | 45.7 mS | ss 85 C |
-| MN off | at most 5 uA | 0.034 uA | sf 85 C |
-| MP off | at most 5 uA | 0.020 uA | fs 85 C |
+| stage gm, MN + MP at 2 mA, body bias off | at least 20 mS | 46.6 mS | ss 85 C |
+| MN off | at most 5 uA | 0.043 uA | sf 85 C |
+| MP off | at most 5 uA | 0.021 uA | fs 85 C |
 
 At the first sizes, MP (80 fingers at L 0.15 um) leaked 2.63 uA at ff 85 C.
 The sizing study moved MP to L 0.18 um, where 160 fingers leaked 0.04 uA and
-the adopted 80 leak 0.020 uA.
+the adopted 80 of 4.5 um leak 0.021 uA.
 
 ## Sizing and the core's schematic
 
@@ -280,32 +281,39 @@ adopted sizes. CIN fills the left of the cell. A column to its right holds
 CCP at the top, MP under it with RB beside its gate, and MN at the bottom
 with RF beside its gate. Nets leave the devices' rings on metal 2 and run on
 metal 3 and 4 between the cells. MN's and MP's drains join on a metal-3
-column with via2 straight onto both drain spines. CIN's top plate (rfin) is
-the metal-5 bar on the cell's left edge. The MiM arrays sit beside the
-devices, not over them, so that no bottom plate couples into a drain. Every
-pin is labelled on metal in the top cell.
+column with via2 straight onto both drain spines; the column stands over
+the end of MN's drain spine nearer RF, so the track from RF's a is short
+(a narrow MN, as the fault of a quarter of its fingers draws, takes it
+right of vdd's column instead). gp's track rises from RB's b straight into
+CCP's bottom plate, and MP's gate reaches the same plate by its own column.
+CIN's top plate (rfin) is the metal-5 bar on the cell's left edge. The MiM
+arrays sit beside the devices, not over them, so that no bottom plate
+couples into a drain. Every pin is labelled on metal in the top cell.
 
 The columns that take rfout, vss and vpw off the devices' spines sit at
-fractions of MN's spine length, so the layout follows the adopted finger
-counts.
+MN's spine ends or at fractions of its length, so the layout follows the
+adopted finger counts.
 
-Figures of `lna_core` at MN 40 and MP 80 fingers, from `signoff run
-signoff/lna.toml` and Magic's flat extraction (C only) of the cell as
-`tests/test_core_layout.py` makes it (2026-12-24):
+Figures of `lna_core` at MN 50 fingers and MP 80 fingers of 4.5 um, CIN
+5 x 3, from `signoff run signoff/lna.toml` and Magic's flat extraction (C
+only) of the cell as `tests/test_core_layout.py` makes it (2026-12-25):
 
 | figure | value | set against |
 |---|---|---|
-| area (bounding box) | 42,643 um2 (272 x 157 um) | stretch row: 40,000 um2 |
+| area (bounding box) | 34,049 um2 (272 x 125 um) | stretch row: 40,000 um2 |
 | drc, lvs, pex | pass | |
-| x to AC ground, wiring | 395 fF | CIN's bottom-plate sheet from Magic's metal-3 area and perimeter capacitances, 345 fF (`tests/test_core_layout.py`); the sizing's allowance, 407 fF |
-| rfout to AC ground and gp, wiring | 201 fF | the sizing's allowance, 1.63 fF a finger, 196 fF |
-| x to rfout, wiring | 8.2 fF | the sizing's allowance, 14.6 fF |
+| x to AC ground, wiring | 262 fF | CIN's bottom-plate sheet from Magic's metal-3 area and perimeter capacitances, 211 fF (`tests/test_core_layout.py`, 25 % allowed) |
+| rfout to AC ground and gp, wiring | 202 fF | the equations' allowance, 1.63 fF a finger, 212 fF |
+| x to rfout, wiring | 9.2 fF | the equations' allowance, 14.6 fF |
 | an inner finger's ad, as, pd, ps | as the schematic's | `MosGeometry.junction` |
+| rfout's, x's and gp's tracks between the parts | 56, 94 and 33 um | 73, 96 and 45 um before this redraw |
 
 Most of rfout's wiring lies between the devices' drain and source combs,
 which run side by side. The first layout (MN 80, MP 160 fingers) carried
 392 fF there, which the first sizing study had not counted; the study now
-counts the junctions and this wiring (`docs/sizing.md`).
+counts the junctions and this wiring (`docs/sizing.md`), and the layout's
+capacitance model prices each part and track (`docs/sizing.md`, The
+layout's capacitance).
 
 ## The bias cell
 
@@ -624,7 +632,7 @@ test bug:
 | p-well tap ring missing round MN | the core's layout generator | `make check-rings` | caught |
 | MN's deep n-well without its n-well ring | the core's layout generator | `make check-rings` | caught |
 | feedback resistor opened in layout | the core's layout generator | lvs of lna_core | caught |
-| MN cut from 40 fingers to a quarter | design/sizes.json | the gain row and the S11 row | both caught: 13.24 dB at ff 85 C, -8.59 dB at sf -20 C (c8fcf89) |
+| MN cut from 50 fingers to a quarter (12) | design/sizes.json | the gain row and the S11 row | both caught: 13.86 dB at ff 85 C, -8.86 dB at sf -20 C (the second pass's sizes, 2026-12-25; 13.24 dB and -8.59 dB from 40 to 10 fingers on c8fcf89) |
 | precharge switch INJB removed from the bias cell | the bias cell's tables, schematic and layout alike | the wake row, at tt 27 C | caught; without the switch, wake misses 500 ns at all 15 corners (`docs/wake.md`) |
 | one guard-ring spacing cut to 0.1 um | TapRing | drc of tap_ring_4x4 | caught (difftap.3) |
 

@@ -491,6 +491,83 @@ low supply; the probe on 2f8501c before the chain was resized read
 14.80 dB and 5.06 dB there. The other corners at 1.14 V were not run
 (iroprim:margin:low_supply).
 
+**Margins, the second attempt: the core resized and redrawn.** The
+architecture's section 1.6, step 2. The sizing study's search over the
+layout's levers (Sizing of the LNA core, section The layout's levers) took
+the core from MN 40 fingers, MP 80 fingers of 5 um, RF 2.54 um and CIN
+5 x 5 to MN 50 fingers, MP 80 fingers of 4.5 um with MD at 2 of 4.5 um (the
+mirror's ratio of widths kept), RF 2.67 um and CIN 5 x 3. rfout's column
+moved to the end of MN's drain spine nearer RF (its track 73 to 56 um) and
+gp's track rises from RB into CCP's plate (45 to 33 um). The reference, its
+resistor and the rest of the bias cell are unchanged. After extraction, from
+`signoff run signoff/lna.toml` on the tree of this change (2026-12-25,
+SIGNOFF PASS; `build/signoff/lna/spec/values.csv`), each row's margin to
+its limit at each corner:
+
+| corner | gain (margin) | S11 (margin) | NF (margin) | supply current (margin) | wake (margin) |
+|---|---|---|---|---|---|
+| tt 27 C | 16.44 dB (1.44) | -15.73 dB (5.73) | 3.85 dB (1.15) | 2.07 mA (0.93) | 152 ns (348) |
+| tt -20 C | 16.86 dB (1.86) | -14.34 dB (4.34) | 3.21 dB (1.79) | 1.77 mA (1.23) | 178 ns (322) |
+| tt 85 C | 15.97 dB (0.97) | -18.37 dB (8.37) | 4.53 dB (0.47) | 2.35 mA (0.65) | 128 ns (372) |
+| ss 27 C | 16.44 dB (1.44) | -12.83 dB (2.83) | 4.00 dB (1.00) | 1.85 mA (1.15) | 306 ns (194) |
+| ss -20 C | 16.87 dB (1.87) | -11.79 dB (1.79) | 3.34 dB (1.66) | 1.58 mA (1.42) | 258 ns (242) |
+| ss 85 C | 16.05 dB (1.05) | -14.96 dB (4.96) | 4.67 dB (0.33) | 2.12 mA (0.88) | 254 ns (246) |
+| ff 27 C | 16.20 dB (1.20) | -16.18 dB (6.18) | 3.69 dB (1.31) | 2.38 mA (0.62) | 154 ns (346) |
+| ff -20 C | 16.61 dB (1.61) | -16.31 dB (6.31) | 3.08 dB (1.92) | 2.03 mA (0.97) | 118 ns (382) |
+| ff 85 C | 15.66 dB (0.66) | -15.71 dB (5.71) | 4.37 dB (0.63) | 2.68 mA (0.32) | 136 ns (364) |
+| sf 27 C | 15.82 dB (0.82) | -11.77 dB (1.77) | 4.10 dB (0.90) | 1.64 mA (1.36) | 224 ns (276) |
+| sf -20 C | 16.17 dB (1.17) | -10.74 dB (0.74) | 3.45 dB (1.55) | 1.39 mA (1.61) | 210 ns (290) |
+| sf 85 C | 15.40 dB (0.40) | -13.57 dB (3.57) | 4.79 dB (0.21) | 1.88 mA (1.12) | 148 ns (352) |
+| fs 27 C | 16.88 dB (1.88) | -16.00 dB (6.00) | 3.65 dB (1.35) | 2.64 mA (0.36) | 202 ns (298) |
+| fs -20 C | 17.37 dB (2.37) | -16.43 dB (6.43) | 3.02 dB (1.98) | 2.28 mA (0.72) | 152 ns (348) |
+| fs 85 C | 16.35 dB (1.35) | -15.16 dB (5.16) | 4.32 dB (0.68) | 2.97 mA (0.03) | 178 ns (322) |
+
+Against the architecture's targets of section 1.5, the two attempts' least
+margins:
+
+| row | target | first attempt | second attempt | met |
+|---|---|---|---|---|
+| gain | 0.5 dB | 0.20 dB (sf 85 C) | 0.40 dB (sf 85 C) | no |
+| S11 | 1 dB | 0.83 dB (sf -20 C) | 0.74 dB (sf -20 C) | no |
+| NF | 0.4 dB | 0.06 dB (sf 85 C) | 0.21 dB (sf 85 C); 0.33 dB at ss 85 C | no |
+| supply current | 0.2 mA | 0.04 mA (fs 85 C) | 0.03 mA (fs 85 C) | no |
+
+The resizing doubled the gain margin at sf 85 C and gave 0.15 dB of NF
+there, 0.16 dB at ss 85 C and 0.23 dB of gain at ff 85 C, at the same
+current. It stopped on S11 at sf -20 C and on the supply current at fs 85 C,
+which the levers can't buy: the search holds each lever's current to the
+grid's choice, and RF, which buys gain and NF, costs S11 at sf -20 C
+(about 0.9 dB per 10 %; its 5 % step spent what MN's and MP's steps gave).
+The model read S11 at sf -20 C 0.21 dB worse than the extraction (-10.53
+against -10.74 dB), a corner that its check at 85 C does not cover. The
+current margin at fs 85 C is the law's (the architecture, section 1.6,
+step 4), and the S11 margin is RF's against gain at sf 85 C, which a
+flatter current over the corners would free. The wake's slowest corner is
+ss 27 C at 306 ns, against 370 ns at ss -20 C before, as CIN's smaller
+plate leaves the stage less to charge at x. The loop's least phase margin
+is 56.7 degrees at fs -20 C, the same as before: MD's narrower fingers
+sit outside the loop.
+
+**30 samples, second attempt.** The rf bench at 30 mismatch samples on the
+extraction of the resized core (`signoff sim signoff/lna.toml rf --corner
+CORNER --samples 30` with sign-off's fixed seeds, on the tree of this
+change, 2026-12-25), at the four corners that missed on the first attempt,
+the worst sample of each row:
+
+| corner | least gain | worst S11 | worst NF | greatest supply current | samples that miss a row | first attempt |
+|---|---|---|---|---|---|---|
+| sf 85 C | 14.89 dB | -12.47 dB | 4.996 dB | 2.02 mA | 2 gain | 7 gain (14.72 dB), 12 NF (5.15 dB) |
+| ss 85 C | 15.56 dB | -13.65 dB | 4.87 dB | 2.28 mA | none | 3 NF (5.02 dB) |
+| sf -20 C | 15.45 dB | -9.66 dB | 3.69 dB | 1.55 mA | 5 S11 | 3 S11 (-9.77 dB) |
+| fs 85 C | 16.01 dB | -14.86 dB | 4.48 dB | 3.15 mA | 7 supply current | 8 supply current (3.20 mA) |
+
+ss 85 C now holds every row at 30 samples, and sf 85 C holds NF; gain at
+sf 85 C misses by 0.11 dB at its worst sample (sigma 0.232 dB), S11 at sf
+-20 C by 0.34 dB (sigma 0.49 dB) and the supply current at fs 85 C by
+0.15 mA (sigma 0.11 mA). The other eleven corners were not rerun: the
+architecture's section 1.6, step 5, runs the full sweep on the kept design
+only (iroprim:mc:every_corner).
+
 ## Loop gain
 
 The loop bench (`python -m iroprim.sim.bench loop`, the `loop` row in

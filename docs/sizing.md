@@ -178,41 +178,104 @@ What the table shows:
   MN 60 and MP 60 fingers meet every condition, but that is not the mode
   the rows are signed off in.
 
+## The layout's levers
+
+The grid chooses from the equations, which count the layout only as the
+first study's wiring constants. From the grid's choice (MN 40 and MP 80
+fingers of 5 um, 1.8 mA at tt 27 C, RF 2.54 um, CIN 5 x 5) the study then
+moves the layout's levers on the block's rf bench: the schematic, its core
+written from the role cells at the point's sizes, MD narrowed with MP, and
+the layout's capacitance model (`design/parasitics.json`) added as
+capacitors, at sf 85, ff 85, sf -20 and fs 85 C, the corners that price the
+levers (section Levers). The steps are:
+
+| lever | steps |
+|---|---|
+| MN's fingers | 30, 40, 50, 60 |
+| MP's and MD's finger width (um) | 5, 4.5, 4 |
+| RF's length over the equations' RF | 0.95, 1, 1.05, 1.1, 1.15 |
+| CIN's rows of 5 units | 3, 4, 5 |
+
+Each round tries every point one step of one lever away and keeps the one
+that raises the least margin of gain, S11 and NF most, each margin as its
+share of the architecture's target over the limit (section 1.5: 0.5 dB of
+gain, 1 dB of S11, 0.4 dB of NF), so that 1 means every target is met. The
+supply current is the law's to set (the architecture, section 1.6, step
+4), so a point may draw no more than the grid's choice at any of the four
+corners, give or take 0.01 mA, a twentieth of the current's margin; a point
+over it counts as no better.
+The search stops where no step helps or after six rounds. `make sizes` on
+the tree of this change (2026-12-25) tried 32 points; five rounds each took
+a step, and the sixth found none that helps (`build/sizing.md` lists every
+point). It stopped at MN 50 fingers, MP's and MD's fingers 4.5 um wide, RF
+5 % longer (2.67 um) and CIN at 15 units, with a least margin of 0.518
+against 0.121 at the grid's choice. The steps it took, on the schematic
+with the model recalibrated on the redrawn block:
+
+| point | gain sf 85 C (dB) | NF sf 85 C (dB) | gain ff 85 C (dB) | S11 sf -20 C (dB) | supply current fs 85 C (mA) | least margin |
+|---|---|---|---|---|---|---|
+| the grid's choice: MN 40, 5 um, RF x 1, CIN 5 x 5 | 15.190 | 4.952 | 15.394 | -10.541 | 2.992 | 0.121 |
+| CIN 5 x 4 | 15.189 | 4.934 | 15.387 | -10.632 | 2.992 | 0.165 |
+| CIN 5 x 3 | 15.186 | 4.930 | 15.369 | -10.679 | 2.992 | 0.175 |
+| RF x 1.05 | 15.307 | 4.871 | 15.515 | -10.200 | 2.992 | 0.200 |
+| MP and MD at 4.5 um | 15.393 | 4.898 | 15.541 | -10.434 | 2.975 | 0.254 |
+| MN 50 | 15.370 | 4.793 | 15.625 | -10.533 | 2.992 | 0.518 |
+
+The least margin of each row is the NF at sf 85 C or S11 at sf -20 C,
+whichever is less; the gain at sf 85 C is never the least. MN at 50
+fingers on MP's 5 um fingers draws 3.009 mA at fs 85 C, 0.017 mA over the
+grid's choice, and the cap keeps it out until MP's narrower fingers have
+given the current back: more MN width lowers out, and MP's longer
+source-drain voltage raises its current through its output conductance.
+MN at 60 fingers draws 3.005 mA with MP at 4.5 um, again over. The same
+search with the coefficients of 6f077c4, run on the working tree of this
+change before its tracks were redrawn (`python -m iroprim.studies.sizing`,
+2026-12-25), stopped at the same point. CIN's turn (its bottom plate on rfin, R4-3) is not a step of
+the search, because the layout generator does not draw it; the lever table
+prices it at 0.05 dB of gain and 0.15 dB of S11.
+
 ## The chosen design
 
 Resistor-defined law, MP and its diode at L 0.18 um with vnp 0.4 V below
-vdd, vpw 0.4 V, 1.8 mA of stage current at tt 27 C.
+vdd, vpw 0.4 V, the reference resistor and the grid's 1.8 mA of stage
+current at tt 27 C, then the layout's levers above.
 
-| role | device | size |
+| role | device | size (before this pass) |
 |---|---|---|
-| MN | nfet_01v8_lvt in deep n-well | 40 fingers of 5 um, L 0.15 um |
-| MP | pfet_01v8 | 80 fingers of 5 um, L 0.18 um |
-| mirror diode | pfet_01v8, MP's n-well | 2 fingers of 5 um, L 0.18 um (1:40) |
+| MN | nfet_01v8_lvt in deep n-well | 50 fingers of 5 um, L 0.15 um (40 fingers) |
+| MP | pfet_01v8 | 80 fingers of 4.5 um, L 0.18 um (80 of 5 um) |
+| mirror diode MD | pfet_01v8, MP's n-well voltage | 2 fingers of 4.5 um, L 0.18 um, 1:40 (2 of 5 um) |
 | reference sink | nfet_01v8_lvt | 2 fingers of 5 um, L 0.5 um |
 | reference resistor | res_xhigh_po | 12.7 kohm at the typical sheet and 25 C |
-| RF | res_xhigh_po, 4 units of 2.85 x 2.54 um in parallel | 464 ohm at tt 27 C |
+| RF | res_xhigh_po, 4 units of 2.85 x 2.67 um in parallel | 487 ohm at tt 27 C (2.54 um, 464 ohm) |
 | RB | res_xhigh_po, 2 units of 0.69 x 1.54 um in series | 10.0 kohm at tt 27 C |
-| CIN | cap_mim_m3_1, 5 x 5 units of 30 x 30 um | 45.6 pF |
+| CIN | cap_mim_m3_1, 5 x 3 units of 30 x 30 um | 27.3 pF (5 x 5, 45.6 pF) |
 | CCP | cap_mim_m3_1, 3 x 2 units of 30 x 27.5 um | 10.0 pF |
 
+MD takes the sizes' mirror diode (`devices.diode` in `design/sizes.json`),
+so the bias cell's schematic and layout follow MP's finger width
+(`iroprim.blocks.lna_bias.mirror_diode`). The equations see MP and MD by
+their total widths.
+
 Worst predicted figures over the 15 corners, from the equations, before
-extraction, wiring counted, at the generators' wells (`make sizes` on
-6f077c4, 2026-12-25), beside the same at 0.4 V (2026-12-24, the rerun
-with ten branches):
+extraction, wiring counted by the equations' constants, at the generators'
+wells (`make sizes` on the tree of this change, 2026-12-25), beside the
+grid's choice as 6f077c4 judged it there:
 
-| figure | worst at the wells | corner | at 0.4 V | condition |
+| figure | worst, chosen | corner | worst, the grid's choice | condition |
 |---|---|---|---|---|
-| supply current | 2.92 mA | fs 85 C | 2.84 mA | at most 2.8 mA |
-| gain, 0.4-1.0 GHz | 15.54 dB | sf 85 C | 15.60 dB | at least 15.5 dB |
-| S11, 0.4-1.0 GHz | -10.81 dB | sf -20 C | -11.33 dB | at most -11 dB |
-| NF, 0.4-1.0 GHz | 4.87 dB | sf 85 C | 4.79 dB | at most 4.8 dB (stretch 3.5 dB) |
-| gp | 0.431 V | sf -20 C | 0.232 V | at least 0.2 V |
-| sink's margin over Vdsat | 0.320 V | sf 85 C | 0.134 V (sf -20 C) | |
-| MP's margin over Vdsat | 0.299 V | fs 85 C | 0.303 V | at least 0.15 V |
+| supply current | 2.93 mA | fs 85 C | 2.92 mA | at most 2.8 mA |
+| gain, 0.4-1.0 GHz | 15.63 dB | sf 85 C | 15.54 dB | at least 15.5 dB |
+| S11, 0.4-1.0 GHz | -10.40 dB | sf -20 C | -10.81 dB | at most -11 dB |
+| NF, 0.4-1.0 GHz | 4.79 dB | sf 85 C | 4.87 dB | at most 4.8 dB (stretch 3.5 dB) |
+| gp | 0.420 V | sf -20 C | 0.431 V | at least 0.2 V |
+| sink's margin over Vdsat | 0.307 V | sf 85 C | 0.320 V | |
+| MP's margin over Vdsat | 0.305 V | fs 85 C | 0.299 V | at least 0.15 V |
 
-At the real wells the chosen core misses three of the study's conditions
-before extraction: the supply current at fs 85 C, S11 at sf -20 C and NF
-at sf 85 C. The NF stretch row (3.5 dB) is met only at three -20 C corners.
+The equations now miss two of the study's conditions, the supply current at
+fs 85 C and S11 at sf -20 C; the rf bench with the model, which the levers
+were chosen on, is the study's figure for the candidate (section The
+schematic with the model beside the extraction).
 
 ## After extraction
 
@@ -256,8 +319,8 @@ part per unit (CIN, CCP). What the core's extraction adds over its parts is
 the core's wiring, and what sign-off's extraction of `lna` adds over the
 core, the bias cell and the decoupling is the block's wiring. The
 wiring is kept per net pair and scaled by each net's track length
-(`LnaCoreLayout.track_lengths`: rfout 73 um, x 96 um, gp 45 um, vbp 4 um
-in the core). A probe of a MIM unit over a 20 x 2 um strip of metal 1 and
+(`LnaCoreLayout.track_lengths`: rfout 56 um, x 94 um, gp 33 um, vbp 4 um
+in the core as redrawn by this change; 73, 96, 45 and 4 um before). A probe of a MIM unit over a 20 x 2 um strip of metal 1 and
 one of metal 2 prices a plate over wiring: 0.060 fF/um2 from metal 1 and
 0.133 fF/um2 from metal 2 to the bottom plate. No plate of the built block
 stands over wiring, so that term is zero today.
@@ -265,39 +328,48 @@ stands over wiring, so that term is zero today.
 The coefficients are in `design/parasitics.json`, written by the
 generator named in its first key, and sign-off's `rebuilt` check holds it
 to a fresh calibration. The sizing study reads that file. The terms that
-set the RF nets:
+set the RF nets, recalibrated on the redrawn block (`make parasitics`,
+2026-12-25; the first calibration, on 6f077c4, in brackets where it
+differs):
 
 | part | pin pair | fixed (fF) | per finger (fF) | per finger and um of width (fF) |
 |---|---|---|---|---|
 | MN | drain to source | -0.02 | 0.020 | 0.277 |
 | MN | drain to gate | -0.03 | 0.083 | 0.015 |
-| MP | drain to source | -0.02 | 0.019 | 0.276 |
+| MP | drain to source | -0.02 | 0.014 (0.019) | 0.277 (0.276) |
 | MP | drain to gate | -0.03 | 0.079 | 0.018 |
-| CIN | bottom plate to substrate | 10.1 | 13.6 a unit | |
-| CIN | top plate to bottom plate, wiring | -23.0 | 90.2 a unit | |
+| CIN | bottom plate to substrate | 9.5 (10.1) | 13.7 (13.6) a unit | |
+| CIN | top plate to bottom plate, wiring | -28.3 (-23.0) | 90.8 (90.2) a unit | |
 | CCP | bottom plate to substrate | 5.7 | 13.0 a unit | |
 
-Each net by where the model finds it, fF, on the block as built:
+Each net by where the model finds it, fF, on the redrawn block, with the
+block of 6f077c4 in brackets:
 
 | net | MN | MP | RF | RB | CIN | CCP | core wiring | block wiring | bias cell and decoupling |
 |---|---|---|---|---|---|---|---|---|---|
-| rfout | 65.0 | 130.3 | 3.8 | 0.0 | 0.0 | 0.0 | 10.0 | 0.8 | 0.0 |
-| x | 21.9 | 0.0 | 3.8 | 0.0 | 2582.1 | 497.6 | 9.6 | 0.6 | 0.0 |
-| gp | 0.0 | 42.7 | 0.0 | 0.9 | 0.0 | 564.5 | 5.2 | 20.2 | 34.5 |
-| rfin | 0.0 | 0.0 | 0.0 | 0.0 | 2267.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| vbp | 0.0 | 0.0 | 0.0 | 0.9 | 0.0 | 0.0 | 0.5 | 35.4 | 62.6 |
+| rfout | 81.2 (65.0) | 118.7 (130.3) | 3.8 | 0.0 | 0.0 | 0.0 | 7.1 (10.0) | 0.4 (0.8) | 0.0 |
+| x | 26.6 (21.9) | 0.0 | 3.8 | 0.0 | 1548.0 (2582.1) | 497.6 | 9.0 (9.6) | 0.6 | 0.0 |
+| gp | 0.0 | 41.1 (42.7) | 0.0 | 0.9 | 0.0 | 564.5 | 4.3 (5.2) | 20.1 (20.2) | 34.5 |
+| rfin | 0.0 | 0.0 | 0.0 | 0.0 | 1362.9 (2267.0) | 0.0 | 0.0 | 0.0 | 0.0 |
+| vbp | 0.0 | 0.0 | 0.0 | 0.9 | 0.0 | 0.0 | 0.5 | 35.4 | 62.0 (62.6) |
 
-So 195 of rfout's 210 fF sit inside MN and MP, almost all of it the
+So 200 of rfout's 211 fF sit inside MN and MP, almost all of it the
 metal-2 drain and source combs side by side (0.28 fF per um of finger
-width in both devices). The output track adds 10 fF. The 2.2 pF from rfin
-to x is Magic's count of CIN's metal-4 straps over its own bottom plate
-(README, Resistor and capacitor arrays).
+width in both devices). The output track adds 7 fF, 10 fF before it was
+shortened. MN's 10 more fingers add 16 fF and MP's narrower fingers take
+12 fF off, so rfout's total is 1.4 fF over the old block's; the gain the
+resizing bought comes from the gm and RF, not from less capacitance. The
+1.4 pF from rfin to x is Magic's count of CIN's metal-4 straps over its own
+bottom plate (README, Resistor and capacitor arrays).
 
-On the extraction it was calibrated on (sign-off's extraction of 6f077c4's
-layout, which is the block as signed off), the model gives every net to
-0.0 %, because the wiring terms take what the parts leave. Three parts were
-held out of the fits and extracted too: MN at 30 fingers, MP at 60 and CIN
-at 4 x 5 units. Each of their pins lies within 0.5 % of the fit. The tests
+On the extraction it was calibrated on (sign-off's extraction of the
+redrawn block), the model gives every net to 0.0 %, because the wiring
+terms take what the parts leave. Three parts were held out of the fits and
+extracted too: MN at 38 fingers, MP at 60 of 4.5 um and CIN at 4 x 5
+units. Each pin of MN and MP lies within 0.01 % of the fit, and CIN's
+within 1.8 % (its substrate pin; 0.5 % on 6f077c4, when CIN was fitted at
+5 x 5 and 3 x 3 around it, where now 4 x 5 lies outside the fit's 5 x 3 and
+3 x 3). The tests
 hold the model within 10 % of the calibration per net, of the held-out
 parts, and of a fresh `signoff extract signoff/lna.toml lna` of the tree
 under test (`tests/test_parasitics.py`), so a layout change that the model
@@ -340,6 +412,39 @@ the extraction's lumped ones. The model is slightly pessimistic on gain,
 by 0.03 to 0.05 dB. `tests/cases/parasitics_bench.json` keeps this run,
 and `tests/test_parasitics.py` holds it to the bounds, with a case just
 past each, and runs sf 85 C again on every CI run.
+
+**The redrawn block.** After the core was resized and its tracks redrawn
+(this change: MN 50, MP and MD at 4.5 um, RF 2.67 um, CIN 5 x 3, rfout's
+column over the near end of MN's drain spine and gp's track into CCP's
+plate from both ends), the same bench ran twice on sign-off's new
+extraction (2026-12-25): with the model recalibrated on it (`make
+model-bench`), and with the coefficients of 6f077c4, which were fitted on
+the old block and never saw this one (`python -m iroprim.studies.parasitics
+bench --coefficients` the committed file of 6f077c4). Gain and NF, beside
+the old block's:
+
+| corner | figure | old block: model less extraction | redrawn: extraction | redrawn: recalibrated model less extraction | redrawn: model of 6f077c4 less extraction | bound |
+|---|---|---|---|---|---|---|
+| sf 85 C | gain (dB) | -0.029 | 15.396 | -0.026 | -0.043 | 0.1 |
+| sf 85 C | NF (dB) | +0.006 | 4.789 | +0.004 | +0.004 | 0.1 |
+| sf 85 C | S11 (dB) | +0.041 | -13.561 | +0.035 | +0.062 | 0.5 |
+| ff 85 C | gain (dB) | -0.040 | 15.661 | -0.037 | -0.048 | 0.1 |
+| ff 85 C | NF (dB) | +0.002 | 4.369 | +0.001 | +0.000 | 0.1 |
+| ff 85 C | S11 (dB) | -0.026 | -15.703 | +0.006 | -0.015 | 0.5 |
+| fs 85 C | gain (dB) | -0.053 | 16.346 | -0.050 | -0.062 | 0.1 |
+| fs 85 C | NF (dB) | +0.004 | 4.321 | +0.003 | +0.002 | 0.1 |
+| fs 85 C | S11 (dB) | -0.112 | -15.157 | -0.040 | -0.061 | 0.5 |
+
+No new layout feature fell outside the model: the parts at new sizes (MN
+50, MP at 4.5 um, RF 2.67 um, CIN 5 x 3) lie between the sizes it was
+fitted at, and the redrawn tracks change only the wiring terms. The old
+model reads the new block within 0.062 dB of gain and 0.004 dB of NF, so
+the search's choice, made on it, stands on the new extraction; the
+recalibrated model (the committed `design/parasitics.json`) reads within
+0.050 dB. `tests/cases/parasitics_bench_redrawn.json` and
+`tests/cases/parasitics_bench_redrawn_old_model.json` keep the two runs,
+held to the same bounds as the first.
+
 
 ## Levers
 

@@ -18,7 +18,7 @@ window to wake at tt 27 C. The slow nodes, each charged by a few uA:
 | vpw, MN's p-well | CVPW, 3.6 pF | P3, 4.2 uA | 0.415 V |
 | vnp, the n-well of MP and MD | CVNP, 3.6 pF | M3, 4.2 uA, against the wells' junctions | 0.515 V |
 | gp, MP's gate | CCP, 10 pF, to x | RB (10 kohm) from vbp | 0.49 V |
-| x, MN's gate | CIN, 45.6 pF | the stage itself, 1.8 mA, once gp is right | 0.61 V |
+| x, MN's gate | CIN, 27.3 pF (45.6 pF before the second pass's resizing) | the stage itself, 1.8 mA, once gp is right | 0.61 V |
 
 x is fast once MP conducts, so the fast start drives b, vpw, vnp and gp,
 and the stage brings x with it.
