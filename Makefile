@@ -9,8 +9,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 READY := $(VENV)/ready
 JOBS ?= 2
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all build lef netlists sizes sizes-at-wells parasitics model-bench levers study bias-study table check-rings mismatch test signoff cace cace-typical crossings sim mc mc-corners veriloga datasheet pictures clean
+.PHONY: low-supply all build lef netlists sizes sizes-at-wells parasitics model-bench levers study bias-study table check-rings mismatch test signoff cace cace-typical crossings sim mc mc-corners veriloga datasheet pictures clean
 
 all: build lef netlists sizes parasitics study bias-study check-rings table
 
@@ -160,6 +162,16 @@ crossings: build
 	-signoff sim signoff/crossings.toml rf wake --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings/runs
 	-signoff sim signoff/lna.toml wake --corner $(SLEEP_CORNERS) --samples 0 --at short_sleep_ns=$(SLEEPS_NS) -j $(JOBS) --out build/crossings/sleeps
 	$(PY) -m iroprim.studies.crossings --runs build/crossings/runs --sleeps build/crossings/sleeps --out docs/crossings_table.md
+
+# Every binding row at vdd 1.14 V at the 15 corners on the extraction, no
+# mismatch (the architecture's section 1.5): the rf, wake, ac and loop
+# benches by signoff sim, which exits non-zero where a row is missed.  CI
+# runs it, since the rows were met at 1.14 V on 1cf3a95 (Bias cell, section
+# Mismatch, Margins, second attempt)
+LOW_SUPPLY_BENCHES := rf wake ac loop
+low-supply: build
+	signoff sim signoff/lna.toml $(LOW_SUPPLY_BENCHES) --corner $(subst $(space),$(comma),$(MC_CORNERS)) \
+	    --at vdd=1.14 --samples 0 -j $(JOBS) --out build/low_supply
 
 # One bench in plain ngspice at one corner, on the schematic or on NETLIST
 BENCH ?= rf

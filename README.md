@@ -43,7 +43,7 @@ empty HOME, then the tests and both sign-off configurations.
 | `make build` | `build/gds/CELL.gds` (Magic) and `build/spice/CELL.spice` (the class's subcircuit, written apart from the layout) for every primitive cell |
 | `make netlists` | the schematics (drawn with the kit's device symbols), block symbols and xschem netlists of `lna_core`, `lna_bias` and `lna` into `build/`, from the committed `design/sizes.json` |
 | `make pictures` | a PNG of each block's committed schematic into `docs/` (`schematic_lna_core.png`, `schematic_lna_bias.png`, `schematic_lna.png`), exported by xschem as SVG and rasterised by ImageMagick (`python -m iroprim.blocks.pictures`) |
-| `make sizes` | the sizing study into `build/sizes.json`, `build/sizes.spice` and `build/sizing.md`, after the bias study, whose wells the chosen core is judged at; it prints the 15-corner table, from the equations and from the rf bench on the schematic with the layout's capacitance model (`design/parasitics.json`). Copy `build/sizes.*` to `design/` to adopt them, then run `python -m iroprim.blocks.lna_core --sizes design/sizes.json --out build`, `python -m iroprim.blocks.lna_bias --out build` and `python -m iroprim.blocks.lna --out build` to remake the committed schematics, netlists and symbols |
+| `make sizes` | the sizing study into `build/sizes.json`, `build/sizes.spice` and `build/sizing.md`, after the bias study, whose wells the chosen core is judged at: the grid from the equations, then the search over the layout's levers on the rf bench of the schematic with the layout's capacitance model (`design/parasitics.json`); it prints the 15-corner table, from the equations and from that bench. Copy `build/sizes.*` to `design/` to adopt them, then run `python -m iroprim.blocks.lna_core --sizes design/sizes.json --out build`, `python -m iroprim.blocks.lna_bias --out build` and `python -m iroprim.blocks.lna --out build` to remake the committed schematics, netlists and symbols |
 | `make sizes-at-wells` | the same study with its search at the generators' wells as well, into `build/sizes_at_wells/`: what it would choose there (`docs/sizing.md`); outside CI |
 | `make parasitics` | the layout's capacitance model, calibrated on `signoff extract signoff/lna.toml lna` and on the core's parts extracted alone, into `build/parasitics.json`; copy it to `design/` to adopt (part of `make`; `docs/sizing.md`, section The layout's capacitance) |
 | `make model-bench` | the rf bench at sf 85, ff 85 and fs 85 C on the schematic, on the schematic with the model and on the extraction (`build/parasitics_bench.md`) |
@@ -53,6 +53,7 @@ empty HOME, then the tests and both sign-off configurations.
 | `make check-rings` | the ring check on the GDS of lna_core, lna_bias and lna |
 | `make table` | the primitives' bench at tt 27 C on the extracted cells |
 | `make signoff` | both sign-off configurations |
+| `make low-supply` | every binding row at vdd 1.14 V at the 15 corners on the extraction: the rf, wake, ac and loop benches by `signoff sim`, no mismatch, into `build/low_supply`; CI runs it (docs/bias.md, section Mismatch, Margins, second attempt) |
 | `make sim BENCH=rf CORNER=tt_27` | one bench (rf, ac, wake, iip3 or loop) in plain ngspice at one corner of the limits file, on the schematic `netlist/lna.spice`, or on an extraction given as `NETLIST=` (sign-off leaves its own in `build/signoff/lna/netlists/lna.spice`); the run's folder is `build/sim/BENCH_CORNER` |
 | `make lef` | the LEF abstract of lna by Magic from its GDS into `build/lef/lna.lef` (part of `make`) |
 | `make veriloga` | the Verilog-A model `veriloga/lna.va` compiled by openvaf into `build/veriloga/lna.osdi` |
@@ -496,16 +497,18 @@ Rows after extraction, worst over the 15 corners and over the 30 samples
 | S11 and gain, ac bench | as rf | within 0.01 dB of the rf bench | |
 | wake | at most 500 ns | 370 ns (ss -20 C) | 222 ns |
 
-Every row holds, with little to spare at some corners: 0.06 dB of NF and
-0.20 dB of gain at sf 85 C, 0.04 mA of supply current at fs 85 C. Each
+Every row holds, with little to spare at some corners: 0.21 dB of NF and
+0.40 dB of gain at sf 85 C, 0.74 dB of S11 at sf -20 C, 0.03 mA of supply
+current at fs 85 C (the second pass's resized core, 1cf3a95), and every
+row holds at 1.14 V at every corner (`make low-supply`). Each
 corner's margins, and the chain resized for matching that narrowed the
 samples' spread, are in Bias cell, section Mismatch.
 
-At 500 mismatch samples (Mismatch at tt 27 C; the rf bench of 5eb39d1 on its
+At 500 mismatch samples (Mismatch at tt 27 C; the rf bench of 1cf3a95 on its
 extraction, `signoff sim signoff/lna.toml rf --corner tt_27 --samples 500`,
-2026-12-25) every sample meets every row of the rf bench: gain 15.57 dB at
-least (mean 16.24 dB, sigma 0.196 dB), S11 -14.15 dB and NF 4.28 dB at
-worst, supply current 2.37 mA at most (sigma 0.0926 mA, 4.5 %). Before
+2026-12-25) every sample meets every row of the rf bench: gain 15.91 dB at
+least (mean 16.44 dB, sigma 0.188 dB), S11 -14.17 dB and NF 4.06 dB at
+worst, supply current 2.29 mA at most (sigma 0.0875 mA, 4.2 %). Before
 the chain was sized for matching (0577b63), 14 of 500 missed the gain row.
 The wake bench was not run at 500 samples on this tree
 (iroprim:mc:wake_500).
@@ -517,7 +520,11 @@ worst, sf -20 C), but the rf rows miss at four corners: gain and NF at
 sf 85 C (7 and 12 of 30 samples; 14.72 dB and 5.15 dB at worst), NF at
 ss 85 C (3; 5.02 dB), S11 at sf -20 C (3; -9.77 dB) and the supply
 current at fs 85 C (8; 3.20 mA). The corners' margins are too thin for the
-spread under mismatch (iroprim:mc:every_corner, iroprim:margin:extraction).
+spread under mismatch (iroprim:mc:every_corner, iroprim:margin:extraction). On the second
+pass's resized core (1cf3a95; Bias cell, section Mismatch, Margins, second
+attempt) those four corners were run again at 30 samples: sf 85 C, ss 85 C
+and sf -20 C hold every row, and fs 85 C misses the supply current in 17 of
+30 (3.20 mA at worst); the other eleven corners were not rerun.
 
 The stretch row iip3 is met at every corner: -0.60 dBm at worst (ss -20 C),
 against at least -10 dBm (`docs/iip3.md`). The other stretch rows miss: NF 4.94 dB against 3.5 dB, S11 -4.14 dB and gain

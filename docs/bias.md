@@ -319,6 +319,16 @@ The gain sigma meets its target by 0.004 dB; the supply current sigma
 misses it by 1.5 points (iroprim:mismatch:idd_sigma). The gain's mean
 stands 1.24 dB over the row, 6.3 sigma.
 
+On the resized core of the second pass (MD and CLG at 2 fingers of 4.5 um;
+`make mc MC_TT_BENCHES=rf` on 1cf3a95 with only docs and test cases
+edited, 2026-12-25, the run of Mismatch at tt 27 C now): supply current
+sigma 0.0875 mA of 2.071 mA (4.22 %), gain sigma 0.188 dB, least gain
+15.91 dB (mean 16.44 dB, 7.7 sigma over the row), worst S11 -14.17 dB and
+NF 4.06 dB, every sample meeting every row. MD's narrower fingers did not
+widen the current's spread, as MP's narrower fingers share the ratio; the
+difference from 4.49 % is within the spread of a 500-sample estimate of a
+sigma (about 3 %) and of a new draw on a new netlist.
+
 Before, the PMOS mirror P0 to P4 held most of the spread: P1 and P4 each
 carried M1's current, about 4.2 uA, at four fingers of 2.5 x 0.18 um, and
 set the sink's current by their match (P1, ND and P4 were the three largest
@@ -500,7 +510,7 @@ mirror's ratio of widths kept), RF 2.67 um and CIN 5 x 3. rfout's column
 moved to the end of MN's drain spine nearer RF (its track 73 to 56 um) and
 gp's track rises from RB into CCP's plate (45 to 33 um). The reference, its
 resistor and the rest of the bias cell are unchanged. After extraction, from
-`signoff run signoff/lna.toml` on the tree of this change (2026-12-25,
+`signoff run signoff/lna.toml` on the tree committed as 1cf3a95 (2026-12-25,
 SIGNOFF PASS; `build/signoff/lna/spec/values.csv`), each row's margin to
 its limit at each corner:
 
@@ -550,23 +560,67 @@ sit outside the loop.
 
 **30 samples, second attempt.** The rf bench at 30 mismatch samples on the
 extraction of the resized core (`signoff sim signoff/lna.toml rf --corner
-CORNER --samples 30` with sign-off's fixed seeds, on the tree of this
-change, 2026-12-25), at the four corners that missed on the first attempt,
-the worst sample of each row:
+sf_85,fs_85,sf_m20,ss_85 --samples 30` with sign-off's fixed seeds, on
+1cf3a95, 2026-12-25), at the four corners that missed on the first
+attempt, the worst sample of each row:
 
 | corner | least gain | worst S11 | worst NF | greatest supply current | samples that miss a row | first attempt |
 |---|---|---|---|---|---|---|
-| sf 85 C | 14.89 dB | -12.47 dB | 4.996 dB | 2.02 mA | 2 gain | 7 gain (14.72 dB), 12 NF (5.15 dB) |
-| ss 85 C | 15.56 dB | -13.65 dB | 4.87 dB | 2.28 mA | none | 3 NF (5.02 dB) |
-| sf -20 C | 15.45 dB | -9.66 dB | 3.69 dB | 1.55 mA | 5 S11 | 3 S11 (-9.77 dB) |
-| fs 85 C | 16.01 dB | -14.86 dB | 4.48 dB | 3.15 mA | 7 supply current | 8 supply current (3.20 mA) |
+| sf 85 C | 15.16 dB | -13.01 dB | 4.89 dB | 2.04 mA | none | 7 gain (14.72 dB), 12 NF (5.15 dB) |
+| ss 85 C | 15.83 dB | -14.32 dB | 4.76 dB | 2.29 mA | none | 3 NF (5.02 dB) |
+| sf -20 C | 15.81 dB | -10.16 dB | 3.57 dB | 1.56 mA | none | 3 S11 (-9.77 dB) |
+| fs 85 C | 16.21 dB | -14.74 dB | 4.39 dB | 3.20 mA | 17 supply current | 8 supply current (3.20 mA) |
 
-ss 85 C now holds every row at 30 samples, and sf 85 C holds NF; gain at
-sf 85 C misses by 0.11 dB at its worst sample (sigma 0.232 dB), S11 at sf
--20 C by 0.34 dB (sigma 0.49 dB) and the supply current at fs 85 C by
-0.15 mA (sigma 0.11 mA). The other eleven corners were not rerun: the
+The sigmas over the 30 samples: gain 0.19 dB and NF 0.08 dB at sf 85 C,
+S11 0.46 dB at sf -20 C, supply current 0.096 mA at fs 85 C. Three of the
+four corners now hold every row at 30 samples; fs 85 C misses the supply
+current in 17 of 30, because its nominal 2.97 mA sits 0.3 sigma under the
+limit. Thirty samples are a small set, and the draws follow the extracted
+netlist: the same runs on the tree before CLG followed MD, whose netlist
+differed in CLG alone, read 2 samples under 15 dB of gain at sf 85 C
+(14.89 dB), 5 over -10 dB of S11 at sf -20 C (-9.66 dB) and 7 over 3 mA at
+fs 85 C (3.15 mA); running sf 85 C alone gives the same samples as in the
+four corners' run. The other eleven corners were not rerun: the
 architecture's section 1.6, step 5, runs the full sweep on the kept design
-only (iroprim:mc:every_corner).
+only (iroprim:mc:every_corner). The wake bench at 30 samples (`signoff sim
+signoff/lna.toml wake --corner sf_m20,ss_m20 --samples 30`, on 1cf3a95)
+wakes in 190 to 324 ns at sf -20 C and 244 to 378 ns at ss -20 C, against
+206 to 434 ns and 258 to 392 ns on the first attempt.
+
+**At 1.14 V, second attempt.** The rf, wake, ac and loop benches on the
+extraction of the resized core with vdd at 1.14 V at all 15 corners, no
+mismatch (`signoff sim signoff/lna.toml rf wake ac loop --corner
+CORNERS --at vdd=1.14 --samples 0`, on 1cf3a95, 2026-12-25):
+
+| corner | gain | S11 | NF | supply current | wake | loop phase margin |
+|---|---|---|---|---|---|---|
+| tt 27 C | 16.22 dB | -15.17 dB | 3.91 dB | 2.00 mA | 156 ns | 64.8 deg |
+| tt -20 C | 16.62 dB | -13.80 dB | 3.28 dB | 1.70 mA | 184 ns | 62.2 deg |
+| tt 85 C | 15.76 dB | -17.65 dB | 4.59 dB | 2.28 mA | 196 ns | 67.5 deg |
+| ss 27 C | 16.22 dB | -12.38 dB | 4.06 dB | 1.80 mA | 226 ns | 67.5 deg |
+| ss -20 C | 16.61 dB | -11.34 dB | 3.40 dB | 1.53 mA | 272 ns | 64.3 deg |
+| ss 85 C | 15.83 dB | -14.40 dB | 4.73 dB | 2.06 mA | 266 ns | 70.8 deg |
+| ff 27 C | 15.99 dB | -16.33 dB | 3.75 dB | 2.30 mA | 160 ns | 61.5 deg |
+| ff -20 C | 16.38 dB | -16.39 dB | 3.15 dB | 1.94 mA | 184 ns | 59.6 deg |
+| ff 85 C | 15.46 dB | -15.92 dB | 4.44 dB | 2.60 mA | 142 ns | 63.9 deg |
+| sf 27 C | 15.58 dB | -11.37 dB | 4.17 dB | 1.59 mA | 178 ns | 69.9 deg |
+| sf -20 C | 15.89 dB | -10.32 dB | 3.52 dB | 1.33 mA | 208 ns | 69.1 deg |
+| sf 85 C | 15.18 dB | -13.10 dB | 4.86 dB | 1.82 mA | 146 ns | 72.3 deg |
+| fs 27 C | 16.67 dB | -16.26 dB | 3.70 dB | 2.56 mA | 214 ns | 59.9 deg |
+| fs -20 C | 17.14 dB | -16.68 dB | 3.08 dB | 2.21 mA | 156 ns | 57.3 deg |
+| fs 85 C | 16.13 dB | -15.46 dB | 4.38 dB | 2.89 mA | 192 ns | 62.5 deg |
+
+Every binding row is met at every corner at 1.14 V, the architecture's
+target of section 1.5, where the first attempt missed at sf 85 C (14.98 dB
+and 5.01 dB); the ac bench's second reading of gain and S11 agrees within
+0.003 dB, and the power-down current is 0.91 uA at most (ff 85 C). The
+margins at 1.14 V are thinner than at 1.2 V: 0.18 dB of gain and 0.14 dB
+of NF at sf 85 C, 0.32 dB of S11 at sf -20 C. The first run of these
+benches found the short sleep at ss -20 C taking 850 ns to wake, where the
+long sleep took 266 ns: gp's clamp CLG was still drawn at 5 um fingers
+beside MD's 4.5 um, so it clamped gp off MD's density. CLG now takes MD's
+size from the sizes (272 ns there; Wake, section The second pass's core).
+The crossings at 1.14 V are in Crossings (iroprim:crossings:gain_ff_highrc_85_lowvdd).
 
 ## Loop gain
 

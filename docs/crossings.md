@@ -58,6 +58,15 @@ about 0.23 dB more. The miss stands in
 `signoff/pending` (iroprim:crossings:gain_ff_highrc_85_lowvdd); the
 circuit was not changed for it.
 
+The second pass's resized core (MN 50 fingers, MP and MD at 4.5 um, RF
+2.67 um, CIN 5 x 3; Sizing of the LNA core, section The layout's levers)
+reads 15.15 dB there without mismatch, and 4 of 30 samples fall under
+15 dB, 14.95 dB at worst (`signoff sim signoff/crossings.toml rf --corner
+ff_highrc_85_lowvdd --samples 30` on 1cf3a95, 2026-12-25). The locked ff
+85 C corner at 1.14 V reads 15.46 dB on it, so the high passives cost
+0.31 dB. The other crossings and the table above were not run again on the
+resized core.
+
 Every deck of the 248 runs found its root with its own op. No run needed
 the finer source steps or the mismatch stepped in. Each analysis's own
 operating point was read back within 0.64 mV of that root. The largest

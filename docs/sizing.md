@@ -205,7 +205,7 @@ supply current is the law's to set (the architecture, section 1.6, step
 corners, give or take 0.01 mA, a twentieth of the current's margin; a point
 over it counts as no better.
 The search stops where no step helps or after six rounds. `make sizes` on
-the tree of this change (2026-12-25) tried 32 points; five rounds each took
+the tree committed as 1cf3a95 (2026-12-25) tried 32 points; five rounds each took
 a step, and the sixth found none that helps (`build/sizing.md` lists every
 point). It stopped at MN 50 fingers, MP's and MD's fingers 4.5 um wide, RF
 5 % longer (2.67 um) and CIN at 15 units, with a least margin of 0.518
@@ -259,7 +259,7 @@ their total widths.
 
 Worst predicted figures over the 15 corners, from the equations, before
 extraction, wiring counted by the equations' constants, at the generators'
-wells (`make sizes` on the tree of this change, 2026-12-25), beside the
+wells (`make sizes` on 1cf3a95, 2026-12-25), beside the
 grid's choice as 6f077c4 judged it there:
 
 | figure | worst, chosen | corner | worst, the grid's choice | condition |
@@ -279,32 +279,33 @@ schematic with the model beside the extraction).
 
 ## After extraction
 
-`signoff run signoff/lna.toml` (spec check, in `.ci/run` on a clean clone
-of 365cc0e, 2026-12-25; the corners read the same on c8fcf89) ran
-the rf and ac benches on Magic's extraction of the whole block `lna`, bias
-cell included, at the 15 corners and 30 mismatch samples at tt 27 C. The
-bias cell's chain was sized for matching and its reference resistor made
-3.5 % shorter than the law's (Bias cell, section Mismatch), so every
-current runs about 3.5 % over the study's. Worst figures:
+`signoff run signoff/lna.toml` (on the tree committed as 1cf3a95,
+2026-12-25, SIGNOFF PASS) ran the rf and ac benches on Magic's extraction
+of the whole block `lna`, bias cell included, at the 15 corners and 30
+mismatch samples at tt 27 C. Worst figures, beside the equations' and the
+schematic with the model's predictions at the same corner, and the first
+attempt's core (365cc0e, the clean clone of the README's earlier CI run):
 
-| row | after extraction | corner | study's prediction there | limit |
-|---|---|---|---|---|
-| gain | 15.20 dB | sf 85 C | 15.60 dB | at least 15 dB |
-| S11 | -10.83 dB | sf -20 C | -11.33 dB | at most -10 dB |
-| NF | 4.94 dB | sf 85 C | 4.79 dB | at most 5 dB |
-| supply current | 2.96 mA | fs 85 C | 2.84 mA | at most 3 mA |
-| power-down current | 1.03 uA | ff 85 C | | at most 5 uA |
-| gain, 30 samples | 15.80 dB least | | | at least 15 dB |
-| S11, 30 samples | -14.79 dB worst | | | at most -10 dB |
-| NF, 30 samples | 4.18 dB worst | | | at most 5 dB |
-| supply current, 30 samples | 2.28 mA most | | | at most 3 mA |
+| row | after extraction | corner | equations | schematic with the model | first attempt's core | limit |
+|---|---|---|---|---|---|---|
+| gain | 15.40 dB | sf 85 C | 15.63 dB | 15.37 dB | 15.20 dB | at least 15 dB |
+| S11 | -10.74 dB | sf -20 C | -10.40 dB | -10.53 dB | -10.83 dB | at most -10 dB |
+| NF | 4.79 dB | sf 85 C | 4.79 dB | 4.79 dB | 4.94 dB | at most 5 dB |
+| supply current | 2.97 mA | fs 85 C | 2.93 mA | 2.99 mA | 2.96 mA | at most 3 mA |
+| power-down current | 1.03 uA | ff 85 C | | | 1.03 uA | at most 5 uA |
+| gain, 30 samples at tt 27 C | 16.24 dB least | | | | 15.80 dB | at least 15 dB |
+| S11, 30 samples at tt 27 C | -15.13 dB worst | | | | -14.79 dB | at most -10 dB |
+| NF, 30 samples at tt 27 C | 3.93 dB worst | | | | 4.18 dB | at most 5 dB |
+| supply current, 30 samples at tt 27 C | 2.26 mA most | | | | 2.28 mA | at most 3 mA |
 
-Extraction took 0.40 dB of gain and 0.50 dB of S11 from the study's
-predictions at their worst corners, inside the study's 0.5 and 1 dB
-allowances, and added 0.15 dB of NF at sf 85 C, under its 0.2 dB. The
-margins left, 0.20 dB of gain and 0.06 dB of NF at sf 85 C and 0.04 mA of
-supply current at fs 85 C, miss the architecture's targets of section 1.5
-(Bias cell, section Mismatch, Margins; iroprim:margin:extraction).
+The schematic with the model, which the levers were chosen on, reads the
+extraction within 0.03 dB of gain and 0.01 dB of NF at sf 85 C and 0.02 mA
+of supply current at fs 85 C, and 0.21 dB pessimistic on S11 at sf -20 C.
+The equations, which count the layout by the first study's constants, read
+0.23 dB optimistic on gain. The margins left, 0.40 dB of gain and 0.21 dB
+of NF at sf 85 C, 0.74 dB of S11 at sf -20 C and 0.03 mA of supply current
+at fs 85 C, still miss the architecture's targets of section 1.5 (Bias
+cell, section Mismatch, Margins, second attempt; iroprim:margin:extraction).
 
 ## The layout's capacitance
 
@@ -417,31 +418,34 @@ past each, and runs sf 85 C again on every CI run.
 (this change: MN 50, MP and MD at 4.5 um, RF 2.67 um, CIN 5 x 3, rfout's
 column over the near end of MN's drain spine and gp's track into CCP's
 plate from both ends), the same bench ran twice on sign-off's new
-extraction (2026-12-25): with the model recalibrated on it (`make
-model-bench`), and with the coefficients of 6f077c4, which were fitted on
+extraction (1cf3a95, 2026-12-25): with the model recalibrated on it
+(`python -m iroprim.studies.parasitics bench`, as `make model-bench` runs
+it), and with the coefficients of 6f077c4, which were fitted on
 the old block and never saw this one (`python -m iroprim.studies.parasitics
 bench --coefficients` the committed file of 6f077c4). Gain and NF, beside
 the old block's:
 
 | corner | figure | old block: model less extraction | redrawn: extraction | redrawn: recalibrated model less extraction | redrawn: model of 6f077c4 less extraction | bound |
 |---|---|---|---|---|---|---|
-| sf 85 C | gain (dB) | -0.029 | 15.396 | -0.026 | -0.043 | 0.1 |
-| sf 85 C | NF (dB) | +0.006 | 4.789 | +0.004 | +0.004 | 0.1 |
-| sf 85 C | S11 (dB) | +0.041 | -13.561 | +0.035 | +0.062 | 0.5 |
-| ff 85 C | gain (dB) | -0.040 | 15.661 | -0.037 | -0.048 | 0.1 |
-| ff 85 C | NF (dB) | +0.002 | 4.369 | +0.001 | +0.000 | 0.1 |
-| ff 85 C | S11 (dB) | -0.026 | -15.703 | +0.006 | -0.015 | 0.5 |
-| fs 85 C | gain (dB) | -0.053 | 16.346 | -0.050 | -0.062 | 0.1 |
-| fs 85 C | NF (dB) | +0.004 | 4.321 | +0.003 | +0.002 | 0.1 |
-| fs 85 C | S11 (dB) | -0.112 | -15.157 | -0.040 | -0.061 | 0.5 |
+| sf 85 C | gain (dB) | -0.029 | 15.396 | -0.026 | -0.044 | 0.1 |
+| sf 85 C | NF (dB) | +0.006 | 4.788 | +0.004 | +0.004 | 0.1 |
+| sf 85 C | S11 (dB) | +0.041 | -13.565 | +0.035 | +0.064 | 0.5 |
+| ff 85 C | gain (dB) | -0.040 | 15.662 | -0.037 | -0.048 | 0.1 |
+| ff 85 C | NF (dB) | +0.002 | 4.368 | +0.001 | +0.001 | 0.1 |
+| ff 85 C | S11 (dB) | -0.026 | -15.706 | +0.006 | -0.014 | 0.5 |
+| fs 85 C | gain (dB) | -0.053 | 16.348 | -0.051 | -0.063 | 0.1 |
+| fs 85 C | NF (dB) | +0.004 | 4.320 | +0.002 | +0.002 | 0.1 |
+| fs 85 C | S11 (dB) | -0.112 | -15.159 | -0.040 | -0.060 | 0.5 |
 
 No new layout feature fell outside the model: the parts at new sizes (MN
 50, MP at 4.5 um, RF 2.67 um, CIN 5 x 3) lie between the sizes it was
 fitted at, and the redrawn tracks change only the wiring terms. The old
-model reads the new block within 0.062 dB of gain and 0.004 dB of NF, so
+model reads the new block within 0.063 dB of gain and 0.004 dB of NF, so
 the search's choice, made on it, stands on the new extraction; the
 recalibrated model (the committed `design/parasitics.json`) reads within
-0.050 dB. `tests/cases/parasitics_bench_redrawn.json` and
+0.051 dB. The check covers the 85 C corners only: at sf -20 C the
+recalibrated model reads S11 0.21 dB worse than the extraction (-10.53
+against -10.74 dB; Bias cell, section Mismatch, Margins, second attempt). `tests/cases/parasitics_bench_redrawn.json` and
 `tests/cases/parasitics_bench_redrawn_old_model.json` keep the two runs,
 held to the same bounds as the first.
 
@@ -524,24 +528,31 @@ Rin within 15 %, gain within 1.5 dB and NF within 1 dB.
 
 ## What this leaves open
 
-- The margins after extraction are thin: 0.20 dB of gain and 0.06 dB of
-  NF at sf 85 C, 0.83 dB of S11 at sf -20 C and 0.04 mA of supply current
-  at fs 85 C. The output node's wiring, most of it the devices' own drain
-  and source combs, sets the gain (Bias cell, section Mismatch).
+- The margins after extraction are still short of section 1.5's targets:
+  0.40 dB of gain and 0.21 dB of NF at sf 85 C, 0.74 dB of S11 at sf -20 C
+  and 0.03 mA of supply current at fs 85 C after the second attempt. The
+  search holds the current to the grid's choice, so the supply current's
+  margin and the S11 that RF spends for gain wait for the law's
+  re-centring (the architecture, section 1.6, step 4).
+- The search is a walk of single steps from the grid's choice over four
+  levers at four corners; it does not search the levers' whole grid (180
+  points), nor CIN's turn, which the layout generator does not draw.
+- The model is held to the extraction at the three 85 C corners only; at
+  sf -20 C it read S11 0.21 dB pessimistic on the redrawn block.
 - The search over the grid still runs the default mode at 0.4 V on both
   wells, while the chosen core is judged at the generators' wells. Searched
   at the wells too (`make sizes-at-wells`, 6f077c4), the study would choose
   MN and MP at 60 fingers each and 1.9 mA at tt 27 C, with RF at 2.56 um,
-  which misses its own 2.8 mA at fs 85 C (2.95 mA). The search moves to the
-  wells with the core's resizing, which adopts new sizes anyway
-  (iroprim:bias:vnp_forward_bias).
+  which misses its own 2.8 mA at fs 85 C (2.95 mA). The resizing of the
+  second pass kept the grid's search at 0.4 V and moved the layout's
+  levers from its choice (iroprim:bias:vnp_forward_bias).
 - The schematic bench of a candidate keeps the bias cell as built. A
   candidate whose stage current the built reference and MD do not give is
   judged at the built cell's current: the proposal above, MP at 60 fingers
   on the built MD (1:30), reads 13.9 dB of gain at sf 85 C there, where its
   equations, at its own 1.9 mA, read 15.63 dB. The levers keep the stage
-  current by narrowing MD with MP.
+  current by narrowing MD (and gp's clamp CLG, its copy) with MP.
 - The reference resistor's spread (sheet and tc) sets the supply current's
-  spread, 1.39 to 2.96 mA over the corners after extraction. A resistor with
+  spread, 1.39 to 2.97 mA over the corners after extraction. A resistor with
   the opposite tc would let the stage run hotter at the slow corners. The
   kit's res_xhigh_po is the only resistor this study used.

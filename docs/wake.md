@@ -298,6 +298,49 @@ no figure: ngspice wrote the transient's last point twice, 30 nV apart, and
 the measure refused a time that does not increase. The measure now keeps
 such a repeat once (`tests/test_measure.py`); run again on that run's own
 waveform it reads 386 ns.
+## The second pass's core
+
+The second pass resized the core (MN 50 fingers, MP and MD at 4.5 um, CIN
+5 x 3; Sizing of the LNA core, section The layout's levers), which moves
+what the fast start charges: CIN's plate on x is 40 % smaller, and gp's
+clamp CLG must follow MD. Before the sizes were adopted, the wake bench on
+the schematic (`make sim BENCH=wake`, plain ngspice) read 310 ns at ss
+-20 C (310 ns on the old core) and 222 ns at sf -20 C (244 ns). On the
+extraction, the worst of the long and the short sleep at each corner
+(`signoff run signoff/lna.toml`, on the tree committed as 1cf3a95,
+2026-12-25; the old core from the table above; at
+1.14 V from `signoff sim signoff/lna.toml wake --at vdd=1.14 --samples 0`
+on 1cf3a95):
+
+| corner | t_wake, old core | t_wake, resized core | t_wake, resized core at 1.14 V |
+|---|---|---|---|
+| tt 27 C | 216 ns | 152 ns | 156 ns |
+| tt -20 C | 254 ns | 178 ns | 184 ns |
+| tt 85 C | 186 ns | 128 ns | 196 ns |
+| ss 27 C | 304 ns | 306 ns | 226 ns |
+| ss -20 C | 370 ns | 258 ns | 272 ns |
+| ss 85 C | 252 ns | 254 ns | 266 ns |
+| ff 27 C | 108 ns | 154 ns | 160 ns |
+| ff -20 C | 172 ns | 118 ns | 184 ns |
+| ff 85 C | 136 ns | 136 ns | 142 ns |
+| sf 27 C | 222 ns | 224 ns | 178 ns |
+| sf -20 C | 294 ns | 210 ns | 208 ns |
+| sf 85 C | 192 ns | 148 ns | 146 ns |
+| fs 27 C | 202 ns | 202 ns | 214 ns |
+| fs -20 C | 154 ns | 152 ns | 156 ns |
+| fs 85 C | 176 ns | 178 ns | 192 ns |
+
+The slowest corner is now ss 27 C at 306 ns; ss -20 C fell from 370 to
+258 ns. At 1.14 V the first run found the short sleep at ss -20 C taking
+850 ns, against 266 ns after the long sleep: CLG, a copy of MD that holds
+gp at MD's current density through the late one-shot, was still drawn at
+5 um fingers beside MD's 4.5 um, so gp's clamp sat off MD's density. CLG
+now takes MD's size from the sizes (`iroprim.blocks.lna_bias`,
+`tests/test_bias_cell.py`), and ss -20 C at 1.14 V wakes in 272 ns. The old
+core at 1.14 V read 276 ns there (the same bench on a worktree of 41d9bde).
+The wake bench's 30 mismatch samples on the resized core are in Bias cell,
+section Mismatch, Margins, second attempt.
+
 ## The precharge fault
 
 The fault to plant is the precharge switch removed (the specification,
