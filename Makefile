@@ -12,7 +12,7 @@ JOBS ?= 2
 comma := ,
 space := $(subst ,, )
 
-.PHONY: low-supply all build lef netlists sizes sizes-at-wells parasitics model-bench levers study bias-study table check-rings mismatch test signoff cace cace-typical crossings sim mc mc-corners veriloga datasheet pictures clean
+.PHONY: low-supply all build lef netlists sizes sizes-at-wells parasitics model-bench levers study bias-study table check-rings mismatch test signoff cace cace-typical crossings sim mc mc-corners veriloga datasheet pictures floorplan clean
 
 all: build lef netlists sizes parasitics study bias-study check-rings table
 
@@ -46,6 +46,11 @@ netlists: $(READY)
 # (its SVG, rasterised by ImageMagick; iroprim.blocks.pictures)
 pictures: $(READY)
 	$(PY) -m iroprim.blocks.pictures --out docs
+
+# The block's floorplan from the GDS just built: docs/floorplan_lna.png and
+# the area by kind in docs/floorplan.md (iroprim.views.floorplan)
+floorplan: build
+	$(PY) -m iroprim.views.floorplan --gds build/gds/lna.gds --out docs
 
 # The sizing study into build/; copy build/sizes.* to design/ to adopt.  It
 # takes each corner's wells from the bias study of the adopted block

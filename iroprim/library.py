@@ -12,6 +12,7 @@ from .primitives.mim_array import MimArray
 from .primitives.resistor_array import ResistorArray
 from .primitives.rf_transistor import RFTransistor
 from .primitives.rings import DeepNwell, NwellRing, TapRing
+from .primitives.split_mirror import SplitGateMirror
 
 
 DESIGN_SIZES = Path(__file__).resolve().parents[1] / "design" / "sizes.json"
@@ -19,17 +20,15 @@ DESIGN_SIZES = Path(__file__).resolve().parents[1] / "design" / "sizes.json"
 
 def lna_cells(kit=None, sizes_path: Path = DESIGN_SIZES) -> list[Primitive]:
     """The LNA core's devices at the adopted sizes, named by size, and MP
-    with its mirror diode in one n-well (DR-3)."""
+    with its mirror diode in one n-well, their gates apart (DR-3)."""
     sizes = lna_core.load_sizes(sizes_path)
     cells = list(lna_core.role_cells(sizes, kit, by_role=False).values())
     mp = lna_core.role_sizes(sizes, "mp")
     diode = lna_core.entry(sizes, "devices", "diode")
     if diode["w"] != mp["w"] or diode["l"] != mp["l"] or mp["fingers"] % diode["fingers"]:
         raise lna_core.SizesError("the mirror diode must be MP's finger at a whole ratio")
-    ratio = mp["fingers"] // diode["fingers"]
-    units = diode["fingers"] // 2 or 1
-    cells.append(CommonCentroidMirror(k.PFET, w=mp["w"], l=mp["l"], ratios=(1, ratio),
-                                      reference_units=units, kit=kit))
+    cells.append(SplitGateMirror(k.PFET, w=mp["w"], l=mp["l"], ratio=mp["fingers"] // diode["fingers"],
+                                 reference_fingers=diode["fingers"], kit=kit))
     return cells
 
 
@@ -51,6 +50,8 @@ def primitive_cells(kit=None) -> list[Primitive]:
         InterdigitatedPair(k.PFET, w=1, l=0.3, units=4, kit=kit),
         CommonCentroidMirror(k.PFET, w=2, l=0.25, ratios=(1, 4), kit=kit),
         CommonCentroidMirror(k.NFET_LVT, w=1, l=0.5, ratios=(1, 2, 2), kit=kit),
+        # Split gates: the reference's and the output's gates apart, one well
+        SplitGateMirror(k.PFET, w=1, l=0.25, ratio=4, reference_fingers=2, kit=kit),
 
         ResistorArray(0.69, 5, 4, kit=kit),
         ResistorArray(0.69, 5, 4, connection="parallel", kit=kit),

@@ -174,9 +174,11 @@ def test_a_bench_without_a_figure_fails():
 
 # The block of 6f077c4 with its own model; the core resized and redrawn
 # with the model recalibrated on it; and the same redrawn block with the
-# model of 6f077c4, which never saw it (docs/sizing.md)
+# model of 6f077c4, which never saw it; the block with the bias cell folded
+# into columns, with the model recalibrated on it (docs/sizing.md)
 @pytest.mark.parametrize("case", ["parasitics_bench.json", "parasitics_bench_redrawn.json",
-                                  "parasitics_bench_redrawn_old_model.json"])
+                                  "parasitics_bench_redrawn_old_model.json",
+                                  "parasitics_bench_folded.json"])
 def test_the_committed_run_holds_its_bounds(root, case):
     runs = json.loads((root / "tests" / "cases" / case).read_text())
     assert sorted(runs) == sorted(parasitics.BENCH_CORNERS)

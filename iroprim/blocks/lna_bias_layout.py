@@ -1,12 +1,13 @@
 """Layout of the LNA's bias cell from the library's primitives.
 
-The role cells stand in two columns, each with a bundle of metal-4 tracks,
-one per net, on its inner side; the left column is mirrored so that every
-cell faces its tracks with the side where its rails, rings and spine ends
-lie.  Each pin is taken up to metal 3 at the end of its shape nearest the
-tracks and runs straight across to its net's track, every pin of a cell at
-a height of its own.  Metal-3 links above the columns join the two
-bundles' tracks of each net that both use.
+The role cells stand in columns, two to a group, with the group's two
+bundles of metal-4 tracks, one track per net, between its columns; each
+group's left column is mirrored so that every cell faces its bundle with
+the side where its rails, rings and spine ends lie.  Each pin is taken up
+to metal 3 at the end of its shape nearest the tracks and runs straight
+across to its net's track, every pin of a column at a height of its own.
+Metal-3 links above the columns join the bundles' tracks of each net that
+more than one column uses.
 """
 
 from __future__ import annotations
@@ -14,30 +15,47 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..cell import Box, Primitive, Tcl
+from ..primitives.mim_array import MimArray
 from ..primitives.resistor_array import ResistorArray
 from . import lna_bias
 from .lna_core_layout import VIAS, place_cells
 
-# A MiM array carries its top plate down below itself on metal 5, so no
-# MiM array stands directly under another in a column (met5.2)
-# gp's and vbp's cells stand near the top of the left column, next to the
+# The columns, left to right, two to a group; a group's left column is
+# mirrored.  A MiM array carries its top plate down below itself on metal 5,
+# so no MiM array stands directly under another in a column (met5.2).
+# gp's and vbp's cells stand at the top of the first column, next to the
 # core's channel, so that their tracks stay short: each track runs from its
 # top pin to its lowest, and gp's capacitance reaches MP's gate through CCP
-# (NF read 5.03 dB at sf 85 C after extraction with gp's clamp at the column's foot)
-RIGHT = ("pmir", "nmir", "m1", "m2", "m3", "rref", "cvpw", "su2", "su13", "pbb", "rz", "cc",
-         "osr", "osrst", "norn", "norp1", "norp2", "osc", "bufn", "bufp", "rbn", "rbp",
-         "rpn", "rpp", "osr2", "osrst2", "bufn2", "bufp2", "osc2")
-LEFT = ("md", "swp", "clg", "snkg", "snkgf", "rln", "rlp", "nbb", "swf", "swn", "swf2", "invn", "invp",
-        "cvnp", "injb", "injw", "rjb", "rjw", "snkn", "clb", "clw", "cln")
+# (NF read 5.03 dB at sf 85 C after extraction with gp's clamp at the
+# column's foot).  The columns are about equally tall, so that the cell is
+# folded beside the core (the architecture, section 1.7).
+COLUMNS = (
+    ("md", "swp", "clg", "snkg", "rln", "rlp", "swf", "swf2", "invn", "invp", "nbb"),
+    ("snkgf", "clb", "clw", "cln", "osc", "snkn"),
+    ("m1", "m2", "m3", "rref", "su2", "su13", "pbb", "rz", "swn"),
+    ("nmir", "pmir", "cc"),
+    ("cvpw", "cvnp", "osc2"),
+    ("osr", "osrst", "norn", "norp1", "norp2", "bufn", "bufp", "rbn", "rbp", "injb"),
+    ("injw", "rjb", "rjw", "rpn", "rpp", "osr2", "osrst2", "bufn2", "bufp2"),
+)
 # Deep n-wells must stand 6.3 um apart (dnwell.3); each cell's DNW lies
 # 1.3 um inside its outer box, so 4 um between boxes clears it
 CELL_GAP = 4.0
-TRACK_PITCH = 1.5
+# Below a MiM array its top plate's metal-5 run and the pin's via stack
+# stand MIM_DROP under the array; the next cell's metal 5 keeps met5.2's
+# 1.6 um from them
+MIM_GAP = 6.0
+TRACK_PITCH = 1.0  # 0.6 um tracks, 0.4 um apart (met4.2 asks 0.3 um)
 TRACK_WIDTH = 0.6
+# gp's track keeps an empty pitch each side: MP's gate takes what its
+# neighbours couple into it.  At one pitch from vpw's and vbp's tracks gp
+# coupled 8.4 and 6.6 fF to them (4.2 and 3.5 fF at the 1.5 um pitch) and
+# the extraction read S11 0.012 dB worse at sf -20 C than with the guard
+GUARDED = ("gp",)
 TRACK_CLEAR = 2.0  # from the outermost track to a cell
 LINK_CLEAR = 2.0  # from the columns' top to the first link
-NARROW = {"via1": 0.02, "via2": 0.025}
-MIM_DROP = 2.5  # below a MiM array, where its top plate is taken down  # sideways surround; via.4a and via2.4a hold along y
+NARROW = {"via1": 0.02, "via2": 0.025}  # sideways surround; via.4a and via2.4a hold along y
+MIM_DROP = 2.5  # below a MiM array, where its top plate is taken down
 WIRE = 0.4  # metal-3 runs from pins to tracks
 SLOT = 0.75  # least pitch of two runs: 0.4 um wide, met3.2 0.3 um apart
 REACH = 0.2  # into a pin's shape from its end
@@ -93,15 +111,11 @@ class LnaBiasLayout(Primitive):
         super().__init__(kit)
         self.roles = lna_bias.role_cells(self.kit)
         self.labels: dict[str, tuple[str, Box]] = {}
-        self.column_nets = {side: [net for net in NETS
-                                   if any(net in lna_bias.NETS[role] for role in roles)]
-                            for side, roles in (("left", LEFT), ("right", RIGHT))}
-        left = self.column_nets["left"]
-        right = self.column_nets["right"]
-        self.track_x = {
-            "left": {net: index * TRACK_PITCH for index, net in enumerate(left)},
-            "right": {net: (len(left) + 1 + index) * TRACK_PITCH for index, net in enumerate(right)},
-        }
+        self.column_nets = [[net for net in NETS
+                             if any(net in lna_bias.NETS[role] for role in roles)]
+                            for roles in COLUMNS]
+        self.side_of = {role: index for index, roles in enumerate(COLUMNS) for role in roles}
+        self.track_x = self.tracks()
         self.placed = self.place()
         self.extensions: list[tuple[str, Box]] = []
         self.points = self.routes()
@@ -124,30 +138,54 @@ class LnaBiasLayout(Primitive):
     def spice(self) -> str:
         return lna_bias.netlist(self.kit)
 
+    def width(self, index: int) -> float:
+        return max((self.roles[role].outer.width for role in COLUMNS[index]), default=0.0)
+
+    def tracks(self) -> list[dict[str, float]]:
+        """Each column's tracks by net: a group's left bundle, one pitch
+        apart, then its right bundle, between its two columns."""
+        found, edge = [], 0.0
+        for group in range(0, len(COLUMNS), 2):
+            x = edge + self.width(group) + TRACK_CLEAR
+            for index in (group, group + 1):
+                nets = self.column_nets[index] if index < len(COLUMNS) else []
+                tracks = {}
+                for net in nets:
+                    if net in GUARDED and tracks:
+                        x += TRACK_PITCH
+                    tracks[net] = x
+                    x += TRACK_PITCH * (2 if net in GUARDED else 1)
+                found.append(tracks)
+                x += TRACK_PITCH
+            right = self.width(group + 1) if group + 1 < len(COLUMNS) else 0.0
+            edge = x - TRACK_PITCH + TRACK_CLEAR + right + CELL_GAP
+        return found[:len(COLUMNS)]
+
     def place(self) -> dict[str, Placed]:
         placed = {}
-        left_edge = min(self.track_x["left"].values()) - TRACK_CLEAR
-        right_edge = max(self.track_x["right"].values()) + TRACK_CLEAR
-        for column, mirrored in ((RIGHT, False), (LEFT, True)):
+        for index, column in enumerate(COLUMNS):
+            mirrored = index % 2 == 0
+            xs = self.track_x[index].values()
+            edge = (min(xs) - TRACK_CLEAR) if mirrored else (max(xs) + TRACK_CLEAR)
             top = 0.0
             for role in column:
                 cell = self.roles[role]
                 outer = cell.outer
                 y = top - outer.y1
-                x = (left_edge + outer.x0) if mirrored else (right_edge - outer.x0)
+                x = (edge + outer.x0) if mirrored else (edge - outer.x0)
                 placed[role] = Placed(role, cell, round(x, 3), round(y, 3), mirrored)
-                top = y + outer.y0 - CELL_GAP
+                gap = MIM_GAP if isinstance(cell, MimArray) else CELL_GAP
+                top = y + outer.y0 - gap
         return placed
 
-    def side(self, role: str) -> str:
-        return "left" if role in LEFT else "right"
-
+    def side(self, role: str) -> int:
+        return self.side_of[role]
 
     @property
     def shared(self) -> list[str]:
-        """Nets that both columns use, joined by a link each."""
+        """Nets that more than one column uses, joined by a link each."""
         return [net for net in NETS
-                if net in self.column_nets["left"] and net in self.column_nets["right"]]
+                if sum(net in nets for nets in self.column_nets) > 1]
 
     @property
     def top(self) -> float:
@@ -160,7 +198,11 @@ class LnaBiasLayout(Primitive):
             found = placed.outer if found is None else found.union(placed.outer)
         for _, box in self.extensions:
             found = found.union(box)
-        return Box(found.x0, found.y0, found.x1, self.top + TRACK_WIDTH / 2)
+        # a group with one column has its bundle outside it
+        xs = [x for tracks in self.track_x for x in tracks.values()]
+        x0 = min(found.x0, min(xs) - TRACK_WIDTH / 2)
+        x1 = max(found.x1, max(xs) + TRACK_WIDTH / 2)
+        return Box(x0, found.y0, x1, self.top + TRACK_WIDTH / 2)
 
     # Wiring
 
@@ -254,7 +296,7 @@ class LnaBiasLayout(Primitive):
 
     def routes(self) -> list[tuple[str, str, float, float]]:
         points = []
-        for column in (RIGHT, LEFT):
+        for column in COLUMNS:
             taken: list[Run] = []
             for role in column:
                 points += [(role, *point) for point in self.pin_points(self.placed[role], taken)]
@@ -264,7 +306,7 @@ class LnaBiasLayout(Primitive):
         place_cells(tcl, self.name, self.placed)
 
     def draw_routes(self, tcl: Tcl):
-        ends = {side: {net: [] for net in nets} for side, nets in self.column_nets.items()}
+        ends = [{net: [] for net in nets} for nets in self.column_nets]
         for layer, box in self.extensions:
             tcl.rect(layer, box)
         tcl.comment("pins to their tracks")
@@ -284,22 +326,23 @@ class LnaBiasLayout(Primitive):
         tcl.comment("links between the bundles, above the columns")
         link_y = {net: LINK_CLEAR + index * SLOT for index, net in enumerate(self.shared)}
         for net, y in link_y.items():
-            x0, x1 = self.track_x["left"][net], self.track_x["right"][net]
-            tcl.rect("m3", Box(x0 - WIRE / 2, y - WIRE / 2, x1 + WIRE / 2, y + WIRE / 2))
-            for x in (x0, x1):
+            sides = [side for side, nets in enumerate(self.column_nets) if net in nets]
+            xs = [self.track_x[side][net] for side in sides]
+            tcl.rect("m3", Box(min(xs) - WIRE / 2, y - WIRE / 2, max(xs) + WIRE / 2, y + WIRE / 2))
+            for side, x in zip(sides, xs):
                 self.via(tcl, "via3", x, y)
-                ends["left" if x == x0 else "right"][net].append(y)
+                ends[side][net].append(y)
 
         tcl.comment("metal-4 tracks; the cell's pins on the tracks' top ends")
         top = self.top
         half = TRACK_WIDTH / 2
-        for side, nets in ends.items():
+        # a pin's label on its first column's track, the nearest to the core
+        for side, nets in enumerate(ends):
             for net, heights in nets.items():
                 if not heights:
-                    raise LayoutError(f"net {net} of the {side} column reaches no pin")
+                    raise LayoutError(f"net {net} of column {side} reaches no pin")
                 x = self.track_x[side][net]
-                labelled = net in lna_bias.PINS and net not in self.labels and (
-                    side == "right" or net not in ends["right"])
+                labelled = net in lna_bias.PINS and net not in self.labels
                 y1 = top if labelled else max(heights)
                 tcl.rect("m4", Box(x - half, min(heights) - half, x + half, y1 + half))
                 if labelled:

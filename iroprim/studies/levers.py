@@ -52,6 +52,11 @@ LEVERS = (
     Lever("RF's units 10 % shorter", (("rf", "length", 0.9),)),
     Lever("CIN at 20 units (5 x 4)", (("cin", "rows", 4),)),
     Lever("CIN at 15 units (5 x 3)", (("cin", "rows", 3),)),
+    # Smaller plates for the floorplan's area.  The model's CIN part is a
+    # fixed and a per-unit term fitted at 3 x 3 and the built array, so 5
+    # units lies outside the sizes it saw
+    Lever("CIN at 10 units (5 x 2)", (("cin", "rows", 2),)),
+    Lever("CIN at 5 units (5 x 1)", (("cin", "rows", 1),)),
     Lever("CIN turned, its bottom plate on rfin", layout=parasitics.Layout(cin_bottom="rfin")),
 )
 # A lever the layout already has, so nothing to run

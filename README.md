@@ -191,8 +191,8 @@ second reckoning. The resistor is checked against ngspice at tt 27 C
 ## Primitive cells
 
 Areas are from `signoff run signoff/primitives.toml` (2026-12-23; the LNA
-core's seven cells 2026-12-25, at the second pass's sizes); every CI run
-prints them again.
+core's seven cells and the split mirrors 2026-12-25, at the second pass's
+sizes); every CI run prints them again.
 
 | cell | what | area (um2) |
 |---|---|---|
@@ -207,6 +207,7 @@ prints them again.
 | pair_pfet_8x1_l0p3 | pair of 8 x 1 um pfet_01v8 each, L 0.3 (gate contacts at both ends), ABBAABBA | 127.43 |
 | mirror_pfet_1to4_4x2_l0p25 | 1:4 pfet_01v8 mirror, 4 reference fingers of 2 um, L 0.25 | 148.52 |
 | mirror_nfet_lvt_1to2to2_4x1_l0p5 | 1:2:2 nfet_01v8_lvt mirror, 4 reference fingers of 1 um, L 0.5 | 143.61 |
+| mirror_split_pfet_1to4_2x1_l0p25 | 1:4 pfet_01v8 mirror with split gates, 2 reference fingers of 1 um at the row's end, L 0.25 | 77.85 |
 | res_xhigh_0p69_l5_s4 | 4 units of 0.69 x 5 um in series, 60.2 kohm nominal | 96.69 |
 | res_xhigh_0p69_l5_p4 | the same in parallel, 3.76 kohm nominal | 96.69 |
 | mim_2x2_10x10 | 2 x 2 units of 10 x 10 um, 0.83 pF nominal | 568.48 |
@@ -217,12 +218,20 @@ prints them again.
 | res_xhigh_0p69_l1p54_s2 | RB: 2 units of 0.69 x 1.54 um in series, 10.0 kohm nominal | 48.72 |
 | mim_5x3_30x30 | CIN: 5 x 3 units of 30 x 30 um, 27.3 pF nominal | 15446 |
 | mim_3x2_30x27p5 | CCP: 3 x 2 units of 30 x 27.5 um, 10.03 pF nominal | 5637.3 |
-| mirror_pfet_1to40_2x4p5_l0p18 | MP with its mirror diode in one n-well: 2 and 80 fingers of 4.5 um, L 0.18, gates joined | 514.93 |
+| mirror_split_pfet_1to40_2x4p5_l0p18 | MP with its mirror diode MD in one n-well, gates apart: 80 and 2 fingers of 4.5 um, L 0.18 | 469.84 |
 
 The last seven cells are the LNA core's devices at the adopted sizes, which
-`iroprim.library` reads from `design/sizes.json`. The mirror joins the
-diode's gate to MP's, where the core keeps them apart through RB. That case
-stands open in `signoff/pending` for the core's layout.
+`iroprim.library` reads from `design/sizes.json`. The split mirror's cells
+are `SplitGateMirror` (`iroprim.primitives.split_mirror`): the output's
+fingers first and the reference's at the row's far end, so that the
+output's drain spine, an RF node in the LNA, stays one piece, each side's
+gate bars on a metal-1 rail of its own (g left, gr right) and the drain
+spine cut in two (d, dr), with the source and the body common. The core
+keeps MD's gate apart from MP's through RB, which this cell allows; the
+core does not use it yet (iroprim:primitive:mirror_split_gates in
+`signoff/pending`). The split mirrors' areas are from `signoff run
+signoff/primitives.toml --only drc,lvs,pex` (2026-12-25), which passed
+drc, lvs and pex on both.
 
 Every cell passes drc and pex. Every cell with a device passes lvs. The three
 lone rings hold no device, and sign-off's lvs refuses an analog cell whose schematic
