@@ -43,6 +43,7 @@ empty HOME, then the tests and both sign-off configurations.
 | `make build` | `build/gds/CELL.gds` (Magic) and `build/spice/CELL.spice` (the class's subcircuit, written apart from the layout) for every primitive cell |
 | `make netlists` | the schematics (drawn with the kit's device symbols), block symbols and xschem netlists of `lna_core`, `lna_bias` and `lna` into `build/`, from the committed `design/sizes.json` |
 | `make pictures` | a PNG of each block's committed schematic into `docs/` (`schematic_lna_core.png`, `schematic_lna_bias.png`, `schematic_lna.png`), exported by xschem as SVG and rasterised by ImageMagick (`python -m iroprim.blocks.pictures`) |
+| `make floorplan` | the block's floorplan from `build/gds/lna.gds`: its picture `docs/floorplan_lna.png` (KLayout's drawing, its comment naming the command) and its area by kind, MiM, devices, the cells' rings and wells, routing and space, into `docs/floorplan.md` (`python -m iroprim.views.floorplan`; docs/bias.md, section Layout) |
 | `make sizes` | the sizing study into `build/sizes.json`, `build/sizes.spice` and `build/sizing.md`, after the bias study, whose wells the chosen core is judged at: the grid from the equations, then the search over the layout's levers on the rf bench of the schematic with the layout's capacitance model (`design/parasitics.json`); it prints the 15-corner table, from the equations and from that bench. Copy `build/sizes.*` to `design/` to adopt them, then run `python -m iroprim.blocks.lna_core --sizes design/sizes.json --out build`, `python -m iroprim.blocks.lna_bias --out build` and `python -m iroprim.blocks.lna --out build` to remake the committed schematics, netlists and symbols |
 | `make sizes-at-wells` | the same study with its search at the generators' wells as well, into `build/sizes_at_wells/`: what it would choose there (`docs/sizing.md`); outside CI |
 | `make parasitics` | the layout's capacitance model, calibrated on `signoff extract signoff/lna.toml lna` and on the core's parts extracted alone, into `build/parasitics.json`; copy it to `design/` to adopt (part of `make`; `docs/sizing.md`, section The layout's capacitance) |
@@ -493,22 +494,23 @@ read-back, 2026-12-25):
     read-back rf_1 noise: awake, 367 nodes of the block within -0.1 and 1.3 V, supply current 2.063 mA (0.5 to 6 mA), vdd - vnp 0.6269 V (0.2 to 1 V), vpw 0.4129 V (0.1 to 0.8 V); every node within 4e-05 mV of the checked root (1 mV and 0.1 % of the node's voltage allowed)
 
 Rows after extraction, worst over the 15 corners and over the 30 samples
-(`signoff run signoff/lna.toml`, spec check, in `.ci/run` on a clean clone of 365cc0e,
-2026-12-25; the corners read the same on c8fcf89 before the fingers were merged):
+at tt 27 C (`signoff run signoff/lna.toml`, spec check, on b833dce,
+2026-12-25, SIGNOFF PASS):
 
 | row | limit | worst corner | worst sample |
 |---|---|---|---|
-| S11, 0.4-1.0 GHz | at most -10 dB | -10.83 dB (sf -20 C) | -14.79 dB |
-| gain, 0.4-1.0 GHz | at least 15 dB | 15.20 dB (sf 85 C) | 15.80 dB |
-| NF, 0.4-1.0 GHz | at most 5 dB | 4.94 dB (sf 85 C) | 4.18 dB |
-| supply current awake | at most 3 mA | 2.96 mA (fs 85 C) | 2.28 mA |
+| S11, 0.4-1.0 GHz | at most -10 dB | -10.74 dB (sf -20 C) | -14.74 dB |
+| gain, 0.4-1.0 GHz | at least 15 dB | 15.40 dB (sf 85 C) | 16.02 dB |
+| NF, 0.4-1.0 GHz | at most 5 dB | 4.79 dB (sf 85 C) | 4.02 dB |
+| supply current awake | at most 3 mA | 2.97 mA (fs 85 C) | 2.29 mA |
 | supply current powered down | at most 5 uA | 1.03 uA (ff 85 C) | |
-| S11 and gain, ac bench | as rf | within 0.01 dB of the rf bench | |
-| wake | at most 500 ns | 370 ns (ss -20 C) | 222 ns |
+| S11 and gain, ac bench | as rf | within 0.004 dB of the rf bench | |
+| wake | at most 500 ns | 276 ns (sf -20 C) | 232 ns |
 
 Every row holds, with little to spare at some corners: 0.21 dB of NF and
 0.40 dB of gain at sf 85 C, 0.74 dB of S11 at sf -20 C, 0.03 mA of supply
-current at fs 85 C (the second pass's resized core, 1cf3a95), and every
+current at fs 85 C (the second pass's resized core, 1cf3a95, and the same
+on b833dce with the bias cell folded), and every
 row holds at 1.14 V at every corner (`make low-supply`). Each
 corner's margins, and the chain resized for matching that narrowed the
 samples' spread, are in Bias cell, section Mismatch.
@@ -535,13 +537,15 @@ attempt) those four corners were run again at 30 samples: sf 85 C, ss 85 C
 and sf -20 C hold every row, and fs 85 C misses the supply current in 17 of
 30 (3.20 mA at worst); the other eleven corners were not rerun.
 
-The stretch row iip3 is met at every corner: -0.60 dBm at worst (ss -20 C),
-against at least -10 dBm (`docs/iip3.md`). The other stretch rows miss: NF 4.94 dB against 3.5 dB, S11 -4.14 dB and gain
-10.12 dB over 0.4-2.4 GHz, and the block's area, 292,527 um2 against
-40,000 um2 (the same sign-off run). The fast start took the block from 108,471 um2: the bias
-cell's two columns grew long, and the block's bounding box follows the
-taller column. The chain's mirrors, resized for matching, took it on from
-271,050 um2.
+The stretch row iip3 is met at every corner: -1.06 dBm at worst (ss -20 C),
+against at least -10 dBm (`docs/iip3.md`). The other stretch rows miss: NF
+4.79 dB against 3.5 dB, S11 -4.60 dB, gain 10.17 dB and NF 5.77 dB over
+0.4-2.4 GHz, and the block's area, 116,649 um2 (608 x 192 um) against
+40,000 um2 (the same sign-off run on b833dce). The fast start and the
+chain's mirrors, resized for matching, had taken the block from
+108,471 um2 to 299,191 um2, as the bias cell's two columns grew long;
+folded into seven columns beside the core, it came down to 116,649 um2
+(`docs/floorplan.md`; Bias cell, section Layout).
 
 ### Bench times
 

@@ -855,22 +855,117 @@ What the tables show:
 
 ## Layout
 
-`iroprim.blocks.lna_bias_layout` stands the role cells in two columns, the
-left one mirrored, each with a bundle of
-metal-4 tracks, one per net, on its inner side. Each pin is taken up to
-metal 3 at the end of its shape nearest the tracks and runs across to its
-net's track at a height of its own. Metal-3 links above the columns join
-the two bundles' tracks of each net that both use. The nfet_01v8_lvt cells
-stand 4 um apart, so that their deep n-wells keep dnwell.3's 6.3 um. CC's
-top-plate bar is carried on below the array and taken down there, clear of
-its bottom plate, so no MiM array stands right under another in a column
-(met5.2). gp's and vbp's cells stand at the top of the left column, next to
-the core's channel, so that their tracks stay short: capacitance on gp
-costs noise figure (Wake). `signoff run signoff/lna.toml` (2026-12-24)
-passes drc, lvs against netlist/lna_bias.spice and pex on the cell, whose
-bounding box is 100,003 um2, and `make check-rings` passes it. The
-study above ran on the schematic; the figures of the loop's oscillation
-and of the wake come from the extracted block (Wake).
+`iroprim.blocks.lna_bias_layout` stands the role cells in seven columns,
+two to a group and the last alone, with each group's two bundles of
+metal-4 tracks, one track per net, between its columns. A group's left
+column is mirrored, so that every cell faces its bundle with the side where
+its rails, rings and spine ends lie. Each pin is taken up to metal 3 at the
+end of its shape nearest the tracks and runs across to its net's track,
+every pin of a column at a height of its own. Metal-3 links above the
+columns join the tracks of each net that more than one column uses. The
+tracks are 0.6 um wide at a 1.0 um pitch (met4.2 asks 0.3 um between
+them), and gp's track keeps an empty pitch each side, as MP's gate takes
+what its neighbours couple into it. The nfet_01v8_lvt cells stand 4 um
+apart, so that their deep n-wells keep dnwell.3's 6.3 um, and a MiM array
+leaves 6 um below it, where its top plate's metal-5 run comes down
+(met5.2). gp's and vbp's cells (MD, SWP, CLG, SNKG) stand at the top of the
+first column, next to the core's channel, so that their tracks stay short:
+capacitance on gp costs noise figure (Wake). The columns are about equally
+tall, so that the cell lies in one band beside the core (the architecture,
+section 1.7). `make check-rings` passes every device of the cell and the
+block.
+
+**The floorplan, folded.** Until b833dce the cell stood in two columns
+about 600 um tall, and the block's bounding box followed them. Folded into
+seven columns, the cell takes half its area and the block is a third as
+tall. The area by kind, from
+`python -m iroprim.views.floorplan` (`make floorplan`, which writes
+`docs/floorplan.md` and the picture `docs/floorplan_lna.png`) on the GDS
+that `make build` made of each tree (5712e7c and b833dce, 2026-12-25):
+
+| | before (5712e7c) | after (b833dce) |
+|---|---:|---:|
+| bounding box of lna | 470.3 x 636.1 um, 299,191 um2 | 608.3 x 191.8 um, 116,649 um2 |
+| MiM arrays | 33,738 um2 (11 %) | 33,738 um2 (29 %) |
+| devices | 2,588 um2 (1 %) | 2,588 um2 (2 %) |
+| the cells' rings, wells and own wiring | 7,152 um2 (2 %) | 7,152 um2 (6 %) |
+| routing and space | 255,714 um2 (85 %) | 73,172 um2 (63 %) |
+| lna_bias's outer box | 117,312 um2 | 58,142 um2 |
+| lna_core's outer box | 34,049 um2 | 34,049 um2 |
+
+`signoff run signoff/lna.toml` on b833dce (2026-12-25) passes every check,
+SIGNOFF PASS: drc, lvs and pex on lna_core, lna_bias and lna, every row of
+the specification at every corner (16 of 16) and every fault (6 of 6); the
+stretch row of area reads 116,649 um2 against 40,000 um2. The floorplan's
+target, 0.06 mm2 (the architecture, section 1.7), is not reached
+(iroprim:floorplan:area_0p06). What is left is routing and space, almost
+all in the bias cell: between each group's columns run the tracks of the
+nets its cells use and the metal-3 runs from each pin, and a column is as
+wide as its widest cell.
+What would close it:
+
+- The MiM over the devices (iroprim:floorplan:mim_over_devices): 0.034 mm2
+  of MiM stands beside the devices; over them, the bounding box could fall
+  by most of it. The wiring under an array must then stay on metal 1 and 2,
+  where the bias cell's router now runs its pins on metal 3 and its tracks
+  on metal 4, and the matched rows wire on metal 3 inside.
+- Shared wells (iroprim:floorplan:shared_wells): each nfet_01v8_lvt cell
+  keeps a deep n-well and ring of its own with 4 um to the next; one deep
+  n-well for the NMOS at vss would take out those gaps and most of those
+  rings, and shorten the columns.
+- A smaller CIN. Its 15 units of 30 x 30 um are 0.015 mm2. Priced on the
+  schematic with the model (`make levers` on b833dce; Sizing of the LNA
+  core, section Levers): 10 units cost 0.023 dB of gain and 0.027 dB of NF
+  at sf 85 C, 0.069 dB of gain at ff 85 C and 0.07 dB of S11 at sf -20 C,
+  for about 0.005 mm2; 5 units cost 1.70 dB of gain at ff 85 C and 0.62 dB
+  of S11 at sf -20 C, which the margins can't pay.
+
+Even with all three, the MiM alone (0.034 mm2, 0.039 mm2 in the
+architecture's count with the one-shots) leaves the stretch row of
+0.04 mm2 about 0.006 mm2 for everything else.
+
+**The margins before and after the fold.** Each row's value and its
+margin to the limit after extraction, from `signoff run signoff/lna.toml`
+on b833dce (2026-12-25, `build/signoff/lna/spec/values.csv`), beside the
+margin on 1cf3a95 (section Mismatch, Margins, second attempt; the bias
+cell's netlist and the core are the same in both):
+
+| corner | gain (margin; before) | S11 (margin; before) | NF (margin; before) | supply current (margin; before) | wake (before) |
+|---|---|---|---|---|---|
+| tt 27 C | 16.44 dB (1.44; 1.44) | -15.73 dB (5.73; 5.73) | 3.85 dB (1.15; 1.15) | 2.07 mA (0.93; 0.93) | 156 ns (152) |
+| tt -20 C | 16.86 dB (1.86; 1.86) | -14.34 dB (4.34; 4.34) | 3.21 dB (1.79; 1.79) | 1.77 mA (1.23; 1.23) | 180 ns (178) |
+| tt 85 C | 15.97 dB (0.97; 0.97) | -18.37 dB (8.37; 8.37) | 4.53 dB (0.47; 0.47) | 2.35 mA (0.65; 0.65) | 194 ns (128) |
+| ss 27 C | 16.45 dB (1.45; 1.44) | -12.82 dB (2.82; 2.83) | 4.00 dB (1.00; 1.00) | 1.85 mA (1.15; 1.15) | 220 ns (306) |
+| ss -20 C | 16.87 dB (1.87; 1.87) | -11.79 dB (1.79; 1.79) | 3.34 dB (1.66; 1.66) | 1.58 mA (1.42; 1.42) | 260 ns (258) |
+| ss 85 C | 16.05 dB (1.05; 1.05) | -14.95 dB (4.95; 4.96) | 4.67 dB (0.33; 0.33) | 2.12 mA (0.88; 0.88) | 262 ns (254) |
+| ff 27 C | 16.20 dB (1.20; 1.20) | -16.18 dB (6.18; 6.18) | 3.69 dB (1.31; 1.31) | 2.38 mA (0.62; 0.62) | 160 ns (154) |
+| ff -20 C | 16.61 dB (1.61; 1.61) | -16.31 dB (6.31; 6.31) | 3.08 dB (1.92; 1.92) | 2.03 mA (0.97; 0.97) | 180 ns (118) |
+| ff 85 C | 15.66 dB (0.66; 0.66) | -15.71 dB (5.71; 5.71) | 4.37 dB (0.63; 0.63) | 2.68 mA (0.32; 0.32) | 92 ns (136) |
+| sf 27 C | 15.82 dB (0.82; 0.82) | -11.77 dB (1.77; 1.77) | 4.10 dB (0.90; 0.90) | 1.64 mA (1.36; 1.36) | 232 ns (224) |
+| sf -20 C | 16.17 dB (1.17; 1.17) | -10.74 dB (0.74; 0.74) | 3.45 dB (1.55; 1.55) | 1.39 mA (1.61; 1.61) | 276 ns (210) |
+| sf 85 C | 15.40 dB (0.40; 0.40) | -13.56 dB (3.56; 3.57) | 4.79 dB (0.21; 0.21) | 1.88 mA (1.12; 1.12) | 150 ns (148) |
+| fs 27 C | 16.88 dB (1.88; 1.88) | -16.00 dB (6.00; 6.00) | 3.65 dB (1.35; 1.35) | 2.64 mA (0.36; 0.36) | 210 ns (202) |
+| fs -20 C | 17.37 dB (2.37; 2.37) | -16.44 dB (6.44; 6.43) | 3.02 dB (1.98; 1.98) | 2.28 mA (0.72; 0.72) | 156 ns (152) |
+| fs 85 C | 16.35 dB (1.35; 1.35) | -15.16 dB (5.16; 5.16) | 4.32 dB (0.68; 0.68) | 2.97 mA (0.03; 0.03) | 184 ns (178) |
+
+The gain, NF and supply current margins are the same at every corner to
+the table's 0.01 dB and 0.01 mA, and the least margins stand where they
+stood: gain 0.40 dB and NF 0.21 dB at sf 85 C, S11 0.74 dB at sf -20 C,
+supply current 0.03 mA at fs 85 C. S11 is worse by 0.002 to 0.007 dB at
+four corners, from gp's track: at sf -20 C the extraction reads -10.7413 dB
+against -10.7429 dB, and at sf 85 C -13.5631 against -13.5653 dB, with
+gain 16.1694 and 15.3963 dB (16.1692 and 15.3961) and NF 3.4474 and
+4.7880 dB (3.4476 and 4.7884). gp's track at 1.0 um pitch took twice the
+coupling to vpw's and vbp's tracks of the 1.5 um pitch (8.4 and 6.6 fF
+against 4.2 and 3.5 fF) and read S11 -10.7297 dB at sf -20 C; the empty
+pitch each side gave back all but 0.002 dB of it, and guarding vbp's track
+too read -10.7408 dB (rf bench, `signoff sim signoff/lna.toml rf --corner
+sf_m20,sf_85,ss_27,ss_85 --samples 0` on the working tree of each
+variant). The floorplan's aim, margins no worse at any corner, is missed by
+that 0.002 dB of S11 at sf -20 C (iroprim:margin:extraction). The wake's slowest corner
+is sf -20 C at 276 ns, where ss 27 C was at 306 ns, against 500 ns; the
+loop's least phase margin is 59.6 degrees at fs -20 C (56.7 before), and
+the power-down current 1.03 uA at most (ff 85 C).
 
 ## Not yet checked
 

@@ -71,7 +71,7 @@ The fourth review read the plan's second pass (the architecture, section
 | R4-1 | MD alone can't bring the supply current's sigma to 3 %: the other groups of the share table give 0.0712 mA, 3.39 % of 2.102 mA, and each doubling of MD adds about 74 uA at fs 85 C. | medium | MD matched together with P0 to P4, or a replica servo, with the sigma reached stated (item 20). | The mismatch study's sigma with each group removed; 30 samples at fs 85 and sf 85 C | Open, item 20 not built. |
 | R4-2 | A longer reference device neither narrows the spread nor keeps the loop's margin: M1 at L 2 um moved the fs/sf 85 C ratio from 1.58 to 1.57 and the phase margin at fs -20 C from 61.5 to 47.5 degrees on the schematic. | medium | Each candidate law runs the loop bench at fs -20 C, with node a's capacitance kept as a number, before it is drawn (item 19). | The loop row at every corner; the law study printing the fs/sf 85 C ratio | Open, item 19 not built. |
 | R4-3 | Turning CIN gives back almost none of the NF counted on it: CIN is 3.5 to 9 ohm in band, so its bottom plate loads the source alike on rfin or on x. | medium | The turn counts for S11 only, and the study prints CIN's size against NF at sf 85 C and S11 at sf -20 C together. | `make levers` (Sizing of the LNA core, section Levers): turned, 0.016 dB of NF and 0.145 dB of S11; 15 to 25 units, 0.02 dB of NF at most | The study's part met (item 16). Item 17 resized CIN from 25 to 15 units on the search that weighs its size against NF at sf 85 C and S11 at sf -20 C together (Sizing of the LNA core, section The layout's levers), and did not turn it, as the search holds only what the layout draws; the NF row at sf 85 C after the new extraction and its 30 samples are in Bias cell, section Mismatch, Margins, second attempt. |
-| R4-4 | The model's check was too loose, and the layout was to change after the current was set: 30 samples at sf 85 C give a sigma of 0.235 dB of gain and 0.10 dB of NF, so a model 0.3 dB optimistic leaves one sigma. | high | The candidate's figures come from the schematic bench with the modelled capacitance, held to 0.1 dB at sf 85, ff 85 and fs 85 C, with plates over wiring in the model; the floorplan before the law, and the model recalibrated after it. | `tests/test_parasitics.py`: the model within 10 % per net of a fresh extraction of the tree under test, and the schematic with the model within the bounds of that extraction at sf 85 C on every CI run; `make model-bench` at the three corners (Sizing of the LNA core, section The schematic with the model beside the extraction: 0.053 dB of gain, 0.006 dB of NF and 0.112 dB of S11 at most) | The model's part met (item 16). Item 17 recalibrated the model on the resized and redrawn core and held both the new and the old coefficients to the new extraction at the three corners (Sizing of the LNA core, section The schematic with the model beside the extraction: the old model, which never saw the new block, within 0.063 dB of gain and 0.004 dB of NF; `tests/test_parasitics.py` holds both runs). The floorplan and the recalibration after it wait for item 18. |
+| R4-4 | The model's check was too loose, and the layout was to change after the current was set: 30 samples at sf 85 C give a sigma of 0.235 dB of gain and 0.10 dB of NF, so a model 0.3 dB optimistic leaves one sigma. | high | The candidate's figures come from the schematic bench with the modelled capacitance, held to 0.1 dB at sf 85, ff 85 and fs 85 C, with plates over wiring in the model; the floorplan before the law, and the model recalibrated after it. | `tests/test_parasitics.py`: the model within 10 % per net of a fresh extraction of the tree under test, and the schematic with the model within the bounds of that extraction at sf 85 C on every CI run; `make model-bench` at the three corners (Sizing of the LNA core, section The schematic with the model beside the extraction: 0.053 dB of gain, 0.006 dB of NF and 0.112 dB of S11 at most) | The model's part met (item 16). Item 17 recalibrated the model on the resized and redrawn core and held both the new and the old coefficients to the new extraction at the three corners (Sizing of the LNA core, section The schematic with the model beside the extraction: the old model, which never saw the new block, within 0.063 dB of gain and 0.004 dB of NF; `tests/test_parasitics.py` holds both runs). Item 18 folded the bias cell beside the core (0.299 to 0.117 mm2; Bias cell, section Layout) and recalibrated the model on that extraction: within 0.051 dB of gain and 0.004 dB of NF at the three corners (`make model-bench` on b833dce; `tests/cases/parasitics_bench_folded.json`, held by `tests/test_parasitics.py`). CIN stands beside the core's devices, so no plate lies over rfout or its wiring (the model's table reads no CIN term on rfout). The split-gate mirror is built and clean alone, and the core does not use it yet; the MiM over the devices and the shared wells are not built (iroprim:primitive:mirror_split_gates, iroprim:floorplan:mim_over_devices, iroprim:floorplan:shared_wells). |
 | R4-5 | The current item needed one and a half times its three hours in runs alone: 30 samples at 15 corners is 450 rf and 450 wake runs, about 70 minutes on 6 cores, each attempt. | low | The law is chosen without mismatch, and the chain's matching and one 30-sample sweep run on the kept design only (items 19 and 20). | The order of work | Open, items 19 and 20 not built. |
 
 ## Runs of the second review

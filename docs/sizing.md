@@ -450,6 +450,31 @@ against -10.74 dB; Bias cell, section Mismatch, Margins, second attempt). `tests
 held to the same bounds as the first.
 
 
+**The folded block.** With the bias cell folded into seven columns beside
+the core (b833dce; Bias cell, section Layout), the model was recalibrated
+on the new extraction (`make parasitics`, the committed
+`design/parasitics.json`) and the bench ran again (`make model-bench` on
+the tree committed as b833dce, 2026-12-25). The core is unchanged, so
+only the block's wiring terms moved: gp now takes 18.5 fF from the block's
+wiring and 35.5 fF from the bias cell, vbp 28.4 and 69.0 fF.
+
+| corner | figure | extraction | recalibrated model less extraction | bound |
+|---|---|---|---|---|
+| sf 85 C | gain (dB) | 15.396 | -0.026 | 0.1 |
+| sf 85 C | NF (dB) | 4.788 | +0.004 | 0.1 |
+| sf 85 C | S11 (dB) | -13.563 | +0.036 | 0.5 |
+| ff 85 C | gain (dB) | 15.662 | -0.037 | 0.1 |
+| ff 85 C | NF (dB) | 4.368 | +0.001 | 0.1 |
+| ff 85 C | S11 (dB) | -15.709 | +0.006 | 0.5 |
+| fs 85 C | gain (dB) | 16.348 | -0.051 | 0.1 |
+| fs 85 C | NF (dB) | 4.319 | +0.002 | 0.1 |
+| fs 85 C | S11 (dB) | -15.161 | -0.040 | 0.5 |
+
+The schematic with the model is within 0.051 dB of gain and 0.004 dB of NF
+of the folded block at the three corners, the floorplan's aim of 0.1 dB;
+`tests/cases/parasitics_bench_folded.json` keeps the run under the same
+bounds.
+
 ## Levers
 
 `python -m iroprim.studies.levers` (`make levers`) prices each lever that
@@ -495,6 +520,25 @@ What the table says for the next step:
   the worst S11 sits near the band's top. Turning CIN gives 0.05 to
   0.06 dB of gain and 0.14 dB of S11, and 0.016 dB of NF, as the design
   review's fourth round found (R4-3).
+
+**CIN for the floorplan's area.** `make levers` on b833dce (2026-12-25,
+`build/levers.md`), with the core as built at CIN 5 x 3, priced two
+smaller plates beside the larger one (the other levers' rows are in that file):
+
+| lever | gain sf 85 C (dB) | NF sf 85 C (dB) | gain ff 85 C (dB) | NF ff 85 C (dB) | S11 sf -20 C (dB) | supply current fs 85 C (mA) |
+|---|---|---|---|---|---|---|
+| as built (CIN 15 units) | 15.370 | 4.792 | 15.625 | 4.369 | -10.531 | 2.992 |
+| CIN at 20 units (5 x 4) | +0.008 | +0.004 | +0.024 | -0.004 | +0.044 | +0.000 |
+| CIN at 10 units (5 x 2) | -0.023 | +0.027 | -0.069 | +0.039 | +0.071 | +0.000 |
+| CIN at 5 units (5 x 1) | -0.150 | +0.178 | -1.696 | +0.363 | +0.624 | +0.000 |
+
+A row of five units is about 0.005 mm2 of the block. Ten units cost 0.07 dB
+of gain at ff 85 C, 0.03 to 0.04 dB of NF and 0.07 dB of S11 at sf -20 C,
+against margins of 0.40 dB of gain and 0.21 dB of NF at sf 85 C and 0.74 dB
+of S11 at sf -20 C; five units (about 9 pF, 44 ohm at 0.4 GHz) cost 1.7 dB
+of gain at ff 85 C and 0.62 dB of S11 at sf -20 C, which can't be paid. The model's
+CIN part was fitted at 3 x 3 units and the built array, so the five-unit
+row lies outside the sizes it saw. The core keeps 15 units in this pass.
 
 ## Against the transistor-level bench
 
