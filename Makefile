@@ -172,9 +172,11 @@ crossings: build
 # mismatch (the architecture's section 1.5): the rf, wake, ac and loop
 # benches by signoff sim, which exits non-zero where a row is missed.  CI
 # runs it, since the rows were met at 1.14 V on 1cf3a95 (Bias cell, section
-# Mismatch, Margins, second attempt)
+# Mismatch, Margins, second attempt).  It runs on the GDS that `make build`
+# wrote last and builds nothing again: in CI it comes after sign-off and
+# before make cace-typical, which refuses an extraction older than the GDS
 LOW_SUPPLY_BENCHES := rf wake ac loop
-low-supply: build
+low-supply: $(READY)
 	signoff sim signoff/lna.toml $(LOW_SUPPLY_BENCHES) --corner $(subst $(space),$(comma),$(MC_CORNERS)) \
 	    --at vdd=1.14 --samples 0 -j $(JOBS) --out build/low_supply
 

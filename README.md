@@ -54,7 +54,7 @@ empty HOME, then the tests and both sign-off configurations.
 | `make check-rings` | the ring check on the GDS of lna_core, lna_bias and lna |
 | `make table` | the primitives' bench at tt 27 C on the extracted cells |
 | `make signoff` | both sign-off configurations |
-| `make low-supply` | every binding row at vdd 1.14 V at the 15 corners on the extraction: the rf, wake, ac and loop benches by `signoff sim`, no mismatch, into `build/low_supply`; CI runs it (docs/bias.md, section Mismatch, Margins, second attempt) |
+| `make low-supply` | every binding row at vdd 1.14 V at the 15 corners on the extraction of the GDS that `make build` wrote last (it builds nothing): the rf, wake, ac and loop benches by `signoff sim`, no mismatch, into `build/low_supply`; CI runs it (docs/bias.md, section Mismatch, Margins, second attempt) |
 | `make sim BENCH=rf CORNER=tt_27` | one bench (rf, ac, wake, iip3 or loop) in plain ngspice at one corner of the limits file, on the schematic `netlist/lna.spice`, or on an extraction given as `NETLIST=` (sign-off leaves its own in `build/signoff/lna/netlists/lna.spice`); the run's folder is `build/sim/BENCH_CORNER` |
 | `make lef` | the LEF abstract of lna by Magic from its GDS into `build/lef/lna.lef` (part of `make`) |
 | `make veriloga` | the Verilog-A model `veriloga/lna.va` compiled by openvaf into `build/veriloga/lna.osdi` |
