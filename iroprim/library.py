@@ -5,7 +5,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import kit as k
-from .blocks import lna_core
+from .blocks import lna_bias, lna_core
 from .cell import Primitive
 from .primitives.matched import CommonCentroidMirror, InterdigitatedPair
 from .primitives.mim_array import MimArray
@@ -24,7 +24,7 @@ def lna_cells(kit=None, sizes_path: Path = DESIGN_SIZES) -> list[Primitive]:
     sizes = lna_core.load_sizes(sizes_path)
     cells = list(lna_core.role_cells(sizes, kit, by_role=False).values())
     mp = lna_core.role_sizes(sizes, "mp")
-    diode = lna_core.entry(sizes, "devices", "diode")
+    diode = lna_bias.mirror_diode(sizes)
     if diode["w"] != mp["w"] or diode["l"] != mp["l"] or mp["fingers"] % diode["fingers"]:
         raise lna_core.SizesError("the mirror diode must be MP's finger at a whole ratio")
     cells.append(SplitGateMirror(k.PFET, w=mp["w"], l=mp["l"], ratio=mp["fingers"] // diode["fingers"],

@@ -362,6 +362,7 @@ def test_md_and_gps_clamp_are_drawn_at_the_sizes_mirror_diode(kit, root):
 
 @pytest.mark.parametrize("diode, message", [(None, "devices.diode"), ({"w": 4.0, "l": 0.18}, "fingers"),
                                             ({"w": 4.0, "l": 0.18, "fingers": 1.5}, "fingers"),
+                                            ({"w": 4.0, "l": 0.18, "fingers": 0}, "0 fingers"),
                                             ({"w": "4", "l": 0.18, "fingers": 2}, "w")])
 def test_a_missing_or_garbled_mirror_diode_fails(diode, message):
     sizes = {"devices": {} if diode is None else {"diode": diode}}

@@ -97,14 +97,21 @@ def test_a_block_without_its_bias_cell_fails(tmp_path):
 
 
 def test_a_missing_gds_fails(tmp_path):
-    with pytest.raises(fp.FloorplanError, match="no GDS"):
+    with pytest.raises(fp.FloorplanError, match="no such file"):
         fp.breakdown(tmp_path / "none.gds")
+
+
+def test_an_empty_gds_fails(tmp_path):
+    empty = tmp_path / "lna.gds"
+    empty.write_bytes(b"")
+    with pytest.raises(fp.FloorplanError, match="empty file"):
+        fp.breakdown(empty)
 
 
 def test_a_garbled_gds_fails(tmp_path):
     garbled = tmp_path / "lna.gds"
     garbled.write_text("not a stream\n")
-    with pytest.raises(fp.FloorplanError, match="can't be read"):
+    with pytest.raises(fp.FloorplanError, match="unreadable layout"):
         fp.breakdown(garbled)
 
 

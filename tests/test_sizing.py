@@ -454,3 +454,53 @@ def test_a_point_within_the_current_slack_stands():
 
     chosen, _ = sizing.search_levers(GRID_CHOICE, evaluate, rounds=1)
     assert chosen == step
+
+
+# The margins' limits, read from the limits file
+
+LIMIT_ROWS = {"av_min_db": ("min", 15), "s11_max_db": ("max", -10), "nf_max_db": ("max", 5),
+              "idd_ma": ("max", 3)}
+
+
+def limits_file(tmp_path, drop=None, twice=None, unbound=None, extra=""):
+    rows = []
+    for figure, (bound, value) in LIMIT_ROWS.items():
+        if figure == drop:
+            continue
+        line = "" if figure == unbound else f"{bound} = {value}\n"
+        rows.append(f'[[spec]]\nname = "{figure}"\nfigure = "rf.{figure}"\n{line}')
+        if figure == twice:
+            rows.append(rows[-1])
+    # rows over samples and stretch rows are not the corners' limits
+    rows.append('[[spec]]\nname = "nf_stretch"\nfigure = "rf.nf_max_db"\nmax = 3.5\nstretch = true\n')
+    rows.append('[[spec]]\nname = "gain_mc"\nfigure = "rf.av_min_db"\nmin = 14\nsamples = 30\n')
+    path = tmp_path / "limits.toml"
+    path.write_text("\n".join(rows) + extra)
+    return path
+
+
+def test_spec_limits_are_the_limits_files(root):
+    assert sizing.spec_limits() == {"av_min_db": 15.0, "s11_max_db": -10.0, "nf_max_db": 5.0,
+                                    "idd_ma": 3.0}
+    assert sizing.LIMITS_FILE == root / "signoff" / "lna.limits.toml"
+
+
+def test_spec_limits_skip_stretch_and_sample_rows(tmp_path):
+    found = sizing.spec_limits(limits_file(tmp_path))
+    assert found["nf_max_db"] == 5.0 and found["av_min_db"] == 15.0
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"drop": "idd_ma"}, "no row at the corners for rf.idd_ma"),
+    ({"twice": "s11_max_db"}, "two rows at the corners"),
+    ({"unbound": "av_min_db"}, "has no min"),
+    ({"extra": "[[spec\n"}, "limits.toml"),
+])
+def test_spec_limits_refuse_a_broken_file(tmp_path, change, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.spec_limits(limits_file(tmp_path, **change))
+
+
+def test_spec_limits_of_a_missing_file_fail(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no limits file"):
+        sizing.spec_limits(tmp_path / "absent.toml")

@@ -97,10 +97,10 @@ def mirror_diode(sizes: dict) -> dict:
     """MD's finger width, length and fingers: the sizing's mirror diode
     (devices.diode), whose ratio to MP sets the stage current."""
     values = entry(sizes, "devices", "diode")
+    # number() holds fingers to a whole count
     found = {key: number(values, "devices.diode", key) for key in ("w", "l", "fingers")}
-    if found["fingers"] != int(found["fingers"]) or found["fingers"] < 1:
+    if found["fingers"] < 1:
         raise SizesError(f"sizes devices.diode give {found['fingers']} fingers")
-    found["fingers"] = int(found["fingers"])
     return found
 
 

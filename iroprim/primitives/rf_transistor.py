@@ -163,17 +163,23 @@ class RFTransistor(Primitive):
         tcl.add("identify device")
         tcl.add(f"load {self.name}")
 
-    def draw_gate(self, tcl: Tcl):
+    def draw_gate_contacts(self, tcl: Tcl) -> dict[int, list[int]]:
+        """Each real finger's gate contacts; the fingers by pad row."""
         g = self.geometry
         cut = g.pad_cut_half_x
-        tcl.comment("gate contacts of the real fingers, metal-1 frame")
-        rows = set()
+        rows: dict[int, list[int]] = {}
         for finger in range(1, self.fingers + 1):
             x = g.finger_x(finger)
             for row in g.pad_rows(finger):
-                rows.add(row)
+                rows.setdefault(row, []).append(finger)
                 y = row * g.pad_y
                 tcl.rect("viali", Box(x - cut, y - k.CONTACT / 2, x + cut, y + k.CONTACT / 2))
+        return rows
+
+    def draw_gate(self, tcl: Tcl):
+        g = self.geometry
+        tcl.comment("gate contacts of the real fingers, metal-1 frame")
+        rows = self.draw_gate_contacts(tcl)
         left, right = self.rails()
         for row in sorted(rows):
             y = row * g.pad_y

@@ -116,15 +116,11 @@ class SplitGateMirror(RFTransistor):
         g = self.geometry
         cut = g.pad_cut_half_x
         tcl.comment("gate contacts; the output's bars to the left rail, the reference's to the right")
-        rows: dict[int, dict[str, list[float]]] = {}
-        for finger in range(1, self.fingers + 1):
-            x = g.finger_x(finger)
-            for row in g.pad_rows(finger):
-                rows.setdefault(row, {"out": [], "ref": []})[self.owner(finger)].append(x)
-                y = row * g.pad_y
-                tcl.rect("viali", Box(x - cut, y - k.CONTACT / 2, x + cut, y + k.CONTACT / 2))
         left, right = self.rails()
-        for row, owners in sorted(rows.items()):
+        for row, fingers in sorted(self.draw_gate_contacts(tcl).items()):
+            owners = {"out": [], "ref": []}
+            for finger in fingers:
+                owners[self.owner(finger)].append(g.finger_x(finger))
             y = row * g.pad_y
             if owners["out"]:
                 tcl.rect("m1", Box(left.x0, y - BAR_HALF, max(owners["out"]) + cut + BAR_END,

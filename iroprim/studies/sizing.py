@@ -82,8 +82,10 @@ import math
 import multiprocessing
 import re
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field, replace
+from functools import lru_cache
 from pathlib import Path
 
 from .. import kit as k
@@ -928,8 +930,38 @@ MARGIN_TARGETS = (("av_min_db", False, 15.5, "gain", "dB"), ("s11_max_db", True,
 MODELLED = tuple(figure for figure, *_ in MARGIN_TARGETS)
 
 
-# The specification's limits on the same figures, which the margins are counted from
-LIMITS = {"av_min_db": 15.0, "s11_max_db": -10.0, "nf_max_db": 5.0, "idd_ma": 3.0}
+# The limits file that the margins are counted from, at the repository's root
+LIMITS_FILE = Path(__file__).resolve().parents[2] / corner_files.LIMITS
+
+
+@lru_cache(maxsize=None)
+def spec_limits(path: Path = LIMITS_FILE) -> dict[str, float]:
+    """The specification's limit on each figure of MARGIN_TARGETS: the rf
+    bench's row at the corners in the limits file (not a stretch row, not a
+    row over samples).  A missing file, row or bound, or a row given twice,
+    raises."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError as exc:
+        raise SizingError(f"no limits file {path}") from exc
+    except tomllib.TOMLDecodeError as exc:
+        raise SizingError(f"{path}: {exc}") from exc
+    highest = {figure: high for figure, high, *_ in MARGIN_TARGETS}
+    found: dict[str, float] = {}
+    for entry in data.get("spec", []):
+        bench, _, figure = str(entry.get("figure", "")).partition(".")
+        if bench != "rf" or figure not in highest or entry.get("stretch") or "samples" in entry:
+            continue
+        bound = "max" if highest[figure] else "min"
+        if bound not in entry:
+            raise SizingError(f"{path}: row {entry.get('name')} of rf.{figure} has no {bound}")
+        if figure in found:
+            raise SizingError(f"{path}: rf.{figure} has two rows at the corners")
+        found[figure] = float(entry[bound])
+    missing = [figure for figure in highest if figure not in found]
+    if missing:
+        raise SizingError(f"{path} has no row at the corners for rf.{', rf.'.join(missing)}")
+    return found
 
 
 def candidate_netlist(schematic: str, coefficients: dict, document: dict) -> str:
@@ -939,6 +971,14 @@ def candidate_netlist(schematic: str, coefficients: dict, document: dict) -> str
     text = parasitics.modelled_netlist(schematic, coefficients, document, redraw_core=True)
     diode = document["devices"]["diode"]
     return levers.with_md_width(text, diode["w"], diode["l"])
+
+
+def rf_figures(corner: str, netlist: Path, folder: Path, root: Path) -> dict[str, float]:
+    """The rf bench's MODELLED figures on ``netlist`` at ``corner``; a
+    figure the run did not print raises."""
+    found = plain.run("rf", corner, netlist, folder, root)
+    ngspice.need(found, *MODELLED)
+    return {figure: round(found[figure], 4) for figure in MODELLED}
 
 
 def modelled_runs(document: dict, corners: list, coefficients: dict, out: Path, jobs: int,
@@ -952,9 +992,7 @@ def modelled_runs(document: dict, corners: list, coefficients: dict, out: Path, 
 
     def one(corner):
         name = getattr(corner, "name", corner)
-        found = plain.run("rf", name, netlist, netlist.parent, root)
-        ngspice.need(found, *MODELLED)
-        return name, {figure: round(found[figure], 4) for figure in MODELLED}
+        return name, rf_figures(name, netlist, netlist.parent, root)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         return dict(pool.map(one, corners))
@@ -971,7 +1009,7 @@ def margin_score(runs: dict[str, dict[str, float]], figures=MODELLED) -> float:
     for figure, highest, target, *_ in MARGIN_TARGETS:
         if figure not in figures:
             continue
-        limit = LIMITS[figure]
+        limit = spec_limits()[figure]
         for corner, found in runs.items():
             value = found.get(figure)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -1122,9 +1160,7 @@ def lever_evaluator(candidate: Candidate, coefficients: dict, out: Path, jobs: i
 
         def one(job):
             point, corner, netlist, folder = job
-            found = plain.run("rf", corner, netlist, folder, root)
-            ngspice.need(found, *MODELLED)
-            return point, corner, {figure: round(found[figure], 4) for figure in MODELLED}
+            return point, corner, rf_figures(corner, netlist, folder, root)
 
         runs: dict[tuple, dict] = {point: {} for point in points}
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:

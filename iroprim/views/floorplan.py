@@ -68,17 +68,13 @@ def _area(box) -> float:
 
 
 def _load(gds: Path):
-    import klayout.db as db
+    """The layout, read as the ring check reads it; its errors as ours."""
+    from ..checks import rings
 
-    gds = Path(gds)
-    if not gds.is_file():
-        raise FloorplanError(f"no GDS at {gds}")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as exc:
-        raise FloorplanError(f"{gds} can't be read: {exc}") from exc
-    return layout
+        return rings.read(gds)
+    except rings.RingError as exc:
+        raise FloorplanError(str(exc)) from exc
 
 
 def _has_capm(layout, cell) -> bool:
@@ -214,14 +210,14 @@ def main(argv=None) -> int:
     parser.add_argument("--out", default=Path("docs"), type=Path)
     args = parser.parse_args(argv)
     try:
-        found = breakdown(args.gds)
+        found = table(breakdown(args.gds), args.gds.name)
         args.out.mkdir(parents=True, exist_ok=True)
-        (args.out / "floorplan.md").write_text(table(found, args.gds.name))
+        (args.out / "floorplan.md").write_text(found)
         print(picture(args.gds, args.out / f"floorplan_{TOP}.png", k.load()))
     except FloorplanError as exc:
         print(f"floorplan: {exc}", file=sys.stderr)
         return 1
-    print(table(found, args.gds.name))
+    print(found, end="")
     return 0
 
 

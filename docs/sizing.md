@@ -364,10 +364,11 @@ resizing bought comes from the gm and RF, not from less capacitance. The
 bottom plate (README, Resistor and capacitor arrays).
 
 On the extraction it was calibrated on (sign-off's extraction of the
-redrawn block), the model gives every net to 0.0 %, because the wiring
-terms take what the parts leave. Three parts were held out of the fits and
-extracted too: MN at 38 fingers, MP at 60 of 4.5 um and CIN at 4 x 5
-units. Each pin of MN and MP lies within 0.01 % of the fit, and CIN's
+redrawn block, and again of the folded block on b833dce), the model gives
+every net to 0.0 %, because the wiring terms take what the parts leave.
+Three parts were held out of the fits and extracted too: MN at 38 fingers,
+MP at 60 of 4.5 um and CIN at 4 x 5 units. Each pin of MN and MP lies
+within 0.02 % of the fit (0.013 % on MN's substrate pin), and CIN's
 within 1.8 % (its substrate pin; 0.5 % on 6f077c4, when CIN was fitted at
 5 x 5 and 3 x 3 around it, where now 4 x 5 lies outside the fit's 5 x 3 and
 3 x 3). The tests
