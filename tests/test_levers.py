@@ -24,6 +24,26 @@ def test_a_lever_on_a_size_the_file_lacks_fails(sizes):
         levers.sizes_for(sizes, Lever("x", (("mp", "depth", 2),)))
 
 
+@pytest.mark.parametrize("change, share", [(("mp", "fingers", 60), 0.75), (("mp", "fingers", 100), 1.25),
+                                           (("mp", "w", 4.0), None)],
+                         ids=["fewer_fingers", "more_fingers", "narrower_fingers"])
+def test_md_keeps_the_mirrors_ratio_of_widths(sizes, change, share):
+    changed = levers.sizes_for(sizes, Lever("x", (change,)))
+    mp, new_mp = sizes["devices"]["mp"], changed["devices"]["mp"]
+    diode = sizes["devices"]["diode"]
+    width = levers.md_width(sizes, changed)
+    if share is not None:
+        assert width == pytest.approx(round(diode["w"] * share, 3))
+    # the ratio of MP's total width to MD's stays
+    assert (new_mp["w"] * new_mp["fingers"]) / (width * diode["fingers"]) == pytest.approx(
+        (mp["w"] * mp["fingers"]) / (diode["w"] * diode["fingers"]))
+
+
+def test_md_stays_where_mps_width_stays(sizes):
+    changed = levers.sizes_for(sizes, Lever("x", (("rf", "length", 1.1),)))
+    assert levers.md_width(sizes, changed) is None
+
+
 def test_md_takes_its_new_width_and_junctions(root):
     text = (root / "netlist" / "lna_bias.spice").read_text()
     changed = levers.with_md_width(text, 3.75, 0.18)

@@ -36,15 +36,12 @@ class Lever:
     name: str
     changes: tuple = ()  # (role, key, value) in the sizes file
     layout: parasitics.Layout = field(default_factory=parasitics.Layout)
-    # MD's finger width, um, where MP's total width changes, so that the
-    # mirror's ratio of widths and so the stage current stay
-    md_w: float | None = None
 
 
 AS_BUILT = Lever("as built")
 LEVERS = (
-    Lever("MP at 60 fingers, MD at 2 x 3.75 um", (("mp", "fingers", 60),), md_w=3.75),
-    Lever("MP's fingers 4 um wide, MD at 2 x 4 um", (("mp", "w", 4.0),), md_w=4.0),
+    Lever("MP at 60 fingers, MD narrowed alike", (("mp", "fingers", 60),)),
+    Lever("MP's fingers 4 um wide, MD's alike", (("mp", "w", 4.0),)),
     Lever("the output track half as long", layout=parasitics.Layout(track_scale=(("rfout", 0.5),))),
     Lever("no output track", layout=parasitics.Layout(track_scale=(("rfout", 0.0),))),
     Lever("gp's wiring half as long", layout=parasitics.Layout(track_scale=(("gp", 0.5),))),
@@ -99,12 +96,24 @@ def with_md_width(netlist: str, width: float, length: float, kit=None) -> str:
     return MD_LINE.sub(lambda _: line, netlist)
 
 
+def md_width(sizes: dict, changed: dict) -> float | None:
+    """MD's finger width where ``changed`` moves MP's total width from
+    ``sizes``': MD's fingers take the same share, so that the mirror's ratio
+    of widths, and so the stage current, stay; None where MP's width stays."""
+    before, after = (entry["w"] * entry["fingers"] for entry in
+                     (sizes["devices"]["mp"], changed["devices"]["mp"]))
+    if after == before:
+        return None
+    return round(changed["devices"]["diode"]["w"] * after / before, 3)
+
+
 def lever_netlist(schematic: str, coefficients: dict, sizes: dict, lever: Lever) -> str:
     changed = sizes_for(sizes, lever)
     text = parasitics.modelled_netlist(schematic, coefficients, changed, lever.layout,
                                        redraw_core=True)
-    if lever.md_w is not None:
-        text = with_md_width(text, lever.md_w, changed["devices"]["diode"]["l"])
+    width = md_width(sizes, changed)
+    if width is not None:
+        text = with_md_width(text, width, changed["devices"]["diode"]["l"])
     return text
 
 
