@@ -158,7 +158,7 @@ cace-typical: $(READY)
 # and the wake bench with short sleeps of 2 to 60 ns at the one-shot's
 # shortest and longest corners, on the extraction; the table into
 # docs/crossings_table.md.  Outside CI
-CROSSING_CORNERS := ss_lowrc_m20,ff_highrc_85_lowvdd,sf_lowrc_m20,sf_lowrc_85,fs_highrc_m20,fs_highrc_85,tt_27_lowvdd,tt_27_highvdd
+CROSSING_CORNERS := ss_lowrc_m20,ff_highrc_85_lowvdd,sf_lowrc_m20,sf_lowrc_85,tt_highrc_m20,ff_highrc_m20,fs_highrc_m20,fs_highrc_85,tt_27_lowvdd,tt_27_highvdd
 SLEEP_CORNERS := ff_85,ss_m20
 SLEEPS_NS := 2,3,5,10,20,30,60
 # signoff sim exits non-zero where a row is missed, which is what the table
