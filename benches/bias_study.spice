@@ -30,6 +30,7 @@ xcore vdd 0 rfin rfout vbp gp x vpw vnp lna_core
 .nodeset v(xbias.pg)={vdd-0.76} v(xbias.nd)=0.54 v(xbias.dly)={vdd}
 .nodeset v(xbias.pren)=0 v(xbias.preb)={vdd} v(xbias.pre)=0
 .nodeset v(xbias.preb2)={vdd} v(xbias.pre2)=0 v(xbias.jb)=0.545 v(xbias.jw)=0.41
+.nodeset v(xbias.bc)=0.545
 .nodeset v(xbias.dly2)={vdd} v(xbias.prel)=0 v(xbias.pre2l)=0
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ xdut vdd 0 rfin rfout pd fbb_en lna
 .nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.nd)=0 v(xdut.xbias.dly)=0
 .nodeset v(xdut.xbias.pren)=0 v(xdut.xbias.preb)={vdd} v(xdut.xbias.pre)=0
 .nodeset v(xdut.xbias.preb2)={vdd} v(xdut.xbias.pre2)=0
-.nodeset v(xdut.xbias.jb)=0 v(xdut.xbias.jw)=0
+.nodeset v(xdut.xbias.jb)=0 v(xdut.xbias.jw)=0 v(xdut.xbias.bc)=0
 .nodeset v(xdut.xbias.dly2)={vdd} v(xdut.xbias.prel)=0 v(xdut.xbias.pre2l)=0
 .control
 set num_threads=1

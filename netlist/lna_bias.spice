@@ -23,10 +23,10 @@ XCC bc vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4
 XRZ b bc vss sky130_fd_pr__res_xhigh_po_2p85 L=2.2 mult=1
 XSU2 sn a pdb vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 nrd=0.333333333333
 + nrs=0.333333333333 sa=0 sb=0 sd=0 mult=2 m=2
-XSU13_DA pg sn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0.333333333333 nrs=0.333333333333
-+ sa=0 sb=0 sd=0 mult=4 m=4
-XSU13_DB sn a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0.333333333333 nrs=0.333333333333 sa=0
-+ sb=0 sd=0 mult=4 m=4
+XSU3 sn a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 nrd=0.333333333333
++ nrs=0.333333333333 sa=0 sb=0 sd=0 mult=4 m=4
+XSU1 vdd sn b vss sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 nrd=0.333333333333
++ nrs=0.333333333333 sa=0 sb=0 sd=0 mult=4 m=4
 XNMIR_DREF nd nd vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=2.5 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0.056 nrs=0.056 sa=0 sb=0 sd=0 mult=6
 + m=6
 XNMIR_DOUT vbp nd vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=2.5 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0.056 nrs=0.056 sa=0 sb=0 sd=0
@@ -109,8 +109,8 @@ XRLP pre2l prelb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8
 + sd=0 mult=12 m=12
 XINJB jb preb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=2.5 nf=1 ad=0.375 as=0.375 pd=2.8 ps=2.8 nrd=0.056 nrs=0.056 sa=0 sb=0
 + sd=0 mult=16 m=16
-XRJB_1 jb b vss sky130_fd_pr__res_xhigh_po_0p69 L=5.8 mult=1
-XRJB_2 jb b vss sky130_fd_pr__res_xhigh_po_0p69 L=5.8 mult=1
+XRJB_1 jb bc vss sky130_fd_pr__res_xhigh_po_0p69 L=5.8 mult=1
+XRJB_2 jb bc vss sky130_fd_pr__res_xhigh_po_0p69 L=5.8 mult=1
 XINJW jw preb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=2.5 nf=1 ad=0.375 as=0.375 pd=2.8 ps=2.8 nrd=0.056 nrs=0.056 sa=0 sb=0
 + sd=0 mult=8 m=8
 XRJW jw vpw vss sky130_fd_pr__res_xhigh_po_0p69 L=7.8 mult=1
@@ -120,8 +120,8 @@ XSNKG gp pre2l vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.145 as=0.14
 + mult=2 m=2
 XSNKGF gp pre2 vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0
 + mult=6 m=6
-XCLB b b preb2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79 nrd=0.056 nrs=0.056 sa=0 sb=0
-+ sd=0 mult=32 m=32
+XCLB bc bc preb2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79 nrd=0.056 nrs=0.056 sa=0
++ sb=0 sd=0 mult=32 m=32
 XCLW vpw vpw preb2 vpw sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0.028 nrs=0.028 sa=0 sb=0
 + sd=0 mult=16 m=16
 XCLN vnp vnp pre2 vnp sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79 nrd=0.056 nrs=0.056 sa=0 sb=0

@@ -7,6 +7,7 @@ import json
 import math
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -277,3 +278,21 @@ def test_short_sleep_read_from_the_header(text, expected):
 def test_a_garbled_short_sleep_is_refused(text, words):
     with pytest.raises(bench.BenchError, match=words):
         bench.short_sleep_ns(text)
+
+
+# The wake at the crossings of high passives with tt, ff and fs transistors,
+# cold.  With SU1 pulling pg past M2 and b's clamp on b itself, the reference
+# cycled through its start-up and the schematic printed the 1000 ns window
+# at ff and fs (final gain 1.9 and 2.1 dB under the .ac)
+
+@pytest.mark.parametrize("crossing", ["tt_highrc_m20", "ff_highrc_m20", "fs_highrc_m20"])
+def test_wake_at_a_crossing_of_high_passives_cold(crossing, kit, root, tmp_path):
+    every = corners.load(Path("signoff/crossings.toml"), root=root)
+    header = tmp_path / "header.spice"
+    header.write_text(corners.header(corners.by_name(every, crossing), kit))
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(root / "netlist" / "lna.spice"),
+               "SIGNOFF_DIR": str(tmp_path)}
+    figures = bench.run("wake", environ, root, say=lambda line: None)
+    assert figures["t_wake_ns"] <= 500, figures
+    for window in ("sleep", "short"):
+        assert abs(figures[f"final_db_{window}"] - figures["av_ac_db"]) <= 0.2, figures

@@ -210,8 +210,9 @@ class FakeSpice:
     pass's folder, off its root (vdd's block node xdut.gp at 3.02 V) where
     ``bad`` says so for the deck's text."""
 
-    def __init__(self, bad):
+    def __init__(self, bad, transient=lambda text: False):
         self.bad = bad
+        self.transient = transient
         self.folders = []
         self.decks = []
 
@@ -228,6 +229,8 @@ class FakeSpice:
             (folder / "op.raw").write_text(raw)
         for number in re.findall(r"^write readback_(\d+)\.raw$", text, re.M):
             (folder / f"readback_{number}.raw").write_text(RAW.read_text())
+        if self.transient(text):
+            return "Warning: source stepping failed\nNote: Transient op started\ndone"
         return "done"
 
 
@@ -267,6 +270,33 @@ def test_off_its_root_finer_source_steps_come_first_and_stay(monkeypatch, tmp_pa
     assert fake.folders == ["rf_0_op", "rf_0_opf", "rf_0"]
     assert ".option srcsteps=200\n" in fake.decks[-1]
     assert ".nodeset v(xdut.gp)=0.45\n" in fake.decks[-1]
+
+
+def from_the_decks_guesses(text):
+    return "every node at the checked operating point" not in text
+
+
+def test_a_transient_op_is_polished_and_the_polish_is_checked(monkeypatch, tmp_path):
+    # the transient op's point off the root, the polish from it on it
+    fake = FakeSpice(from_the_decks_guesses, transient=from_the_decks_guesses)
+    run_bench(monkeypatch, tmp_path, fake, DECK)
+    assert fake.folders == ["rf_0_op", "rf_0_opp", "rf_0"]
+    assert ".nodeset v(xdut.gp)=3.02\n" in fake.decks[1]
+    assert ".nodeset v(xdut.gp)=0.45\n" in fake.decks[-1]
+
+
+def test_an_op_that_reaches_its_point_itself_is_not_polished(monkeypatch, tmp_path):
+    fake = FakeSpice(lambda text: False, transient=lambda text: "srcsteps" in text)
+    run_bench(monkeypatch, tmp_path, fake, DECK)
+    assert fake.folders == ["rf_0_op", "rf_0"]
+
+
+def test_a_polish_that_falls_back_again_fails_naming_both(monkeypatch, tmp_path):
+    fake = FakeSpice(lambda text: False, transient=lambda text: True)
+    with pytest.raises(opcheck.OpError, match=r"rf_0_op and its polish in \S*rf_0_opp each fell back"
+                                              r".*with 200 source steps: .*rf_0_opfp each fell back"):
+        run_bench(monkeypatch, tmp_path, fake, DECK)
+    assert fake.folders == ["rf_0_op", "rf_0_opp", "rf_0_opf", "rf_0_opfp"]
 
 
 def test_finer_steps_need_an_end_line():

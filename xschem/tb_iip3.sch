@@ -46,7 +46,7 @@ C {code.sym} 320 -300 0 0 {name=bench only_toplevel=false value="* The operating
 .nodeset v(xdut.xbias.pg)=\{vdd-0.76\} v(xdut.xbias.nd)=0.54 v(xdut.xbias.dly)=\{vdd\}
 .nodeset v(xdut.xbias.pren)=0 v(xdut.xbias.preb)=\{vdd\} v(xdut.xbias.pre)=0
 .nodeset v(xdut.xbias.preb2)=\{vdd\} v(xdut.xbias.pre2)=0
-.nodeset v(xdut.xbias.jb)=0.545 v(xdut.xbias.jw)=0.41
+.nodeset v(xdut.xbias.jb)=0.545 v(xdut.xbias.jw)=0.41 v(xdut.xbias.bc)=0.545
 .nodeset v(xdut.xbias.dly2)=\{vdd\} v(xdut.xbias.prel)=0 v(xdut.xbias.pre2l)=0
 .control
 set num_threads=1

@@ -125,6 +125,7 @@ BIAS_CONTROL = r"""* Without CC the trapezoidal rule took the ramp to gp = -14 V
 .nodeset v(xbias.pg)={vdd-0.76} v(xbias.nd)=0.54 v(xbias.dly)={vdd}
 .nodeset v(xbias.pren)=0 v(xbias.preb)={vdd} v(xbias.pre)=0
 .nodeset v(xbias.preb2)={vdd} v(xbias.pre2)=0 v(xbias.jb)=0.545 v(xbias.jw)=0.41
+.nodeset v(xbias.bc)=0.545
 .nodeset v(xbias.dly2)={vdd} v(xbias.prel)=0 v(xbias.pre2l)=0
 .control
 set num_threads=1
@@ -250,14 +251,14 @@ GMIN_OPTION = """* The operating point by source stepping, the supplies ramped a
 # at -15.5 V and gp at 2.9 V in power-down at tt 27 C, by gmin and by source
 # stepping alike, and one with the one-shot's node at 11.9 V awake in a
 # mismatch sample: each a node that a res_xhigh_po string leaves alone in
-# DC (dly behind OSR, jb and jw behind their open switches).  From these
-# guesses it finds the physical op.
+# DC (dly behind OSR, jb and jw behind their open switches, bc behind RZ
+# and RJB).  From these guesses it finds the physical op.
 AWAKE_GUESS = """.nodeset v(xdut.gp)={vdd-0.75} v(xdut.vbp)={vdd-0.75} v(xdut.vnp)={vdd-0.62}
 .nodeset v(xdut.vpw)=0.41 v(xdut.x)=0.6 v(xdut.xbias.a)=0.54 v(xdut.xbias.b)=0.545
 .nodeset v(xdut.xbias.pg)={vdd-0.76} v(xdut.xbias.nd)=0.54 v(xdut.xbias.dly)={vdd}
 .nodeset v(xdut.xbias.pren)=0 v(xdut.xbias.preb)={vdd} v(xdut.xbias.pre)=0
 .nodeset v(xdut.xbias.preb2)={vdd} v(xdut.xbias.pre2)=0
-.nodeset v(xdut.xbias.jb)=0.545 v(xdut.xbias.jw)=0.41
+.nodeset v(xdut.xbias.jb)=0.545 v(xdut.xbias.jw)=0.41 v(xdut.xbias.bc)=0.545
 .nodeset v(xdut.xbias.dly2)={vdd} v(xdut.xbias.prel)=0 v(xdut.xbias.pre2l)=0
 """
 PD_GUESS = """.nodeset v(xdut.gp)={vdd} v(xdut.vbp)={vdd} v(xdut.vnp)={vdd}
@@ -265,7 +266,7 @@ PD_GUESS = """.nodeset v(xdut.gp)={vdd} v(xdut.vbp)={vdd} v(xdut.vnp)={vdd}
 .nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.nd)=0 v(xdut.xbias.dly)=0
 .nodeset v(xdut.xbias.pren)=0 v(xdut.xbias.preb)={vdd} v(xdut.xbias.pre)=0
 .nodeset v(xdut.xbias.preb2)={vdd} v(xdut.xbias.pre2)=0
-.nodeset v(xdut.xbias.jb)=0 v(xdut.xbias.jw)=0
+.nodeset v(xdut.xbias.jb)=0 v(xdut.xbias.jw)=0 v(xdut.xbias.bc)=0
 .nodeset v(xdut.xbias.dly2)={vdd} v(xdut.xbias.prel)=0 v(xdut.xbias.pre2l)=0
 """
 
@@ -425,7 +426,7 @@ WAKE_SLEEP = """.ic v(xdut.gp)={vdd} v(xdut.vbp)={vdd} v(xdut.vnp)={vdd} v(xdut.
 .ic v(xdut.xbias.pren)=0 v(xdut.xbias.preb)={vdd} v(xdut.xbias.pre)=0
 .ic v(xdut.xbias.preb2)={vdd} v(xdut.xbias.pre2)=0 v(xdut.xbias.dly2)={vdd}
 .ic v(xdut.xbias.prel)=0 v(xdut.xbias.prelb)={vdd} v(xdut.xbias.pre2l)=0
-.ic v(xdut.xbias.jb)=0 v(xdut.xbias.jw)=0
+.ic v(xdut.xbias.jb)=0 v(xdut.xbias.jw)=0 v(xdut.xbias.bc)=0
 """
 # 0.25 ns steps, 8 a period (docs/wake.md, The bench): t_wake as with 0.1 ns
 # steps on the extracted lna at tt 27 C, the final gain 0.06 dB lower, the

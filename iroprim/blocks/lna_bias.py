@@ -5,7 +5,8 @@ M1's gate, P2 feeds M1's drain b, and M2 turns b back into the current of
 the master diode P0.  CC on b is the loop's dominant pole.  P4, ND_FEED
 times P0, feeds the diode ND, and the sink, SINK_RATIO times ND and on its
 gate, pulls the core's reference current out of the mirror diode MD (body vnp), whose gate
-vbp reaches MP through RB in the core.  A start-up pair holds pg down while a is low.  The body-bias
+vbp reaches MP through RB in the core.  At start-up SU1 follows sn up into b
+while a is low, so the loop starts through M2, its own device.  The body-bias
 generators are diodes fed from the reference: an nfet_01v8_lvt in a p-well
 of its own for vpw, a pfet_01v8 in its own n-well for vnp.  pd high pulls
 pg, vbp, gp and vnp to vdd and a, b, sn and vpw to vss; fbb_en low pulls
@@ -14,7 +15,7 @@ vnp to vdd and vpw to vss.
 The fast start (the architecture, section 1.3; the design review, DR-6 and
 R2-1): when pd falls, a one-shot (RC from pdb, reset while pd is high)
 raises pre for 90-210 ns.  Meanwhile switched sources drive the slow nodes
-b and vpw up and vnp and gp down, each into a clamp: a diode-connected
+bc (CC's plate, b's through RZ) and vpw up and vnp and gp down, each into a clamp: a diode-connected
 copy of the device that sets the node when awake, at its current density,
 whose source rides on a rail that only the one-shot brings to vdd or vss.
 Each source's gate rides on its clamp's rail, whose edge takes a fraction
@@ -167,9 +168,17 @@ def role_cells(kit=None, sizes: dict | None = None) -> dict[str, Primitive]:
         # units each, 3.6 pF as CC.
         "cvpw": MimArray(30.0, 30.0, 1, 2, name=named("cvpw"), kit=kit),
         "cvnp": MimArray(30.0, 30.0, 1, 2, name=named("cvnp"), kit=kit),
+        # Start-up: SU2 and SU3 make sn, high while a is low, and SU1
+        # follows sn up into b, so the loop starts through M2.  SU1 pulled pg
+        # down at first, past M2: the mirror flooded a, M1 then emptied CC,
+        # and with high passives at -20 C the reference cycled through the
+        # start-up at about 100 ns and never settled (docs/bias.md).  SU1 is
+        # as weak as SU2, so that b's charge at wake is the fast start's: at
+        # 4 fingers of 1 x 0.5 um it lifted b beside bc's clamp, and without
+        # INJB the block still woke in 322 ns at tt 27 C
         "su2": RFTransistor(p, 0.42, 4.0, 2, name=named("su2"), kit=kit),
-        # SU1 (gate sn, drain pg) and SU3 (gate a, drain sn)
-        "su13": InterdigitatedPair(n, 0.42, 0.5, units=2, deep_nwell=True, name=named("su13"), kit=kit),
+        "su1": RFTransistor(n, 0.42, 4.0, 4, deep_nwell=True, name=named("su1"), kit=kit),
+        "su3": RFTransistor(n, 0.42, 0.5, 4, deep_nwell=True, name=named("su3"), kit=kit),
         "pbb": RFTransistor(p, 2.5, 1.0, 2, name=named("pbb"), kit=kit),
         "nbb": RFTransistor(n, 5.0, 1.0, 2, deep_nwell=True, name=named("nbb"), kit=kit),
         "md": RFTransistor(p, md["w"], md["l"], md["fingers"], name=named("md"), kit=kit),
@@ -223,10 +232,10 @@ def role_cells(kit=None, sizes: dict | None = None) -> dict[str, Primitive]:
         # the clamp's 50 uA
         "rln": RFTransistor(n, 2.0, 0.15, 4, deep_nwell=True, name=named("rln"), kit=kit),
         "rlp": RFTransistor(p, 5.0, 0.15, 12, name=named("rlp"), kit=kit),
-        # Sources into b and vpw: pfet switches on preb2, each through a
+        # Sources into bc and vpw: pfet switches on preb2, each through a
         # resistor that sets its current (pfet_01v8 at 1.2 V is too weak
         # and too spread to serve as a current source itself).  Node a has
-        # none: with b clamped, P1 brings a to its value within the
+        # none: with bc clamped, P1 brings a to its value within the
         # one-shot (RREF with a's 0.2 pF, about 26 ns), and a clamp of its
         # own kicked a by 0.24 V as it let go at ss -20 C (docs/wake.md)
         "injb": RFTransistor(p, 2.5, 0.18, 16, name=named("injb"), kit=kit),
@@ -245,6 +254,11 @@ def role_cells(kit=None, sizes: dict | None = None) -> dict[str, Primitive]:
         "snkgf": RFTransistor(n, 1.0, 2.0, 6, deep_nwell=True, name=named("snkgf"), kit=kit),
         # The clamps, each a copy of its node's device at the source's
         # current density: M2 for b, NBB for vpw, PBB for vnp, MD for gp.
+        # b's source and clamp hold CC's plate bc, and b follows through RZ.
+        # On b itself, the rail's edge at release came through CLB and RJB
+        # onto b's few hundred fF and lifted it by 0.15 V; the mirror then
+        # flooded a, and M1 took 80 mV off CC, which P2 alone took about
+        # 1 us to put back (fs -20 C with high passives, extracted)
         # CLG takes MD's size from the sizes: at 5 um fingers beside MD's
         # 4.5 um, gp's clamp sat 11 % off MD's density, and a short sleep at
         # ss -20 C and 1.14 V took 850 ns to wake, against 266 ns after a
@@ -269,7 +283,8 @@ NETS = {
     "cvpw": ["vpw", "vss"],
     "cvnp": ["vnp", "vdd"],
     "su2": ["sn", "a", "pdb", "vdd", "vss"],
-    "su13": ["pg", "sn", "sn", "a", "vss", "vss", "vdd", "vss"],
+    "su1": ["vdd", "sn", "b", "vss", "vdd", "vss"],
+    "su3": ["sn", "a", "vss", "vss", "vdd", "vss"],
     "pbb": ["vnp", "vnp", "vdd", "vnp", "vss"],
     "nbb": ["vpw", "vpw", "vss", "vpw", "vdd", "vss"],
     "md": ["vbp", "vbp", "vdd", "vnp", "vss"],
@@ -293,12 +308,12 @@ NETS = {
     "rpp": ["pre2", "preb2", "vdd", "vdd", "vss"],
     "injb": ["jb", "preb2", "vdd", "vdd", "vss"],
     "injw": ["jw", "preb2", "vdd", "vdd", "vss"],
-    "rjb": ["jb", "b", "vss"],
+    "rjb": ["jb", "bc", "vss"],
     "rjw": ["jw", "vpw", "vss"],
     "snkn": ["vnp", "pre2", "vss", "vss", "vdd", "vss"],
     "snkg": ["gp", "pre2l", "vss", "vss", "vdd", "vss"],
     "snkgf": ["gp", "pre2", "vss", "vss", "vdd", "vss"],
-    "clb": ["b", "b", "preb2", "vss", "vdd", "vss"],
+    "clb": ["bc", "bc", "preb2", "vss", "vdd", "vss"],
     "clw": ["vpw", "vpw", "preb2", "vpw", "vdd", "vss"],
     "cln": ["vnp", "vnp", "pre2", "vnp", "vss"],
     "clg": ["gp", "gp", "pre2l", "vnp", "vss"],
@@ -321,7 +336,8 @@ PIN_DIRECTIONS = {"pd": "in", "fbb_en": "in", "vbp": "out", "gp": "out", "vpw": 
 GROUPS = (
     Group("Threshold reference: I = Vgs(M1)/RREF, P0-P4 its mirror, M2 closes the loop, "
           "CC with RZ its pole", ("pmir", "m1", "m2", "rref", "cc", "rz"), 3, 0),
-    Group("Start-up: SU2 and SU1/SU3 hold pg down while a is low", ("su2", "su13"), 3, 0),
+    Group("Start-up: SU2 and SU3 raise sn while a is low, SU1 follows it up into b",
+          ("su2", "su3", "su1"), 3, 0),
     Group("Mirrors to the core: ND and the sink set vbp through MD; M3 feeds vnp",
           ("nmir", "md", "m3"), 3, 0),
     Group("Body-bias generators: NBB (vpw) and PBB (vnp), diodes fed from the reference, "
@@ -335,7 +351,7 @@ GROUPS = (
            "rpn", "rpp"), 3, 1),
     Group("Fast start, the late one-shot: prel holds gp's clamp and sink on",
           ("osr2", "osc2", "osrst2", "bufn2", "bufp2", "rln", "rlp"), 3, 2),
-    Group("Fast start, sources into b and vpw, sinks out of vnp and gp, and their clamps",
+    Group("Fast start, sources into bc and vpw, sinks out of vnp and gp, and their clamps",
           ("injb", "rjb", "injw", "rjw", "snkn", "snkg", "snkgf", "clb", "clw", "cln", "clg"),
           3, 2),
 )
@@ -421,6 +437,8 @@ START_A_MIN_V = 0.3
 SETTLED_MAX_V = 0.01
 # fbb_en low must move vpw and vnp to their rails by at least this
 FBB_SWING_MIN_V = 0.1
+# The bench's supply and fbb_en ramp from 0 V, 10 us long
+RAMP = re.compile(r"pwl\(0 0 10u (\{\w+\})\)")
 
 
 class StudyError(RuntimeError):
@@ -484,10 +502,22 @@ def judge(text: str, vdd: float) -> dict:
             "settled": settled(found)}
 
 
+def with_ramp(text: str, ramp_ns: float) -> str:
+    """The study bench with its supply and fbb_en ramps ``ramp_ns`` long."""
+    if not ramp_ns > 0:
+        raise StudyError(f"a ramp of {ramp_ns:g} ns")
+    text, count = RAMP.subn(lambda found: f"pwl(0 0 {ramp_ns:g}n {found.group(1)})", text)
+    if count != 2:
+        raise StudyError(f"the bench has {count} ramps of 10 us, not the supply's and fbb_en's")
+    return text
+
+
 def bench_deck(corner: corner_files.Corner, kit, root: Path = Path("."), bench: Path | None = None,
-               core: Path | None = None, bias: Path | None = None) -> str:
+               core: Path | None = None, bias: Path | None = None,
+               ramp_ns: float | None = None) -> str:
     """The study bench at ``corner``: the kit's models with the resistor
-    correction, both cells' netlists, then the deck."""
+    correction, both cells' netlists, then the deck, its ramps ``ramp_ns``
+    long where given."""
     root = Path(root)
     bench = Path(bench or root / STUDY_BENCH)
     core = Path(core or root / CORE_NETLIST)
@@ -498,6 +528,8 @@ def bench_deck(corner: corner_files.Corner, kit, root: Path = Path("."), bench: 
     title, _, body = bench.read_text().partition("\n")
     if not title.startswith("*") or not body.strip():
         raise StudyError(f"{bench} is not a deck with a title line")
+    if ramp_ns is not None:
+        body = with_ramp(body, ramp_ns)
     return (f"{title}\n" + corner_files.header(corner, kit, before_models=resmodel.wrappers(kit))
             + f".include {core.resolve()}\n.include {bias.resolve()}\n" + body)
 

@@ -32,8 +32,8 @@ from .lna_core_layout import VIAS, place_cells
 COLUMNS = (
     ("md", "swp", "clg", "snkg", "rln", "rlp", "swf", "swf2", "invn", "invp", "nbb"),
     ("snkgf", "clb", "clw", "cln", "osc", "snkn"),
-    ("m1", "m2", "m3", "rref", "su2", "su13", "pbb", "rz", "swn"),
-    ("nmir", "pmir", "cc"),
+    ("m1", "m2", "m3", "rref", "pbb", "rz", "swn"),
+    ("nmir", "pmir", "cc", "su2", "su3", "su1"),
     ("cvpw", "cvnp", "osc2"),
     ("osr", "osrst", "norn", "norp1", "norp2", "bufn", "bufp", "rbn", "rbp", "injb"),
     ("injw", "rjb", "rjw", "rpn", "rpp", "osr2", "osrst2", "bufn2", "bufp2"),

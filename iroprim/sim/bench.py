@@ -147,6 +147,23 @@ def with_short_sleep(text: str, sleep_ns: float) -> str:
     return WAKE_STOP.sub(f"tran 0.25n {STOP_AFTER_RISE_NS + sleep_ns:g}n", text)
 
 
+def own_op(text: str, folder: Path) -> dict[str, float]:
+    """The op of deck ``text`` in ``folder``.  Where ngspice fell back on its
+    transient op, the point is polished by a second op from it at every
+    node, in ``folder``p, which must reach its point without one."""
+    folder = Path(folder)
+    output = ngspice.run(opcheck.op_deck(text), folder)
+    values = opcheck.read_raw(folder / opcheck.RAW_FILE)
+    if not opcheck.TRANSIENT_OP.search(output):
+        return values
+    polish = folder.with_name(folder.name + "p")
+    output = ngspice.run(opcheck.op_deck(opcheck.with_nodesets(text, values)), polish)
+    if opcheck.TRANSIENT_OP.search(output):
+        raise opcheck.OpError(f"the op in {folder} and its polish in {polish} each fell back "
+                              f"on ngspice's transient op")
+    return opcheck.read_raw(polish / opcheck.RAW_FILE)
+
+
 def checked_root(text: str, folder: Path, state: opcheck.State) -> Root:
     """The checked operating point of deck ``text``: its own op first, in
     ``folder``_op; off its root, the op with finer source steps, in
@@ -155,18 +172,16 @@ def checked_root(text: str, folder: Path, state: opcheck.State) -> Root:
     (iroprim.sim.opcheck)."""
     folder = Path(folder)
     first = folder.with_name(folder.name + "_op")
-    ngspice.run(opcheck.op_deck(text), first)
-    values = opcheck.read_raw(first / opcheck.RAW_FILE)
     try:
+        values = own_op(text, first)
         return Root(values, text, opcheck.check(values, state), "by the deck's own op")
     except opcheck.OpError as fault:
         off = fault
 
     text = opcheck.with_finer_steps(text)
     finer = folder.with_name(folder.name + "_opf")
-    ngspice.run(opcheck.op_deck(text), finer)
-    values = opcheck.read_raw(finer / opcheck.RAW_FILE)
     try:
+        values = own_op(text, finer)
         return Root(values, text, opcheck.check(values, state),
                     f"by the op with {opcheck.FINER_STEPS} source steps, after the deck's own op ({off})")
     except opcheck.OpError as fault:

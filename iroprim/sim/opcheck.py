@@ -60,6 +60,14 @@ corner with no mismatch to step in, landed with ngspice's own steps on a
 root with vbp at 5.8 V and vnp at 3.6 V; with 200 steps its op found the
 physical root, gp and vbp at 0.48 V.
 
+Where ngspice's own source stepping fails, it takes the end of a
+pseudo-transient as the op, and that point can lie some mV off the root:
+on the input-fingers fault's block at fs -20 C, prelb read 1.210 V there
+where every analysis then found 1.200 V, and the read-back failed.  Such a
+point is polished (iroprim.sim.bench.own_op): the op runs again with every
+node set at it, and the point that it reaches without a transient of its
+own is the root.
+
 The windows, a root check and not the specification's limits: every node
 of the block, its devices' internal body nodes too, within -0.1 V and vdd
 + 0.1 V; the supply current within the deck's state's bounds; vdd - vnp
@@ -100,6 +108,9 @@ FACTOR = re.compile(r"^\.param\s+mismatch_factor\s*=\s*(\S+)\s*$", re.M | re.I)
 STEPS = (1.0,)
 # Source steps of the second try (.option srcsteps)
 FINER_STEPS = 200
+# Where source stepping fails, ngspice takes the end of a pseudo-transient as
+# the op, which may sit some mV off the root
+TRANSIENT_OP = re.compile(r"^Note: Transient op started", re.M)
 
 
 class OpError(RuntimeError):

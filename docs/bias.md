@@ -68,9 +68,26 @@ the chain were set for matching (section Mismatch).
 
 **Start-up.** The reference has a second stable state with no current. SU2,
 a weak pfet_01v8 (L 4 um) with its gate on a, pulls node sn high while a is
-low. SU1 then pulls pg down, which turns on the PMOS mirror. Once a rises,
-SU3 pulls sn back to ground and SU1 turns off. SU2's source is pdb, so the
-start-up path draws nothing in power-down.
+low. SU1, an nfet_01v8_lvt from vdd with its gate on sn, then follows sn up
+into b, so M2, the loop's own device, starts the mirror. Once a rises, SU3
+pulls sn back to ground and SU1 turns off. Below its operating current the
+loop itself charges b (P2 delivers more than M1 sinks), and above it M1
+pulls b down, so the start-up only ever moves b the way the loop is going.
+SU2's source is pdb, so the start-up path draws nothing in power-down.
+
+SU1 used to pull pg down, past M2. With high passives at -20 C that drove
+the reference into a relaxation cycle of about 100 ns: the mirror flooded
+a, M1 emptied CC's node b, M2 stayed off, and once SU3 let go the current
+collapsed and the start-up fired again. It ran with tt, ff and fs
+transistors after a 10 ns supply ramp, and at ff and fs after a wake
+(Crossings). A throw-away probe on the extraction (not project code; vdd
+and fbb_en ramped from 0 V in 10 ns with pd low, every node at 0 V) now
+reaches the operating point within 1 us at tt, ff and fs with high
+passives and at ss and sf -20 C, node a then steady to 0.1 mV. SU1 is as
+weak as SU2 (4 fingers of 0.42 x 4 um), so that b's charge at wake comes
+from the fast start alone. At 4 fingers of 1 x 0.5 um it lifted b beside
+bc's clamp, and the block still woke in 322 ns at tt 27 C without INJB,
+the precharge switch (Wake, section The precharge fault).
 
 **Body bias.** NBB is a diode-connected nfet_01v8_lvt in a p-well of its
 own, fed by P3. Its gate-source voltage is vpw, MN's p-well bias, about
@@ -122,7 +139,8 @@ leaks through MP and MN in series and through the off devices of the cell.
 | cvpw | cap_mim_m3_1 | 2 units of 30 x 30 um, 3.6 pF | vpw to vss |
 | cvnp | cap_mim_m3_1 | 2 units of 30 x 30 um, 3.6 pF | vnp to vdd |
 | su2 | pfet_01v8 | 2 fingers of 0.42 x 4 um | sn, gate a, source pdb |
-| su13 | nfet_01v8_lvt SU1, SU3 | 4 fingers each of 0.42 x 0.5 um | pg on gate sn; sn on gate a |
+| su1 | nfet_01v8_lvt | 4 fingers of 0.42 x 4 um | from vdd to b, gate sn |
+| su3 | nfet_01v8_lvt | 4 fingers of 0.42 x 0.5 um | sn, gate a |
 | pbb | pfet_01v8 diode | 2 fingers of 2.5 x 1 um | vnp |
 | nbb | nfet_01v8_lvt diode | 2 fingers of 5 x 1 um | vpw |
 | md | pfet_01v8 diode, body vnp | 2 fingers of 5 x 0.18 um | vbp |
@@ -137,9 +155,9 @@ leaks through MP and MN in series and through the off devices of the cell.
 | rbn, rbp; rpn, rpp | the clamps' rails: pre to preb2, preb2 to pre2 | nfet 4 x 5 um, pfet 2 x 5 um; nfet 2 x 2 um, pfet 12 x 5 um, L 0.15 | preb2, pre2 |
 | osr2, osc2, osrst2 | the late one-shot's RC from preb, reset on pre | res_xhigh_po 3 x 13.4 um; cap_mim_m3_1 30 x 15 um; nfet 2 x 1 um | dly2 |
 | bufn2, bufp2; rln, rlp | dly2 to prel to prelb; gp's rail prelb to pre2l | 4 fingers each of 1 x 0.15 um; nfet 4 x 2 um, pfet 12 x 5 um | prel, pre2l |
-| injb, injw; rjb, rjw | sources into b and vpw, gates on preb2 | pfet 16 and 8 fingers of 2.5 x 0.18 um; res_xhigh_po 2 x 5.8 um in parallel, 7.8 um | jb to b, jw to vpw |
+| injb, injw; rjb, rjw | sources into bc and vpw, gates on preb2 | pfet 16 and 8 fingers of 2.5 x 0.18 um; res_xhigh_po 2 x 5.8 um in parallel, 7.8 um | jb to bc, jw to vpw |
 | snkn, snkgf, snkg | sinks out of vnp (pre2), gp (pre2, then pre2l) | nfet_01v8_lvt 2, 6 and 2 fingers of 1 x 2 um | vnp, gp |
-| clb, clw | clamps of b (copy of M2) and vpw (copy of NBB, own p-well) on preb2 | nfet 32 fingers of 2.5 x 0.5 um; 16 of 5 x 1 um | b, vpw |
+| clb, clw | clamps of bc, and so b (copy of M2), and vpw (copy of NBB, own p-well) on preb2 | nfet 32 fingers of 2.5 x 0.5 um; 16 of 5 x 1 um | bc, vpw |
 | cln, clg | clamps of vnp (copy of PBB, own n-well) on pre2 and gp (copy of MD, body vnp) on pre2l | pfet 24 fingers of 2.5 x 1 um; 2 of 5 x 0.18 um | vnp, gp |
 
 Every nfet_01v8_lvt sits in deep n-well. `iroprim.blocks.lna_bias` holds the
@@ -893,6 +911,11 @@ that `make build` made of each tree (5712e7c and b833dce, 2026-12-25):
 | lna_bias's outer box | 117,312 um2 | 58,142 um2 |
 | lna_core's outer box | 34,049 um2 | 34,049 um2 |
 
+With the start-up's SU1 and SU3 as two cells of their own beside the
+mirror (this page's commit), the cell's outer box is 56,937 um2 and the
+block's bounding box 605.2 x 189.7 um, 114,832 um2 (`make floorplan`,
+2026-12-26).
+
 `signoff run signoff/lna.toml` on b833dce (2026-12-25) passes every check,
 SIGNOFF PASS: drc, lvs and pex on lna_core, lna_bias and lna, every row of
 the specification at every corner (16 of 16) and every fault (6 of 6); the
@@ -969,8 +992,10 @@ the power-down current 1.03 uA at most (ff 85 C).
 
 ## Not yet checked
 
-- Start-up over other supply ramps. Only the 10 us ramp to 1.2 V has been
-  run, with no faster or slower ramp and no other supply.
+- Start-up over other supply ramps. The study bench runs the 10 us ramp
+  to 1.2 V at the 15 corners; the 10 ns ramp was run once, in the probe of
+  section How it works, at five corners. No slower ramp and no other
+  supply has been run.
 - The wells' forward bias in the sizing. The sizing evaluates each corner
   with vnp 0.4 V below vdd and vpw at 0.4 V, not at the levels that the
   generators make. The benches carry the vertical PNP's and NPN's

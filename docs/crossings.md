@@ -15,15 +15,19 @@ crossing sets both.
 | ff_highrc_85_lowvdd | ff | high | 85 C | 1.14 V |
 | sf_lowrc_m20 | sf | low | -20 C | 1.2 V |
 | sf_lowrc_85 | sf | low | 85 C | 1.2 V |
+| tt_highrc_m20 | tt | high | -20 C | 1.2 V |
+| ff_highrc_m20 | ff | high | -20 C | 1.2 V |
 | fs_highrc_m20 | fs | high | -20 C | 1.2 V |
 | fs_highrc_85 | fs | high | 85 C | 1.2 V |
 | tt_27_lowvdd | tt | typical | 27 C | 1.14 V |
 | tt_27_highvdd | tt | typical | 27 C | 1.26 V |
 
-`signoff/crossings.toml` includes `signoff/lna.toml` and adds these eight
+`signoff/crossings.toml` includes `signoff/lna.toml` and adds these ten
 corners, so the block, its benches and its rows are sign-off's own. It is
 meant for `signoff sim`, one crossing at a time. `signoff run` on it would
-judge all 23 corners.
+judge all 25 corners. The tt and ff crossings with high passives at -20 C
+were added beside fs's when the wake bench found the reference's start-up
+failing there (section Every row at every crossing).
 
 ## The rf bench at the crossings
 
@@ -64,8 +68,8 @@ reads 15.15 dB there without mismatch, and 4 of 30 samples fall under
 15 dB, 14.95 dB at worst (`signoff sim signoff/crossings.toml rf --corner
 ff_highrc_85_lowvdd --samples 30` on 1cf3a95, 2026-12-25). The locked ff
 85 C corner at 1.14 V reads 15.46 dB on it, so the high passives cost
-0.31 dB. The other crossings and the table above were not run again on the
-resized core.
+0.31 dB. The other crossings were not run again with mismatch on the
+resized core; each ran without it (section Every row at every crossing).
 
 Every deck of the 248 runs found its root with its own op. No run needed
 the finer source steps or the mismatch stepped in. Each analysis's own
@@ -169,29 +173,44 @@ mismatch, on sign-off's extraction (`signoff sim signoff/crossings.toml rf
 wake --corner CROSSINGS --samples 0`), and `python -m iroprim.studies.crossings`
 writes the table of every row at every crossing into
 `docs/crossings_table.md`, naming the worst crossing of each row and its
-margin. The last run was on the tree of this page's commit with OSRST at
-16 fingers (2026-12-25). Each binding row's worst crossing:
+margin. The last run was on the tree of this page's commit (2026-12-26).
+Each binding row's worst crossing:
 
 | row | worst crossing | figure | margin to the limit |
 |---|---|---|---|
-| gain | ff_highrc_85_lowvdd | 14.99 dB | -0.015 dB, missed |
-| S11 | fs_highrc_m20 | -11.99 dB | 1.99 dB |
-| NF | sf_lowrc_85 | 4.78 dB | 0.22 dB |
+| gain | ff_highrc_85_lowvdd | 15.15 dB | 0.15 dB |
+| S11 | ff_highrc_m20 | -10.63 dB | 0.63 dB |
+| NF | sf_lowrc_85 | 4.63 dB | 0.37 dB |
 | supply current | sf_lowrc_85 | 2.53 mA | 0.47 mA |
-| wake | fs_highrc_m20 | 272 ns | 228 ns |
+| wake | fs_highrc_m20 | 396 ns | 104 ns |
 | power-down current | ff_highrc_85_lowvdd | 0.91 uA | 4.09 uA |
 
-The gain at ff_highrc_85_lowvdd is the only miss, 0.015 dB under the row
-with fast transistors, high passives, 85 C and 1.14 V. It stays listed in
-`signoff/pending` with its figure (iroprim:crossings:gain_ff_highrc_85_lowvdd);
-the circuit was not changed for it. It is the low-supply margin that
-iroprim:margin:low_supply already names, made 0.23 dB worse by the high
-passives.
+Every row is met at every crossing without mismatch. The one miss at the
+crossings is the gain at ff_highrc_85_lowvdd under mismatch, 4 of 30
+samples under 15 dB (section The rf bench at the crossings), which stays
+listed in `signoff/pending` (iroprim:crossings:gain_ff_highrc_85_lowvdd);
+the circuit was not changed for it. The new crossing ff_highrc_m20 holds
+the thinnest S11, 0.63 dB inside the row, without mismatch; its samples
+were not run.
+
+The wake figure at fs_highrc_m20 is one RF period at the late one-shot's
+end, 1.04 dB over the final gain, where the envelope was back inside its
+band from 276 ns (Wake, section The mended start-up and hand-over).
+
+On 1d6e91f the wake row missed at all three crossings of high passives at
+-20 C: each printed the 1000 ns window, its final gain 0.28, 3.84 and
+3.34 dB under the `.ac` gain with tt, ff and fs transistors (`signoff sim
+signoff/crossings.toml wake --corner tt_highrc_m20,ff_highrc_m20,fs_highrc_m20
+--samples 0`, 2026-12-26). The reference cycled through its start-up path,
+and at fs the fast start's release sent it into the same state. The
+mend is in Bias cell, section How it works, and Wake, section The circuit.
+`tests/test_bench.py` runs the wake bench on the schematic at the three
+crossings in CI, where before the mend ff and fs printed the window.
 
 ## Short sleeps
 
 The same target runs the wake bench at ff 85 C and ss -20 C, the corners
-where the one-shot is shortest (76 ns) and longest (217 ns), with pd high
+where the one-shot is shortest and longest, with pd high
 for 2, 3, 5, 10, 20, 30 and 60 ns after a settled wake (`signoff sim
 signoff/lna.toml wake --corner ff_85,ss_m20 --at short_sleep_ns=...`). The
 bench sets the sleep from that parameter (`iroprim.sim.bench.with_short_sleep`).
@@ -204,16 +223,13 @@ measure stopped at the missing one-shot. OSRST at 8 fingers re-armed the
 one-shot after 3 ns but not after 2 ns, where vpw fell to 0.29 V and the
 short window ended 0.22 dB under the `.ac` gain, unsettled. At 16 fingers
 OSRST empties OSC within 1.5 ns at ss -20 C, and every sleep of the sweep
-wakes. The short sleep's own t_wake, with the row's figure in parentheses:
-
-| corner | 2 ns | 3 ns | 5 ns | 10 ns | 20 ns | 30 ns | 60 ns |
-|---|---|---|---|---|---|---|---|
-| ff 85 C | 136 ns (136) | 136 ns (136) | 136 ns (136) | 136 ns (136) | 136 ns (136) | 136 ns (136) | 136 ns (136) |
-| ss -20 C | 260 ns (264) | 262 ns (264) | 372 ns (372) | 262 ns (264) | 262 ns (264) | 262 ns (264) | 262 ns (264) |
-
-The slowest is 5 ns at ss -20 C, so the wake bench that sign-off and CI
-run now takes its short sleep at 5 ns, where it took 30 ns. Sleeps under
-2 ns were not run: the deck's pd edges take 1 ns each.
+wakes. On that sweep (2026-12-25) a 5 ns sleep at ss -20 C woke slowest,
+in 372 ns, so the wake bench that sign-off and CI run takes its short
+sleep at 5 ns, where it took 30 ns. On the tree of this page's commit
+every sleep wakes in 90 to 92 ns at ff 85 C and in 260 to 262 ns at
+ss -20 C, where the row's figure is 264 ns after the settled sleep
+(`docs/crossings_table.md`). Sleeps under 2 ns were not run: the deck's
+pd edges take 1 ns each.
 
 Under mismatch, with the short sleep at 5 ns, 30 samples at ss -20 C woke
 within 240 to 382 ns and 30 at sf -20 C within 190 to 342 ns, the worse

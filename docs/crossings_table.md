@@ -3,18 +3,18 @@
 
 Each row of the rf and wake benches at each crossing of `signoff/crossings.toml`, one run each without mismatch (`make crossings`). The worst crossing is the one furthest toward or past the limit; the margin is how far inside the limit it stays, negative where it is missed.
 
-| row | limit | ss_lowrc_m20 | ff_highrc_85_lowvdd | sf_lowrc_m20 | sf_lowrc_85 | fs_highrc_m20 | fs_highrc_85 | tt_27_lowvdd | tt_27_highvdd | worst | margin |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| s11 | at most -10 dB | -20.14 | -13.36 | -19.26 | -19.17 | -11.99 | -15.44 | -15.51 | -16.74 | fs_highrc_m20 | 1.99 |
-| gain | at least 15 dB | 17.39 | 14.99 | 16.67 | 15.56 | 16.72 | 15.88 | 16.03 | 16.46 | ff_highrc_85_lowvdd | -0.0147 |
-| nf | at most 5 dB | 3.287 | 4.732 | 3.373 | 4.783 | 3.306 | 4.604 | 4.057 | 3.935 | sf_lowrc_85 | 0.217 |
-| idd | at most 3 mA | 2.199 | 1.94 | 1.929 | 2.526 | 1.646 | 2.221 | 2.002 | 2.127 | sf_lowrc_85 | 0.474 |
-| wake | at most 500 ns | 152 | 164 | 168 | 122 | 272 | 196 | 160 | 208 | fs_highrc_m20 | 228 |
-| ipd | at most 5 uA | 0.0005716 | 0.9103 | 0.0006164 | 0.04371 | 0.001097 | 0.5354 | 0.003699 | 0.004902 | ff_highrc_85_lowvdd | 4.09 |
-| nf_stretch (stretch) | at most 3.5 dB | 3.287 | 4.732 | 3.373 | 4.783 | 3.306 | 4.604 | 4.057 | 3.935 | sf_lowrc_85 | -1.28 |
-| s11_wide (stretch) | at most -10 dB | -6.815 | -4.949 | -6.387 | -7.448 | -4.53 | -5.349 | -5.409 | -5.732 | fs_highrc_m20 | -5.47 |
-| gain_wide (stretch) | at least 15 dB | 12.57 | 10.28 | 12.07 | 11.35 | 11.38 | 10.93 | 11.13 | 11.64 | ff_highrc_85_lowvdd | -4.72 |
-| nf_wide (stretch) | at most 5 dB | 4.21 | 5.894 | 4.31 | 5.838 | 4.332 | 5.753 | 5.138 | 4.998 | ff_highrc_85_lowvdd | -0.894 |
+| row | limit | ss_lowrc_m20 | ff_highrc_85_lowvdd | sf_lowrc_m20 | sf_lowrc_85 | fs_highrc_m20 | tt_highrc_m20 | ff_highrc_m20 | fs_highrc_85 | tt_27_lowvdd | tt_27_highvdd | worst | margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| s11 | at most -10 dB | -16.7 | -13.09 | -17.09 | -15.96 | -11.75 | -11.27 | -10.63 | -15.03 | -15.17 | -16.28 | ff_highrc_m20 | 0.63 |
+| gain | at least 15 dB | 17.59 | 15.15 | 16.88 | 15.84 | 16.78 | 16.5 | 16.06 | 16.02 | 16.22 | 16.64 | ff_highrc_85_lowvdd | 0.146 |
+| nf | at most 5 dB | 3.165 | 4.584 | 3.255 | 4.626 | 3.19 | 3.307 | 3.259 | 4.453 | 3.912 | 3.794 | sf_lowrc_85 | 0.374 |
+| idd | at most 3 mA | 2.204 | 1.943 | 1.933 | 2.528 | 1.649 | 1.519 | 1.466 | 2.223 | 2.004 | 2.128 | sf_lowrc_85 | 0.472 |
+| wake | at most 500 ns | 150 | 234 | 114 | 126 | 396 | 332 | 306 | 294 | 238 | 216 | fs_highrc_m20 | 104 |
+| ipd | at most 5 uA | 0.0005722 | 0.9106 | 0.0006167 | 0.04363 | 0.001097 | 0.00062 | 0.002042 | 0.5359 | 0.003699 | 0.004902 | ff_highrc_85_lowvdd | 4.09 |
+| nf_stretch (stretch) | at most 3.5 dB | 3.165 | 4.584 | 3.255 | 4.626 | 3.19 | 3.307 | 3.259 | 4.453 | 3.912 | 3.794 | sf_lowrc_85 | -1.13 |
+| s11_wide (stretch) | at most -10 dB | -7.389 | -5.412 | -6.954 | -8.046 | -4.99 | -4.805 | -4.714 | -5.816 | -5.915 | -6.258 | ff_highrc_m20 | -5.29 |
+| gain_wide (stretch) | at least 15 dB | 12.61 | 10.3 | 12.14 | 11.47 | 11.31 | 10.95 | 10.85 | 10.9 | 11.17 | 11.67 | ff_highrc_85_lowvdd | -4.7 |
+| nf_wide (stretch) | at most 5 dB | 3.923 | 5.55 | 4.026 | 5.5 | 4.037 | 4.169 | 4.114 | 5.408 | 4.806 | 4.673 | ff_highrc_85_lowvdd | -0.55 |
 
 ## t_wake against the short sleep
 
@@ -22,5 +22,5 @@ The short sleep's own t_wake at each sleep length, after a settled wake, with th
 
 | corner | 2 ns | 3 ns | 5 ns | 10 ns | 20 ns | 30 ns | 60 ns |
 |---|---|---|---|---|---|---|---|
-| ff_85 | 136 ns (136) | 136 ns (136) | 136 ns (136) | 136 ns (136) | 136 ns (136) | 136 ns (136) | 136 ns (136) |
-| ss_m20 | 260 ns (264) | 262 ns (264) | 372 ns (372) | 262 ns (264) | 262 ns (264) | 262 ns (264) | 262 ns (264) |
+| ff_85 | 90 ns (90) | 92 ns (92) | 92 ns (92) | 90 ns (90) | 90 ns (90) | 90 ns (90) | 90 ns (90) |
+| ss_m20 | 260 ns (264) | 262 ns (264) | 262 ns (264) | 262 ns (264) | 262 ns (264) | 262 ns (264) | 262 ns (264) |

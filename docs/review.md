@@ -74,6 +74,12 @@ The fourth review read the plan's second pass (the architecture, section
 | R4-4 | The model's check was too loose, and the layout was to change after the current was set: 30 samples at sf 85 C give a sigma of 0.235 dB of gain and 0.10 dB of NF, so a model 0.3 dB optimistic leaves one sigma. | high | The candidate's figures come from the schematic bench with the modelled capacitance, held to 0.1 dB at sf 85, ff 85 and fs 85 C, with plates over wiring in the model; the floorplan before the law, and the model recalibrated after it. | `tests/test_parasitics.py`: the model within 10 % per net of a fresh extraction of the tree under test, and the schematic with the model within the bounds of that extraction at sf 85 C on every CI run; `make model-bench` at the three corners (Sizing of the LNA core, section The schematic with the model beside the extraction: 0.053 dB of gain, 0.006 dB of NF and 0.112 dB of S11 at most) | The model's part met (item 16). Item 17 recalibrated the model on the resized and redrawn core and held both the new and the old coefficients to the new extraction at the three corners (Sizing of the LNA core, section The schematic with the model beside the extraction: the old model, which never saw the new block, within 0.063 dB of gain and 0.004 dB of NF; `tests/test_parasitics.py` holds both runs). Item 18 folded the bias cell beside the core (0.299 to 0.117 mm2; Bias cell, section Layout) and recalibrated the model on that extraction: within 0.051 dB of gain and 0.004 dB of NF at the three corners (`make model-bench` on b833dce; `tests/cases/parasitics_bench_folded.json`, held by `tests/test_parasitics.py`). CIN stands beside the core's devices, so no plate lies over rfout or its wiring (the model's table reads no CIN term on rfout). The split-gate mirror is built and clean alone, and the core does not use it yet; the MiM over the devices and the shared wells are not built (iroprim:primitive:mirror_split_gates, iroprim:floorplan:mim_over_devices, iroprim:floorplan:shared_wells). |
 | R4-5 | The current item needed one and a half times its three hours in runs alone: 30 samples at 15 corners is 450 rf and 450 wake runs, about 70 minutes on 6 cores, each attempt. | low | The law is chosen without mismatch, and the chain's matching and one 30-sample sweep run on the kept design only (items 19 and 20). | The order of work | Open, items 19 and 20 not built. |
 
+## Found since the fourth review
+
+| id | failing case | severity | fix, or reason for none | kept by | status |
+|---|---|---|---|---|---|
+| X-1 | High passives at -20 C, tt, ff or fs: SU1 flooded pg past M2, b's clamp lifted b at release, and the reference cycled. | high | SU1 follows sn into b; the clamp holds bc. | `make crossings`; `tests/test_bench.py` | Met. |
+
 ## Runs of the second review
 
 Both runs used ngspice 45 with one thread and the kit's combined sky130A model

@@ -44,12 +44,20 @@ awake and asleep the clamp is off.
 
 | node | source | clamp (copy of) | rail | released with |
 |---|---|---|---|---|
-| b | INJB (pfet switch) and RJB from vdd, about 68 uA | CLB, 32 fingers (M2) | preb2 | pre |
+| bc, CC's plate, and b through RZ | INJB (pfet switch) and RJB from vdd, about 68 uA | CLB, 32 fingers (M2) | preb2 | pre |
 | vpw | INJW and RJW from vdd, about 34 uA | CLW, 16 fingers in its own p-well (NBB) | preb2 | pre |
 | vnp | SNKN to vss, about 50 uA | CLN, 24 fingers in its own n-well (PBB) | pre2 | pre |
 | gp | SNKGF to vss, about 150 uA, then SNKG, about 50 uA | CLG, 2 fingers, body vnp (MD) | pre2l | prel |
 
-Two rules came out of the runs below:
+b's source and clamp hold bc, the plate of CC, and b follows through RZ.
+On b itself, the rail's edge at release came through CLB's gate and RJB's
+node onto b's few hundred femtofarads and lifted b by 0.15 V. M2 then
+flooded the mirror, a rose to 0.89 V, and M1 took 80 mV off CC, which P2
+alone took about 1 us to put back: with fs transistors and high passives at
+-20 C the block woke after about 1.2 us (Crossings). On bc the same charge
+lands on 7.2 pF.
+
+Three rules came out of the runs below:
 
 1. **A source's gate rides on its clamp's own rail.** The rail's edge
    takes a fraction of a nanosecond, so neither lets go while the other
@@ -57,9 +65,12 @@ Two rules came out of the runs below:
    gp's clamp pushed gp up by 68 mV as it let go (tt 27 C, schematic). A
    clamp on node a, released after its source, pulled a down by 0.24 V at
    ss -20 C (extracted), and the reference took 200 ns to recover. Node a
-   now has no clamp: with b clamped, P1 brings a to its value within the
+   now has no clamp: with bc clamped, P1 brings a to its value within the
    one-shot.
-2. **gp is held longer than the rest.** A replica cannot set the
+2. **Nothing else drives the reference's nodes at wake.** The start-up
+   (Bias cell, section How it works) acts only while a is low, and SU1 is
+   weak, so b's charge comes from bc's clamp.
+3. **gp is held longer than the rest.** A replica cannot set the
    reference's loop state closely: b's clamp sat 12 mV low at ss -20 C,
    which left a 17 % low. With everything released at once, vbp was wrong
    when gp let go, the gain dipped 2.7 dB and t_wake read 572 ns (extracted).
@@ -341,6 +352,46 @@ core at 1.14 V read 276 ns there (the same bench on a worktree of 41d9bde).
 The wake bench's 30 mismatch samples on the resized core are in Bias cell,
 section Mismatch, Margins, second attempt.
 
+## The mended start-up and hand-over
+
+With fs transistors and high passives at -20 C the block woke after about
+1.2 us, and with ff and tt transistors there not within the window (the
+wake bench at the crossings of Crossings). SU1 now follows sn into b, and
+b's source and clamp hold bc (section The circuit; Bias cell, section How
+it works). The worst of the long and the short sleep at each corner, on
+1d6e91f before and on the mended tree after (`signoff sim
+signoff/lna.toml wake --samples 0` on 1d6e91f; `signoff run
+signoff/lna.toml` and `make crossings` on this page's commit,
+2026-12-26):
+
+| corner | t_wake before | t_wake after |
+|---|---|---|
+| tt 27 C | 156 ns | 156 ns |
+| tt -20 C | 180 ns | 180 ns |
+| tt 85 C | 194 ns | 196 ns |
+| ss 27 C | 220 ns | 222 ns |
+| ss -20 C | 260 ns | 264 ns |
+| ss 85 C | 262 ns | 262 ns |
+| ff 27 C | 160 ns | 160 ns |
+| ff -20 C | 180 ns | 180 ns |
+| ff 85 C | 92 ns | 92 ns |
+| sf 27 C | 232 ns | 232 ns |
+| sf -20 C | 276 ns | 276 ns |
+| sf 85 C | 150 ns | 200 ns |
+| fs 27 C | 210 ns | 210 ns |
+| fs -20 C | 156 ns | 156 ns |
+| fs 85 C | 184 ns | 184 ns |
+| tt, high passives, -20 C | 1000 ns, the window | 332 ns |
+| ff, high passives, -20 C | 1000 ns, the window | 306 ns |
+| fs, high passives, -20 C | 1000 ns, the window | 396 ns |
+
+At sf 85 C and at the tt and fs crossings the figure is one RF period at
+the late one-shot's end, when gp's clamp lets go, 1.08, 1.32 and 1.04 dB
+over the final gain. The envelope was back inside its band from 140, 242
+and 276 ns. The 30 samples at tt 27 C wake in 144 to 232 ns (152 to
+232 ns on b833dce), and every final gain lies within 0.2 dB of its `.ac`
+gain, as the measure holds.
+
 ## The precharge fault
 
 The fault to plant is the precharge switch removed (the specification,
@@ -349,40 +400,43 @@ a run at every corner without the switch before the fault's entry is
 written.
 
 The switch taken out is INJB, the pfet through which the fast start
-precharges b, CC's node. b is the slowest node and the reference's own.
-`tests/faults/precharge_removed.patch` deletes INJB from the bias cell's
-tables, and the build retypes the schematic and redraws the layout from
-them, so the two stay alike. RJB is left hanging from b.
+precharges bc, CC's plate, and so b, the slowest node and the reference's
+own. `tests/faults/precharge_removed.patch` deletes INJB from the bias
+cell's tables, and the build retypes the schematic and redraws the layout
+from them, so the two stay alike. RJB is left hanging from bc.
 
-The run: the patch applied to a copy of the tree, built, and
-`signoff sim signoff/lna.toml wake --samples 0` on its extraction
-(2026-12-24).
+The run: the patch applied to a copy of the mended tree (SU1 following sn
+into b, bc clamped; this page's commit), built, and `signoff sim
+signoff/lna.toml wake --samples 0` on its extraction (2026-12-26).
 
 | corner | t_wake, sleep (ns) | t_wake, short sleep (ns) | final gain (dB) | .ac gain (dB) |
 |---|---|---|---|---|
-| tt_27 | 1500 | 1500 | 15.49 | 17.85 |
-| tt_m20 | 1500 | 1500 | 15.74 | 18.32 |
-| tt_85 | 1500 | 1500 | 15.26 | 17.20 |
-| ss_27 | 1500 | 1500 | 15.79 | 18.43 |
-| ss_m20 | 1500 | 1500 | 16.30 | 18.90 |
-| ss_85 | 1500 | 1500 | 15.45 | 17.82 |
-| ff_27 | 1500 | 1500 | 16.62 | 17.04 |
-| ff_m20 | 1500 | 1500 | 16.22 | 17.50 |
-| ff_85 | 1500 | 1500 | 16.13 | 16.38 |
-| sf_27 | 1500 | 1500 | 14.37 | 17.62 |
-| sf_m20 | 1500 | 1500 | 14.57 | 18.03 |
-| sf_85 | 1500 | 1500 | 14.08 | 16.97 |
-| fs_27 | 1500 | 1500 | 17.64 | 17.88 |
-| fs_m20 | 1500 | 1500 | 17.93 | 18.39 |
-| fs_85 | 1158 | 1148 | 17.09 | 17.20 |
+| tt_27 | 1000 | 850 | 10.73 | 18.14 |
+| tt_m20 | 1000 | 850 | -2.96 | 18.70 |
+| tt_85 | 1000 | 850 | 16.30 | 17.49 |
+| ss_27 | 1000 | 850 | -0.22 | 18.80 |
+| ss_m20 | 1000 | 850 | 2.90 | 19.37 |
+| ss_85 | 1000 | 850 | -3.72 | 18.18 |
+| ff_27 | 1000 | 850 | 16.94 | 17.26 |
+| ff_m20 | 1000 | 850 | 16.45 | 17.78 |
+| ff_85 | 690 | 490 | 16.48 | 16.59 |
+| sf_27 | 1000 | 850 | 14.95 | 17.96 |
+| sf_m20 | 1000 | 850 | 1.09 | 18.48 |
+| sf_85 | 1000 | 850 | 16.27 | 17.32 |
+| fs_27 | 1000 | 850 | -12.07 | 18.09 |
+| fs_m20 | 1000 | 850 | -9.22 | 18.68 |
+| fs_85 | 1000 | 850 | 13.77 | 17.41 |
 
-A t_wake of 1500 ns is the window's length. At those corners the final
-envelope was still more than 0.2 dB below the `.ac` gain, 0.4 to 3.0 dB
-(DR-8). Without the switch, CC charges from P2's few uA only. The reference
-is still low when the one-shots end, and the block misses 500 ns at all 15
-corners: by 658 ns at fs 85 C, and by the whole window at the other 14.
-The `[[fault]]` entry `precharge_removed` in `signoff/lna.toml` therefore
-fails `spec:wake`, and the faults check must catch it.
+A t_wake of 1000 or 850 ns is the window's length. At those corners the
+final envelope was still more than 0.2 dB below the `.ac` gain, by 0.3 to
+30 dB (DR-8). Without the switch, CC charges from P2 and the weak SU1
+only. The reference is still low when the one-shots end, and the block
+misses 500 ns at all 15 corners: by 190 ns at ff 85 C, and by the whole
+window at the other 14. The `[[fault]]` entry `precharge_removed` in
+`signoff/lna.toml` therefore fails `spec:wake`, and the faults check must
+catch it. With SU1 at 4 fingers of 1 x 0.5 um the same fault woke in
+322 ns at tt 27 C: the start-up then charged b itself, so SU1 was made as
+weak as SU2 (Bias cell, section How it works).
 
 ## Not checked
 
