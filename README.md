@@ -494,23 +494,29 @@ read-back, 2026-12-25):
     read-back rf_1 noise: awake, 367 nodes of the block within -0.1 and 1.3 V, supply current 2.063 mA (0.5 to 6 mA), vdd - vnp 0.6269 V (0.2 to 1 V), vpw 0.4129 V (0.1 to 0.8 V); every node within 4e-05 mV of the checked root (1 mV and 0.1 % of the node's voltage allowed)
 
 Rows after extraction, worst over the 15 corners and over the 30 samples
-at tt 27 C (`signoff run signoff/lna.toml`, spec check, on b833dce,
-2026-12-25, SIGNOFF PASS):
+at tt 27 C (`signoff run signoff/lna.toml`, spec check, on 7ce861a,
+2026-12-26, SIGNOFF PASS):
 
 | row | limit | worst corner | worst sample |
 |---|---|---|---|
-| S11, 0.4-1.0 GHz | at most -10 dB | -10.74 dB (sf -20 C) | -14.74 dB |
-| gain, 0.4-1.0 GHz | at least 15 dB | 15.40 dB (sf 85 C) | 16.02 dB |
-| NF, 0.4-1.0 GHz | at most 5 dB | 4.79 dB (sf 85 C) | 4.02 dB |
-| supply current awake | at most 3 mA | 2.97 mA (fs 85 C) | 2.29 mA |
+| S11, 0.4-1.0 GHz | at most -10 dB | -10.74 dB (sf -20 C) | -14.33 dB |
+| gain, 0.4-1.0 GHz | at least 15 dB | 15.40 dB (sf 85 C) | 15.95 dB |
+| NF, 0.4-1.0 GHz | at most 5 dB | 4.79 dB (sf 85 C) | 4.04 dB |
+| supply current awake | at most 3 mA | 2.97 mA (fs 85 C) | 2.34 mA |
 | supply current powered down | at most 5 uA | 1.03 uA (ff 85 C) | |
 | S11 and gain, ac bench | as rf | within 0.004 dB of the rf bench | |
 | wake | at most 500 ns | 276 ns (sf -20 C) | 232 ns |
 
+The 30 samples moved with the bias cell's new start-up device (on b833dce
+the worst sample read -14.74 dB, 16.02 dB, 4.02 dB and 2.29 mA): the kit
+draws each instance's mismatch in netlist order, so a device added to the
+bias cell gives the devices after it other draws.
+
 Every row holds, with little to spare at some corners: 0.21 dB of NF and
 0.40 dB of gain at sf 85 C, 0.74 dB of S11 at sf -20 C, 0.03 mA of supply
 current at fs 85 C (the second pass's resized core, 1cf3a95, and the same
-on b833dce with the bias cell folded), and every
+on b833dce with the bias cell folded and on 7ce861a with the start-up
+mended), and every
 row holds at 1.14 V at every corner (`make low-supply`). Each
 corner's margins, and the chain resized for matching that narrowed the
 samples' spread, are in Bias cell, section Mismatch.
@@ -540,11 +546,12 @@ and sf -20 C hold every row, and fs 85 C misses the supply current in 17 of
 The stretch row iip3 is met at every corner: -1.06 dBm at worst (ss -20 C),
 against at least -10 dBm (`docs/iip3.md`). The other stretch rows miss: NF
 4.79 dB against 3.5 dB, S11 -4.60 dB, gain 10.17 dB and NF 5.77 dB over
-0.4-2.4 GHz, and the block's area, 116,649 um2 (608 x 192 um) against
-40,000 um2 (the same sign-off run on b833dce). The fast start and the
+0.4-2.4 GHz, and the block's area, 114,832 um2 (605 x 190 um) against
+40,000 um2 (the same sign-off run on 7ce861a). The fast start and the
 chain's mirrors, resized for matching, had taken the block from
 108,471 um2 to 299,191 um2, as the bias cell's two columns grew long;
-folded into seven columns beside the core, it came down to 116,649 um2
+folded into seven columns beside the core, it came down to 116,649 um2,
+and to 114,832 um2 with the start-up's two cells beside the mirror
 (`docs/floorplan.md`; Bias cell, section Layout).
 
 ### Bench times
