@@ -618,7 +618,7 @@ lies under one obstruction with the pins cut out. The generator fails when
 the GDS is missing, when Magic fails, or when the LEF lacks a pin or lists
 them in another order. Sign-off's `rebuilt` check holds `lef/lna.lef` to the
 built one, and its `lef` check passes on it (`signoff run
-signoff/lna.toml`, 2026-12-24: 452.86 by 598.53 um, 6 pins, no metal outside
+signoff/lna.toml` on 7ce861a, 2026-12-26: 605.24 by 189.73 um, 6 pins, no metal outside
 a PIN or OBS). Sign-off counts the pins' own metal in the cut-out beside each
 pin as covered.
 
