@@ -15,9 +15,10 @@ vnp to vdd and vpw to vss.
 The fast start (the architecture, section 1.3; the design review, DR-6 and
 R2-1): when pd falls, a one-shot (RC from pdb, reset while pd is high)
 raises pre for 90-210 ns.  Meanwhile switched sources drive the slow nodes
-bc (CC's plate, b's through RZ) and vpw up and vnp and gp down, each into a clamp: a diode-connected
-copy of the device that sets the node when awake, at its current density,
-whose source rides on a rail that only the one-shot brings to vdd or vss.
+bc (CC's plate, and b through RZ) and vpw up and vnp and gp down, each
+into a clamp: a diode-connected copy of the device that sets the node when
+awake, at its current density, whose source rides on a rail that only the
+one-shot brings to vdd or vss.
 Each source's gate rides on its clamp's rail, whose edge takes a fraction
 of a nanosecond, so that neither lets go while the other still drives: a
 source switched ahead of its clamp, or after it, moved its node by 70 mV
@@ -437,8 +438,6 @@ START_A_MIN_V = 0.3
 SETTLED_MAX_V = 0.01
 # fbb_en low must move vpw and vnp to their rails by at least this
 FBB_SWING_MIN_V = 0.1
-# The bench's supply and fbb_en ramp from 0 V, 10 us long
-RAMP = re.compile(r"pwl\(0 0 10u (\{\w+\})\)")
 
 
 class StudyError(RuntimeError):
@@ -502,22 +501,10 @@ def judge(text: str, vdd: float) -> dict:
             "settled": settled(found)}
 
 
-def with_ramp(text: str, ramp_ns: float) -> str:
-    """The study bench with its supply and fbb_en ramps ``ramp_ns`` long."""
-    if not ramp_ns > 0:
-        raise StudyError(f"a ramp of {ramp_ns:g} ns")
-    text, count = RAMP.subn(lambda found: f"pwl(0 0 {ramp_ns:g}n {found.group(1)})", text)
-    if count != 2:
-        raise StudyError(f"the bench has {count} ramps of 10 us, not the supply's and fbb_en's")
-    return text
-
-
 def bench_deck(corner: corner_files.Corner, kit, root: Path = Path("."), bench: Path | None = None,
-               core: Path | None = None, bias: Path | None = None,
-               ramp_ns: float | None = None) -> str:
+               core: Path | None = None, bias: Path | None = None) -> str:
     """The study bench at ``corner``: the kit's models with the resistor
-    correction, both cells' netlists, then the deck, its ramps ``ramp_ns``
-    long where given."""
+    correction, both cells' netlists, then the deck."""
     root = Path(root)
     bench = Path(bench or root / STUDY_BENCH)
     core = Path(core or root / CORE_NETLIST)
@@ -528,8 +515,6 @@ def bench_deck(corner: corner_files.Corner, kit, root: Path = Path("."), bench: 
     title, _, body = bench.read_text().partition("\n")
     if not title.startswith("*") or not body.strip():
         raise StudyError(f"{bench} is not a deck with a title line")
-    if ramp_ns is not None:
-        body = with_ramp(body, ramp_ns)
     return (f"{title}\n" + corner_files.header(corner, kit, before_models=resmodel.wrappers(kit))
             + f".include {core.resolve()}\n.include {bias.resolve()}\n" + body)
 

@@ -80,10 +80,11 @@ the reference into a relaxation cycle of about 100 ns: the mirror flooded
 a, M1 emptied CC's node b, M2 stayed off, and once SU3 let go the current
 collapsed and the start-up fired again. It ran with tt, ff and fs
 transistors after a 10 ns supply ramp, and at ff and fs after a wake
-(Crossings). A throw-away probe on the extraction (not project code; vdd
-and fbb_en ramped from 0 V in 10 ns with pd low, every node at 0 V) now
-reaches the operating point within 1 us at tt, ff and fs with high
-passives and at ss and sf -20 C, node a then steady to 0.1 mV. SU1 is as
+(Crossings). A throw-away probe on sign-off's extraction of this page's
+commit (not project code; vdd and fbb_en ramped from 0 V in 10 ns with pd
+low, every node at 0 V, 8 us) now brings node a within 1 mV of its final
+value in 185 to 559 ns at tt, ff and fs with high passives and at ss and
+sf -20 C, and it then stays there to 0.1 mV. SU1 is as
 weak as SU2 (4 fingers of 0.42 x 4 um), so that b's charge at wake comes
 from the fast start alone. At 4 fingers of 1 x 0.5 um it lifted b beside
 bc's clamp, and the block still woke in 322 ns at tt 27 C without INJB,
