@@ -299,6 +299,16 @@ def test_a_polish_that_falls_back_again_fails_naming_both(monkeypatch, tmp_path)
     assert fake.folders == ["rf_0_op", "rf_0_opp", "rf_0_opf", "rf_0_opfp"]
 
 
+def test_a_transient_op_in_the_mismatch_steps_is_polished(monkeypatch, tmp_path):
+    # off the root with the whole mismatch; the step to it falls back on a transient op
+    fake = FakeSpice(lambda text: "mismatch_factor=1" in text and "iroprim.sim.opcheck" not in text,
+                     transient=lambda text: "mismatch_factor=1" in text and "srcsteps" in text
+                     and "every node at the checked operating point" in text
+                     and fake.folders[-1] == "rf_0_op1")
+    run_bench(monkeypatch, tmp_path, fake, MISMATCH_DECK)
+    assert fake.folders == ["rf_0_op", "rf_0_opf", "rf_0_op0", "rf_0_op1", "rf_0_op1p", "rf_0"]
+
+
 def test_finer_steps_need_an_end_line():
     with pytest.raises(opcheck.OpError, match=r"no \.end"):
         opcheck.with_finer_steps("* no end\nR1 a 0 1\n")

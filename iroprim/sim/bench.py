@@ -168,8 +168,9 @@ def checked_root(text: str, folder: Path, state: opcheck.State) -> Root:
     """The checked operating point of deck ``text``: its own op first, in
     ``folder``_op; off its root, the op with finer source steps, in
     ``folder``_opf; off its root still with the kit's mismatch on, that op
-    again with the mismatch stepped in from none, in ``folder``_op0 and on
-    (iroprim.sim.opcheck)."""
+    again with the mismatch stepped in from none, in ``folder``_op0 and on;
+    each op polished where ngspice fell back on its transient op (own_op;
+    iroprim.sim.opcheck)."""
     folder = Path(folder)
     first = folder.with_name(folder.name + "_op")
     try:
@@ -195,9 +196,7 @@ def checked_root(text: str, folder: Path, state: opcheck.State) -> Root:
             step = opcheck.with_factor(text, factor)
             if values is not None:
                 step = opcheck.with_nodesets(step, values)
-            again = folder.with_name(f"{folder.name}_op{number}")
-            ngspice.run(opcheck.op_deck(step), again)
-            values = opcheck.read_raw(again / opcheck.RAW_FILE)
+            values = own_op(step, folder.with_name(f"{folder.name}_op{number}"))
             verdict = opcheck.check(values, state)
     except opcheck.OpError as fault:
         raise opcheck.OpError(f"{off}; with the mismatch stepped in from none, at "

@@ -102,12 +102,12 @@ Every row of `signoff/pending` when this sheet was written. No release is cut wh
 | iroprim:bias:vnp_forward_bias | the sizing study judges the chosen core at the wells that the bias cell's generators make at each corner (vpw 0.35 to 0.47 V, vnp 0.56 to 0.78 V below vdd, from make bias-study; Sizing of the LNA core, section Method), but its search over the grid still runs the default mode at 0.4 V on both wells, the level it chose the built core at: searched at the wells (make sizes-at-wells on 6f077c4) it would choose MN and MP at 60 fingers, 1.9 mA and RF 2.56 um, which the block does not change to before the core is resized; and the schematic bench of a candidate keeps the bias cell as built, so a candidate whose current the built reference and MD do not give is judged at the built current (13.9 dB at sf 85 C for that proposal on the built MD) |
 | iroprim:bench:op_first_guess | python -m iroprim.sim.bench checks each deck's first op and reads back the point that each of its analyses ran from (iroprim.sim.opcheck: each sp, ac and noise analysis's own operating point by keepopinfo, each transient's initial solution; tests/test_opcheck.py, tests/test_opcheck_decks.py), but CACE's runs of the same decks (make cace) still start from their .nodeset guesses and check no operating point, and the wake transient's awake end is judged only by its final gain against the .ac (DR-8); the iip3 deck also shunts each node to ground with 1 Tohm (.option rshunt), since at ss -20 C its source stepping met a singular matrix in the middle of OSR2's string (Two-tone intercept, section Choices) |
 | iroprim:xschem:listener | tool: CACE 2.13.0 netlists each template with the kit's xschemrc by name (its parameter_ngspice.py), which sets bespice_listen_port 2022, so xschem opens a TCP listener while it netlists them (make cace-typical in CI netlists six templates); the project's own netlisting and pictures read xschem/xschemrc, the kit's with the listener off, and tests/test_xschemrc.py shows that such a netlisting holds no socket open |
-| iroprim:margin:extraction | the architecture's section 1.5 asks, after extraction at every corner, 0.5 dB of gain, 1 dB of S11, 0.4 dB of NF and 0.2 mA of supply current to spare; after the second attempt (the core resized and redrawn by the sizing study's search over the layout's levers: MN 50 fingers, MP and MD at 4.5 um, RF 2.67 um, CIN 5 x 3; signoff run signoff/lna.toml on 1cf3a95, 2026-12-25) the least margins are gain 0.40 dB at sf 85 C (0.20 dB on the first attempt), S11 0.74 dB at sf -20 C (0.83 dB), NF 0.21 dB at sf 85 C and 0.33 dB at ss 85 C (0.06 and 0.17 dB), supply current 0.03 mA at fs 85 C (0.04 mA) (Bias cell, section Mismatch, Margins, second attempt); the bias cell folded beside the core (b833dce) holds the same least margins to 0.01 dB, with S11 0.002 dB worse at sf -20 C (-10.7413 against -10.7429 dB) from gp's track (Bias cell, section Layout), and -10.7409 dB with the mended start-up (signoff run signoff/lna.toml, 2026-12-26); two attempts of the three asked; the second stopped on S11 at sf -20 C, which RF trades against the gain at sf 85 C, and on the supply current at fs 85 C, which the levers are held not to spend and the law's re-centring is to buy (the architecture, section 1.6, step 4) |
+| iroprim:margin:extraction | the architecture's section 1.5 asks, after extraction at every corner, 0.5 dB of gain, 1 dB of S11, 0.4 dB of NF and 0.2 mA of supply current to spare; after the second attempt (the core resized and redrawn by the sizing study's search over the layout's levers: MN 50 fingers, MP and MD at 4.5 um, RF 2.67 um, CIN 5 x 3; signoff run signoff/lna.toml on 1cf3a95, 2026-12-25) the least margins are gain 0.40 dB at sf 85 C (0.20 dB on the first attempt), S11 0.74 dB at sf -20 C (0.83 dB), NF 0.21 dB at sf 85 C and 0.33 dB at ss 85 C (0.06 and 0.17 dB), supply current 0.03 mA at fs 85 C (0.04 mA) (Bias cell, section Mismatch, Margins, second attempt); the bias cell folded beside the core (b833dce) holds the same least margins to 0.01 dB, with S11 0.002 dB worse at sf -20 C (-10.7413 against -10.7429 dB) from gp's track (Bias cell, section Layout), and -10.7409 dB with the mended start-up (signoff run signoff/lna.toml on 7ce861a, 2026-12-26); two attempts of the three asked; the second stopped on S11 at sf -20 C, which RF trades against the gain at sf 85 C, and on the supply current at fs 85 C, which the levers are held not to spend and the law's re-centring is to buy (the architecture, section 1.6, step 4) |
 | iroprim:mismatch:idd_sigma | the architecture's section 1.5 asks a supply current sigma of at most 3 % at 500 samples at tt 27 C after extraction; the chain sized for matching reads 4.22 % on the second pass's resized core (0.0875 mA of 2.071 mA; signoff sim signoff/lna.toml rf --corner tt_27 --samples 500 by make mc on 1cf3a95 with docs edited, Mismatch at tt 27 C; 4.49 % on 5eb39d1) and 4.57 % by the study on the schematic (make mismatch), from 11 % before; MD, the core mirror's diode, now holds 45 % of the variance and at MP's length only its area cuts it, which doubles its current (Bias cell, section Mismatch: attempts K2 to K8, the MD floor, a servo weighed and not built) |
 | iroprim:mismatch:study_agreement | make mismatch on e9ff575 (2026-12-25), the schematic drawn with the kit's symbols, reads the same summed sigma as before, 0.0961 mA and 0.168 dB, but sign-off's 100-sample Monte Carlo on it reads 0.0787 mA and 0.137 dB, so the summed variance is +49 % and +50 % of the Monte Carlo's, past the study's 25 %; the netlists are one circuit device for device (tests/test_lna_core_schematic.py, tests/test_bias_cell.py), and only the order of the instances, so of the random draws, changed: at 300 samples the same Monte Carlo reads 0.0870 mA and 0.149 dB (+22 % and +27 %) on this schematic and 0.0919 mA and 0.161 dB (+9 %, +9 %) on the role netlist of 7df6091, whose difference is within the draws' spread (Bias cell, section Mismatch); the study still agrees within 25 % at 300 samples for the current and misses for the gain |
 | iroprim:mc:wake_500 | the wake bench was not run at 500 mismatch samples on the chain sized for matching (Mismatch at tt 27 C holds the rf bench's 500 only); 500 wake runs take about 65 minutes on 6 cores of this machine |
 | iroprim:mc:every_corner | the architecture's section 1.5 asks every binding row met by 30 mismatch samples at each of the 15 corners after extraction; on the resized core (signoff sim signoff/lna.toml rf --corner sf_85,fs_85,sf_m20,ss_85 --samples 30 on 1cf3a95, 2026-12-25; Bias cell, section Mismatch, Margins, second attempt) sf 85 C (15.16 dB of gain and 4.89 dB of NF at worst), ss 85 C and sf -20 C (-10.16 dB of S11) now hold every row, and fs 85 C misses the supply current in 17 of 30 samples (3.20 mA at worst, its nominal 2.97 mA 0.3 sigma under 3 mA); on the first attempt's core (365cc0e) four corners missed; the other eleven corners were not rerun on the resized core, as the full sweep waits for the kept design (the architecture's section 1.6, step 5); the wake bench's 30 samples wake within 378 ns at ss -20 C and 324 ns at sf -20 C on the resized core, and within 434 ns at every corner on the first attempt's |
-| iroprim:crossings:gain_ff_highrc_85_lowvdd | at the crossing of ff transistors with high passives at 85 C and 1.14 V the resized core reads 15.15 dB of gain without mismatch (14.99 dB before), but 4 of 30 mismatch samples fall under the row's 15 dB, 14.95 dB at worst (signoff sim signoff/crossings.toml rf --corner ff_highrc_85_lowvdd --samples 30 -j 2 on 1cf3a95, 2026-12-25; 20 of 30 and 14.56 dB on cb49c8d; Crossings, section The rf bench at the crossings); without mismatch, make crossings on the tree with the mended start-up (2026-12-26) meets every other row at all ten crossings, the wake bench's too, and this one at 15.15 dB (Crossings, section Every row at every crossing); the other crossings were not run with mismatch on the resized core |
+| iroprim:crossings:gain_ff_highrc_85_lowvdd | at the crossing of ff transistors with high passives at 85 C and 1.14 V the resized core reads 15.15 dB of gain without mismatch (14.99 dB before), but 4 of 30 mismatch samples fall under the row's 15 dB, 14.95 dB at worst (signoff sim signoff/crossings.toml rf --corner ff_highrc_85_lowvdd --samples 30 -j 2 on 1cf3a95, 2026-12-25; 20 of 30 and 14.56 dB on cb49c8d; Crossings, section The rf bench at the crossings); without mismatch, make crossings on 7ce861a, the tree with the mended start-up (2026-12-26) meets every other row at all ten crossings, the wake bench's too, and this one at 15.15 dB (Crossings, section Every row at every crossing); the other crossings were not run with mismatch on the resized core |
 | iroprim:floorplan:area_0p06 | the floorplan's target (the architecture, section 1.7) is a bounding box of at most 0.06 mm2; the bias cell folded into seven columns beside the core took the block from 0.299 mm2 (470 x 636 um) to 0.117 mm2 (608 x 192 um), and with the start-up's two cells beside the mirror it is 0.115 mm2 (605 x 190 um), of which 0.034 mm2 is MiM, 0.003 mm2 devices, 0.007 mm2 the cells' rings, wells and own wiring and 0.071 mm2 routing and space (make floorplan, docs/floorplan.md; Bias cell, section Layout); the rest waits for the MiM over the devices and the shared wells (the two rows below) and for a denser router in the bias cell; the stretch row of 0.04 mm2 stays printed by sign-off |
 | iroprim:floorplan:shared_wells | not built: each nfet_01v8_lvt cell of the bias cell keeps a deep n-well and ring of its own, 4 um from the next (dnwell.3), and each PMOS cell an n-well of its own; devices on one body net do not share a well yet |
 | iroprim:floorplan:mim_over_devices | not built: the MiM arrays stand beside the devices; over the devices they need the wiring under them on metal 1 and 2, where the bias cell's router runs its pins on metal 3 and its tracks on metal 4, and the matched rows wire on metal 3 inside |
